@@ -1,0 +1,28 @@
+# robiq build, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/robiq.toml
+
+include mk/rtl.mk
+
+.PHONY: all test signoff check system clean
+
+all: build/rtl/trim_sar.vvp
+
+# Run the logic bench and the measurement tests
+test: all rtl-test
+	$(PYTHON) -m pytest -v tests
+
+# Run every sign-off check
+signoff: all
+	signoff run $(CONFIG)
+
+# Run what CI runs
+check: test signoff
+
+# Run the whole macro at typical
+system: all
+	signoff sim $(CONFIG) system --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+robiq system bench
+.include "$ROOT/benches/dut.sp"
+
+* supply ramp and reference
+* The run starts from zero with no operating point, so every loop has to start.
+VDD vdd 0 pwl(0 0 1u {vdd})
+IREF 0 iref pwl(0 0 1u 10u)
+VCMB cmb 0 pwl(0 0 1u {0.4*vdd})
+
+* quadrature tones, 25 mV peak a side
+* I is a cosine. Q is a sine up to 16.5 us, which is +2 MHz, and its second
+* source, delayed by a whole number of periods, turns it to -2 MHz after that.
+VIP srcip cmb sin(0 0.025 2meg 0 0 90)
+VIN cmb srcin sin(0 0.025 2meg 0 0 90)
+VQP1 srcqp1 cmb sin(0 0.025 2meg 0 0 0)
+VQP2 srcqp srcqp1 sin(0 -0.05 2meg 16.5u 0 0)
+VQN1 cmb srcqn1 sin(0 0.025 2meg 0 0 0)
+VQN2 srcqn1 srcqn sin(0 -0.05 2meg 16.5u 0 0)
+
+* bench clock, reset and test mode
+VCLK sclk 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+VRST srst 0 pwl(0 0 1.5u 0 1.501u {vdd})
+VTEST stest 0 pwl(0 0 2u 0 2.001u {vdd} 9.25u {vdd} 9.251u 0)
+
+* tester strobes
+* Test mode starts on the clock edge at 2031.25 ns, so done rises with the
+* edge 110 periods later, at 8906.25 ns. Each bit is strobed in the middle of
+* its period, MSB first.
+VS4 strobe4 0 pulse(0 {vdd} 8937.5n 1n 1n 20n 1)
+VS3 strobe3 0 pulse(0 {vdd} 9000n 1n 1n 20n 1)
+VS2 strobe2 0 pulse(0 {vdd} 9062.5n 1n 1n 20n 1)
+VS1 strobe1 0 pulse(0 {vdd} 9125n 1n 1n 20n 1)
+VS0 strobe0 0 pulse(0 {vdd} 9187.5n 1n 1n 20n 1)
+
+* tester capture
+* The tester's registers hold each strobed bit on the trim pins.
+ATIN [sdo strobe4 strobe3 strobe2 strobe1 strobe0]
++ [sdo_d strobe4_d strobe3_d strobe2_d strobe1_d strobe0_d] tester_in
+ACAP4 sdo_d strobe4_d null null trim4_d null tester_register
+ACAP3 sdo_d strobe3_d null null trim3_d null tester_register
+ACAP2 sdo_d strobe2_d null null trim2_d null tester_register
+ACAP1 sdo_d strobe1_d null null trim1_d null tester_register
+ACAP0 sdo_d strobe0_d null null trim0_d null tester_register
+ATOUT [trim0_d trim1_d trim2_d trim3_d trim4_d] [st0 st1 st2 st3 st4] tester_out
+.model tester_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+.model tester_register d_dff
+.model tester_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+.control
+save v(vdd) i(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+save v(inip) v(inin) v(inqp) v(inqn) v(outip) v(outin) v(outqp) v(outqn)
+tran 2n 23.6u 0 5n uic
+
+* report the search
+meas tran done_at when v(done)=0.9 rise=1
+* stop if done rose after the first strobe
+if done_at > 8.93e-6
+  echo "done rose after the first strobe, so the code read is void"
+  quit 1
+end
+meas tran vsup find v(vdd) at=23u
+meas tran c0 find v(trim0) at=23u
+meas tran c1 find v(trim1) at=23u
+meas tran c2 find v(trim2) at=23u
+meas tran c3 find v(trim3) at=23u
+meas tran c4 find v(trim4) at=23u
+let half = vsup / 2
+let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
+echo "code = $&code"
+
+* supply current in normal operation
+meas tran idd avg i(vdd) from=13.5u to=23.5u
+let idd_ma = -1000 * idd
+echo "idd_ma = $&idd_ma"
+
+* hand the windows to the measurement
+echo "tone_hz = 2e6"
+echo "plus_from = 13.5e-6"
+echo "plus_to = 16.5e-6"
+echo "minus_from = 20.5e-6"
+echo "minus_to = 23.5e-6"
+let xi = v(inip) - v(inin)
+let xq = v(inqp) - v(inqn)
+let yi = v(outip) - v(outin)
+let yq = v(outqp) - v(outqn)
+write system.raw xi xq yi yq
+.endc
+.end

@@ -1,0 +1,48 @@
+* robiq replica
+.subckt replica vref1p vref1n vref2p vref2n outp outn rst preset b0 b1 b2 b3 b4
++ vcm ibias vdd vss
+
+* integrator amplifier
+XOA sp sn outp outn vcm ibias vdd vss opamp
+
+* charging resistors
+* 57.7 kohm and the taps' own 3.7 kohm set R_ref C to 481 ns at 32.5 C0, set from
+* the ramp crossing in the replica bench at tt
+XRRN vref1n sn vss sky130_fd_pr__res_high_po w=1.41 l=255.8
+XRRP vref1p sp vss sky130_fd_pr__res_high_po w=1.41 l=255.8
+
+* replica banks
+XBN sn platep b0 b1 b2 b3 b4 vss cap_bank
+XBP sp platen b0 b1 b2 b3 b4 vss cap_bank
+
+* preset inverse
+XMIP presetb preset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN presetb preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset to unity feedback
+* The amplifier holds its inputs at vcm plus its offset, which the banks then store.
+XMRP outp rst sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN outn rst sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output switches, open during preset
+* About 300 ohm over 0.23 to 1.07 V, a zero far above the 2 MHz band
+XMOPN outp presetb platep vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMOPP outp preset platep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMONN outn presetb platen vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMONP outn preset platen vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* preset to -V_ref2
+* The lower tap sits at 0.14 vdd, so an NMOS alone conducts there. The upper tap
+* at 0.66 vdd leaves an NMOS about 0.55 V of drive at 1.62 V, so it takes a
+* transmission gate.
+XMPL platep preset vref2n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMPHN platen preset vref2p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMPHP platen presetb vref2p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* node wires
+CWSP sp vss 20f
+CWSN sn vss 20f
+CWPLP platep vss 20f
+CWPLN platen vss 20f
+CWPB presetb vss 5f
+.ends replica

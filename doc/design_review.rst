@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in
+it. They worked concrete cases by hand and with small numpy models. A second
+review of the plan added two more cases. The table keeps every case that held,
+its severity, the fix, and the test or run that covers it now. Where the run
+is not built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With Q at +90 degrees the input is e^(-jwt), and (V_I + jV_Q) of the
+       output holds only the mirror. Image rejection of a matched filter
+       then reads near 300 dB, and a section with the wrong R_IF sign still
+       looks perfect.
+     - serious
+     - The direct response to a -f input is conj((Y_I - jY_Q)/(X_I - jX_Q)).
+       The gain of each run is the rms of the complex output over the rms
+       of the complex input, so the image gain counts the direct response
+       and the mirror together.
+     - ``tests/test_response.py`` on analytic first-order complex poles
+       (12.3 dB for a pole at +2 MHz with sigma 1 MHz, +11.4 dB and
+       -11.4 dB for section B1 and its mirror, unity passband gain, 48.2 dB
+       for the ideal cascade).
+   * - 2
+     - With the cascade in the order B1, B2, A1, A2 the later sections'
+       noise is not suppressed, and the noise row fails at the slow corner
+       at 85 C.
+     - serious
+     - Cascade order A2, A1, B2, B1, and a budget that sums every section
+       and every op-amp.
+     - The noise bench at every corner at 85 C prints each section's share
+       of the output noise.
+   * - 3
+     - At slow with res and cap high, rounding and the replica's offsets
+       push the search one code low. With V_ref1 = 0.1 vdd each millivolt
+       of replica offset moves the ramp slope by 0.62 %.
+     - serious
+     - V_ref1 = 0.25 vdd and V_ref2 = 0.52 vdd from one ladder, so a
+       millivolt moves the slope by 0.25 %.
+     - trim_ac prints fc_mhz and the code in every mismatch sample of the
+       image rejection row.
+   * - 4
+     - The standard pfet_01v8 input pair has no headroom at ss, 1.62 V and
+       -40 C with the inputs at vcm.
+     - serious
+     - pfet_01v8_lvt input pairs in the op-amp and the comparator, with the
+       n-well on the common source.
+     - The loop bench prints vds minus vdsat of each input and tail device.
+   * - 5
+     - The replica preset puts each output at vcm -/+ 0.42 V at slow, past
+       the swing budget, and an NMOS switch to the upper tap has 0.55 V of
+       drive.
+     - minor
+     - Swing budget of +/-0.45 V per side. The upper preset switch is a
+       transmission gate.
+     - The replica bench logs the preset level against the taps.
+   * - 6
+     - A code found at 27 C moves fc by about 3 % at -40 C or 85 C, because
+       res_high_po drifts and the MIM does not.
+     - minor
+     - Each corner is judged with the code found there. The datasheet
+       states the drift.
+     - The trim make target, not built yet.
+   * - 7
+     - The replica op-amp drives the ladder taps during preset, so its
+       offset times its gain moves the preset level by up to 0.45 V.
+     - serious
+     - Transmission gates disconnect the op-amp outputs from the banks
+       during preset. The op-amp sits in unity feedback meanwhile, and the
+       banks' output plates charge from the taps alone.
+     - The replica bench prints preset_error_mv in a mismatch run.
+   * - 8
+     - At 1.62 V with the inputs near vdd at power-up, every op-amp output
+       goes to vdd and the resistor network then holds the virtual grounds
+       too high for the input pairs. A CMFB on the first-stage loads can't
+       pull the outputs back.
+     - serious
+     - The CMFB controls the output-stage PMOS loads, so it can turn them
+       off and let the outputs fall.
+     - The startup bench releases the inputs from vdd at every corner and
+       prints startup_error_mv.

@@ -1,0 +1,87 @@
+"""Figures from a bench's raw files"""
+
+import math
+import os
+import sys
+
+from . import noise, response, tones
+from .errors import MeasurementError
+from .rawfile import find_plot, read_raw
+
+DECK_LOG = "run.log"
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    if not os.path.isdir(folder):
+        raise MeasurementError("run folder %s is missing" % folder)
+    return folder
+
+
+def read_plot(folder, file_name, *names):
+    path = os.path.join(folder, file_name)
+    print("reading %s" % path)
+    return find_plot(read_raw(path), *names)
+
+
+def read_run(folder, file_name):
+    plot = read_plot(folder, file_name, "xi", "xq", "yi", "yq")
+    return response.QuadratureRun.from_plot(plot, file_name)
+
+
+def trim_ac(folder):
+    minus90 = read_run(folder, "ac_minus90.raw")
+    plus90 = read_run(folder, "ac_plus90.raw")
+    return response.trim_ac_figures(minus90, plus90)
+
+
+def noise_bench(folder):
+    spectrum = read_plot(folder, "noise.raw", "onoise_spectrum")
+    minus90 = read_run(folder, "ac_minus90.raw")
+    minus90.check_input(+1)
+    gain = abs(response.positive_response(minus90))
+    figures = {"vn_uvrms": noise.input_referred_uvrms(spectrum.real(spectrum.names[0]), spectrum.real("onoise_spectrum"),
+                                                       minus90.frequency, gain)}
+    for section, share in noise.section_shares(spectrum).items():
+        figures["share_%s_pct" % section.lstrip("x")] = share
+    return figures
+
+
+def system(folder):
+    log_path = os.path.join(folder, DECK_LOG)
+    print("reading the window times from %s" % log_path)
+    if not os.path.isfile(log_path):
+        raise MeasurementError("%s is missing" % log_path)
+    with open(log_path, errors="replace") as stream:
+        windows = tones.read_windows(stream.read(), log_path)
+    plot = read_plot(folder, "system.raw", "xi", "xq", "yi", "yq")
+    time = plot.real(plot.names[0])
+    return tones.system_figures(time, plot.real("xi"), plot.real("xq"), plot.real("yi"), plot.real("yq"), windows)
+
+
+BENCHES = {"trim_ac": trim_ac, "noise": noise_bench, "system": system}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print("usage: python3 -m robiq.post {%s}" % ",".join(BENCHES), file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments[0]](run_folder())
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError("figure %s is not finite" % name)
+    except MeasurementError as error:
+        print("robiq.post %s failed: %s" % (arguments[0], error), file=sys.stderr)
+        return 1
+
+    # print the figures last, once all are known
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

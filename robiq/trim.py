@@ -1,0 +1,249 @@
+"""Trim procedure around the transistor macro"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import post
+from .errors import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+INSTANCE_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)\b")
+CODE_LINE = re.compile(r"^code\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+# Lines that void a run, as in any ngspice deck
+FATAL = re.compile(r"error|fatal|abort|not available|no such vector|can not be reused|mismatched xspice", re.IGNORECASE)
+
+SEARCH_STOP = "7.6u"
+SEARCH_READ = "7.5u"
+SWEEP = "dec 200 100k 10meg"
+NOISE_SWEEP = "lin 201 1meg 3meg"
+
+
+def project_text(path, seen=None):
+    """Return a project file with its project includes inlined and $ROOT set."""
+    seen = set() if seen is None else seen
+    path = Path(str(path).replace("$ROOT", str(ROOT)))
+    if path in seen:
+        raise MeasurementError("%s includes itself" % path)
+    seen.add(path)
+    if not path.is_file():
+        raise MeasurementError("%s is missing" % path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and match.group(1).startswith("$ROOT"):
+            lines.append("* from %s" % match.group(1))
+            lines.append(project_text(match.group(1), seen))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def standard_cells(text):
+    """Return the kit's standard-cell netlists that the text instantiates."""
+    wanted = set(INSTANCE_CELL.findall(text))
+    if not wanted:
+        return ""
+    if not STANDARD_CELLS.is_file():
+        raise MeasurementError("%s is missing" % STANDARD_CELLS)
+    blocks, current, name = [], [], None
+    for line in STANDARD_CELLS.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == [".subckt"] and len(fields) > 1:
+            name, current = fields[1], []
+        if name is not None:
+            current.append(line)
+        if fields[:1] == [".ends"] and name is not None:
+            if name in wanted:
+                blocks.append("\n".join(current))
+                wanted.discard(name)
+            name = None
+    if wanted:
+        raise MeasurementError("the kit has no netlist for %s" % ", ".join(sorted(wanted)))
+    return "\n".join(blocks)
+
+
+def environment_file(variable):
+    value = os.environ.get(variable)
+    if not value or not os.path.isfile(value):
+        raise MeasurementError("%s does not name a file (run this under signoff)" % variable)
+    return value
+
+
+def deck(title, body, control):
+    """Return a whole deck: corner header, signed-off cells, macro and bench."""
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
+    macro = project_text(ROOT / "benches" / "dut.sp")
+    bench = "\n".join((macro, body))
+    return "\n".join((
+        title,
+        ".include %s" % header,
+        ".include %s" % netlist,
+        standard_cells(bench),
+        bench,
+        ".control",
+        control.strip(),
+        ".endc",
+        ".end",
+        "",
+    ))
+
+
+def run_deck(folder, name, text):
+    """Run one deck in ngspice and return its log."""
+    path = Path(folder) / ("%s.sp" % name)
+    log = Path(folder) / ("%s.log" % name)
+    path.write_text(text)
+    print("running %s" % path.name, flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise MeasurementError("ngspice exited with %d on %s, see %s" % (result.returncode, path.name, log))
+    for line in output.splitlines():
+        if FATAL.search(line):
+            raise MeasurementError("%s: %s (see %s)" % (path.name, line.strip(), log))
+    return output
+
+
+def supply_and_inputs(q_phase):
+    """Return the supply, reference and quadrature sources, Q at q_phase degrees."""
+    return "\n".join((
+        "* supply and reference",
+        "VDD vdd 0 {vdd}",
+        "IREF 0 iref 10u",
+        "VCMB cmb 0 {0.4*vdd}",
+        "",
+        "* quadrature input, 25 mV peak a side",
+        "VIP srcip cmb dc 0 ac 0.025 0",
+        "VIN srcin cmb dc 0 ac 0.025 180",
+        "VQP srcqp cmb dc 0 ac 0.025 %g" % q_phase,
+        "VQN srcqn cmb dc 0 ac 0.025 %g" % (q_phase + 180),
+    ))
+
+
+def tester(code, searching):
+    """Return the tester's sources: a search from reset, or idle on a code."""
+    if searching:
+        lines = [
+            "* tester runs the search",
+            "VCLK sclk 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)",
+            "VRST srst 0 pwl(0 0 200n 0 201n {vdd})",
+            "VTEST stest 0 pwl(0 0 300n 0 301n {vdd})",
+        ]
+    else:
+        lines = [
+            "* tester idle, code forced",
+            "VCLK sclk 0 0",
+            "VRST srst 0 0",
+            "VTEST stest 0 0",
+        ]
+    for bit in range(5):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append("VT%d st%d 0 %s" % (bit, bit, level))
+    return "\n".join(lines)
+
+
+def search(folder):
+    """Run the search in a transient and return the code it lands on."""
+    control = """
+save v(vdd) v(done) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
+tran 1n {stop}
+meas tran done_at when v(done)=0.9 rise=1
+meas tran vsup find v(vdd) at={read}
+meas tran c0 find v(xdut.code0) at={read}
+meas tran c1 find v(xdut.code1) at={read}
+meas tran c2 find v(xdut.code2) at={read}
+meas tran c3 find v(xdut.code3) at={read}
+meas tran c4 find v(xdut.code4) at={read}
+let half = vsup / 2
+let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
+echo "code = $&code"
+""".format(stop=SEARCH_STOP, read=SEARCH_READ)
+    body = "\n\n".join((supply_and_inputs(-90), tester(16, True)))
+    output = run_deck(folder, "search", deck("robiq trim search", body, control))
+    found = CODE_LINE.findall(output)
+    if len(found) != 1:
+        raise MeasurementError("the search printed %d codes" % len(found))
+    code = float(found[0])
+    if code != int(code) or not 0 <= code <= 31:
+        raise MeasurementError("the search gave %s, not a code" % found[0])
+    print("search landed on code %d" % code, flush=True)
+    return int(code)
+
+
+def quadrature_ac(folder, code, q_phase, raw_name, sweep=SWEEP):
+    """Run one AC analysis at a code with Q at q_phase and write its phasors."""
+    control = """
+save v(inip) v(inin) v(inqp) v(inqn) v(outip) v(outin) v(outqp) v(outqn)
+ac {sweep}
+let xi = v(inip) - v(inin)
+let xq = v(inqp) - v(inqn)
+let yi = v(outip) - v(outin)
+let yq = v(outqp) - v(outqn)
+write {raw} xi xq yi yq
+""".format(sweep=sweep, raw=raw_name)
+    body = "\n\n".join((supply_and_inputs(q_phase), tester(code, False)))
+    run_deck(folder, raw_name.split(".")[0], deck("robiq quadrature AC", body, control))
+
+
+def output_noise(folder, code):
+    """Run .noise of channel I at a code with each device's share."""
+    control = """
+noise v(outip,outin) vip {sweep} 1
+setplot previous
+write noise.raw
+""".format(sweep=NOISE_SWEEP)
+    body = "\n\n".join((supply_and_inputs(-90), tester(code, False)))
+    run_deck(folder, "noise", deck("robiq output noise", body, control))
+
+
+def trim_ac(folder):
+    code = search(folder)
+    quadrature_ac(folder, code, -90, "ac_minus90.raw")
+    quadrature_ac(folder, code, 90, "ac_plus90.raw")
+    figures = post.trim_ac(folder)
+    figures["code"] = code
+    return figures
+
+
+def noise_bench(folder):
+    code = search(folder)
+    output_noise(folder, code)
+    quadrature_ac(folder, code, -90, "ac_minus90.raw", NOISE_SWEEP)
+    figures = post.noise_bench(folder)
+    figures["code"] = code
+    return figures
+
+
+BENCHES = {"trim_ac": trim_ac, "noise": noise_bench}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print("usage: python3 -m robiq.trim {%s}" % ",".join(BENCHES), file=sys.stderr)
+        return 2
+    try:
+        folder = post.run_folder()
+        figures = BENCHES[arguments[0]](folder)
+    except MeasurementError as error:
+        print("robiq.trim %s failed: %s" % (arguments[0], error), file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print("robiq.trim %s failed: figure %s is not finite" % (arguments[0], name), file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
