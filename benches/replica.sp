@@ -19,8 +19,9 @@ RB7 vdd ib7 80k
 RB8 vdd ib8 80k
 
 * one step of the search at code 10000
-* Reset and preset for 4 clocks, then 16 clocks of ramp.
-VRST srst 0 pulse({vdd} 0 250n 1n 1n 1u 2u)
+* Reset and preset for 4 clocks, then a ramp of 3 us, longer than the
+* search's 16 clocks, so that the crossing shows at every corner.
+VRST srst 0 pulse({vdd} 0 250n 1n 1n 3u 4u)
 RRST srst rst 100
 RPRE srst preset 100
 VB0 b0 0 0
@@ -35,7 +36,7 @@ XCMP rampp rampn vss cmp cmpb vdd vss comparator
 
 .control
 save v(vdd) v(rampp) v(rampn) v(vref2p) v(vref2n) v(xdut.platep) v(xdut.platen)
-tran 1n 1.4u
+tran 1n 3u
 
 * preset level against the taps
 meas tran plate_p find v(xdut.platep) at=245n
@@ -46,8 +47,7 @@ let preset_error_mv = 1000 * abs((plate_n - plate_p) - (tap_p - tap_n))
 echo "preset_error_mv = $&preset_error_mv"
 
 * zero crossing of the ramp
-* At the target R_ref C the crossing falls 984.6 ns after release, where
-* 32 units are half a unit short of the target.
+* The search keeps a bit where the crossing comes before 16 clocks (1000 ns).
 let ramp = v(rampp) - v(rampn)
 meas tran cross_at when ramp=0 rise=1 td=260n
 let cross_ns = 1e9 * (cross_at - 251n)

@@ -6,10 +6,11 @@
 XOA sp sn outp outn vcm ibias vdd vss opamp
 
 * charging resistors
-* 57.7 kohm and the taps' own 3.7 kohm set R_ref C to 481 ns at 32.5 C0, set from
-* the ramp crossing in the replica bench at tt
-XRRN vref1n sn vss sky130_fd_pr__res_high_po w=1.41 l=255.8
-XRRP vref1p sp vss sky130_fd_pr__res_high_po w=1.41 l=255.8
+* 59.4 kohm puts the search threshold at 31.6 units at tt, half a unit above
+* the 31.1 units that centre the filter at 2 MHz, so truncation rounds.
+* Both figures come from transistor runs at tt (replica ramp and filter AC).
+XRRN vref1n sn vss sky130_fd_pr__res_high_po w=1.41 l=256.9
+XRRP vref1p sp vss sky130_fd_pr__res_high_po w=1.41 l=256.9
 
 * replica banks
 XBN sn platep b0 b1 b2 b3 b4 vss cap_bank
