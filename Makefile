@@ -5,7 +5,7 @@ CONFIG := signoff/robiq.toml
 
 include mk/rtl.mk
 
-.PHONY: all test signoff check system clean
+.PHONY: all test signoff check system plots clean
 
 all: build/rtl/trim_sar.vvp
 
@@ -23,6 +23,12 @@ check: test signoff
 # Run the whole macro at typical
 system: all
 	signoff sim $(CONFIG) system --corner tt
+
+# Plot the trimmed response at typical
+plots: all
+	signoff sim $(CONFIG) trim_ac --corner tt --samples 0 --out build/plots
+	$(PYTHON) -m robiq.plots build/plots/spec/trim_ac/tt doc/response_tt.png \
+		"trim_ac at tt, schematic netlist"
 
 clean:
 	rm -rf build

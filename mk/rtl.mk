@@ -14,7 +14,12 @@ build/rtl/trim_sar_tb.vvp: $(RTL_SOURCES) tests/rtl/trim_sar_tb.sv
 	@echo "iverilog: $@"
 	iverilog -g2012 -Wall -o $@ -s trim_sar_tb $(RTL_SOURCES) tests/rtl/trim_sar_tb.sv
 
-# Run the bench, failing on any failed check
-.PHONY: rtl-test
-rtl-test: build/rtl/trim_sar_tb.vvp
+# Run the bench, printing its failure count
+.PHONY: rtl-bench rtl-test
+rtl-bench: build/rtl/trim_sar_tb.vvp
 	vvp -n build/rtl/trim_sar_tb.vvp
+
+# Fail on any failed check
+rtl-test: build/rtl/trim_sar_tb.vvp
+	vvp -n build/rtl/trim_sar_tb.vvp | tee build/rtl/trim_sar_tb.log
+	grep -qx "failures = 0" build/rtl/trim_sar_tb.log

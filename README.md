@@ -1,0 +1,118 @@
+# robiq
+
+robiq is a hard macro for the low-IF receiver of a 2.4 GHz sensor radio on SKY130. It is a fourth-order Butterworth active-RC complex bandpass filter, centred at 2 MHz with a 2 MHz bandwidth, and its main figure is the rejection of the image at -2 MHz. It runs from 1.62 to 1.98 V over -40 to 85 C. A replica of the filter's RC product is trimmed by successive approximation against a 16 MHz bench clock, and the code that the search finds is then forced on static trim pins.
+
+## Design
+
+The filter is the Butterworth lowpass with a 1 MHz corner, shifted by 2 MHz. Four first-order complex sections (A2, A1, B2, B1 in cascade order) each hold an I and a Q lossy integrator, cross-coupled through R_IF. Every integrator is a fully differential two-stage Miller op-amp with a 5-bit capacitor bank in feedback. A copy of the op-amp and two copies of the bank form the replica, which ramps from a preset of -V_ref2 with a charging current V_ref1/R_ref for 16 clock periods. A StrongARM comparator decides the sign of the ramp, and the search logic keeps or clears each bit of the code on that decision.
+
+```
+            inip/inin  inqp/inqn                       outip/outin  outqp/outqn
+                 |         |                                ^           ^
+                 v         v                                |           |
+              +------+  +------+  +------+  +------+        |           |
+              |  A2  |->|  A1  |->|  B2  |->|  B1  |--------+-----------+
+              +------+  +------+  +------+  +------+
+                 ^  I and Q integrators, cross-coupled through R_IF
+                 |
+   trim[4:0] ----+---------------- code, static in normal operation
+
+   iref --> bias --> nine op-amp bias currents, vcm, V_ref1 and V_ref2 taps
+                       |
+                       v
+   clk, rst_n, test -> trim_sar --> code[4:0] --> replica --> comparator
+                         ^   |                                    |
+                         |   +--> sdo, done                       |
+                         +----------------- cmp -------------------+
+```
+
+| Block | File | Function |
+|---|---|---|
+| opamp | `cells/opamp.spice` | Two-stage Miller op-amp, pfet_01v8_lvt input pair, resistive-sense CMFB on the output PMOS loads |
+| cap_bank | `cells/cap_bank.spice` | 16 fixed units of 250 fF and binary units 1 to 16, switched by nfet_01v8_lvt on the virtual-ground side |
+| replica | `cells/replica.spice` | Replica integrator with R_ref, two banks, the preset to -V_ref2 and output switches that open during preset |
+| comparator | `cells/comparator.spice` | PMOS-input StrongARM with an SR latch |
+| bias | `cells/bias.spice` | Mirror tree from iref and the res_high_po ladder for vcm = 0.4 vdd, V_ref1 = 0.25 vdd and V_ref2 = 0.52 vdd |
+| section | `cells/section.spice` | One complex section, with its resistor lengths as parameters |
+| filter | `cells/filter.spice` | The four sections in cascade |
+| trim_sar | `rtl/trim_sar.sv` | Search from 10000, then shift the code out on sdo, MSB first, with done |
+| trim_logic | `cells/trim_logic.spice` | trim_sar in ngspice through d_cosim and Icarus, buffered by sky130_fd_sc_hd cells |
+| robiq | `cells/robiq.spice` | The macro |
+
+The trim logic runs in Icarus as a stand-in until it is taken through the standard-cell flow.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| inip, inin, inqp, inqn | input | I and Q differential inputs at vcm, 50 mV peak differential nominal |
+| outip, outin, outqp, outqn | output | I and Q differential outputs |
+| trim0 to trim4 | input | Static trim code for the filter |
+| test | input | High runs the search |
+| clk | input | 16 MHz bench clock |
+| rst_n | input | Asynchronous reset of the logic, active low |
+| sdo | output | The code found, MSB first, one bit per clock from the edge that raises done |
+| done | output | High once the search has finished |
+| iref | input | 10 uA reference current into the pin |
+| vcm | output | Common-mode reference, 0.4 vdd |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Trim sequence
+
+Hold rst_n low while the supply comes up, then release it and raise test. Each bit takes 22 clock periods (4 of reset and preset, 16 of ramp, 2 to decide), so done rises 110 periods after the first clock edge with test high. Bit 4 of the code appears on sdo on the same edge, and bits 3 to 0 follow on the next four rising edges. Read each bit in the middle of its period, drive the code on trim0 to trim4, and lower test. The code holds at the temperature where it was found.
+
+## Results
+
+Each figure comes from a bench of `signoff/robiq.toml` on the schematic netlist, with the code that the search found at that corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). The noise row runs at 85 C.
+
+RESULTS_TABLE
+
+![Trimmed response at tt](doc/response_tt.png)
+
+The plot is made by `make plots` (`robiq/plots.py`) from the trim_ac bench at tt on the schematic netlist.
+
+Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+
+## Getting started
+
+You need these tools on the PATH:
+
+- `signoff`, the project's sign-off command. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice 45 with XSPICE and the Icarus d_cosim library, and Icarus Verilog 13.
+- The SKY130 kit under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd).
+- Python 3.11 with the packages of `requirements.txt`, and matplotlib for `make plots`.
+
+Run the whole macro at typical, from power-up through the search to the tones, which prints the code and the image rejection:
+
+```
+make system
+```
+
+Run the logic bench, the measurement tests and the whole sign-off, as CI does:
+
+```
+make check
+```
+
+`.ci/run` installs what CI needs and runs `make check`.
+
+## Benches and measurement
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| system | The macro from a supply ramp: search, code read from sdo by the bench's tester, code forced, then quadrature tones at +2 and -2 MHz | irr_db, idd_ma, code |
+| trim_ac | Search, then AC with Q at -90 and +90 degrees on the code found | fc_mhz, bw_mhz, irr_db, code |
+| noise | Search, then .noise of channel I divided by the complex gain of a quadrature AC run | vn_uvrms, each section's share |
+| offset | The filter at code 10000 with its inputs at vcm | offset_i_mv, offset_q_mv |
+| loop | One op-amp in an A2 integrator, loops broken by Tian's method | pm_diff_deg, pm_cm_deg, saturation margins |
+| startup | Inputs held at vdd during the supply ramp, then released to vcm | startup_error_mv |
+| replica | One search step of the replica at code 10000 | preset_error_mv, cross_ns |
+| comparator | Decisions on 1 mV and 10 mV steps | decisions_wrong, decide_ns |
+| logic | The Icarus bench of trim_sar around a model of the replica | failures |
+
+The trimmed benches are command benches of the trim procedure (`robiq/trim.py`). Icarus runs once in an ngspice process, so the search, each AC run and the noise run are separate ngspice runs of one bench. The package `robiq` reads ngspice raw files and forms the complex response. H(+f) comes from the run with Q at -90 degrees. The run with Q at +90 degrees holds the direct response to -f and the mirror that I/Q mismatch makes. The gain of either run is the rms of the complex output over the rms of the complex input, and image rejection is the ratio of the two gains at 2 MHz. The system bench takes the same two gains from the transient by complex demodulation of V_I + jV_Q.
+
+## Documents
+
+- `doc/design_review.rst` keeps the cases found in review of the plan, with the test or run that covers each.
+- `doc/failures.md` keeps each design failure met, with its cause and fix.
