@@ -7,8 +7,8 @@ XMCP clkb clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd
 XMCN clkb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail switch, on while clk is high
-* Narrow so that the pair integrates in moderate inversion, where its gain hides the latch's mismatch
-XMT tail clkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Sized for a decision within 14 ns at slow, where the pair has little headroom
+XMT tail clkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair, n-well on the common source
 * 100 um2 each holds the pair's own offset to 1.5 mV sigma (10.9 mV um per device)
@@ -16,9 +16,10 @@ XMIP pdrain inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=14.5 as
 XMIN qdrain inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * cross-coupled PMOS
-* Their mismatch reaches the input divided only by the pair's gain of about 2, so they are long.
-XMLP xout yout pdrain vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLN yout xout qdrain vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Their mismatch reaches the input divided by the pair's integration gain.
+* W=8 conducts at a lower drain level than W=4 and gave less offset, while L=1 gave more.
+XMLP xout yout pdrain vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLN yout xout qdrain vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cross-coupled NMOS
 XMNP xout yout vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,6 +49,14 @@ XMRP1 outn outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 XMRP2 outn xbar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN1 outn outp outn_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRN2 outn_mid xbar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* integration capacitors, about 200 fF each
+* The tail's rise couples into the pair drains through the drain-to-well junctions
+* and lifts them with no differential signal. These capacitors dilute that lift, so
+* the pair's own current charges the drains to the latch threshold in weak inversion.
+* This raises the gain before regeneration, which hides the latch's mismatch.
+XCIP pdrain vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCIQ qdrain vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * wire loads
 CWCLKB clkb vss 3f

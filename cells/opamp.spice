@@ -16,45 +16,61 @@ xcmfb outp outn vcm vcmfb ibias vdd vss opamp_cmfb
 * three 4 um fingers for the 10 uA from the ibias pin
 XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* tail, 16 times the diode for 160 uA
-* W/L = 384 keeps vdsat near 0.1 V, inside the 0.25 V left at slow
-XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=192 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
+* tail, 30 times the diode for 300 uA
+* W/L = 720 keeps vdsat near 0.1 V, inside the 0.25 V left at slow
+XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=90 ad=52.2 as=53.36 pd=386.1 ps=394.7
 
-* NMOS cascode bias
-* A copy of the bias current into a diode above 32 kohm, so the gates sit one
-* load-like gate voltage above 0.3 V
-XMBC ncas ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMD ncas ncas nfoot vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRNF nfoot vss vss sky130_fd_pr__res_high_po w=1.41 l=137.9
+* load sink bias
+* 14 uA into a ninth-scale copy of one sink, with three of the sink's resistor
+* units in series, sets the sink gates at the sinks' own current density
+XMNB nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16.8 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94
+XMNR nbias nbias nrep vss sky130_fd_pr__nfet_01v8 L=2 W=11.2 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+XRNR1 nrep nrep1 vss sky130_fd_pr__res_high_po w=1.41 l=30.36
+XRNR2 nrep1 nrep2 vss sky130_fd_pr__res_high_po w=1.41 l=30.36
+XRNR3 nrep2 vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
 
 * PMOS cascode bias
-* A divider at 0.26 vdd keeps the pair and its cascodes saturated at every
+* A divider at 0.21 vdd keeps the pair and its cascodes saturated at every
 * corner, because both limits move with vcm = 0.4 vdd. 10 uA at 1.8 V.
-XRPT vdd pcas vss sky130_fd_pr__res_high_po w=1.41 l=577.9
-XRPB pcas vss vss sky130_fd_pr__res_high_po w=1.41 l=202.3
+XRPT vdd pcas vss sky130_fd_pr__res_high_po w=1.41 l=617.1
+XRPB pcas vss vss sky130_fd_pr__res_high_po w=1.41 l=163.1
 
 * input pair
 * Low-threshold devices with the n-well on the tail, because the inputs sit at
 * 0.4 vdd. The kit gives them 10.9 mV um of threshold mismatch, so 384 um^2
-* each keeps the pair near 0.8 mV of offset sigma.
-XM1 pairn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=384 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
-XM2 pairp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=384 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
+* each keeps the pair near 0.8 mV of offset sigma. L = 0.5 at that area takes
+* the pair toward weak inversion, for the gm that sets the noise.
+XM1 pairn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=768 nf=64 ad=111.4 as=114.8 pd=786.6 ps=811.1
+XM2 pairp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=768 nf=64 ad=111.4 as=114.8 pd=786.6 ps=811.1
 
 * pair cascodes
-* Low-threshold, in the pair's n-well. W = 96 keeps vdsat low enough for the
-* fast corner, where the pair and its cascode share 0.5 V.
-XM1C firstn pcas pairn tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-XM2C firstp pcas pairp tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+* Low-threshold, in the pair's n-well. W = 576 keeps vdsat low enough for the
+* fast corner, where the pair and its cascode share 0.3 V. L = 1 holds the
+* loaded gain above 60 dB at fast, where the short pair's output resistance
+* is lowest.
+XM1C firstn pcas pairn tail sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
+XM2C firstp pcas pairp tail sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
 
 * first-stage loads
-* Gates on the resistor mid-point, a diode for common mode only. 96 um^2 each
-* for offset, L = 2 for a lower gm than the pair.
-XM3 loadn loadgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-XM4 loadp loadgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* Gates on the resistor mid-point, a diode for common mode only. They carry
+* the 24 uA that the sinks leave of the pair current and mirror it into the
+* second stage. Their current noise is the largest after the pair's, so they
+* carry as little as the sinks' spread allows.
+XM3 firstn loadgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+XM4 firstp loadgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
 
-* load cascodes
-XM3C firstn ncas loadn vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XM4C firstp ncas loadp vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* load sinks
+* 120 uA each with 0.3 V across three parallel 7.3 kohm resistors. The
+* degeneration leaves the resistors' thermal noise, near 4kT/R, well under
+* that of an undegenerated transistor at this current.
+XM3S firstn nbias sinkn vss sky130_fd_pr__nfet_01v8 L=2 W=100.8 nf=24 ad=14.62 as=15.83 pd=107.8 ps=116.7
+XM4S firstp nbias sinkp vss sky130_fd_pr__nfet_01v8 L=2 W=100.8 nf=24 ad=14.62 as=15.83 pd=107.8 ps=116.7
+XRS3A sinkn vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
+XRS3B sinkn vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
+XRS3C sinkn vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
+XRS4A sinkp vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
+XRS4B sinkp vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
+XRS4C sinkp vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
 
 * first-stage common-mode sense
 * 500 kohm each, since they set the first-stage gain. Narrow poly keeps them
@@ -66,11 +82,11 @@ XCF1 loadgate firstn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * second stage
-* Sized for three times the load current at the load's gate voltage, so the
-* mirror action sets 225 uA. L = 1 against L = 2 in the loads moves the ratio
-* by under 5% over the corners.
-XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8 L=1 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8 L=1 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+* Sized for nine times the load current at the load's gate voltage, so the
+* mirror action sets near 210 uA. W = 200 keeps the gate voltage low enough
+* for the pair's cascodes at fast.
+XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8 L=1 W=200 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
+XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8 L=1 W=200 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
 
 * output loads, set by the common-mode loop
 * Six times the loop's diode. L = 0.3 keeps the gate capacitance on vcmfb low.
@@ -78,22 +94,24 @@ XM7 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 p
 XM7B outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * Miller compensation
-* 1.2 pF with 1.3 kohm in series gives 58 deg or more at every corner in the
-* A2 integrator, where the 8 pF bank and the pair's 1.1 pF gate load the outputs
-XCC1 firstn zerop sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XRZ1 zerop outp vss sky130_fd_pr__res_high_po w=1.41 l=4.5
-XCC2 firstp zeron sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-XRZ2 zeron outn vss sky130_fd_pr__res_high_po w=1.41 l=4.5
+* 2.4 pF with 0.78 kohm in series gives 48 deg or more at every corner in the
+* A2 integrator, where the 8 pF bank and the pair's gate load the outputs.
+* The capacitor follows the pair's gm, so the integrator's GBW stays near
+* 130 MHz at typical.
+XCC1 firstn zerop sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XRZ1 zerop outp vss sky130_fd_pr__res_high_po w=1.41 l=2.2
+XCC2 firstp zeron sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+XRZ2 zeron outn vss sky130_fd_pr__res_high_po w=1.41 l=2.2
 
 * node wires
 CWTAIL tail vss 15f
 CWPN pairn vss 5f
 CWPP pairp vss 5f
-CWLN loadn vss 3f
-CWLP loadp vss 3f
 CWPCAS pcas vss 5f
-CWNFOOT nfoot vss 3f
-CWNCAS ncas vss 5f
+CWNBIAS nbias vss 5f
+CWNREP nrep vss 3f
+CWSINKN sinkn vss 3f
+CWSINKP sinkp vss 3f
 CWFN firstn vss 8f
 CWFP firstp vss 8f
 CWLG loadgate vss 5f
