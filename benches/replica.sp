@@ -35,20 +35,24 @@ XDUT vref1p vref1n vref2p vref2n rampp rampn rst preset b0 b1 b2 b3 b4 vcm ib9 v
 XCMP rampp rampn vss cmp cmpb vdd vss comparator
 
 .control
-save v(vdd) v(rampp) v(rampn) v(vref2p) v(vref2n) v(xdut.platep) v(xdut.platen)
+save v(vdd) v(rampp) v(rampn) v(vref2p) v(vref2n)
 tran 1n 3u
 
-* preset level against the taps
-meas tran plate_p find v(xdut.platep) at=245n
-meas tran plate_n find v(xdut.platen) at=245n
+* ramp start against -V_ref2
+* The ramp is read 50 ns and 150 ns after release and extended back to the
+* release, so the figure holds the op-amp's offset, the switches' charge and
+* any pull of the op-amp on the taps, but not the first edge's settling.
+let ramp = v(rampp) - v(rampn)
+meas tran ramp_early find ramp at=301n
+meas tran ramp_late find ramp at=401n
 meas tran tap_p find v(vref2p) at=245n
 meas tran tap_n find v(vref2n) at=245n
-let preset_error_mv = 1000 * abs((plate_n - plate_p) - (tap_p - tap_n))
+let ramp_start = ramp_early - (ramp_late - ramp_early) / 2
+let preset_error_mv = 1000 * abs(ramp_start + (tap_p - tap_n))
 echo "preset_error_mv = $&preset_error_mv"
 
 * zero crossing of the ramp
 * The search keeps a bit where the crossing comes before 16 clocks (1000 ns).
-let ramp = v(rampp) - v(rampn)
 meas tran cross_at when ramp=0 rise=1 td=260n
 let cross_ns = 1e9 * (cross_at - 251n)
 echo "cross_ns = $&cross_ns"

@@ -62,7 +62,8 @@ is not built yet, the case stands in ``signoff/pending``.
      - minor
      - Swing budget of +/-0.45 V per side. The upper preset switch is a
        transmission gate.
-     - The replica bench logs the preset level against the taps.
+     - The replica bench prints the ramp's start against -V_ref2
+       (preset_error_mv) and the ramp's zero crossing.
    * - 6
      - A code found at 27 C moves fc by about 3 % at -40 C or 85 C, because
        res_high_po drifts and the MIM does not.
@@ -77,7 +78,11 @@ is not built yet, the case stands in ``signoff/pending``.
      - Transmission gates disconnect the op-amp outputs from the banks
        during preset. The op-amp sits in unity feedback meanwhile, and the
        banks' output plates charge from the taps alone.
-     - The replica bench prints preset_error_mv in a mismatch run.
+     - The centre_frequency_mismatch row holds fc after trim in all 60
+       samples of the trim_ac mismatch run (1.946 to 2.010 MHz on the
+       schematic). The replica bench at tt with 20 samples puts the ramp's
+       start within 4.7 to 10.6 mV of -V_ref2, with a sigma of 1.2 mV. Its
+       mean is part of the R_ref setting at tt.
    * - 8
      - At 1.62 V with the inputs near vdd at power-up, every op-amp output
        goes to vdd and the resistor network then holds the virtual grounds
@@ -86,5 +91,7 @@ is not built yet, the case stands in ``signoff/pending``.
      - serious
      - The CMFB controls the output-stage PMOS loads, so it can turn them
        off and let the outputs fall.
-     - The startup bench releases the inputs from vdd at every corner and
-       prints startup_error_mv.
+     - The startup bench holds the inputs at vdd through the supply ramp and
+       releases them at every corner (row startup_recovery). At slow the
+       output of section A2 sits 0.92 V above vcm while the inputs are held,
+       and 9 us after release every output is within 9.5 mV of vcm.

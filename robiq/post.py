@@ -64,23 +64,28 @@ def system(folder):
 BENCHES = {"trim_ac": trim_ac, "noise": noise_bench, "system": system}
 
 
-def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print("usage: python3 -m robiq.post {%s}" % ",".join(BENCHES), file=sys.stderr)
+def run_bench(command, benches, arguments):
+    """Run one bench's measurement in the run folder and print its figures."""
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print("usage: python3 -m %s {%s}" % (command, ",".join(benches)), file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[arguments[0]](run_folder())
+        figures = benches[arguments[0]](run_folder())
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasurementError("figure %s is not finite" % name)
     except MeasurementError as error:
-        print("robiq.post %s failed: %s" % (arguments[0], error), file=sys.stderr)
+        print("%s %s failed: %s" % (command, arguments[0], error), file=sys.stderr)
         return 1
 
     # print the figures last, once all are known
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     return 0
+
+
+def main(arguments):
+    return run_bench("robiq.post", BENCHES, arguments)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Trim procedure around the transistor macro"""
 
-import math
 import os
 import re
 import subprocess
@@ -227,22 +226,7 @@ BENCHES = {"trim_ac": trim_ac, "noise": noise_bench}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print("usage: python3 -m robiq.trim {%s}" % ",".join(BENCHES), file=sys.stderr)
-        return 2
-    try:
-        folder = post.run_folder()
-        figures = BENCHES[arguments[0]](folder)
-    except MeasurementError as error:
-        print("robiq.trim %s failed: %s" % (arguments[0], error), file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print("robiq.trim %s failed: figure %s is not finite" % (arguments[0], name), file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
-    return 0
+    return post.run_bench("robiq.trim", BENCHES, arguments)
 
 
 if __name__ == "__main__":

@@ -25,31 +25,26 @@ module trim_sar (
     logic [4:0] cycle;
     logic [3:0] shift;
 
+    // Return every register to idle
+    task automatic go_idle();
+        searching <= 1'b0;
+        bit_index <= 3'd4;
+        cycle     <= 5'd0;
+        shift     <= 4'd0;
+        code      <= 5'b10000;
+        int_rst   <= 1'b1;
+        preset    <= 1'b1;
+        cmp_clk   <= 1'b0;
+        sdo       <= 1'b0;
+        done      <= 1'b0;
+    endtask
+
     // Register every output so that none glitches
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            searching <= 1'b0;
-            bit_index <= 3'd4;
-            cycle     <= 5'd0;
-            shift     <= 4'd0;
-            code      <= 5'b10000;
-            int_rst   <= 1'b1;
-            preset    <= 1'b1;
-            cmp_clk   <= 1'b0;
-            sdo       <= 1'b0;
-            done      <= 1'b0;
+            go_idle();
         end else if (!test) begin
-            // Return to idle
-            searching <= 1'b0;
-            bit_index <= 3'd4;
-            cycle     <= 5'd0;
-            shift     <= 4'd0;
-            code      <= 5'b10000;
-            int_rst   <= 1'b1;
-            preset    <= 1'b1;
-            cmp_clk   <= 1'b0;
-            sdo       <= 1'b0;
-            done      <= 1'b0;
+            go_idle();
         end else if (!searching && !done) begin
             // Start cycle 0 of bit 4, whose trial is already set
             searching <= 1'b1;

@@ -2,18 +2,17 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
+from conftest import run_case
 from robiq.rawfile import write_raw
 from test_response import SWEEP, complex_pole, quadrature_run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 LOOKS_LIKE_FIGURE = re.compile(r"^\s*[A-Za-z_][\w.()\[\]]*\s*=")
 
@@ -22,7 +21,7 @@ def post(bench, folder):
     """Run the post command as signoff does and return its exit code and figures."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, "-m", "robiq.post", bench], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     print(result.stdout + result.stderr)
     figures = {}
     for line in result.stdout.splitlines():
@@ -118,16 +117,7 @@ def test_system_without_its_log_fails(tmp_path):
 @pytest.fixture(scope="module")
 def ideal_filter_runs(tmp_path_factory):
     """Run the ideal cascade deck once, as a bench would, and return its folder."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so the ideal filter can't be simulated")
-    folder = tmp_path_factory.mktemp("sections")
-    print("running ngspice on complex_sections.cir in %s" % folder)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run([ngspice, "-b", os.path.join(CASES, "complex_sections.cir")], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=300)
-    assert result.returncode == 0, (folder / "run.log").read_text()
-    return folder
+    return run_case("complex_sections.cir", tmp_path_factory.mktemp("sections"))
 
 
 def test_ideal_filter_through_ngspice(ideal_filter_runs):

@@ -1,12 +1,11 @@
 """Raw file reader"""
 
 import os
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
+from conftest import run_case
 from robiq.errors import RawFileError
 from robiq.noise import device_totals
 from robiq.rawfile import find_plot, read_raw, write_raw
@@ -17,15 +16,7 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 @pytest.fixture(scope="module")
 def examples(tmp_path_factory):
     """Run the example deck once and return its folder."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so the raw file examples can't be made")
-    folder = tmp_path_factory.mktemp("raw")
-    deck = os.path.join(CASES, "raw_examples.cir")
-    print("running ngspice on %s in %s" % (deck, folder))
-    result = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
+    return run_case("raw_examples.cir", tmp_path_factory.mktemp("raw"))
 
 
 def only_plot(path):

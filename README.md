@@ -65,7 +65,23 @@ Hold rst_n low while the supply comes up, then release it and raise test. Each b
 
 Each figure comes from a bench of `signoff/robiq.toml` on the schematic netlist, with the code that the search found at that corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). The noise row runs at 85 C.
 
-RESULTS_TABLE
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Code found by the search | | 15 | 9 | 24 | system |
+| Image rejection from power-up (dB) | at least 38 | 47.8 | 47.8 | 47.8 | system |
+| Supply current, normal operation (mA) | at most 8.5 at tt | 7.43 | 6.41 | 8.06 | system |
+| Centre frequency after trim (MHz) | 1.9 to 2.1 | 2.007 | 1.992 | 2.004 | trim_ac |
+| -3 dB bandwidth after trim (MHz) | 1.8 to 2.2 | 2.023 | 2.006 | 2.020 | trim_ac |
+| Image rejection without mismatch (dB) | at least 45 (stretch) | 47.8 | 47.8 | 47.8 | trim_ac |
+| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 44.8 | 44.9 | 44.6 | trim_ac |
+| Centre frequency over 60 mismatch samples (MHz) | 1.9 to 2.1 | 1.946 to 2.010 over all three corners | | | trim_ac |
+| Output offset, worst of 20 samples over I and Q (mV) | at most 12 (6 stretch) | 3.6 | 3.7 | 3.6 | offset |
+| Input-referred noise, 1 to 3 MHz at 85 C (uVrms) | at most 150 | 118 | 123 | 111 | noise |
+| Differential phase margin (degrees) | at least 45 | 53.2 | 48.1 | 48.2 | loop |
+| Common-mode phase margin (degrees) | at least 45 | 81.3 | 76.5 | 85.4 | loop |
+| Output error after release from vdd (mV) | at most 50 | 1.4 | 9.5 | 2.8 | startup |
+
+The logic bench (`tests/rtl/trim_sar_tb.sv`, Icarus) ends with no failure. The noise figure is an estimate from .noise. The image rejection row is meant for the filter with the drawn section A2 extracted. Section A2 is not drawn yet, so the row runs on the schematic.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
