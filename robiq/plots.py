@@ -1,9 +1,8 @@
 """Plots of the trimmed response"""
 
-import os
 import sys
 
-from . import post, response
+from . import post
 
 
 def main(arguments):
