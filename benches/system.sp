@@ -53,9 +53,10 @@ tran 2n 23.6u 0 5n uic
 
 * report the search
 meas tran done_at when v(done)=0.9 rise=1
-* stop if done rose after the first strobe
-if done_at > 8.93e-6
-  echo "done rose after the first strobe, so the code read is void"
+* stop unless done rose in the period before the first strobe
+* Outside it the strobes read the wrong bits, so the code would be void.
+if done_at < 8.90e-6 or done_at > 8.93e-6
+  echo "done rose outside 8.90 to 8.93 us, so the code read is void"
   quit 1
 end
 meas tran vsup find v(vdd) at=23u
