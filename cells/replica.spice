@@ -17,11 +17,13 @@ XBN sn platep b0 b1 b2 b3 b4 vss cap_bank
 XBP sp platen b0 b1 b2 b3 b4 vss cap_bank
 
 * preset inverse
+* P twice N for even edges. It drives only four switch gates, about 60 fF.
 XMIP presetb preset vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIN presetb preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset to unity feedback
 * The amplifier holds its inputs at vcm plus its offset, which the banks then store.
+* W = 2 is ample, because each switch carries only the 4 uA of its R_ref.
 XMRP outp rst sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRN outn rst sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -35,7 +37,8 @@ XMONP outn preset platen vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.3
 * preset to -V_ref2
 * The lower tap sits at 0.14 vdd, so an NMOS alone conducts there. The upper tap
 * at 0.66 vdd leaves an NMOS about 0.55 V of drive at 1.62 V, so it takes a
-* transmission gate.
+* transmission gate. W = 4 keeps each switch near 1 kohm, small against the
+* taps' own 2 to 4 kohm, so an 8 pF plate settles in about 40 ns of the 250 ns preset.
 XMPL platep preset vref2n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMPHN platen preset vref2p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMPHP platen presetb vref2p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
