@@ -35,3 +35,6 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | The code read from the search was a voltage, not a code. | `>` in an ngspice `let` line redirects output to a file. | `gt` in place of `>`. |
 | At tt, fc read 2.08 MHz after trim. | The replica was set from its own ramp, before the filter's op-amps lowered every shift by 2.8 %. | R_ref set from both runs at tt, so the threshold sits half a unit above the filter's own centre. |
 | Section A2's sigma read 0.77 of its target. | The op-amps' phase lag takes damping away, most in A2 with its 2.9 MHz shift. | R_B and R_IF of each section fitted to a transistor AC run at tt. |
+| R_ref was first set about 2 % low. | The replica bench ended its ramp with the next reset after 1000 ns, so a ramp that had not crossed zero read the reset edge as its crossing. | The bench ramps for 3 us, so the crossing shows at every corner. |
+| The system bench's measurement refused its last window. | The transient ended exactly at the window's end, and rounding put the last point just before it. | The transient runs 0.1 us past the last window. |
+| The noise measurement refused its sweep. | A sweep of 100 points a decade from 1 MHz ends at 2.95 MHz, short of the 3 MHz band edge. | A linear sweep of 201 points from 1 to 3 MHz. |
