@@ -19,13 +19,13 @@ rsrcp srcp ip 500
 rsrcn srcn in 500
 
 * input resistors R_A
-xrap ip sn 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xran in sp 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
+xrap ip sn 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xran in sp 0 sky130_fd_pr__res_high_po_1p41 l=85.31
 
 * cross-coupling R_IF from the other channel's outputs
 * The Q outputs are low-impedance nodes at vcm for this loop.
-xrifp vcmsrc sn 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
-xrifn vcmsrc sp 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
+xrifp vcmsrc sn 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xrifn vcmsrc sp 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 
 * op-amp under test, split at its outputs
 * Each output is opened between the stages (side a) and everything they drive
@@ -42,21 +42,21 @@ iproben 0 outn dc 0 ac 0
 * feedback, C_P at code 10000 and R_B
 xbankp sn outp b0 b0 b0 b0 b4 0 cap_bank
 xbankn sp outn b0 b0 b0 b0 b4 0 cap_bank
-xrbp outp sn 0 sky130_fd_pr__res_high_po w=1.41 l=224.88
-xrbn outn sp 0 sky130_fd_pr__res_high_po w=1.41 l=224.88
+xrbp outp sn 0 sky130_fd_pr__res_high_po_1p41 l=224.88
+xrbn outn sp 0 sky130_fd_pr__res_high_po_1p41 l=224.88
 
 * loads, next section's R_A and the Q channel's R_IF
 * Both end on virtual grounds, modelled by the node held at vcm.
-xloadap outp vcmsrc 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xloadan outn vcmsrc 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xloadifp outp vcmsrc 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
-xloadifn outn vcmsrc 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
+xloadap outp vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xloadan outn vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xloadifp outp vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xloadifn outn vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 
-* wires
-cwsp sp 0 20f
-cwsn sn 0 20f
-cwoutp outp 0 30f
-cwoutn outn 0 30f
+* wires and bank plates
+cwsp sp 0 50f
+cwsn sn 0 50f
+cwoutp outp 0 230f
+cwoutn outn 0 230f
 
 * start-up section, A2 with both channels on whole op-amp cells
 * Both channels' inputs and the next section's virtual grounds are held at vdd,
@@ -69,36 +69,36 @@ rsrcp2 hold ip2 500
 rsrcn2 hold in2 500
 rsrcp3 hold ip3 500
 rsrcn3 hold in3 500
-xrap2 ip2 sn2 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xran2 in2 sp2 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xrap3 ip3 sn3 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xran3 in3 sp3 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xrifp2 outp3 sn2 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
-xrifn2 outn3 sp2 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
-xrifp3 outn2 sn3 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
-xrifn3 outp2 sp3 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
+xrap2 ip2 sn2 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xran2 in2 sp2 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xrap3 ip3 sn3 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xran3 in3 sp3 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xrifp2 outp3 sn2 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xrifn2 outn3 sp2 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xrifp3 outn2 sn3 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xrifn3 outp2 sp3 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 xstarti sp2 sn2 outp2 outn2 vcm ibias2 vdd2 0 opamp
 xstartq sp3 sn3 outp3 outn3 vcm ibias3 vdd2 0 opamp
 xbankp2 sn2 outp2 b0 b0 b0 b0 b4 0 cap_bank
 xbankn2 sp2 outn2 b0 b0 b0 b0 b4 0 cap_bank
 xbankp3 sn3 outp3 b0 b0 b0 b0 b4 0 cap_bank
 xbankn3 sp3 outn3 b0 b0 b0 b0 b4 0 cap_bank
-xrbp2 outp2 sn2 0 sky130_fd_pr__res_high_po w=1.41 l=224.88
-xrbn2 outn2 sp2 0 sky130_fd_pr__res_high_po w=1.41 l=224.88
-xrbp3 outp3 sn3 0 sky130_fd_pr__res_high_po w=1.41 l=224.88
-xrbn3 outn3 sp3 0 sky130_fd_pr__res_high_po w=1.41 l=224.88
-xloadap2 outp2 hold 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xloadan2 outn2 hold 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xloadap3 outp3 hold 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xloadan3 outn3 hold 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-cwsp2 sp2 0 20f
-cwsn2 sn2 0 20f
-cwoutp2 outp2 0 30f
-cwoutn2 outn2 0 30f
-cwsp3 sp3 0 20f
-cwsn3 sn3 0 20f
-cwoutp3 outp3 0 30f
-cwoutn3 outn3 0 30f
+xrbp2 outp2 sn2 0 sky130_fd_pr__res_high_po_1p41 l=224.88
+xrbn2 outn2 sp2 0 sky130_fd_pr__res_high_po_1p41 l=224.88
+xrbp3 outp3 sn3 0 sky130_fd_pr__res_high_po_1p41 l=224.88
+xrbn3 outn3 sp3 0 sky130_fd_pr__res_high_po_1p41 l=224.88
+xloadap2 outp2 hold 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xloadan2 outn2 hold 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xloadap3 outp3 hold 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xloadan3 outn3 hold 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+cwsp2 sp2 0 50f
+cwsn2 sn2 0 50f
+cwoutp2 outp2 0 230f
+cwoutn2 outn2 0 230f
+cwsp3 sp3 0 50f
+cwsn3 sn3 0 50f
+cwoutp3 outp3 0 230f
+cwoutn3 outn3 0 230f
 
 .control
 set noaskquit

@@ -18,25 +18,27 @@ rsrcp srcp ip 500
 rsrcn srcn in 500
 
 * integrator
-xrap ip sn 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xran in sp 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xrifp vcmsrc sn 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
-xrifn vcmsrc sp 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
+xrap ip sn 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xran in sp 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xrifp vcmsrc sn 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xrifn vcmsrc sp 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 * a zero source in series with one input gives the noise gain
 vseries sp spin dc 0 ac 0
 xdut spin sn outp outn vcm ibias1 vdd 0 opamp
 xbankp sn outp b0 b0 b0 b0 b4 0 cap_bank
 xbankn sp outn b0 b0 b0 b0 b4 0 cap_bank
-xrbp outp sn 0 sky130_fd_pr__res_high_po w=1.41 l=224.88
-xrbn outn sp 0 sky130_fd_pr__res_high_po w=1.41 l=224.88
-xloadap outp vcmsrc 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xloadan outn vcmsrc 0 sky130_fd_pr__res_high_po w=1.41 l=85.31
-xloadifp outp vcmsrc 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
-xloadifn outn vcmsrc 0 sky130_fd_pr__res_high_po w=1.41 l=28.36
-cwsp sp 0 20f
-cwsn sn 0 20f
-cwoutp outp 0 30f
-cwoutn outn 0 30f
+xrbp outp sn 0 sky130_fd_pr__res_high_po_1p41 l=224.88
+xrbn outn sp 0 sky130_fd_pr__res_high_po_1p41 l=224.88
+xloadap outp vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xloadan outn vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+xloadifp outp vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xloadifn outn vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+
+* wires and bank plates
+cwsp sp 0 50f
+cwsn sn 0 50f
+cwoutp outp 0 230f
+cwoutn outn 0 230f
 
 * noise fixture, a second op-amp in the same integrator of noiseless ideal parts
 * Only the op-amp adds noise here, and vnoiseser gives the noise gain.

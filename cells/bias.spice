@@ -23,12 +23,12 @@ XMOUT9 ibias9 iref vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 
 * equal pairs, so V_ref1 / V_ref2 is R_mid / (R_mid + R_outer) and the head
 * resistance moves it by under 0.1 %. 18.6 kohm in all keeps the upper taps
 * near 4.5 kohm, so a replica bank presets within four clocks.
-XRL0 vss    vref2n vss sky130_fd_pr__res_high_po w=2.85 l=21.58
-XRL1 vref2n vref1n vss sky130_fd_pr__res_high_po w=2.85 l=20.76
-XRL2 vref1n vcm    vss sky130_fd_pr__res_high_po w=2.85 l=19.13
-XRL3 vcm    vref1p vss sky130_fd_pr__res_high_po w=2.85 l=19.13
-XRL4 vref1p vref2p vss sky130_fd_pr__res_high_po w=2.85 l=20.76
-XRL5 vref2p vdd    vss sky130_fd_pr__res_high_po w=2.85 l=54.2
+XRL0 vss    vref2n vss sky130_fd_pr__res_high_po_2p85 l=21.58
+XRL1 vref2n vref1n vss sky130_fd_pr__res_high_po_2p85 l=20.76
+XRL2 vref1n vcm    vss sky130_fd_pr__res_high_po_2p85 l=19.13
+XRL3 vcm    vref1p vss sky130_fd_pr__res_high_po_2p85 l=19.13
+XRL4 vref1p vref2p vss sky130_fd_pr__res_high_po_2p85 l=20.76
+XRL5 vref2p vdd    vss sky130_fd_pr__res_high_po_2p85 l=54.2
 
 * tap wires
 * vcm runs to nine op-amps

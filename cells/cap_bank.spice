@@ -25,13 +25,11 @@ XCF15 top bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * W = 1 um per unit keeps Ron C0 near 0.5 ns at ss, 1.62 V, -40 C with the source at vcm
 XC0_0 u0 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XS0 u0 b0 top vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CWU0 u0 vss 3f
 
 * bit 1, 2 units
 XC1_0 u1 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC1_1 u1 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XS1 u1 b1 top vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWU1 u1 vss 4f
 
 * bit 2, 4 units
 XC2_0 u2 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -39,7 +37,6 @@ XC2_1 u2 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC2_2 u2 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC2_3 u2 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XS2 u2 b2 top vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-CWU2 u2 vss 6f
 
 * bit 3, 8 units
 XC3_0 u3 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -51,7 +48,6 @@ XC3_5 u3 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC3_6 u3 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC3_7 u3 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XS3 u3 b3 top vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-CWU3 u3 vss 10f
 
 * bit 4, 16 units
 XC4_0 u4 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -71,10 +67,5 @@ XC4_13 u4 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC4_14 u4 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC4_15 u4 bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XS4 u4 b4 top vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-CWU4 u4 vss 18f
 
-* plate wires
-CWTOP top vss 30f
-* the bottom plates see the substrate, about 35 aF/um^2 over 5900 um^2
-CWBOT bot vss 200f
 .ends cap_bank

@@ -25,15 +25,15 @@ XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=90 ad=52.2 as=53.3
 * units in series, sets the sink gates at the sinks' own current density
 XMNB nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16.8 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94
 XMNR nbias nbias nrep vss sky130_fd_pr__nfet_01v8 L=2 W=11.2 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
-XRNR1 nrep nrep1 vss sky130_fd_pr__res_high_po w=1.41 l=30.36
-XRNR2 nrep1 nrep2 vss sky130_fd_pr__res_high_po w=1.41 l=30.36
-XRNR3 nrep2 vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
+XRNR1 nrep nrep1 vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRNR2 nrep1 nrep2 vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRNR3 nrep2 vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 
 * PMOS cascode bias
 * A divider at 0.21 vdd keeps the pair and its cascodes saturated at every
 * corner, because both limits move with vcm = 0.4 vdd. 10 uA at 1.8 V.
-XRPT vdd pcas vss sky130_fd_pr__res_high_po w=1.41 l=617.1
-XRPB pcas vss vss sky130_fd_pr__res_high_po w=1.41 l=163.1
+XRPT vdd pcas vss sky130_fd_pr__res_high_po_1p41 l=617.1
+XRPB pcas vss vss sky130_fd_pr__res_high_po_1p41 l=163.1
 
 * input pair
 * Low-threshold devices with the n-well on the tail, because the inputs sit at
@@ -65,19 +65,19 @@ XM4 firstp loadgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=30 nf=5 ad=5.22 as=5.2
 * that of an undegenerated transistor at this current.
 XM3S firstn nbias sinkn vss sky130_fd_pr__nfet_01v8 L=2 W=100.8 nf=24 ad=14.62 as=15.83 pd=107.8 ps=116.7
 XM4S firstp nbias sinkp vss sky130_fd_pr__nfet_01v8 L=2 W=100.8 nf=24 ad=14.62 as=15.83 pd=107.8 ps=116.7
-XRS3A sinkn vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
-XRS3B sinkn vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
-XRS3C sinkn vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
-XRS4A sinkp vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
-XRS4B sinkp vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
-XRS4C sinkp vss vss sky130_fd_pr__res_high_po w=1.41 l=30.36
+XRS3A sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRS3B sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRS3C sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRS4A sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRS4B sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRS4C sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 
 * first-stage common-mode sense
 * 500 kohm each, since they set the first-stage gain. Narrow poly keeps them
 * small. The 100 fF across each keeps the load gates on the common mode above
 * 10 MHz.
-XRF1 firstn loadgate vss sky130_fd_pr__res_high_po w=0.35 l=500.5
-XRF2 firstp loadgate vss sky130_fd_pr__res_high_po w=0.35 l=500.5
+XRF1 firstn loadgate vss sky130_fd_pr__res_high_po_0p35 l=500.5
+XRF2 firstp loadgate vss sky130_fd_pr__res_high_po_0p35 l=500.5
 XCF1 loadgate firstn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -99,25 +99,10 @@ XM7B outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 
 * The capacitor follows the pair's gm, so the integrator's GBW stays near
 * 130 MHz at typical.
 XCC1 firstn zerop sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-XRZ1 zerop outp vss sky130_fd_pr__res_high_po w=1.41 l=2.2
+XRZ1 zerop outp vss sky130_fd_pr__res_high_po_1p41 l=2.2
 XCC2 firstp zeron sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-XRZ2 zeron outn vss sky130_fd_pr__res_high_po w=1.41 l=2.2
+XRZ2 zeron outn vss sky130_fd_pr__res_high_po_1p41 l=2.2
 
-* node wires
-CWTAIL tail vss 15f
-CWPN pairn vss 5f
-CWPP pairp vss 5f
-CWPCAS pcas vss 5f
-CWNBIAS nbias vss 5f
-CWNREP nrep vss 3f
-CWSINKN sinkn vss 3f
-CWSINKP sinkp vss 3f
-CWFN firstn vss 8f
-CWFP firstp vss 8f
-CWLG loadgate vss 5f
-CWBIAS ibias vss 10f
-CWOP outp vss 10f
-CWON outn vss 10f
 .ends opamp_stages
 
 * common-mode feedback
@@ -125,8 +110,8 @@ CWON outn vss 10f
 
 * output sense
 * 60 kohm each, with 100 fF across each to keep the sense pole out of the loop
-XRS1 outp sense vss sky130_fd_pr__res_high_po w=1.41 l=259.7
-XRS2 outn sense vss sky130_fd_pr__res_high_po w=1.41 l=259.7
+XRS1 outp sense vss sky130_fd_pr__res_high_po_1p41 l=259.7
+XRS2 outn sense vss sky130_fd_pr__res_high_po_1p41 l=259.7
 XCS1 sense outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCS2 sense outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -147,10 +132,4 @@ XMC4 crefd crefd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 
 XMC5 vcmfb csensed vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* node wires
-CWSENSE sense vss 5f
-CWCTAIL ctail vss 5f
-CWCSD csensed vss 3f
-CWCRD crefd vss 3f
-CWCMFB vcmfb vss 15f
 .ends opamp_cmfb

@@ -9,8 +9,8 @@ XOA sp sn outp outn vcm ibias vdd vss opamp
 * 59.4 kohm puts the search threshold at 31.6 units at tt, half a unit above
 * the 31.1 units that centre the filter at 2 MHz, so truncation rounds.
 * Both figures come from transistor runs at tt (replica ramp and filter AC).
-XRRN vref1n sn vss sky130_fd_pr__res_high_po w=1.41 l=256.9
-XRRP vref1p sp vss sky130_fd_pr__res_high_po w=1.41 l=256.9
+XRRN vref1n sn vss sky130_fd_pr__res_high_po_1p41 l=256.9
+XRRP vref1p sp vss sky130_fd_pr__res_high_po_1p41 l=256.9
 
 * replica banks
 XBN sn platep b0 b1 b2 b3 b4 vss cap_bank
@@ -44,9 +44,10 @@ XMPHN platen preset vref2p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.
 XMPHP platen presetb vref2p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * node wires
-CWSP sp vss 20f
-CWSN sn vss 20f
-CWPLP platep vss 20f
-CWPLN platen vss 20f
+* Bank top plates add 30 fF and bottom plates 200 fF, as in the filter.
+CWSP sp vss 50f
+CWSN sn vss 50f
+CWPLP platep vss 220f
+CWPLN platen vss 220f
 CWPB presetb vss 5f
 .ends replica
