@@ -5,7 +5,7 @@ CONFIG := signoff/robiq.toml
 
 include mk/rtl.mk
 
-.PHONY: all test signoff check system plots clean
+.PHONY: all test signoff check system plots crossings clean
 
 all: build/rtl/trim_sar.vvp
 
@@ -29,6 +29,10 @@ plots: all
 	signoff sim $(CONFIG) trim_ac --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m robiq.plots build/plots/spec/trim_ac/tt doc/response_tt.png \
 		"trim_ac at tt, schematic netlist"
+
+# Run each block's shortest bench at the crossings, outside CI
+crossings: all
+	$(PYTHON) -m robiq.crossings
 
 clean:
 	rm -rf build

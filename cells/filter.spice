@@ -11,8 +11,8 @@
 * 21.5 kohm (pair B) for R_B, and 6.8, 18.5, 8.35 and 12.3 kohm for R_IF.
 * R_B is lowered by the damping that the op-amps' phase lag takes away, and
 * R_IF keeps each shift in proportion, both fitted to a transistor AC run at tt.
-XA2 ip  in  qp  qn  a2ip a2in a2qp a2qn t0 t1 t2 t3 t4 vcm ibias1 ibias2 vdd vss section
-+ l_a=85.2 l_b=187.7 l_if=28.3
+* A2 is the drawn section, a cell of its own that this file does not include.
+XA2 ip  in  qp  qn  a2ip a2in a2qp a2qn t0 t1 t2 t3 t4 vcm ibias1 ibias2 vdd vss section_a2
 XA1 a2ip a2in a2qp a2qn a1ip a1in a1qp a1qn t0 t1 t2 t3 t4 vcm ibias3 ibias4 vdd vss section
 + l_a=85.2 l_b=220.7 l_if=80.7
 XB2 a1ip a1in a1qp a1qn b2ip b2in b2qp b2qn t0 t1 t2 t3 t4 vcm ibias5 ibias6 vdd vss section

@@ -75,11 +75,11 @@ def environment_file(variable):
     return value
 
 
-def deck(title, body, control):
-    """Return a whole deck: corner header, signed-off cells, macro and bench."""
+def deck(title, body, control, dut="dut.sp"):
+    """Return a whole deck: corner header, signed-off cells, device and bench."""
     header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
-    macro = project_text(ROOT / "benches" / "dut.sp")
+    macro = project_text(ROOT / "benches" / dut)
     bench = "\n".join((macro, body))
     return "\n".join((
         title,
@@ -128,22 +128,28 @@ def supply_and_inputs(q_phase):
     ))
 
 
-def tester(code, searching):
-    """Return the tester's sources: a search from reset, or idle on a code."""
-    if searching:
-        lines = [
-            "* tester runs the search",
-            "VCLK sclk 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)",
-            "VRST srst 0 pwl(0 0 200n 0 201n {vdd})",
-            "VTEST stest 0 pwl(0 0 300n 0 301n {vdd})",
-        ]
-    else:
-        lines = [
-            "* tester idle, code forced",
-            "VCLK sclk 0 0",
-            "VRST srst 0 0",
-            "VTEST stest 0 0",
-        ]
+def search_tester():
+    """Return the tester's sources for a search from reset."""
+    return "\n".join((
+        "* supply and reference",
+        "VDD vdd 0 {vdd}",
+        "IREF 0 iref 10u",
+        "",
+        "* tester runs the search",
+        "VCLK sclk 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)",
+        "VRST srst 0 pwl(0 0 200n 0 201n {vdd})",
+        "VTEST stest 0 pwl(0 0 300n 0 301n {vdd})",
+    ))
+
+
+def tester(code):
+    """Return the tester's sources, idle with a code on the trim pins."""
+    lines = [
+        "* tester idle, code forced",
+        "VCLK sclk 0 0",
+        "VRST srst 0 0",
+        "VTEST stest 0 0",
+    ]
     for bit in range(5):
         level = "{vdd}" if code >> bit & 1 else "0"
         lines.append("VT%d st%d 0 %s" % (bit, bit, level))
@@ -166,8 +172,7 @@ let half = vsup / 2
 let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
 echo "code = $&code"
 """.format(stop=SEARCH_STOP, read=SEARCH_READ)
-    body = "\n\n".join((supply_and_inputs(-90), tester(16, True)))
-    output = run_deck(folder, "search", deck("robiq trim search", body, control))
+    output = run_deck(folder, "search", deck("robiq trim search", search_tester(), control, "trim_loop.sp"))
     found = CODE_LINE.findall(output)
     if len(found) != 1:
         raise MeasurementError("the search printed %d codes" % len(found))
@@ -189,7 +194,7 @@ let yi = v(outip) - v(outin)
 let yq = v(outqp) - v(outqn)
 write {raw} xi xq yi yq
 """.format(sweep=sweep, raw=raw_name)
-    body = "\n\n".join((supply_and_inputs(q_phase), tester(code, False)))
+    body = "\n\n".join((supply_and_inputs(q_phase), tester(code)))
     run_deck(folder, raw_name.split(".")[0], deck("robiq quadrature AC", body, control))
 
 
@@ -200,7 +205,7 @@ noise v(outip,outin) vip {sweep} 1
 setplot previous
 write noise.raw
 """.format(sweep=NOISE_SWEEP)
-    body = "\n\n".join((supply_and_inputs(-90), tester(code, False)))
+    body = "\n\n".join((supply_and_inputs(-90), tester(code)))
     run_deck(folder, "noise", deck("robiq output noise", body, control))
 
 
