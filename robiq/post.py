@@ -37,13 +37,24 @@ def trim_ac(folder):
     return response.trim_ac_figures(minus90, plus90)
 
 
-def noise_bench(folder):
+def input_noise(folder):
+    """Return the noise spectrum and the input-referred noise over the band."""
     spectrum = read_plot(folder, "noise.raw", "onoise_spectrum")
     minus90 = read_run(folder, "ac_minus90.raw")
     minus90.check_input(+1)
     gain = abs(response.positive_response(minus90))
-    figures = {"vn_uvrms": noise.input_referred_uvrms(spectrum.real(spectrum.names[0]), spectrum.real("onoise_spectrum"),
-                                                       minus90.frequency, gain)}
+    vn_uvrms = noise.input_referred_uvrms(spectrum.real(spectrum.names[0]), spectrum.real("onoise_spectrum"),
+                                          minus90.frequency, gain)
+    return spectrum, vn_uvrms
+
+
+def section_noise(folder):
+    return {"vn_uvrms": input_noise(folder)[1]}
+
+
+def noise_bench(folder):
+    spectrum, vn_uvrms = input_noise(folder)
+    figures = {"vn_uvrms": vn_uvrms}
     for section, share in noise.section_shares(spectrum).items():
         figures["share_%s_pct" % section.lstrip("x")] = share
     return figures
@@ -61,7 +72,7 @@ def system(folder):
     return tones.system_figures(time, plot.real("xi"), plot.real("xq"), plot.real("yi"), plot.real("yq"), windows)
 
 
-BENCHES = {"trim_ac": trim_ac, "noise": noise_bench, "system": system}
+BENCHES = {"trim_ac": trim_ac, "noise": noise_bench, "section_noise": section_noise, "system": system}
 
 
 def run_bench(command, benches, arguments):

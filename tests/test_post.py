@@ -151,3 +151,19 @@ def test_ideal_filter_noise_through_ngspice(ideal_filter_runs):
     inoise = np.sqrt(np.trapezoid(np.interp(np.log(grid), np.log(frequency), plot.real("inoise_spectrum") ** 2), grid)) * 1e6
     print("vn %.4f uVrms, ngspice's inoise %.4f uVrms" % (figures["vn_uvrms"], inoise))
     assert figures["vn_uvrms"] == pytest.approx(inoise / 2, rel=0.01)
+
+
+def test_section_noise_matches_the_noise_bench(ideal_filter_runs):
+    code, section = post("section_noise", ideal_filter_runs)
+    assert code == 0
+    _, whole = post("noise", ideal_filter_runs)
+    assert list(section) == ["vn_uvrms"]
+    assert section["vn_uvrms"] == pytest.approx(whole["vn_uvrms"], rel=1e-9)
+
+
+def test_section_noise_without_its_ac_run_fails(tmp_path):
+    frequency = np.linspace(1e6, 3e6, 41)
+    write_raw(tmp_path / "noise.raw", "Noise Spectral Density Curves",
+              {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 1e-8)})
+    code, _ = post("section_noise", tmp_path)
+    assert code != 0

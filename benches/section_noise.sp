@@ -1,0 +1,64 @@
+robiq section A2 noise bench
+
+* supply and references
+VDD vdd 0 {vdd}
+VSS vss 0 0
+IREF 0 iref 10u
+XBIAS iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 vcm vref1p vref1n vref2p vref2n vdd vss bias
+
+* unused mirror outputs
+* Each feeds a kit PMOS diode, as an op-amp's bias input would.
+XLB3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XLB4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XLB5 ib5 ib5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XLB6 ib6 ib6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XLB7 ib7 ib7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XLB8 ib8 ib8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XLB9 ib9 ib9 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* trim pins at code 10000
+VT4 st4 0 {vdd}
+VT0 st0 0 0
+RT4 st4 t4 1k
+RT3 st0 t3 1k
+RT2 st0 t2 1k
+RT1 st0 t1 1k
+RT0 st0 t0 1k
+
+* mixer outputs in quadrature, 500 ohm per side
+VCMB cmb 0 {0.4*vdd}
+VIP srcip cmb dc 0 ac 0.025 0
+VIN srcin cmb dc 0 ac 0.025 180
+VQP srcqp cmb dc 0 ac 0.025 -90
+VQN srcqn cmb dc 0 ac 0.025 90
+RSIP srcip ip 500
+RSIN srcin in 500
+RSQP srcqp qp 500
+RSQN srcqn qn 500
+
+* section under test
+XA2 ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm ib1 ib2 vdd vss section_a2
+
+* next section's input resistors
+* A1's summing nodes are virtual grounds, held here at vcm by the bench.
+VGROUND ground 0 {0.4*vdd}
+XLIP oip ground vss sky130_fd_pr__res_high_po_1p41 l=85.2
+XLIN oin ground vss sky130_fd_pr__res_high_po_1p41 l=85.2
+XLQP oqp ground vss sky130_fd_pr__res_high_po_1p41 l=85.2
+XLQN oqn ground vss sky130_fd_pr__res_high_po_1p41 l=85.2
+
+.control
+* output noise of channel I
+noise v(oip,oin) vip lin 201 1meg 3meg
+setplot previous
+write noise.raw onoise_spectrum
+
+* complex gain with Q lagging I
+ac lin 201 1meg 3meg
+let xi = v(ip) - v(in)
+let xq = v(qp) - v(qn)
+let yi = v(oip) - v(oin)
+let yq = v(oqp) - v(oqn)
+write ac_minus90.raw xi xq yi yq
+.endc
+.end
