@@ -8,7 +8,10 @@ iref vdd iref 10u
 xbias iref ibias1 ibias2 ibias3 vdd vdd vdd vdd vdd vdd
 + vcm vref1p vref1n vref2p vref2n vdd 0 bias
 
-* trim bits at code 10000
+* trim bits
+* The loop runs at codes 0 and 31, the extremes of the feedback factor. The
+* start-up section stays at code 10000.
+vbits bits 0 0
 vbit4 b4 0 {vdd}
 vbit0 b0 0 0
 
@@ -39,9 +42,9 @@ vproben outna outn dc 0 ac 0
 iprobep 0 outp dc 0 ac 0
 iproben 0 outn dc 0 ac 0
 
-* feedback, C_P at code 10000 and R_B
-xbankp sn outp b0 b0 b0 b0 b4 0 cap_bank
-xbankn sp outn b0 b0 b0 b0 b4 0 cap_bank
+* feedback, C_P and R_B
+xbankp sn outp bits bits bits bits bits 0 cap_bank
+xbankn sp outn bits bits bits bits bits 0 cap_bank
 xrbp outp sn 0 sky130_fd_pr__res_high_po_1p41 l=224.88
 xrbn outn sp 0 sky130_fd_pr__res_high_po_1p41 l=224.88
 
@@ -103,76 +106,112 @@ cwoutn3 outn3 0 230f
 .control
 set noaskquit
 
-* operating point
-op
-let idd = i(vmeter)
-let sat_pair_p = v(xamp.tail) - v(xamp.pairn) - abs(@m.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_pair_n = v(xamp.tail) - v(xamp.pairp) - abs(@m.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_tail = v(vdd) - v(xamp.tail) - abs(@m.xamp.xmt.msky130_fd_pr__pfet_01v8[vdsat])
-let out_cm = (v(outp) + v(outn)) / 2 - v(vcm)
-let idd_ma = 1000 * idd
-let sat_pair_p_mv = 1000 * sat_pair_p
-let sat_pair_n_mv = 1000 * sat_pair_n
-let sat_tail_mv = 1000 * sat_tail
-let out_cm_mv = 1000 * out_cm
-print idd_ma sat_pair_p_mv sat_pair_n_mv sat_tail_mv out_cm_mv
+* worst margins over both extreme codes
+set pm_diff_worst = 360
+set pm_cm_worst = 360
+set cm_gain_worst = 1000
+foreach code 0 31
+  let bits_level = {$code} * @vsup[dc] / 31
+  alter vbits dc = bits_level
 
-* differential voltage injection
-alter @vprobep[acmag] = 1
-alter @vproben[acmag] = 1
-alter @vproben[acphase] = 180
-ac dec 20 1k 10g
-let tv_diff = -(v(outpa) - v(outna)) / (v(outp) - v(outn))
+  * operating point
+  op
+  let idd = i(vmeter)
+  let sat_pair_p = v(xamp.tail) - v(xamp.pairn) - abs(@m.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let sat_pair_n = v(xamp.tail) - v(xamp.pairp) - abs(@m.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let sat_tail = v(vdd) - v(xamp.tail) - abs(@m.xamp.xmt.msky130_fd_pr__pfet_01v8[vdsat])
+  let out_cm = (v(outp) + v(outn)) / 2 - v(vcm)
+  let idd_ma = 1000 * idd
+  let sat_pair_p_mv = 1000 * sat_pair_p
+  let sat_pair_n_mv = 1000 * sat_pair_n
+  let sat_tail_mv = 1000 * sat_tail
+  let out_cm_mv = 1000 * out_cm
+  print idd_ma sat_pair_p_mv sat_pair_n_mv sat_tail_mv out_cm_mv
 
-* differential current injection
-alter @vprobep[acmag] = 0
-alter @vproben[acmag] = 0
-alter @iprobep[acmag] = 1
-alter @iproben[acmag] = 1
-alter @iproben[acphase] = 180
-ac dec 20 1k 10g
-let ia = i(vprobep) - i(vproben)
-let ti_diff = -ia / (ia + 2)
+  * differential voltage injection
+  alter @vprobep[acmag] = 1
+  alter @vproben[acmag] = 1
+  alter @vproben[acphase] = 180
+  ac dec 20 1k 10g
+  set tv_diff_plot = $curplot
+  let tv_diff = -(v(outpa) - v(outna)) / (v(outp) - v(outn))
 
-* common-mode voltage injection
-alter @iprobep[acmag] = 0
-alter @iproben[acmag] = 0
-alter @iproben[acphase] = 0
-alter @vprobep[acmag] = 1
-alter @vproben[acmag] = 1
-alter @vproben[acphase] = 0
-ac dec 20 1k 10g
-let tv_cm = -(v(outpa) + v(outna)) / (v(outp) + v(outn))
+  * differential current injection
+  alter @vprobep[acmag] = 0
+  alter @vproben[acmag] = 0
+  alter @iprobep[acmag] = 1
+  alter @iproben[acmag] = 1
+  alter @iproben[acphase] = 180
+  ac dec 20 1k 10g
+  set ti_diff_plot = $curplot
+  let ia = i(vprobep) - i(vproben)
+  let ti_diff = -ia / (ia + 2)
 
-* common-mode current injection
-alter @vprobep[acmag] = 0
-alter @vproben[acmag] = 0
-alter @iprobep[acmag] = 1
-alter @iproben[acmag] = 1
-ac dec 20 1k 10g
-let ia = i(vprobep) + i(vproben)
-let ti_cm = -ia / (ia + 2)
+  * common-mode voltage injection
+  alter @iprobep[acmag] = 0
+  alter @iproben[acmag] = 0
+  alter @iproben[acphase] = 0
+  alter @vprobep[acmag] = 1
+  alter @vproben[acmag] = 1
+  alter @vproben[acphase] = 0
+  ac dec 20 1k 10g
+  set tv_cm_plot = $curplot
+  let tv_cm = -(v(outpa) + v(outna)) / (v(outp) + v(outn))
 
-* loop gains by the double-injection formula
-let t_diff = (ac1.tv_diff * ac2.ti_diff - 1) / (ac1.tv_diff + ac2.ti_diff + 2)
-let t_cm = (ac3.tv_cm * ti_cm - 1) / (ac3.tv_cm + ti_cm + 2)
-let tdb_diff = db(t_diff)
-let tdb_cm = db(t_cm)
-let tph_diff = 180 / pi * cph(t_diff)
-let tph_cm = 180 / pi * cph(t_cm)
+  * common-mode current injection
+  alter @vprobep[acmag] = 0
+  alter @vproben[acmag] = 0
+  alter @iprobep[acmag] = 1
+  alter @iproben[acmag] = 1
+  ac dec 20 1k 10g
+  let ia = i(vprobep) + i(vproben)
+  let ti_cm = -ia / (ia + 2)
+  alter @iprobep[acmag] = 0
+  alter @iproben[acmag] = 0
 
-* unity-gain frequencies and margins
-meas ac ugf_diff_hz when tdb_diff=0 fall=1
-meas ac ugf_cm_hz when tdb_cm=0 fall=1
-meas ac phase_diff_deg find tph_diff at=ugf_diff_hz
-meas ac phase_cm_deg find tph_cm at=ugf_cm_hz
-meas ac dc_loop_diff_db find tdb_diff at=1k
-meas ac dc_loop_cm_db find tdb_cm at=1k
-let pm_diff_deg = 180 + phase_diff_deg
-let pm_cm_deg = 180 + phase_cm_deg
-let ugf_diff_mhz = ugf_diff_hz / 1e6
-let ugf_cm_mhz = ugf_cm_hz / 1e6
-print pm_diff_deg pm_cm_deg ugf_diff_mhz ugf_cm_mhz dc_loop_diff_db dc_loop_cm_db
+  * loop gains by the double-injection formula
+  let tv_diff = {$tv_diff_plot}.tv_diff
+  let ti_diff = {$ti_diff_plot}.ti_diff
+  let tv_cm = {$tv_cm_plot}.tv_cm
+  let t_diff = (tv_diff * ti_diff - 1) / (tv_diff + ti_diff + 2)
+  let t_cm = (tv_cm * ti_cm - 1) / (tv_cm + ti_cm + 2)
+  let tdb_diff = db(t_diff)
+  let tdb_cm = db(t_cm)
+  let tph_diff = 180 / pi * cph(t_diff)
+  let tph_cm = 180 / pi * cph(t_cm)
+
+  * unity-gain frequencies and margins
+  meas ac ugf_diff_hz when tdb_diff=0 fall=1
+  meas ac ugf_cm_hz when tdb_cm=0 fall=1
+  meas ac phase_diff_deg find tph_diff at=ugf_diff_hz
+  meas ac phase_cm_deg find tph_cm at=ugf_cm_hz
+  meas ac dc_loop_diff_db find tdb_diff at=1k
+  meas ac dc_loop_cm_db find tdb_cm at=1k
+  let pm_diff = 180 + phase_diff_deg
+  let pm_cm = 180 + phase_cm_deg
+  let ugf_diff_mhz = ugf_diff_hz / 1e6
+  let ugf_cm_mhz = ugf_cm_hz / 1e6
+  echo "pm_diff_code{$code}_deg = $&pm_diff"
+  echo "pm_cm_code{$code}_deg = $&pm_cm"
+  echo "ugf_diff_code{$code}_mhz = $&ugf_diff_mhz"
+  echo "ugf_cm_code{$code}_mhz = $&ugf_cm_mhz"
+  echo "dc_loop_diff_code{$code}_db = $&dc_loop_diff_db"
+  echo "dc_loop_cm_code{$code}_db = $&dc_loop_cm_db"
+
+  * keep the worst
+  if pm_diff < $pm_diff_worst
+    set pm_diff_worst = "$&pm_diff"
+  end
+  if pm_cm < $pm_cm_worst
+    set pm_cm_worst = "$&pm_cm"
+  end
+  if dc_loop_cm_db < $cm_gain_worst
+    set cm_gain_worst = "$&dc_loop_cm_db"
+  end
+end
+echo "pm_diff_deg = $pm_diff_worst"
+echo "pm_cm_deg = $pm_cm_worst"
+echo "cm_loop_gain_db = $cm_gain_worst"
 
 * start-up from inputs held at vdd
 tran 2n 4u

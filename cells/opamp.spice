@@ -74,12 +74,13 @@ XRS4C sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 
 * first-stage common-mode sense
 * 500 kohm each, since they set the first-stage gain. Narrow poly keeps them
-* small. The 100 fF across each keeps the load gates on the common mode above
-* 10 MHz.
+* small. About 0.6 pF across each holds the loads diode-like on the common
+* mode up to the output loop's crossover. With 100 fF the replica, whose
+* outputs carry no resistive load, kept only 21 deg of common-mode margin.
 XRF1 firstn loadgate vss sky130_fd_pr__res_high_po_0p35 l=500.5
 XRF2 firstp loadgate vss sky130_fd_pr__res_high_po_0p35 l=500.5
-XCF1 loadgate firstn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCF1 loadgate firstn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * second stage
 * Sized for nine times the load current at the load's gate voltage, so the
@@ -94,14 +95,14 @@ XM7 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 p
 XM7B outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * Miller compensation
-* 2.4 pF with 0.78 kohm in series gives 48 deg or more at every corner in the
-* A2 integrator, where the 8 pF bank and the pair's gate load the outputs.
-* The capacitor follows the pair's gm, so the integrator's GBW stays near
-* 130 MHz at typical.
-XCC1 firstn zerop sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-XRZ1 zerop outp vss sky130_fd_pr__res_high_po_1p41 l=2.2
-XCC2 firstp zeron sky130_fd_pr__cap_mim_m3_1 w=34 l=34
-XRZ2 zeron outn vss sky130_fd_pr__res_high_po_1p41 l=2.2
+* About 3.5 pF with 0.7 kohm in series. The replica's lightly loaded
+* integrator sets it, at 48 deg or more at the three corners and codes 0 and
+* 31; the A2 integrator keeps 63 deg or more. A longer zero resistor helps
+* at res low but loses margin fast at ff and cold with res high.
+XCC1 firstn zerop sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XRZ1 zerop outp vss sky130_fd_pr__res_high_po_1p41 l=1.8
+XCC2 firstp zeron sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XRZ2 zeron outn vss sky130_fd_pr__res_high_po_1p41 l=1.8
 
 .ends opamp_stages
 
@@ -115,21 +116,45 @@ XRS2 outn sense vss sky130_fd_pr__res_high_po_1p41 l=259.7
 XCS1 sense outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCS2 sense outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* tail, twice the diode for 20 uA
+* The loop has two paths into the control diode. The fast path, a
+* diode-loaded pair, sets the crossover near 3 MHz. The slow path, a
+* high-gain amplifier on a 2 pF node, adds about 30 dB below 200 kHz, so
+* the loop holds 35 dB or more of DC gain into the filter's resistive loads.
+
+* fast path tail, twice the diode for 20 uA
 XMCT ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* sense pair
-* Low-threshold devices with the n-well on the tail, because vcm is 0.4 vdd
-XMC1 csensed sense ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 crefd vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fast path sense pair
+* W = 32 raises gm/Id to about 15 for the loop gain, and its gate load
+* lowers the high-frequency shelf of the loop.
+XMC1 csensed sense ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMC2 crefd vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
-* pair loads
+* fast path loads
 XMC3 csensed csensed vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC4 crefd crefd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* control current
-* Four times the sense side, 40 uA into the diode that sets vcmfb
+* fast path control current, four times the sense side
 XMC5 vcmfb csensed vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* slow path tail, a tenth of the diode for 1 uA
+XMST stail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* slow path amplifier
+* The sense device drives the output, so the slow path has the fast path's
+* sign. Long devices give it about 45 dB.
+XMS1 slow sense stail stail sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 slowd vcm stail stail sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 slowd slowd vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 slow slowd vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCSL slow vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* slow path control current
+* It carries about 7 uA at tt, the headroom to trim vcmfb both ways.
+XMCS vcmfb slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* control diode
+* W = 7.5 sets its current above the fast path's 38 uA by the slow path's share
+XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 .ends opamp_cmfb

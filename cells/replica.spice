@@ -2,8 +2,17 @@
 .subckt replica vref1p vref1n vref2p vref2n outp outn rst preset b0 b1 b2 b3 b4
 + vcm ibias vdd vss
 
-* integrator amplifier
+* integrator amplifier and its network
 XOA sp sn outp outn vcm ibias vdd vss opamp
+XNET vref1p vref1n vref2p vref2n outp outn sp sn rst preset b0 b1 b2 b3 b4
++ vdd vss replica_network
+.ends replica
+
+* everything around the amplifier
+* The replica loop bench drives this network from a split amplifier, so that
+* its loops are broken at the amplifier's outputs.
+.subckt replica_network vref1p vref1n vref2p vref2n outp outn sp sn rst preset
++ b0 b1 b2 b3 b4 vdd vss
 
 * charging resistors
 * 59.4 kohm puts the search threshold at 31.6 units at tt, half a unit above
@@ -43,6 +52,15 @@ XMPL platep preset vref2n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.5
 XMPHN platen preset vref2p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMPHP platen presetb vref2p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
+* output damping
+* 5 kohm and 2 pF on each output stand in at high frequency for the
+* resistive loads that every filter op-amp drives, and give the replica's
+* loops about 4 deg more margin. They draw no current once the ramp is linear.
+XRDP outp dampp vss sky130_fd_pr__res_high_po_1p41 l=21.5
+XCDP dampp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XRDN outn dampn vss sky130_fd_pr__res_high_po_1p41 l=21.5
+XCDN dampn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
 * node wires
 * Bank top plates add 30 fF and bottom plates 200 fF, as in the filter.
 CWSP sp vss 50f
@@ -50,4 +68,4 @@ CWSN sn vss 50f
 CWPLP platep vss 220f
 CWPLN platen vss 220f
 CWPB presetb vss 5f
-.ends replica
+.ends replica_network

@@ -77,11 +77,13 @@ Each figure comes from a bench of `signoff/robiq.toml` on the schematic netlist,
 | Centre frequency over 60 mismatch samples (MHz) | 1.9 to 2.1 | 1.946 to 2.010 over all three corners | | | trim_ac |
 | Output offset, worst of 20 samples over I and Q (mV) | at most 12 (6 stretch) | 3.6 | 3.7 | 3.6 | offset |
 | Input-referred noise, 1 to 3 MHz at 85 C (uVrms) | at most 150 | 118 | 123 | 111 | noise |
-| Differential phase margin (degrees) | at least 45 | 53.2 | 48.1 | 48.2 | loop |
-| Common-mode phase margin (degrees) | at least 45 | 81.3 | 76.5 | 85.4 | loop |
-| Output error after release from vdd (mV) | at most 50 | 1.4 | 9.5 | 2.8 | startup |
+| Differential phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 71.5 | 72.0 | 63.3 | loop |
+| Common-mode phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 106.4 | 105.3 | 108.6 | loop |
+| Common-mode loop DC gain (dB) | at least 30 | 43.5 | 43.8 | 40.8 | loop |
+| Replica op-amp phase margin, worst of reset and ramp at codes 0 and 31 (degrees) | at least 45 | 58.3 | 58.8 | 48.7 | replica_loop |
+| Output error after release from vdd (mV) | at most 50 | 0.23 | 0.05 | 0.29 | startup |
 
-The logic bench (`tests/rtl/trim_sar_tb.sv`, Icarus) ends with no failure. The noise figure is an estimate from .noise. The image rejection row is meant for the filter with the drawn section A2 extracted. Section A2 is not drawn yet, so the row runs on the schematic.
+The system, trim_ac, noise and offset rows were run before the op-amp's compensation and common-mode loop changed. They are rerun with the refit listed in `signoff/pending` (opamp_retrim). The logic bench (`tests/rtl/trim_sar_tb.sv`, Icarus) ends with no failure. The noise figure is an estimate from .noise. The image rejection row is meant for the filter with the drawn section A2 extracted. Section A2 is not drawn yet, so the row runs on the schematic.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
@@ -120,7 +122,8 @@ make check
 | trim_ac | Search, then AC with Q at -90 and +90 degrees on the code found | fc_mhz, bw_mhz, irr_db, code |
 | noise | Search, then .noise of channel I divided by the complex gain of a quadrature AC run | vn_uvrms, each section's share |
 | offset | The filter at code 10000 with its inputs at vcm | offset_i_mv, offset_q_mv |
-| loop | One op-amp in an A2 integrator, loops broken by Tian's method | pm_diff_deg, pm_cm_deg, saturation margins |
+| loop | One op-amp in an A2 integrator at codes 0 and 31, loops broken by Tian's method | pm_diff_deg, pm_cm_deg, cm_loop_gain_db, saturation margins |
+| replica_loop | The replica op-amp in reset and at the ramp's zero crossing, at codes 0 and 31, loops broken at its outputs | pm_deg, cm_loop_gain_db |
 | startup | Inputs held at vdd during the supply ramp, then released to vcm | startup_error_mv |
 | replica | One search step of the replica at code 10000 | preset_error_mv, cross_ns |
 | comparator | Decisions on 1 mV and 10 mV steps | decisions_wrong, decide_ns |
