@@ -15,11 +15,12 @@ XNET vref1p vref1n vref2p vref2n outp outn sp sn rst preset b0 b1 b2 b3 b4
 + b0 b1 b2 b3 b4 vdd vss
 
 * charging resistors
-* 59.4 kohm puts the search threshold at 31.6 units at tt, half a unit above
+* 60.1 kohm puts the search threshold at 31.6 units at tt, half a unit above
 * the 31.1 units that centre the filter at 2 MHz, so truncation rounds.
-* Both figures come from transistor runs at tt (replica ramp and filter AC).
-XRRN vref1n sn vss sky130_fd_pr__res_high_po_1p41 l=256.9
-XRRP vref1p sp vss sky130_fd_pr__res_high_po_1p41 l=256.9
+* Both figures come from transistor runs at tt (the ramp at the search's own
+* decision and the filter AC).
+XRRN vref1n sn vss sky130_fd_pr__res_high_po_1p41 l=259.9
+XRRP vref1p sp vss sky130_fd_pr__res_high_po_1p41 l=259.9
 
 * replica banks
 XBN sn platep b0 b1 b2 b3 b4 vss cap_bank
