@@ -1,21 +1,39 @@
 # robiq build, tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/robiq.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 include mk/rtl.mk
 
-.PHONY: all test signoff check system plots crossings clean
+.PHONY: all layout layout-picture test signoff check system plots crossings clean
 
-all: build/rtl/trim_sar.vvp
+all: build/rtl/trim_sar.vvp layout
+
+# Draw section A2
+layout: build/layout/section_a2.mag
+
+build/layout/section_a2.mag: layout/section_a2.tcl layout/opamp.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "magic: layout/section_a2.tcl, log in build/layout/section_a2.log"
+	@$(MAGIC) layout/section_a2.tcl </dev/null >build/layout/section_a2.log 2>&1 || \
+		{ tail -n 20 build/layout/section_a2.log; exit 1; }
+	@grep "^section_a2:" build/layout/section_a2.log
+	@test -f $@
 
 # Run the logic bench and the measurement tests
 test: all rtl-test
 	$(PYTHON) -m pytest -v tests
 
-# Run every sign-off check
+# Run every sign-off check of every configuration
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # Run what CI runs
 check: test signoff
@@ -29,6 +47,10 @@ plots: all
 	signoff sim $(CONFIG) trim_ac --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m robiq.plots build/plots/spec/trim_ac/tt doc/response_tt.png \
 		"trim_ac at tt, schematic netlist"
+
+# Picture the drawn section
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/section_a2.gds doc/section_a2_layout.png
 
 # Run each block's shortest bench at the crossings, outside CI
 crossings: all

@@ -1,5 +1,9 @@
 robiq section A2 noise bench
 
+* bias tree of the macro
+* It is not drawn with the section, so the bench brings its schematic.
+.include "$ROOT/cells/bias.spice"
+
 * supply and references
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -5,13 +5,13 @@
 + ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 vdd vss
 
 * sections in cascade order
-* Lengths at w = 1.41 um give R_A = 19.9 kohm, and R_B and R_IF of 43.5 and
-* 6.8 kohm (A2), 51.1 and 18.9 kohm (A1), 20.2 and 8.4 kohm (B2), 20.9 and
-* 12.6 kohm (B1). The ideal values at C_P = 8 pF are 52 kohm (pair A) and
+* Lengths at w = 1.41 um give R_A = 19.9 kohm, and R_B and R_IF of 51.1 and
+* 18.9 kohm (A1), 20.2 and 8.4 kohm (B2), 20.9 and 12.6 kohm (B1). The ideal values at C_P = 8 pF are 52 kohm (pair A) and
 * 21.5 kohm (pair B) for R_B, and 6.8, 18.5, 8.35 and 12.3 kohm for R_IF.
 * R_B is lowered by the damping that the op-amps' phase lag takes away, and
 * R_IF keeps each shift in proportion, both fitted to a transistor AC run at tt.
-* A2 is the drawn section, a cell of its own that this file does not include.
+* A2 is the drawn section, a cell of its own that this file does not include,
+* with its resistors fitted to its extraction.
 XA2 ip  in  qp  qn  a2ip a2in a2qp a2qn t0 t1 t2 t3 t4 vcm ibias1 ibias2 vdd vss section_a2
 XA1 a2ip a2in a2qp a2qn a1ip a1in a1qp a1qn t0 t1 t2 t3 t4 vcm ibias3 ibias4 vdd vss section
 + l_a=85.2 l_b=220.7 l_if=80.7

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in
 it. They worked concrete cases by hand and with small numpy models. A second
-review of the plan added two more cases. The table keeps every case that held,
+review of the plan added two more cases. The first landed circuit was then
+rerun at the extreme bank codes and outside the three corners, and the plan
+for the drawn section was reviewed against it. The table keeps every case that held,
 its severity, the fix, and the test or run that covers it now. Where the run
 is not built yet, the case stands in ``signoff/pending``.
 
@@ -95,3 +97,63 @@ is not built yet, the case stands in ``signoff/pending``.
        releases them at every corner (row startup_recovery). At slow the
        output of section A2 sits 0.92 V above vcm while the inputs are held,
        and 9 us after release every output is within 9.5 mV of vcm.
+   * - 9
+     - The loop bench held code 10000. With every bank bit on (code 31, the
+       largest C_P and feedback factor) the differential phase margin was
+       44.9 degrees at fast and 36.9 degrees at ff, 1.62 V, -40 C with res
+       and cap high.
+     - serious
+     - The Miller capacitor grew from 2.4 pF to 3.5 pF with 0.7 kohm in
+       series, and the loop bench runs codes 0 and 31 and prints the worse
+       margin.
+     - The loop bench at every corner (row differential_phase_margin) and
+       at the crossings (``doc/crossings.md``, ``make crossings``).
+   * - 10
+     - The common-mode loop had 8 to 12 dB of DC gain and crossed unity
+       near 2 MHz. The output common mode sat 23 mV low at ff, 1.62 V and
+       the replica's outputs 38 mV below vcm through reset and ramp.
+     - serious
+     - A slow high-gain path beside the fast diode-loaded path of the CMFB.
+     - The project row common_mode_loop_gain (at least 30 dB, every
+       corner) on the loop bench, and the crossings.
+   * - 11
+     - The replica op-amp runs in unity feedback through its reset switches
+       and in the ramp with only its banks and R_ref, feedback factors that
+       the loop bench never sees. A ring showed where the output switches
+       close.
+     - minor
+     - 0.6 pF across each first-stage sense resistor, and 5 kohm with 2 pF
+       of damping on each replica output.
+     - The replica_loop bench and its project row replica_phase_margin (at
+       least 45 degrees, every corner), and the crossings.
+   * - 12
+     - CI time. Each trimmed run spent most of its search on the idle
+       filter's eight op-amps and 192 units, and the whole CI took about
+       43 minutes on 8 cores.
+     - serious
+     - The search deck carries the trim loop alone (bias, replica,
+       comparator and logic, with the filter's bias pins loaded by kit
+       PMOS diodes). The system bench keeps the whole macro. The planted
+       R_IF fault aims at the noise row.
+     - CI's wall time in a clean clone, given in the README.
+   * - 13
+     - A command bench receives only the cells of its own list, so with
+       section_a2 missing from trim_ac's list the image rejection row would
+       run the schematic A2.
+     - serious
+     - section_a2 is in the cell list of trim_ac and noise, and
+       ``cells/filter.spice`` does not include it, so a run without it fails.
+     - The deck of a trim_ac run, read for the extracted section.
+   * - 14
+     - LVS of the drawn section compares res_high_po of w = 1.41 against
+       the fixed-width device that Magic extracts, which netgen treats as
+       another kind.
+     - serious
+     - Every res_high_po in the project takes its fixed-width name.
+     - The lvs check of ``signoff/section_a2.toml``.
+   * - 15
+     - The planted R_IF fault aimed at a trim_ac row mirrors the response,
+       the -3 dB search never ends, and signoff counts the crash as no catch.
+     - serious
+     - The fault aims at the noise row, which fails cleanly.
+     - The faults check of ``signoff/robiq.toml``.

@@ -41,3 +41,16 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | R_ref was first set about 2 % low. | The replica bench ended its ramp with the next reset after 1000 ns, so a ramp that had not crossed zero read the reset edge as its crossing. | The bench ramps for 3 us, so the crossing shows at every corner. |
 | The system bench's measurement refused its last window. | The transient ended exactly at the window's end, and rounding put the last point just before it. | The transient runs 0.1 us past the last window. |
 | The noise measurement refused its sweep. | A sweep of 100 points a decade from 1 MHz ends at 2.95 MHz, short of the 3 MHz band edge. | A linear sweep of 201 points from 1 to 3 MHz. |
+
+## Layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The op-amp's tail ring had no sides. | A vertical tap strip drawn from its top corner to its bottom corner collapsed to a dot. | The script sorts a strip's corners before it picks the strip's direction. |
+| Gate contacts landed off their wires. | The generator re-centres a MOS whose gate contacts are on one side only, by 0.155 um on NMOS and 0.18 um on PMOS, and it puts the contacts 0.32 um from the gate edge on PMOS but 0.275 um on NMOS. | The script adds the shift to each device's recorded centre and takes the contact offset from the device kind. |
+| Magic crashed while the section script rebuilt a cell. | The script deleted the cell that it was editing. | The script loads another cell before `cellname delete`. |
+| The section showed 53,697 DRC errors. | `load NAME` read the previous run's NAME.mag from the output folder, and the script drew every shape a second time on top. | Cells are made with `cellname create` after any copy in memory is deleted. |
+| Top-plate stubs broke rule capm.11. | Their metal3 came within 1.34 um of the MIM layer. | Each stub's via starts 1.6 um from the MIM edge. |
+| The I and Q summing nodes coupled by 74 fF, and oip coupled to spq by 47 fF. | Adjacent buses had no shield, and the second coupling sat beside only one of the four R_IF paths. | A vss shield runs between every pair of buses. |
+| Banks differed by 24 fF of coupling from their own output to their bit-4 plates (0.3 % of C_P at code 16). | A bank's bit-4 track sat beside its own output track in some columns and not in others. | A vss shield track runs between each bottom-plate track and the next column's tracks. |
+| The section's build overwrote the op-amp's own build output. | Both scripts saved a cell named opamp into build/layout. | The section renames its copy to section_a2_opamp. |
