@@ -1,5 +1,6 @@
 """Block benches at the crossings of process, supply, temperature and passives"""
 
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -72,8 +73,20 @@ def run(bench, crossing):
     if result.returncode != 0 or not rows:
         last = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
         rows = [("run failed", "", "", "exit %d: %s" % (result.returncode, last[0].replace("|", "/")))]
+
+    # Name the netlist from signoff's closing line
+    netlist = "not stated"
+    for line in result.stdout.splitlines():
+        if line.startswith("Not a sign-off. "):
+            netlist = line[len("Not a sign-off. "):].split("; runs in")[0]
+    # Name the cells that ran extracted, from the run's own cell netlist
+    extracted = set()
+    for cells in (folder / "spec" / bench).glob("*/cells.spice"):
+        extracted.update(re.findall(r"^\* (\w+), extracted by Magic", cells.read_text(), re.MULTILINE))
+    if extracted:
+        netlist += ", extracted %s" % ", ".join(sorted(extracted))
     print("finished %s at %s" % (bench, crossing), flush=True)
-    return bench, crossing, rows
+    return bench, crossing, netlist, rows
 
 
 def write_report(results):
@@ -93,12 +106,12 @@ def write_report(results):
         lines.append("| %s | %s | %g | %d | %s |" % (name, process, vdd, temp, passives))
     lines += [
         "",
-        "| Bench | Crossing | Row | Limit | Figure | Status |",
-        "|---|---|---|---|---|---|",
+        "| Bench | Crossing | Netlist | Row | Limit | Figure | Status |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for bench, crossing, rows in results:
+    for bench, crossing, netlist, rows in results:
         for about, limit, figure, status in rows:
-            lines.append("| %s | %s | %s | %s | %s | %s |" % (bench, crossing, about, limit, figure, status))
+            lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (bench, crossing, netlist, about, limit, figure, status))
     REPORT.write_text("\n".join(lines) + "\n")
     print("wrote %s" % REPORT.relative_to(ROOT), flush=True)
 
@@ -109,7 +122,7 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
     write_report(results)
-    failed = [row for _, _, rows in results for row in rows if row[3] != "printed" and not row[3].startswith("met")]
+    failed = [row for _, _, _, rows in results for row in rows if row[3] != "printed" and not row[3].startswith("met")]
     print("%d rows or runs not met at the crossings" % len(failed), flush=True)
     return 0
 
