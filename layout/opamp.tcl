@@ -284,6 +284,32 @@ proc opamp_layout::dummy_short {name jlo jhi outer} {
     }
 }
 
+# Interleave a shared diffusion's two halves as ABBA, with a dummy at each end
+# Odd contacts carry the shared source. Half A takes its gates from the top
+# and half B from the bottom.
+proc opamp_layout::interleave {name nf source_y source a_y a_net a_gate b_y b_net b_gate} {
+    for {set j 1} {$j <= $nf - 1} {incr j} {
+        set k [expr {$j - 1}]
+        if {$k % 2 == 0} {
+            contact_via $name $j $source_y $source
+            continue
+        }
+        set d [expr {($k - 1) / 2}]
+        if {$d % 4 == 0 || $d % 4 == 3} {
+            contact_via $name $j $a_y $a_net
+            gate_via $name top [expr {$j - 1}] $a_gate
+            gate_via $name top $j $a_gate
+        } else {
+            contact_via $name $j $b_y $b_net
+            gate_via $name bottom [expr {$j - 1}] $b_gate
+            gate_via $name bottom $j $b_gate
+        }
+    }
+    dummy_short $name 0 1 left
+    dummy_short $name [expr {$nf - 1}] $nf right
+}
+
+
 # Return the top or bottom head of segment k of a resistor group as {x y}
 proc opamp_layout::rhead {group k side} {
     variable dev
@@ -472,25 +498,7 @@ proc opamp_layout::build {} {
     set pair_p [expr {$pair_y - 3.0}]
     # Interleave drains as ABBA, sources shared with the tail
     set last [expr {$pair_nf - 1}]
-    for {set j 1} {$j <= $pair_nf - 1} {incr j} {
-        set k [expr {$j - 1}]
-        if {$k % 2 == 0} {
-            contact_via PAIR $j $pair_tail tail
-            continue
-        }
-        set d [expr {($k - 1) / 2}]
-        if {$d % 4 == 0 || $d % 4 == 3} {
-            contact_via PAIR $j $pair_n pairn
-            gate_via PAIR top [expr {$j - 1}] inp
-            gate_via PAIR top $j inp
-        } else {
-            contact_via PAIR $j $pair_p pairp
-            gate_via PAIR bottom [expr {$j - 1}] inn
-            gate_via PAIR bottom $j inn
-        }
-    }
-    dummy_short PAIR 0 1 left
-    dummy_short PAIR [expr {$pair_nf - 1}] $pair_nf right
+    interleave PAIR $pair_nf $pair_tail tail $pair_n pairn inp $pair_p pairp inn
     set xa [expr {[cx PAIR 1] - 0.2}]
     set xb [expr {[cx PAIR $last] + 0.2}]
     bus tail $pair_tail $xa $xb
@@ -583,31 +591,13 @@ proc opamp_layout::build {} {
     set w [finger XM6]
     set l [size XM6 L]
     set n1_nf [expr {[size XM6 nf] + [size XM6B nf] + 2}]
-    set n1_y [expr {$tail_well_bottom - 1.2 - 2.52 - $w / 2.0 + 2.0 - 2.0}]
+    set n1_y [expr {$tail_well_bottom - 1.2 - 2.52 - $w / 2.0}]
     mos SECOND $nfet $w $l $n1_nf 0 $n1_y
     set n1_outp [expr {$n1_y + 1.3}]
     set n1_vss $n1_y
     set n1_outn [expr {$n1_y - 1.3}]
     set last [expr {$n1_nf - 1}]
-    for {set j 1} {$j <= $n1_nf - 1} {incr j} {
-        set k [expr {$j - 1}]
-        if {$k % 2 == 0} {
-            contact_via SECOND $j $n1_vss vss
-            continue
-        }
-        set d [expr {($k - 1) / 2}]
-        if {$d % 4 == 0 || $d % 4 == 3} {
-            contact_via SECOND $j $n1_outp outp
-            gate_via SECOND top [expr {$j - 1}] firstn
-            gate_via SECOND top $j firstn
-        } else {
-            contact_via SECOND $j $n1_outn outn
-            gate_via SECOND bottom [expr {$j - 1}] firstp
-            gate_via SECOND bottom $j firstp
-        }
-    }
-    dummy_short SECOND 0 1 left
-    dummy_short SECOND [expr {$n1_nf - 1}] $n1_nf right
+    interleave SECOND $n1_nf $n1_vss vss $n1_outp outp firstn $n1_outn outn firstp
     set xa [expr {[cx SECOND 1] - 0.2}]
     set xb [expr {[cx SECOND $last] + 0.2}]
     set n1_firstn [expr {[gate_y SECOND top] + 0.06}]
