@@ -28,18 +28,33 @@ The filter is the Butterworth lowpass with a 1 MHz corner, shifted by 2 MHz. Fou
 
 | Block | File | Function |
 |---|---|---|
-| opamp | `cells/opamp.spice` | Two-stage Miller op-amp, pfet_01v8_lvt input pair, resistive-sense CMFB on the output PMOS loads |
+| opamp | `cells/opamp.spice` | Two-stage Miller op-amp, pfet_01v8_lvt input pair, resistive-sense CMFB on the output PMOS loads with a fast and a slow path |
 | cap_bank | `cells/cap_bank.spice` | 16 fixed units of 250 fF and binary units 1 to 16, switched by nfet_01v8_lvt on the virtual-ground side |
 | replica | `cells/replica.spice` | Replica integrator with R_ref, two banks, the preset to -V_ref2 and output switches that open during preset |
 | comparator | `cells/comparator.spice` | PMOS-input StrongARM with an SR latch |
 | bias | `cells/bias.spice` | Mirror tree from iref and the res_high_po ladder for vcm = 0.4 vdd, V_ref1 = 0.25 vdd and V_ref2 = 0.52 vdd |
-| section | `cells/section.spice` | One complex section, with its resistor lengths as parameters |
+| section_a2 | `cells/section_a2.spice`, `layout/section_a2.tcl`, `layout/opamp.tcl` | Section A2, the first in the cascade, drawn in Magic |
+| section | `cells/section.spice` | Sections A1, B2 and B1, with their resistor lengths as parameters |
 | filter | `cells/filter.spice` | The four sections in cascade |
 | trim_sar | `rtl/trim_sar.sv` | Search from 10000, then shift the code out on sdo, MSB first, with done |
 | trim_logic | `cells/trim_logic.spice` | trim_sar in ngspice through d_cosim and Icarus, buffered by sky130_fd_sc_hd cells |
-| robiq | `cells/robiq.spice` | The macro |
+| robiq | `cells/robiq.spice` | The macro, and trim_loop, the bias, replica, comparator and logic that the search deck runs alone |
 
 The trim logic runs in Icarus as a stand-in until it is taken through the standard-cell flow.
+
+The op-amp and the bank carry no estimated wire loads of their own, because they are drawn and LVS refuses ideal elements. The nets of `cells/section.spice` and `cells/replica.spice` carry the bank's plates instead (30 fF of top-plate wiring on each summing node, 200 fF of bottom plate on each output).
+
+## Layout
+
+Section A2 is drawn by `layout/section_a2.tcl`, a Magic script that uses the kit's device generators and wires on fixed tracks. It draws the op-amp once as a subcell with the procedures of `layout/opamp.tcl` and places it twice, the Q copy mirrored. The op-amp's input pair, second stage, cascodes and sinks are interleaved ABBA with dummies, inside a substrate guard ring. The four banks share one array of 14 by 18 units, interleaved by column so that every group of every bank has its centroid at the array's centre, with a ring of dummy units. Each resistor value is one array that interleaves I and Q, with a dummy at each end. vss shields run between all buses.
+
+The cell measures 765 by 383 um. `make layout` builds build/layout/section_a2.mag and its GDS. `signoff/section_a2.toml` signs the section off on its own: Magic's and KLayout's DRC, LVS against `cells/section_a2.spice`, and the section's noise row on the extraction. Every bench of `signoff/robiq.toml` that simulates the filter runs the extracted section in place of its schematic.
+
+The drawn banks couple each unit's plates by about 12 fF more than the MIM model, which adds 4.7 % to C_P, and the drawn op-amp adds phase lag. R_B and R_IF of the section are therefore fitted to its extraction at tt, so that its pole matches the schematic section's (2.80 MHz shift and 0.34 MHz damping at code 10000).
+
+![Section A2](doc/section_a2_layout.png)
+
+The picture is made by `make layout-picture` (`layout/picture.py`).
 
 ## Ports
 
@@ -99,6 +114,7 @@ You need these tools on the PATH:
 - ngspice 45 with XSPICE and the Icarus d_cosim library, and Icarus Verilog 13.
 - The SKY130 kit under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd).
 - Python 3.11 with the packages of `requirements.txt`, and matplotlib for `make plots`.
+- Magic with the kit's sky130A set-up, and the klayout Python module in `$PYTHON_EXE` for `make layout-picture`.
 
 Run the whole macro at typical, from power-up through the search to the tones, which prints the code and the image rejection:
 
@@ -112,7 +128,13 @@ Run the logic bench, the measurement tests and the whole sign-off, as CI does:
 make check
 ```
 
-`.ci/run` installs what CI needs and runs `make check`.
+`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro and `signoff/section_a2.toml` for the drawn section. `.ci/run` installs what CI needs and runs `make check`.
+
+Run each block's shortest bench at the crossings of the specification's ranges that the three corners leave out. It takes a few minutes and writes `doc/crossings.md`:
+
+```
+make crossings
+```
 
 ## Benches and measurement
 
@@ -128,10 +150,12 @@ make check
 | replica | One search step of the replica at code 10000 | preset_error_mv, cross_ns |
 | comparator | Decisions on 1 mV and 10 mV steps | decisions_wrong, decide_ns |
 | logic | The Icarus bench of trim_sar around a model of the replica | failures |
+| section_noise | Section A2 alone at code 10000 with the bias tree, loaded by A1's input resistors, .noise of channel I at 85 C divided by the gain of a quadrature AC run (`signoff/section_a2.toml`) | vn_uvrms |
 
-The trimmed benches are command benches of the trim procedure (`robiq/trim.py`). Icarus runs once in an ngspice process, so the search, each AC run and the noise run are separate ngspice runs of one bench. The package `robiq` reads ngspice raw files and forms the complex response. H(+f) comes from the run with Q at -90 degrees. The run with Q at +90 degrees holds the direct response to -f and the mirror that I/Q mismatch makes. The gain of either run is the rms of the complex output over the rms of the complex input, and image rejection is the ratio of the two gains at 2 MHz. The system bench takes the same two gains from the transient by complex demodulation of V_I + jV_Q.
+The trimmed benches are command benches of the trim procedure (`robiq/trim.py`). Icarus runs once in an ngspice process, so the search, each AC run and the noise run are separate ngspice runs of one bench. The search deck (`benches/trim_loop.sp`) runs the macro's trim_loop alone, with the filter's bias pins loaded by the same kit PMOS diodes that the op-amps have, so it finds the macro's code without simulating the idle filter. The system bench keeps the whole macro. The package `robiq` reads ngspice raw files and forms the complex response. H(+f) comes from the run with Q at -90 degrees. The run with Q at +90 degrees holds the direct response to -f and the mirror that I/Q mismatch makes. The gain of either run is the rms of the complex output over the rms of the complex input, and image rejection is the ratio of the two gains at 2 MHz. The system bench takes the same two gains from the transient by complex demodulation of V_I + jV_Q.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the cases found in review of the plan, with the test or run that covers each.
 - `doc/failures.md` keeps each design failure met, with its cause and fix.
+- `doc/crossings.md` holds the last crossing runs. It is generated by `make crossings`.
