@@ -25,14 +25,12 @@ VT4 st4 0 {vdd}
 .control
 save v(outip) v(outin) v(outqp) v(outqn)
 
-* settle from the operating point
-* The operating point alone can land a latch in a false state, so the
-* figures are read after 4 us of transient.
-tran 10n 4u
-let output_i = v(outip) - v(outin)
-let output_q = v(outqp) - v(outqn)
-meas tran offset_i avg output_i from=3u to=4u
-meas tran offset_q avg output_q from=3u to=4u
+* operating point
+* No latch drives the filter, whose trim pins the tester holds, so the
+* operating point is the filter's own settled state.
+op
+let offset_i = v(outip) - v(outin)
+let offset_q = v(outqp) - v(outqn)
 let offset_i_mv = 1000 * abs(offset_i)
 let offset_q_mv = 1000 * abs(offset_q)
 echo "offset_i_mv = $&offset_i_mv"

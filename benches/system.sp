@@ -18,7 +18,9 @@ VQN1 cmb srcqn1 sin(0 0.025 2meg 0 0 0)
 VQN2 srcqn1 srcqn sin(0 -0.05 2meg 16.5u 0 0)
 
 * bench clock, reset and test mode
-VCLK sclk 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+* The tester stops the clock after 150 periods, once the code is read and
+* test is low, as in normal operation. The tones then run without its edges.
+VCLK sclk 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n 150)
 VRST srst 0 pwl(0 0 1.5u 0 1.501u {vdd})
 VTEST stest 0 pwl(0 0 2u 0 2.001u {vdd} 9.25u {vdd} 9.251u 0)
 
