@@ -46,7 +46,7 @@ system: all
 plots: all
 	signoff sim $(CONFIG) trim_ac --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m robiq.plots build/plots/spec/trim_ac/tt doc/response_tt.png \
-		"trim_ac at tt, schematic netlist"
+		"trim_ac at tt, section A2 extracted"
 
 # Picture the drawn section
 layout-picture: layout

@@ -78,31 +78,35 @@ Hold rst_n low while the supply comes up, then release it and raise test. Each b
 
 ## Results
 
-Each figure comes from a bench of `signoff/robiq.toml` on the schematic netlist, with the code that the search found at that corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). The noise row runs at 85 C.
+Each figure comes from a bench of `signoff/robiq.toml` with the code that the search found at that corner. Every bench that simulates the filter runs section A2 extracted from its layout (capacitance only) and the other blocks on their schematics, and the block benches (loop, replica_loop, comparator) run on the schematic. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). The noise row runs at 85 C.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Code found by the search | | 15 | 9 | 24 | system |
-| Image rejection from power-up (dB) | at least 38 | 47.8 | 47.8 | 47.8 | system |
-| Supply current, normal operation (mA) | at most 8.5 at tt | 7.43 | 6.41 | 8.06 | system |
-| Centre frequency after trim (MHz) | 1.9 to 2.1 | 2.007 | 1.992 | 2.004 | trim_ac |
-| -3 dB bandwidth after trim (MHz) | 1.8 to 2.2 | 2.023 | 2.006 | 2.020 | trim_ac |
-| Image rejection without mismatch (dB) | at least 45 (stretch) | 47.8 | 47.8 | 47.8 | trim_ac |
-| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 44.8 | 44.9 | 44.6 | trim_ac |
-| Centre frequency over 60 mismatch samples (MHz) | 1.9 to 2.1 | 1.946 to 2.010 over all three corners | | | trim_ac |
-| Output offset, worst of 20 samples over I and Q (mV) | at most 12 (6 stretch) | 3.6 | 3.7 | 3.6 | offset |
-| Input-referred noise, 1 to 3 MHz at 85 C (uVrms) | at most 150 | 118 | 123 | 111 | noise |
+| Code found by the search | | 15 | 9 | 24 | system, trim_ac |
+| Image rejection from power-up (dB) | at least 38 | 48.5 | 48.7 | 48.6 | system |
+| Supply current, normal operation (mA) | at most 8.5 at tt | 7.53 | 6.51 | 8.20 | system |
+| Centre frequency after trim (MHz) | 1.9 to 2.1 | 2.011 | 1.989 | 2.007 | trim_ac |
+| -3 dB bandwidth after trim (MHz) | 1.8 to 2.2 | 1.970 | 1.927 | 1.944 | trim_ac |
+| Image rejection without mismatch (dB) | at least 45 at tt (stretch) | 48.5 | | | trim_ac |
+| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 46.5 | 46.2 | 46.2 | trim_ac |
+| Centre frequency, range of 20 mismatch samples (MHz) | 1.9 to 2.1 | 1.943 to 2.017 | 1.983 to 1.994 | 2.002 to 2.012 | trim_ac |
+| Output offset of I, worst of 20 samples (mV) | at most 12 (6 stretch) | 2.24 | 2.25 | 2.26 | offset |
+| Output offset of Q, worst of 20 samples (mV) | at most 12 (6 stretch) | 3.29 | 3.36 | 3.27 | offset |
+| Input-referred noise, 1 to 3 MHz at 85 C (uVrms) | at most 150 | 121 | 128 | 115 | noise |
 | Differential phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 71.5 | 72.0 | 63.3 | loop |
 | Common-mode phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 106.4 | 105.3 | 108.6 | loop |
-| Common-mode loop DC gain (dB) | at least 30 | 43.5 | 43.8 | 40.8 | loop |
-| Replica op-amp phase margin, worst of reset and ramp at codes 0 and 31 (degrees) | at least 45 | 58.3 | 58.8 | 48.7 | replica_loop |
-| Output error after release from vdd (mV) | at most 50 | 0.23 | 0.05 | 0.29 | startup |
+| Common-mode loop DC gain, worse of codes 0 and 31 (dB) | at least 30 | 43.5 | 43.8 | 40.8 | loop |
+| Replica op-amp phase margin, worst of reset and ramp at codes 0 and 31 (degrees) | at least 45 | 58.2 | 58.7 | 48.7 | replica_loop |
+| Output error 9 us after release from vdd (mV) | at most 50 | 0.23 | 0.05 | 0.29 | startup |
+| Wrong comparator decisions on 1 mV and 10 mV steps | 0 | 0 | 0 | 0 | comparator |
 
-The system, trim_ac, noise and offset rows were run before the op-amp's compensation and common-mode loop changed. They are rerun with the refit listed in `signoff/pending` (opamp_retrim). The logic bench (`tests/rtl/trim_sar_tb.sv`, Icarus) ends with no failure. The noise figure is an estimate from .noise. The image rejection row is meant for the filter with the drawn section A2 extracted. Section A2 is not drawn yet, so the row runs on the schematic.
+The drawn section alone (`signoff/section_a2.toml`, extracted) reads 70, 74 and 67 uVrms of input-referred noise from 1 to 3 MHz at 85 C at tt, slow and fast, against a limit of 150 uVrms. It passes Magic's and KLayout's DRC with no error and matches its schematic in LVS.
+
+Section A2 gives about 32 % of the filter's output noise power at every corner, and the other three sections about 21 to 24 % each. The logic bench (`tests/rtl/trim_sar_tb.sv`, Icarus) ends with no failure. The noise figures are estimates from .noise. The runs at the crossings of the specification's ranges are in `doc/crossings.md`, and every row there is met.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
-The plot is made by `make plots` (`robiq/plots.py`) from the trim_ac bench at tt on the schematic netlist.
+The plot is made by `make plots` (`robiq/plots.py`) from the trim_ac bench at tt, with section A2 extracted.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
