@@ -135,7 +135,8 @@ is not built yet, the case stands in ``signoff/pending``.
        comparator and logic, with the filter's bias pins loaded by kit
        PMOS diodes). The system bench keeps the whole macro. The planted
        R_IF fault aims at the noise row.
-     - CI's wall time in a clean clone, given in the README.
+     - ``time .ci/run`` in a clean clone with an empty HOME on 8 cores:
+       23 min 42 s, with section A2 extracted in every filter bench.
    * - 13
      - A command bench receives only the cells of its own list, so with
        section_a2 missing from trim_ac's list the image rejection row would

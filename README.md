@@ -48,7 +48,7 @@ The op-amp and the bank carry no estimated wire loads of their own, because they
 
 Section A2 is drawn by `layout/section_a2.tcl`, a Magic script that uses the kit's device generators and wires on fixed tracks. It draws the op-amp once as a subcell with the procedures of `layout/opamp.tcl` and places it twice, the Q copy mirrored. The op-amp's input pair, second stage, cascodes and sinks are interleaved ABBA with dummies, inside a substrate guard ring. The four banks share one array of 14 by 18 units, interleaved by column so that every group of every bank has its centroid at the array's centre, with a ring of dummy units. Each resistor value is one array that interleaves I and Q, with a dummy at each end. vss shields run between all buses.
 
-The cell measures 765 by 383 um. `make layout` builds build/layout/section_a2.mag and its GDS. `signoff/section_a2.toml` signs the section off on its own: Magic's and KLayout's DRC, LVS against `cells/section_a2.spice`, and the section's noise row on the extraction. Every bench of `signoff/robiq.toml` that simulates the filter runs the extracted section in place of its schematic.
+The cell measures 765 by 374 um. `make layout` builds build/layout/section_a2.mag and its GDS. `signoff/section_a2.toml` signs the section off on its own: Magic's and KLayout's DRC, LVS against `cells/section_a2.spice`, and the section's noise row on the extraction. Every bench of `signoff/robiq.toml` that simulates the filter runs the extracted section in place of its schematic.
 
 The drawn banks couple each unit's plates by about 12 fF more than the MIM model, which adds 4.7 % to C_P, and the drawn op-amp adds phase lag. R_B and R_IF of the section are therefore fitted to its extraction at tt, so that its pole matches the schematic section's (2.80 MHz shift and 0.34 MHz damping at code 10000).
 
@@ -132,7 +132,7 @@ Run the logic bench, the measurement tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro and `signoff/section_a2.toml` for the drawn section. `.ci/run` installs what CI needs and runs `make check`.
+`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro and `signoff/section_a2.toml` for the drawn section. `.ci/run` installs what CI needs and runs `make check`. In a clean clone with an empty HOME on 8 cores, `time .ci/run` measured 23 min 42 s of wall time, of which the sign-off of the macro took about 22 minutes.
 
 Run each block's shortest bench at the crossings of the specification's ranges that the three corners leave out. It takes a few minutes and writes `doc/crossings.md`:
 
