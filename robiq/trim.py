@@ -22,6 +22,11 @@ SEARCH_STOP = "7.6u"
 SEARCH_READ = "7.5u"
 SWEEP = "dec 200 100k 10meg"
 NOISE_SWEEP = "lin 201 1meg 3meg"
+SUPPLY = "\n".join((
+    "* supply and reference",
+    "VDD vdd 0 {vdd}",
+    "IREF 0 iref 10u",
+))
 
 
 def project_text(path, seen=None):
@@ -115,9 +120,7 @@ def run_deck(folder, name, text):
 def supply_and_inputs(q_phase):
     """Return the supply, reference and quadrature sources, Q at q_phase degrees."""
     return "\n".join((
-        "* supply and reference",
-        "VDD vdd 0 {vdd}",
-        "IREF 0 iref 10u",
+        SUPPLY,
         "VCMB cmb 0 {0.4*vdd}",
         "",
         "* quadrature input, 25 mV peak a side",
@@ -128,12 +131,10 @@ def supply_and_inputs(q_phase):
     ))
 
 
-def search_tester():
-    """Return the tester's sources for a search from reset."""
+def search_sources():
+    """Return the supply, reference and tester sources for a search from reset."""
     return "\n".join((
-        "* supply and reference",
-        "VDD vdd 0 {vdd}",
-        "IREF 0 iref 10u",
+        SUPPLY,
         "",
         "* tester runs the search",
         "VCLK sclk 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)",
@@ -172,7 +173,7 @@ let half = vsup / 2
 let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
 echo "code = $&code"
 """.format(stop=SEARCH_STOP, read=SEARCH_READ)
-    output = run_deck(folder, "search", deck("robiq trim search", search_tester(), control, "trim_loop.sp"))
+    output = run_deck(folder, "search", deck("robiq trim search", search_sources(), control, "trim_loop.sp"))
     found = CODE_LINE.findall(output)
     if len(found) != 1:
         raise MeasurementError("the search printed %d codes" % len(found))
