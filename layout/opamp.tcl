@@ -1020,32 +1020,16 @@ proc opamp_layout::build {} {
             if {$net eq "pcas"} {via1 $xs $yl $net}
         }
     }
-    # Land the far ends of the tracks
-    set xg [fx XM3 2]
-    set yg [gate_via XM3 top 2 loadgate]
-    via2 $xg $yg loadgate
-    column loadgate $xg [dict get $tracks loadgate] $yg 0
-    via3 $xg [dict get $tracks loadgate] loadgate
-    dict lappend reach loadgate $xg
-    set xg [fx XM4 2]
-    set yg [gate_via XM4 top 2 loadgate]
-    via2 $xg $yg loadgate
-    column loadgate $xg [dict get $tracks loadgate] $yg 0
-    via3 $xg [dict get $tracks loadgate] loadgate
-    dict lappend reach loadgate $xg
-    set xg [fx XMC1 0]
-    set yg [gate_via XMC1 bottom 0 sense]
-    via2 $xg $yg sense
-    column sense $xg [dict get $tracks sense] $yg 0
-    via3 $xg [dict get $tracks sense] sense
-    dict lappend reach sense $xg
-    # Take sense on to the slow path's sense gate
-    set xg [fx XMS1 0]
-    set yg [gate_via XMS1 bottom 0 sense]
-    via2 $xg $yg sense
-    column sense $xg [dict get $tracks sense] $yg 0
-    via3 $xg [dict get $tracks sense] sense
-    dict lappend reach sense $xg
+    # Land the far ends of the tracks on their gates
+    # sense runs on to the slow path's sense gate, XMS1.
+    foreach {name side finger net} {XM3 top 2 loadgate XM4 top 2 loadgate XMC1 bottom 0 sense XMS1 bottom 0 sense} {
+        set xg [fx $name $finger]
+        set yg [gate_via $name $side $finger $net]
+        via2 $xg $yg $net
+        column $net $xg [dict get $tracks $net] $yg 0
+        via3 $xg [dict get $tracks $net] $net
+        dict lappend reach $net $xg
+    }
     # Carry vcm from its bus to the slow path's reference gate
     foreach {xg yg} [list $vcm_x $vcm_y [fx XMS2 0] [gate_via XMS2 bottom 0 vcm]] {
         via2 $xg $yg vcm
