@@ -6,11 +6,15 @@ CONFIG := signoff/robiq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-include mk/rtl.mk
-
 .PHONY: all layout layout-picture test signoff check system plots crossings clean
 
-all: build/rtl/trim_sar.vvp layout
+# Build the logic's netlist, the model and the drawn section
+all: layout
+
+include mk/flow.mk
+include mk/rtl.mk
+include mk/model.mk
+include mk/trim.mk
 
 # Draw section A2
 layout: build/layout/section_a2.mag
@@ -42,11 +46,14 @@ check: test signoff
 system: all
 	signoff sim $(CONFIG) system --corner tt
 
-# Plot the trimmed response at typical
+# Plot the trimmed response and the noise at typical
 plots: all
 	signoff sim $(CONFIG) trim_ac --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m robiq.plots build/plots/spec/trim_ac/tt doc/response_tt.png \
 		"trim_ac at tt, section A2 extracted"
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/plots/noise
+	$(PYTHON) -m robiq.noise_plot build/plots/noise/spec/noise/tt_temp_85 doc/noise_tt.png \
+		"noise at tt and 85 C, section A2 extracted"
 
 # Picture the drawn section
 layout-picture: layout

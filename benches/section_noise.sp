@@ -3,22 +3,12 @@ robiq section A2 noise bench
 * bias tree of the macro
 * It is not drawn with the section, so the bench brings its schematic.
 .include "$ROOT/cells/bias.spice"
+.include "$ROOT/benches/section_bias.sp"
 
 * supply and references
 VDD vdd 0 {vdd}
 VSS vss 0 0
 IREF 0 iref 10u
-XBIAS iref ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 vcm vref1p vref1n vref2p vref2n vdd vss bias
-
-* unused mirror outputs
-* Each feeds a kit PMOS diode, as an op-amp's bias input would.
-XLB3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XLB4 ib4 ib4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XLB5 ib5 ib5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XLB6 ib6 ib6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XLB7 ib7 ib7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XLB8 ib8 ib8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XLB9 ib9 ib9 vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * trim pins at code 10000
 VT4 st4 0 {vdd}

@@ -8,13 +8,13 @@ AIN [clk rst_n test cmp] [clk_digital rst_n_digital test_digital cmp_digital] tr
 .model trim_logic_input adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=100p fall_delay=100p)
 
-* search logic in Icarus
-* Ports follow the module's order, inputs first, and code is listed from bit 4.
+* search logic in Icarus, the flow's netlist on the kit's functional models
+* Ports follow the RTL's order, inputs first, and code is listed from bit 4.
 ASAR [clk_digital rst_n_digital test_digital cmp_digital]
 + [code4_digital code3_digital code2_digital code1_digital code0_digital
 + int_rst_digital preset_digital cmp_clk_digital sdo_digital done_digital] trim_logic_search
 .model trim_logic_search d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/rtl/trim_sar.vvp"]
++ sim_args=["$ROOT/build/flow/trim_sar_gates.vvp"]
 
 * output bridges at the supply
 AOUT [code4_digital code3_digital code2_digital code1_digital code0_digital

@@ -5,6 +5,23 @@ import sys
 from . import post
 
 
+def pyplot():
+    """Return pyplot on a backend that needs no display."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plot
+    return plot
+
+
+def save(figure, axes, title, output):
+    """Title, grid and write one plot."""
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print("wrote %s" % output)
+
+
 def main(arguments):
     if len(arguments) != 3:
         print("usage: python3 -m robiq.plots RUN_FOLDER OUTPUT.png TITLE", file=sys.stderr)
@@ -12,10 +29,8 @@ def main(arguments):
     folder, output, title = arguments
 
     # Read the two quadrature runs
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plot
     import numpy as np
+    plot = pyplot()
     minus90 = post.read_run(folder, "ac_minus90.raw")
     plus90 = post.read_run(folder, "ac_plus90.raw")
 
@@ -28,12 +43,8 @@ def main(arguments):
     axes.set_ylim(-80, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, alpha=0.3)
     axes.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
-    print("wrote %s" % output)
+    save(figure, axes, title, output)
     return 0
 
 

@@ -41,6 +41,8 @@ module trim_sar (
 
     // Register every output so that none glitches
     always_ff @(posedge clk or negedge rst_n) begin
+        // Keep rst_n alone in the first condition, because synthesis infers
+        // the asynchronous reset only from it (slang refuses !rst_n || !test).
         if (!rst_n) begin
             go_idle();
         end else if (!test) begin

@@ -1,0 +1,1 @@
+"""Stock-flow scripts of the trim logic"""
