@@ -49,7 +49,9 @@ is not built yet, the case stands in ``signoff/pending``.
      - V_ref1 = 0.25 vdd and V_ref2 = 0.52 vdd from one ladder, so a
        millivolt moves the slope by 0.25 %.
      - trim_ac prints fc_mhz and the code in every mismatch sample of the
-       image rejection row.
+       image rejection row. ``make trim`` runs the search with a 3 mV source
+       in series with the replica op-amp's input, in both polarities, at
+       each corner and at slow and 85 C (``doc/trim.md``).
    * - 4
      - The standard pfet_01v8 input pair has no headroom at ss, 1.62 V and
        -40 C with the inputs at vcm.
@@ -72,7 +74,8 @@ is not built yet, the case stands in ``signoff/pending``.
      - minor
      - Each corner is judged with the code found there. The datasheet
        states the drift.
-     - The trim make target, not built yet.
+     - ``make trim`` records fc at -40 C and 85 C with the code found at
+       27 C in each corner (``doc/trim.md``), and the datasheet quotes it.
    * - 7
      - The replica op-amp drives the ladder taps during preset, so its
        offset times its gain moves the preset level by up to 0.45 V.
@@ -158,3 +161,14 @@ is not built yet, the case stands in ``signoff/pending``.
      - serious
      - The fault aims at the noise row, which fails cleanly.
      - The faults check of ``signoff/robiq.toml``.
+   * - 16
+     - The routed logic as kit cells on transistors in every search costs
+       about 110 s of ngspice per simulated microsecond, about 19 minutes a
+       trim_ac run, and the system bench with it runs past signoff's time
+       limit.
+     - serious
+     - Every search in CI runs the routed netlist in d_cosim on the kit's
+       functional cell models. The logic on transistors runs in the system
+       bench of a recorded make target, with the bench clock stopped once
+       the code is read.
+     - ``make system-gates`` at each corner (``doc/system_gates.md``).

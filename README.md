@@ -37,10 +37,9 @@ The filter is the Butterworth lowpass with a 1 MHz corner, shifted by 2 MHz. Fou
 | section | `cells/section.spice` | Sections A1, B2 and B1, with their resistor lengths as parameters |
 | filter | `cells/filter.spice` | The four sections in cascade |
 | trim_sar | `rtl/trim_sar.sv` | Search from 10000, then shift the code out on sdo, MSB first, with done |
-| trim_logic | `cells/trim_logic.spice` | trim_sar in ngspice through d_cosim and Icarus, buffered by sky130_fd_sc_hd cells |
+| trim_logic | `cells/trim_logic.spice` | The routed netlist of trim_sar in ngspice through d_cosim and Icarus, on the kit's functional cell models, buffered by sky130_fd_sc_hd cells |
 | robiq | `cells/robiq.spice` | The macro, and trim_loop, the bias, replica, comparator and logic that the search deck runs alone |
-
-The trim logic runs in Icarus as a stand-in until it is taken through the standard-cell flow.
+| robiq_filter | `model/robiq_filter.va` | Verilog-A model of the filter, four first-order complex poles with fitted errors and gains |
 
 The op-amp and the bank carry no estimated wire loads of their own, because they are drawn and LVS refuses ideal elements. The nets of `cells/section.spice` and `cells/replica.spice` carry the bank's plates instead (30 fF of top-plate wiring on each summing node, 200 fF of bottom plate on each output).
 
@@ -55,6 +54,20 @@ The drawn banks couple each unit's plates by about 12 fF more than the MIM model
 ![Section A2](doc/section_a2_layout.png)
 
 The picture is made by `make layout-picture` (`layout/picture.py`).
+
+## Search logic
+
+`flow/run.sh` takes `rtl/trim_sar.sv` through the stock OpenROAD flow at `$FLOW_HOME` on sky130_fd_sc_hd, with `flow/config.mk` and `flow/trim_sar.sdc`. Yosys reads the SystemVerilog with read_slang. The flow repairs and times the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate on cells and nets, and it ends with KLayout's DRC. The result is 140 standard cells and 50 tap cells on a core of about 74 by 74 um. `make flow` runs it in `build/flow/` in about 90 s, and `make all` runs it when the RTL or the flow's files change.
+
+The routed netlist replaces the RTL in the macro. It is compiled with the kit's functional cell models (`primitives.v` and `sky130_fd_sc_hd.v`, with FUNCTIONAL defined and UNIT_DELAY empty), and `flow/trim_sar_gates.v` restores the RTL's port order, because d_cosim binds ports by their order. Every search in the sign-off (system, trim_ac, noise and model) runs this netlist. The logic bench runs on the RTL and on the netlist.
+
+The same netlist as kit cells on transistors costs about an hour of ngspice a corner in the system bench, so it stays out of CI. `make system-gates` runs it at each corner and writes `doc/system_gates.md`.
+
+## Model
+
+`model/robiq_filter.va` holds each section as a first-order complex pole, written as the two real state equations of its I and Q integrators. Each section has a damping error, a shift error and a gain. OpenVAF compiles it to `build/model/robiq_filter.osdi`, and ngspice loads that file. The model bench fits the twelve values at its corner from AC runs of each section alone, on transistors at the code that the search finds, with section A2 extracted. It then runs the model and the transistor filter at that code and compares their image rejection. Only each section's gain is fitted, at +f and -f from 0.5 to 4 MHz, because a fit of the complex response takes the op-amps' phase lag for a lower shift. The model's group delay therefore leaves out that lag.
+
+`make model-sweep` runs the model bench at each corner and the model from -6 to +6 MHz. It writes `doc/model_sweep.md` and `doc/model_sweep.png`.
 
 ## Ports
 
@@ -74,41 +87,15 @@ The picture is made by `make layout-picture` (`layout/picture.py`).
 
 ## Trim sequence
 
-Hold rst_n low while the supply comes up, then release it and raise test. Each bit takes 22 clock periods (4 of reset and preset, 16 of ramp, 2 to decide), so done rises 110 periods after the first clock edge with test high. Bit 4 of the code appears on sdo on the same edge, and bits 3 to 0 follow on the next four rising edges. Read each bit in the middle of its period, drive the code on trim0 to trim4, and lower test. The code holds at the temperature where it was found.
+Hold rst_n low while the supply comes up, then release it and raise test. Each bit takes 22 clock periods (4 of reset and preset, 16 of ramp, 2 to decide), so done rises 110 periods after the first clock edge with test high. Bit 4 of the code appears on sdo on the same edge, and bits 3 to 0 follow on the next four rising edges. Read each bit in the middle of its period, drive the code on trim0 to trim4, and lower test. The code holds at the temperature where it was found. The datasheet gives the timing.
 
 ## Results
 
-Each figure comes from a bench of `signoff/robiq.toml` with the code that the search found at that corner. Every bench that simulates the filter runs section A2 extracted from its layout (capacitance only) and the other blocks on their schematics, and the block benches (loop, replica_loop, comparator) run on the schematic. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 85 C, res and cap low). The noise row runs at 85 C.
+The datasheet, `doc/datasheet.md`, holds the results at every corner. Its table is generated by `make datasheet` from the last sign-off run, and it names the bench and the netlist of each figure. Every bench that simulates the filter runs section A2 extracted from its layout (capacitance only) and the other blocks on their schematics. The block benches (loop, replica_loop, comparator) run on the schematic.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Code found by the search | | 15 | 9 | 24 | system, trim_ac |
-| Image rejection from power-up (dB) | at least 38 | 48.5 | 48.7 | 48.6 | system |
-| Supply current, normal operation (mA) | at most 8.5 at tt | 7.53 | 6.51 | 8.20 | system |
-| Centre frequency after trim (MHz) | 1.9 to 2.1 | 2.011 | 1.989 | 2.007 | trim_ac |
-| -3 dB bandwidth after trim (MHz) | 1.8 to 2.2 | 1.970 | 1.927 | 1.944 | trim_ac |
-| Image rejection without mismatch (dB) | at least 45 at tt (stretch) | 48.5 | | | trim_ac |
-| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 46.5 | 46.2 | 46.2 | trim_ac |
-| Centre frequency, range of 20 mismatch samples (MHz) | 1.9 to 2.1 | 1.943 to 2.017 | 1.983 to 1.994 | 2.002 to 2.012 | trim_ac |
-| Output offset of I, worst of 20 samples (mV) | at most 12 (6 stretch) | 2.24 | 2.25 | 2.26 | offset |
-| Output offset of Q, worst of 20 samples (mV) | at most 12 (6 stretch) | 3.29 | 3.36 | 3.27 | offset |
-| Input-referred noise, 1 to 3 MHz at 85 C (uVrms) | at most 150 | 121 | 128 | 115 | noise |
-| Differential phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 71.5 | 72.0 | 63.3 | loop |
-| Common-mode phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 106.4 | 105.3 | 108.6 | loop |
-| Common-mode loop DC gain, worse of codes 0 and 31 (dB) | at least 30 | 43.5 | 43.8 | 40.8 | loop |
-| Replica op-amp phase margin, worst of reset and ramp at codes 0 and 31 (degrees) | at least 45 | 58.2 | 58.7 | 48.7 | replica_loop |
-| Output error 9 us after release from vdd (mV) | at most 50 | 0.23 | 0.05 | 0.29 | startup |
-| Wrong comparator decisions on 1 mV and 10 mV steps | 0 | 0 | 0 | 0 | comparator |
+The trim record (`doc/trim.md`, from `make trim`) holds the code and fc before and after trim at each corner and at -40, 27 and 85 C, fc at -40 and 85 C with the code found at 27 C, and the search with a 3 mV offset source on the replica op-amp. The runs at the crossings of the specification's ranges are in `doc/crossings.md`, and every row there is met. The system bench with the logic on transistors is in `doc/system_gates.md`.
 
-The drawn section alone (`signoff/section_a2.toml`, extracted) reads 70, 74 and 67 uVrms of input-referred noise from 1 to 3 MHz at 85 C at tt, slow and fast, against a limit of 150 uVrms. It passes Magic's and KLayout's DRC with no error and matches its schematic in LVS.
-
-Section A2 gives about 32 % of the filter's output noise power at every corner, and the other three sections about 21 to 24 % each. The logic bench (`tests/rtl/trim_sar_tb.sv`, Icarus) ends with no failure. The noise figures are estimates from .noise. The runs at the crossings of the specification's ranges are in `doc/crossings.md`, and every row there is met.
-
-![Trimmed response at tt](doc/response_tt.png)
-
-The plot is made by `make plots` (`robiq/plots.py`) from the trim_ac bench at tt, with section A2 extracted.
-
-Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+Rows that are not met yet are listed in `signoff/pending`, each with its figure and reason.
 
 ## Getting started
 
@@ -119,6 +106,8 @@ You need these tools on the PATH:
 - The SKY130 kit under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd).
 - Python 3.11 with the packages of `requirements.txt`, and matplotlib for `make plots`.
 - Magic with the kit's sky130A set-up, and the klayout Python module in `$PYTHON_EXE` for `make layout-picture`.
+- OpenVAF, which compiles the model.
+- Yosys with read_slang, OpenROAD and KLayout, and the stock OpenROAD flow scripts at `$FLOW_HOME` with the sky130hd platform.
 
 Run the whole macro at typical, from power-up through the search to the tones, which prints the code and the image rejection:
 
@@ -134,11 +123,16 @@ make check
 
 `make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro and `signoff/section_a2.toml` for the drawn section. `.ci/run` installs what CI needs and runs `make check`. In a clean clone with an empty HOME on 8 cores, `time .ci/run` measured 23 min 42 s of wall time, of which the sign-off of the macro took about 22 minutes.
 
-Run each block's shortest bench at the crossings of the specification's ranges that the three corners leave out. It takes a few minutes and writes `doc/crossings.md`:
+These make targets run what is too long for CI, and each writes a generated document:
 
-```
-make crossings
-```
+| Target | What it runs | Writes | Time on this machine |
+|---|---|---|---|
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges that the three corners leave out | `doc/crossings.md` | a few minutes |
+| `make trim` | Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs | `doc/trim.md` | about 22 minutes on 2 cores |
+| `make model-sweep` | The model bench at each corner, then the model from -6 to +6 MHz | `doc/model_sweep.md`, `doc/model_sweep.png` | about 6 minutes |
+| `make system-gates` | The system bench at each corner with the logic as kit cells on transistors | `doc/system_gates.md` | about SYSTEM_GATES_TIME, three corners at once |
+| `make plots` | trim_ac at tt, and the noise bench at tt and 85 C | `doc/response_tt.png`, `doc/noise_tt.png` | a few minutes |
+| `make datasheet` | The results table of the last sign-off run, and the trim record's tables | `doc/datasheet.md` | seconds |
 
 ## Benches and measurement
 
@@ -153,7 +147,9 @@ make crossings
 | startup | Inputs held at vdd during the supply ramp, then released to vcm | startup_error_mv |
 | replica | One search step of the replica at code 10000 | preset_error_mv, cross_ns |
 | comparator | Decisions on 1 mV and 10 mV steps | decisions_wrong, decide_ns |
-| logic | The Icarus bench of trim_sar around a model of the replica | failures |
+| logic | The Icarus bench of trim_sar around a model of the replica, on the RTL and on the routed netlist | failures |
+| model | Search, each section alone in two quadrature AC runs at the code found, the fit, the model and the transistor filter at that code | irr_db, irr_error_db, transistor_irr_db, code, each section's fitted values |
+| flow | The final reports of the stock flow | setup_slack_ns, hold_slack_ns (worse of slow and fast), violations |
 | section_noise | Section A2 alone at code 10000 with the bias tree, loaded by A1's input resistors, .noise of channel I at 85 C divided by the gain of a quadrature AC run (`signoff/section_a2.toml`) | vn_uvrms |
 
 The trimmed benches are command benches of the trim procedure (`robiq/trim.py`). Icarus runs once in an ngspice process, so the search, each AC run and the noise run are separate ngspice runs of one bench. The search deck (`benches/trim_loop.sp`) runs the macro's trim_loop alone, with the filter's bias pins loaded by the same kit PMOS diodes that the op-amps have, so it finds the macro's code without simulating the idle filter. The system bench keeps the whole macro. The package `robiq` reads ngspice raw files and forms the complex response. H(+f) comes from the run with Q at -90 degrees. The run with Q at +90 degrees holds the direct response to -f and the mirror that I/Q mismatch makes. The gain of either run is the rms of the complex output over the rms of the complex input, and image rejection is the ratio of the two gains at 2 MHz. The system bench takes the same two gains from the transient by complex demodulation of V_I + jV_Q.
@@ -162,4 +158,5 @@ The trimmed benches are command benches of the trim procedure (`robiq/trim.py`).
 
 - `doc/design_review.rst` keeps the cases found in review of the plan, with the test or run that covers each.
 - `doc/failures.md` keeps each design failure met, with its cause and fix.
-- `doc/crossings.md` holds the last crossing runs. It is generated by `make crossings`.
+- `doc/datasheet.md` is the user guide of the macro, with its results and curves.
+- `doc/trim.md`, `doc/model_sweep.md`, `doc/system_gates.md` and `doc/crossings.md` hold the last runs of their make targets, and are generated by them.

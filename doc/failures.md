@@ -57,3 +57,16 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | The I and Q summing nodes coupled by 74 fF, and oip coupled to spq by 47 fF. | Adjacent buses had no shield, and the second coupling sat beside only one of the four R_IF paths. | A vss shield runs between every pair of buses. |
 | Banks differed by 24 fF of coupling from their own output to their bit-4 plates (0.3 % of C_P at code 16). | A bank's bit-4 track sat beside its own output track in some columns and not in others. | A vss shield track runs between each bottom-plate track and the next column's tracks. |
 | The section's build overwrote the op-amp's own build output. | Both scripts saved a cell named opamp into build/layout. | The section renames its copy to section_a2_opamp. |
+
+## Filter model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first fitted model read a centre frequency of 1.962 MHz at tt against the transistors' 2.011 MHz, while its image rejection agreed within 0.06 dB (model bench, section A2 extracted). | The fit matched each section's complex response, so it took up the op-amps' phase lag as a shift about 2 % low. The product of the four section runs alone gave 2.011 MHz. | The fit matches each section's gain alone, at +f and -f from 0.5 to 4 MHz. The fitted poles then give 2.012 MHz. |
+
+## Trim logic flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Synthesis stopped on trim_sar with the reset and test-low branches merged into `if (!rst_n \|\| !test)`. | read_slang infers an asynchronous reset only from a first condition that names the event's signal alone, and it refuses any other condition there. | The reset stays alone in the first branch, and test low is the next branch. Both call go_idle. |
+| The flow's report of antenna violations was empty on a clean layout. | check_antennas lists only violating nets in its report file. | The flow bench takes the net and pin counts from the routing log, and it fails when they are missing. |
