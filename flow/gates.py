@@ -448,18 +448,24 @@ def figures(text):
 
 def corner_result(folder):
     """Return the code, image rejection and failure of one corner's run."""
-    run = Path(folder) / "spec/system"
+    run = Path(folder) / "spec/system" / Path(folder).name
     found = {}
     for log in ("run.log", "post.log"):
         path = run / log
         if path.is_file():
             found.update(figures(path.read_text()))
+
+    # Time the run from its deck to its log's last line
+    deck, log = run / "run.sp", run / "run.log"
+    minutes = (log.stat().st_mtime - deck.stat().st_mtime) / 60 if deck.is_file() and log.is_file() else None
     if "code" in found and "irr_db" in found:
-        return {"code": int(found["code"]), "irr_db": found["irr_db"], "idd_ma": found.get("idd_ma"), "failure": ""}
+        return {"code": int(found["code"]), "irr_db": found["irr_db"], "idd_ma": found.get("idd_ma"),
+                "minutes": minutes, "failure": ""}
     status = Path(str(folder) + ".log")
     tail = status.read_text().strip().splitlines()[-1:] if status.is_file() else []
     reason = tail[0] if tail else "no log"
-    return {"code": found.get("code"), "irr_db": None, "idd_ma": found.get("idd_ma"), "failure": reason}
+    return {"code": found.get("code"), "irr_db": None, "idd_ma": found.get("idd_ma"), "minutes": minutes,
+            "failure": reason}
 
 
 def document(results, netlist):
@@ -482,8 +488,8 @@ def document(results, netlist):
         "",
         "The image rejection limit is the specification's, at least 38 dB.",
         "",
-        "| Corner | Code | Image rejection (dB) | Supply current (mA) | Result |",
-        "|---|---|---|---|---|",
+        "| Corner | Code | Image rejection (dB) | Supply current (mA) | ngspice wall time (min) | Result |",
+        "|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         result = results[corner]
@@ -496,12 +502,13 @@ def document(results, netlist):
             verdict = "below the limit"
         else:
             verdict = "met"
-        lines.append("| %s | %s | %s | %s | %s |" % (corner, code, irr, idd, verdict))
+        minutes = "" if result["minutes"] is None else "%.0f" % result["minutes"]
+        lines.append("| %s | %s | %s | %s | %s | %s |" % (corner, code, irr, idd, minutes, verdict))
     lines.extend([
         "",
         "You rerun it with `make system-gates`. It runs `signoff sim` on build/gates/system_gates.toml, "
         "a configuration generated from signoff/robiq.toml whose system bench may take %d minutes, "
-        "at the three corners in parallel. Each corner takes about an hour of one ngspice run. "
+        "at the three corners in parallel, each in one ngspice run. "
         "Each run's deck and logs are in build/gates/CORNER." % SYSTEM_MINUTES,
         "",
     ])

@@ -34,7 +34,7 @@ flow-report: $(FLOW_STAMP)
 	@$(PYTHON) -m flow.report
 
 # Run the system bench with the netlist on transistors, outside CI
-# Each corner takes about an hour of one ngspice run, so the three run at once.
+# Each corner takes about 100 minutes of one ngspice run, so the three run at once.
 GATE_CORNERS := tt slow fast
 .PHONY: system-gates $(GATE_CORNERS:%=system-gates-%)
 

@@ -61,7 +61,7 @@ The picture is made by `make layout-picture` (`layout/picture.py`).
 
 The routed netlist replaces the RTL in the macro. It is compiled with the kit's functional cell models (`primitives.v` and `sky130_fd_sc_hd.v`, with FUNCTIONAL defined and UNIT_DELAY empty), and `flow/trim_sar_gates.v` restores the RTL's port order, because d_cosim binds ports by their order. Every search in the sign-off (system, trim_ac, noise and model) runs this netlist. The logic bench runs on the RTL and on the netlist.
 
-The same netlist as kit cells on transistors costs about an hour of ngspice a corner in the system bench, so it stays out of CI. `make system-gates` runs it at each corner and writes `doc/system_gates.md`.
+The same netlist as kit cells on transistors is too slow for CI. `make system-gates` runs the system bench with it at each corner and writes `doc/system_gates.md`, which gives the code, image rejection and run time of each corner.
 
 ## Model
 
@@ -130,7 +130,7 @@ These make targets run what is too long for CI, and each writes a generated docu
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges that the three corners leave out | `doc/crossings.md` | a few minutes |
 | `make trim` | Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs | `doc/trim.md` | about 22 minutes on 2 cores |
 | `make model-sweep` | The model bench at each corner, then the model from -6 to +6 MHz | `doc/model_sweep.md`, `doc/model_sweep.png` | about 6 minutes |
-| `make system-gates` | The system bench at each corner with the logic as kit cells on transistors | `doc/system_gates.md` | about SYSTEM_GATES_TIME, three corners at once |
+| `make system-gates` | The system bench at each corner with the logic as kit cells on transistors | `doc/system_gates.md` | about 100 minutes, three corners at once |
 | `make plots` | trim_ac at tt, and the noise bench at tt and 85 C | `doc/response_tt.png`, `doc/noise_tt.png` | a few minutes |
 | `make datasheet` | The results table of the last sign-off run, and the trim record's tables | `doc/datasheet.md` | seconds |
 
