@@ -213,6 +213,7 @@ def write_report(searches, held, offsets, minutes):
         "",
         "Each run simulates the trim loop on transistors with the corner's models, supply and resistor and capacitor",
         "corners, at the temperature given. The netlist column is the one that signoff printed for the run.",
+        "The search logic is the flow's routed netlist on the kit's functional cell models, in d_cosim.",
         "The centre frequency (fc) and the -3 dB bandwidth come from the two quadrature AC runs at the code named.",
         "",
         "## Search at each corner and temperature",

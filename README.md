@@ -128,7 +128,7 @@ These make targets run what is too long for CI, and each writes a generated docu
 | Target | What it runs | Writes | Time on this machine |
 |---|---|---|---|
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges that the three corners leave out | `doc/crossings.md` | a few minutes |
-| `make trim` | Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs | `doc/trim.md` | about 22 minutes on 2 cores |
+| `make trim` | Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs | `doc/trim.md` | about 20 minutes on 2 cores |
 | `make model-sweep` | The model bench at each corner, then the model from -6 to +6 MHz | `doc/model_sweep.md`, `doc/model_sweep.png` | about 6 minutes |
 | `make system-gates` | The system bench at each corner with the logic as kit cells on transistors | `doc/system_gates.md` | about 100 minutes, three corners at once |
 | `make plots` | trim_ac at tt, and the noise bench at tt and 85 C | `doc/response_tt.png`, `doc/noise_tt.png` | a few minutes |

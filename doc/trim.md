@@ -5,6 +5,7 @@ Do not edit it by hand.
 
 Each run simulates the trim loop on transistors with the corner's models, supply and resistor and capacitor
 corners, at the temperature given. The netlist column is the one that signoff printed for the run.
+The search logic is the flow's routed netlist on the kit's functional cell models, in d_cosim.
 The centre frequency (fc) and the -3 dB bandwidth come from the two quadrature AC runs at the code named.
 
 ## Search at each corner and temperature
@@ -55,4 +56,4 @@ found in test mode at the same corner and temperature.
 
 ## Runs
 
-23 runs of which 0 failed, 2 at once, in 21.5 minutes of wall time.
+23 runs of which 0 failed, 2 at once, in 19.1 minutes of wall time.
