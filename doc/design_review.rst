@@ -139,7 +139,8 @@ is not built yet, the case stands in ``signoff/pending``.
        PMOS diodes). The system bench keeps the whole macro. The planted
        R_IF fault aims at the noise row.
      - ``time .ci/run`` in a clean clone with an empty HOME on 8 cores:
-       23 min 42 s, with section A2 extracted in every filter bench.
+       21 min 30 s, with section A2 extracted in every filter bench and the
+       stock flow in the build.
    * - 13
      - A command bench receives only the cells of its own list, so with
        section_a2 missing from trim_ac's list the image rejection row would

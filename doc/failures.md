@@ -70,3 +70,4 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 |---|---|---|
 | Synthesis stopped on trim_sar with the reset and test-low branches merged into `if (!rst_n \|\| !test)`. | read_slang infers an asynchronous reset only from a first condition that names the event's signal alone, and it refuses any other condition there. | The reset stays alone in the first branch, and test low is the next branch. Both call go_idle. |
 | The flow's report of antenna violations was empty on a clean layout. | check_antennas lists only violating nets in its report file. | The flow bench takes the net and pin counts from the routing log, and it fails when they are missing. |
+| The startup bench's output error at tt rose from 0.23 mV to 1.95 mV when the routed netlist replaced the RTL in the loop (startup bench, tt, section A2 extracted). | rst_n is low from time 0 in that bench, so the RTL's always_ff saw no falling edge and no clock, and its outputs kept their initial values, which the output bridges drove low. The netlist's reset flops act on the level, so int_rst and preset are high. The replica's preset switches then load the reference ladder, and vcm sits 1.4 mV lower. | None needed. The netlist gives the state that the silicon has under reset, and the row is met with a wide margin. |
