@@ -206,11 +206,7 @@ def run_section(folder, code, stage, load):
     control = quadrature_control(trim.SWEEP, stage.section, PORTS_IN, PORTS_OUT)
     text = trim.deck("robiq section %s alone" % stage.section.upper(), body, control, "../model/section_alone.sp")
     trim.run_deck(folder, "section_%s" % stage.section, text)
-    return read_runs(folder, stage.section)
-
-
-def read_runs(folder, prefix):
-    return post.read_run(folder, "%s_minus90.raw" % prefix), post.read_run(folder, "%s_plus90.raw" % prefix)
+    return post.read_runs(folder, stage.section)
 
 
 def pole_response(normalised, sigma, shift, input_gain):
@@ -303,7 +299,7 @@ def run_model(folder, fits, header=None):
         "",
     ))
     trim.run_deck(folder, "model", text)
-    return read_runs(folder, "model")
+    return post.read_runs(folder, "model")
 
 
 def fit_cascade(folder, code):
@@ -341,9 +337,7 @@ def model_bench(folder):
     print("model: irr %.2f dB, gain %.2f dB at 2 MHz" % (model["irr_db"], model["gain_db"]), flush=True)
 
     # run the transistor filter as trim_ac does
-    trim.quadrature_ac(folder, code, -90, "ac_minus90.raw")
-    trim.quadrature_ac(folder, code, 90, "ac_plus90.raw")
-    transistors = quadrature_figures(*read_runs(folder, "ac"))
+    transistors = quadrature_figures(*trim.quadrature_runs(folder, code))
     print("transistors: irr %.2f dB, gain %.2f dB at 2 MHz" % (transistors["irr_db"], transistors["gain_db"]), flush=True)
 
     # record the fit for the sweep
@@ -401,7 +395,7 @@ def read_corner(root, corner):
         float(record["model"]["irr_db"]), float(record["transistors"]["irr_db"])
     except (ValueError, KeyError, TypeError) as error:
         raise MeasurementError("%s can't be read: %s" % (path, error))
-    return record, read_runs(str(folder), "model")
+    return record, post.read_runs(str(folder), "model")
 
 
 def sweep_table(records):

@@ -54,7 +54,7 @@ def _band_grid(frequency, band):
     return np.linspace(band[0], band[1], GRID_POINTS)
 
 
-def _gain_interp(grid, frequency, gain):
+def gain_interp(grid, frequency, gain):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(gain)))
 
 
@@ -78,7 +78,7 @@ def input_referred_uvrms(noise_frequency, output_density, gain_frequency, gain, 
     if np.any(np.asarray(gain) <= 0):
         raise MeasurementError("the gain is zero at some frequency")
     power = _power_interp(grid, noise_frequency, np.asarray(output_density, dtype=float) ** 2)
-    gain_grid = _gain_interp(grid, gain_frequency, np.asarray(gain, dtype=float))
+    gain_grid = gain_interp(grid, gain_frequency, np.asarray(gain, dtype=float))
     return float(np.sqrt(np.trapezoid(power / gain_grid ** 2, grid)) * 1e6)
 
 

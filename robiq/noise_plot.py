@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import plots, post, response
+from . import noise, plots, post
 from .errors import MeasurementError
 
 
@@ -18,18 +18,15 @@ def input_density(noise_frequency, output_density, gain_frequency, gain):
                                % (gain_frequency[0], gain_frequency[-1], noise_frequency[0], noise_frequency[-1]))
     if np.any(gain <= 0):
         raise MeasurementError("the gain is zero at some frequency")
-    gain_grid = np.exp(np.interp(np.log(noise_frequency), np.log(gain_frequency), np.log(gain)))
+    gain_grid = noise.gain_interp(noise_frequency, gain_frequency, gain)
     return np.asarray(output_density, dtype=float) / gain_grid
 
 
 def read_density(folder):
     """Return frequency and input-referred density of a noise bench's run folder."""
-    spectrum = post.read_plot(folder, "noise.raw", "onoise_spectrum")
-    minus90 = post.read_run(folder, "ac_minus90.raw")
-    minus90.check_input(+1)
+    spectrum, gain_frequency, gain = post.noise_and_gain(folder)
     frequency = spectrum.real(spectrum.names[0])
-    gain = np.abs(response.positive_response(minus90))
-    return frequency, input_density(frequency, spectrum.real("onoise_spectrum"), minus90.frequency, gain)
+    return frequency, input_density(frequency, spectrum.real("onoise_spectrum"), gain_frequency, gain)
 
 
 def main(arguments):

@@ -31,20 +31,28 @@ def read_run(folder, file_name):
     return response.QuadratureRun.from_plot(plot, file_name)
 
 
+def read_runs(folder, prefix):
+    """Return the quadrature runs PREFIX_minus90.raw and PREFIX_plus90.raw."""
+    return read_run(folder, "%s_minus90.raw" % prefix), read_run(folder, "%s_plus90.raw" % prefix)
+
+
 def trim_ac(folder):
+    return response.trim_ac_figures(*read_runs(folder, "ac"))
+
+
+def noise_and_gain(folder):
+    """Return the noise spectrum, and the frequencies and gain of the run with Q at -90 degrees."""
+    spectrum = read_plot(folder, "noise.raw", "onoise_spectrum")
     minus90 = read_run(folder, "ac_minus90.raw")
-    plus90 = read_run(folder, "ac_plus90.raw")
-    return response.trim_ac_figures(minus90, plus90)
+    minus90.check_input(+1)
+    return spectrum, minus90.frequency, abs(response.positive_response(minus90))
 
 
 def input_noise(folder):
     """Return the noise spectrum and the input-referred noise over the band."""
-    spectrum = read_plot(folder, "noise.raw", "onoise_spectrum")
-    minus90 = read_run(folder, "ac_minus90.raw")
-    minus90.check_input(+1)
-    gain = abs(response.positive_response(minus90))
+    spectrum, frequency, gain = noise_and_gain(folder)
     vn_uvrms = noise.input_referred_uvrms(spectrum.real(spectrum.names[0]), spectrum.real("onoise_spectrum"),
-                                          minus90.frequency, gain)
+                                          frequency, gain)
     return spectrum, vn_uvrms
 
 

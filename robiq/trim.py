@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import post
+from . import post, response
 from .errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -210,11 +210,16 @@ write noise.raw
     run_deck(folder, "noise", deck("robiq output noise", body, control))
 
 
+def quadrature_runs(folder, code, prefix="ac"):
+    """Run AC at a code with Q at -90 and at +90 degrees and return both runs."""
+    quadrature_ac(folder, code, -90, "%s_minus90.raw" % prefix)
+    quadrature_ac(folder, code, 90, "%s_plus90.raw" % prefix)
+    return post.read_runs(folder, prefix)
+
+
 def trim_ac(folder):
     code = search(folder)
-    quadrature_ac(folder, code, -90, "ac_minus90.raw")
-    quadrature_ac(folder, code, 90, "ac_plus90.raw")
-    figures = post.trim_ac(folder)
+    figures = response.trim_ac_figures(*quadrature_runs(folder, code))
     figures["code"] = code
     return figures
 

@@ -60,11 +60,7 @@ def parameter(name):
 
 def response_at(folder, code, name):
     """Run both quadrature AC runs at a code and return their figures."""
-    trim.quadrature_ac(folder, code, -90, "%s_minus90.raw" % name)
-    trim.quadrature_ac(folder, code, 90, "%s_plus90.raw" % name)
-    minus90 = post.read_run(folder, "%s_minus90.raw" % name)
-    plus90 = post.read_run(folder, "%s_plus90.raw" % name)
-    return response.trim_ac_figures(minus90, plus90)
+    return response.trim_ac_figures(*trim.quadrature_runs(folder, code, name))
 
 
 def test_mode(folder):

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from robiq import model, response
+from robiq import model, post, response
 from robiq.errors import MeasurementError
 from robiq.rawfile import write_raw
 from test_response import quadrature_run, runs
@@ -140,7 +140,7 @@ def test_runs_outside_the_band_fail():
 def test_missing_run_fails(tmp_path):
     print("reading runs from an empty folder")
     with pytest.raises(MeasurementError):
-        model.read_runs(str(tmp_path), "a2")
+        post.read_runs(str(tmp_path), "a2")
 
 
 def test_garbled_run_fails(tmp_path):
@@ -151,7 +151,7 @@ def test_garbled_run_fails(tmp_path):
     (tmp_path / "a2_plus90.raw").write_bytes(b"Title: robiq\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 5\n")
     print("reading a truncated +90 degree run")
     with pytest.raises(MeasurementError):
-        model.read_runs(str(tmp_path), "a2")
+        post.read_runs(str(tmp_path), "a2")
 
 
 def test_missing_model_fails(monkeypatch, tmp_path, header):
