@@ -139,7 +139,7 @@ is not built yet, the case stands in ``signoff/pending``.
        PMOS diodes). The system bench keeps the whole macro. The planted
        R_IF fault aims at the noise row.
      - ``time .ci/run`` in a clean clone with an empty HOME on 8 cores:
-       21 min 30 s, with section A2 extracted in every filter bench and the
+       21 min 40 s, with section A2 extracted in every filter bench and the
        stock flow in the build.
    * - 13
      - A command bench receives only the cells of its own list, so with

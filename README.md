@@ -121,7 +121,7 @@ Run the logic bench, the measurement tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro and `signoff/section_a2.toml` for the drawn section. `.ci/run` installs what CI needs and runs `make check`. In a clean clone with an empty HOME on 8 cores, `time .ci/run` measured 21 min 30 s of wall time, with the stock flow in the build and both configurations ending SIGNOFF PASS.
+`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro and `signoff/section_a2.toml` for the drawn section. `.ci/run` installs what CI needs and runs `make check`. In a clean clone with an empty HOME on 8 cores, `time .ci/run` measured 21 min 40 s of wall time, with the stock flow in the build and both configurations ending SIGNOFF PASS.
 
 These make targets run what is too long for CI, and each writes a generated document:
 
