@@ -424,7 +424,6 @@ def sweep(arguments):
         print("usage: python3 -m robiq.model sweep RUNS OUTPUT.png OUTPUT.md", file=sys.stderr)
         return 2
     root, picture, document = arguments
-    plot = plots.pyplot()
 
     # read each corner's fit and model runs
     records, curves = {}, {}
@@ -440,6 +439,7 @@ def sweep(arguments):
         return 1
 
     # plot gain, image rejection and group delay
+    plot = plots.pyplot()
     figure, axes = plot.subplots(3, 1, figsize=(6, 6.6), dpi=100, sharex=False)
     for corner in SWEEP_CORNERS:
         frequency, values, delay = curves[corner]
