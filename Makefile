@@ -17,7 +17,7 @@ include mk/model.mk
 include mk/trim.mk
 
 # Draw section A2
-layout: build/layout/section_a2.mag
+layout: build/layout/section_a2.mag build/extracted/section_a2.merged.spice
 
 build/layout/section_a2.mag: layout/section_a2.tcl layout/opamp.tcl
 	@mkdir -p build/layout
@@ -27,6 +27,14 @@ build/layout/section_a2.mag: layout/section_a2.tcl layout/opamp.tcl
 		{ tail -n 20 build/layout/section_a2.log; exit 1; }
 	@grep "^section_a2:" build/layout/section_a2.log
 	@test -f $@
+
+# Extract section A2 with its fingers merged
+# Magic extracts every finger as a device, which makes the filter's runs
+# about ten times slower than the same circuit with nf.
+build/extracted/section_a2.merged.spice: build/layout/section_a2.mag layout/merge_fingers.py cells/section_a2.spice
+	@signoff extract -D section_a2_extracted= --out build/layout/extract signoff/section_a2.toml section_a2 >build/layout/section_a2.extract.log 2>&1 || \
+		{ tail -n 20 build/layout/section_a2.extract.log; exit 1; }
+	@$(PYTHON) layout/merge_fingers.py build/extracted/section_a2.spice $@
 
 # Run the logic bench and the measurement tests
 test: all rtl-test

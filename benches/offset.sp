@@ -23,6 +23,8 @@ VT3 st3 0 0
 VT4 st4 0 {vdd}
 
 .control
+* copy the logic image beside the run
+shell cp "$ROOT/build/flow/trim_sar_gates.vvp" .
 save v(outip) v(outin) v(outqp) v(outqn)
 
 * operating point

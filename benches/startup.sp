@@ -25,6 +25,8 @@ VT3 st3 0 0
 VT4 st4 0 pwl(0 0 1u {vdd})
 
 .control
+* copy the logic image beside the run
+shell cp "$ROOT/build/flow/trim_sar_gates.vvp" .
 save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(xdut.xfilter.a2ip)
 tran 10n 12u 0 20n uic
 

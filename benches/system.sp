@@ -49,6 +49,8 @@ ATOUT [trim0_d trim1_d trim2_d trim3_d trim4_d] [st0 st1 st2 st3 st4] tester_out
 .model tester_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
 .control
+* copy the logic image beside the run
+shell cp "$ROOT/build/flow/trim_sar_gates.vvp" .
 save v(vdd) i(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 save v(inip) v(inin) v(inqp) v(inqn) v(outip) v(outin) v(outqp) v(outqn)
 tran 2n 23.6u 0 5n uic

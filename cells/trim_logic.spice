@@ -10,11 +10,13 @@ AIN [clk rst_n test cmp] [clk_digital rst_n_digital test_digital cmp_digital] tr
 
 * search logic in Icarus, the flow's netlist on the kit's functional models
 * Ports follow the RTL's order, inputs first, and code is listed from bit 4.
+* ngspice lowercases sim_args, so the image is named relative to the run
+* folder, and every deck copies it there before its first analysis.
 ASAR [clk_digital rst_n_digital test_digital cmp_digital]
 + [code4_digital code3_digital code2_digital code1_digital code0_digital
 + int_rst_digital preset_digital cmp_clk_digital sdo_digital done_digital] trim_logic_search
 .model trim_logic_search d_cosim simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/flow/trim_sar_gates.vvp"]
++ sim_args=["trim_sar_gates.vvp"]
 
 * output bridges at the supply
 AOUT [code4_digital code3_digital code2_digital code1_digital code0_digital

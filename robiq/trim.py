@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,7 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.re
 INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
 INSTANCE_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)\b")
 CODE_LINE = re.compile(r"^code\s*=\s*(\S+)\s*$", re.MULTILINE)
+LOGIC_IMAGE = ROOT / "build" / "flow" / "trim_sar_gates.vvp"
 
 # Lines that void a run, as in any ngspice deck
 FATAL = re.compile(r"error|fatal|abort|not available|no such vector|can not be reused|mismatched xspice", re.IGNORECASE)
@@ -105,6 +107,12 @@ def run_deck(folder, name, text):
     path = Path(folder) / ("%s.sp" % name)
     log = Path(folder) / ("%s.log" % name)
     path.write_text(text)
+
+    # copy the logic image beside the deck, since ngspice lowercases its path
+    if LOGIC_IMAGE.name in text:
+        if not LOGIC_IMAGE.is_file():
+            raise MeasurementError("%s is missing (run make all)" % LOGIC_IMAGE)
+        shutil.copy(LOGIC_IMAGE, Path(folder) / LOGIC_IMAGE.name)
     print("running %s" % path.name, flush=True)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr

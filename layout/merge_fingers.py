@@ -1,0 +1,131 @@
+"""Merge parallel MOS fingers of an extracted netlist"""
+
+import re
+import sys
+from pathlib import Path
+
+# Magic extracts each finger as a device of its own. Fingers of one device
+# share their gate, body, model, length and finger width, and their drain
+# and source nets up to a swap, so they merge into one device with nf
+# fingers whose junction areas and perimeters are the sums on each net.
+# Every capacitor, resistor and MIM line passes through unchanged.
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+GEOMETRY = ("ad", "pd", "as", "ps")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", re.IGNORECASE)
+
+
+def number(text):
+    """Read a SPICE number with its scale suffix."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError("%r is not a number" % text)
+    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def logical_lines(text):
+    """Join SPICE continuation lines."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_mos(line):
+    """Return the fields of a MOS instance line, or None for any other line."""
+    tokens = line.split()
+    if not tokens or tokens[0][0] not in "Xx" or len(tokens) < 6 or not MOS.fullmatch(tokens[5]):
+        return None
+    drain, gate, source, body = tokens[1:5]
+    values = {}
+    for token in tokens[6:]:
+        key, separator, value = token.partition("=")
+        if not separator:
+            raise ValueError("unexpected token %r in %s" % (token, line))
+        values[key.lower()] = number(value)
+    for key in ("w", "l") + GEOMETRY:
+        if key not in values:
+            raise ValueError("no %s on %s" % (key, line))
+    if values.get("nf", 1) != 1 or "m" in values or "mult" in values:
+        raise ValueError("a finger with nf or m: %s" % line)
+    return {"name": tokens[0], "drain": drain, "gate": gate, "source": source, "body": body,
+            "model": tokens[5], "values": values}
+
+
+def merge(text):
+    """Return the netlist with parallel fingers merged, and the counts before and after."""
+    groups = {}
+    order = []
+    out = []
+    before = 0
+    for line in logical_lines(text):
+        device = parse_mos(line)
+        if device is None:
+            if line.strip().lower().startswith(".ends"):
+                out.extend(("@group", key) for key in order)
+                order = []
+            out.append(line)
+            continue
+        before += 1
+
+        # key on the unordered pair of channel nets
+        ends = tuple(sorted((device["drain"], device["source"])))
+        values = device["values"]
+        key = (device["model"], device["gate"], device["body"], ends, values["l"], values["w"])
+        if key not in groups:
+            groups[key] = {"first": device, "count": 0, "area": {ends[0]: 0.0, ends[1]: 0.0},
+                           "perimeter": {ends[0]: 0.0, ends[1]: 0.0}}
+            order.append(key)
+        group = groups[key]
+        group["count"] += 1
+        group["area"][device["drain"]] += values["ad"] / (2 if ends[0] == ends[1] else 1)
+        group["area"][device["source"]] += values["as"] / (2 if ends[0] == ends[1] else 1)
+        group["perimeter"][device["drain"]] += values["pd"] / (2 if ends[0] == ends[1] else 1)
+        group["perimeter"][device["source"]] += values["ps"] / (2 if ends[0] == ends[1] else 1)
+
+    # write one device per group
+    lines = []
+    after = 0
+    for item in out:
+        if not isinstance(item, tuple):
+            lines.append(item)
+            continue
+        group = groups[item[1]]
+        first = group["first"]
+        drain, source = first["drain"], first["source"]
+        values = first["values"]
+        count = group["count"]
+        lines.append("%s %s %s %s %s %s W=%.6g L=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" % (
+            first["name"], drain, first["gate"], source, first["body"], first["model"],
+            values["w"] * count, values["l"], count, group["area"][drain], group["area"][source],
+            group["perimeter"][drain], group["perimeter"][source]))
+        after += 1
+    return "\n".join(lines) + "\n", before, after
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        return 2
+    source, target = arguments
+    print("merge_fingers: reading %s" % source, flush=True)
+    try:
+        text, before, after = merge(Path(source).read_text())
+    except (OSError, ValueError) as error:
+        print("merge_fingers: %s" % error, file=sys.stderr)
+        return 1
+    if before == 0:
+        print("merge_fingers: %s holds no MOS device" % source, file=sys.stderr)
+        return 1
+    header = "* Generated by layout/merge_fingers.py from %s. Do not edit.\n" % Path(source).name
+    Path(target).write_text(header + text)
+    print("merge_fingers: %d fingers into %d devices, wrote %s" % (before, after, target), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
