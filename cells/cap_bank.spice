@@ -2,7 +2,10 @@
 .subckt cap_bank top bot b0 b1 b2 b3 b4 vss
 
 * fixed part, 16 units
-* C0 = 250 fF: 11.03 um square plus the kit's 0.15 um edge growth gives 125 um^2
+* C0 = 250.6 fF in the kit's model: 11.03 um square, 25 nm narrower on silicon,
+* gives 242.2 fF of area and 8.4 fF of edge
+* The drawn unit lands its top plate on a small metal4 pad, so that the
+* extraction adds no plate coupling on top of this (layout/section_a2.tcl).
 * Top plates face the summing node, bottom plates the op-amp output.
 XCF0 top bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCF1 top bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

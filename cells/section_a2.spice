@@ -8,15 +8,21 @@ XBIN sni oip t0 t1 t2 t3 t4 vss cap_bank
 XBIP spi oin t0 t1 t2 t3 t4 vss cap_bank
 
 * I resistors
-* R_A 19.9 kohm for unity gain at 2 MHz. R_B (about 39.7 kohm) and R_IF
-* (about 6.1 kohm) are fitted to the extracted section's AC run at tt, so that
-* its pole matches the schematic section's. The drawn banks add about 4.7 %
-* to C_P through plate coupling, and the drawn op-amp adds phase lag, so the
-* schematic's 43.5 and 6.8 kohm left the pole 9 % low.
-XRBIN oip sni vss sky130_fd_pr__res_high_po_1p41 l=171.0
-XRBIP oin spi vss sky130_fd_pr__res_high_po_1p41 l=171.0
-XRAIN ip sni vss sky130_fd_pr__res_high_po_1p41 l=85.2
-XRAIP in spi vss sky130_fd_pr__res_high_po_1p41 l=85.2
+* Each resistor is the two equal segments that layout/section_a2.tcl draws
+* from these lengths, and each segment adds about 255 ohm of contacts.
+* R_A 19.9 kohm with its contacts, for unity gain at 2 MHz.
+* R_B and R_IF are fitted to the drawn op-amps' phase lag alone.
+* robiq/section_fit.py (make section-fit) sets their segments so that the
+* extracted section's pole sits at the schematic section's 2.80 + j0.34 MHz
+* at code 10000, tt and 27 C.
+XRBIN_0 oip rbin_middle vss sky130_fd_pr__res_high_po_1p41 l=88.65
+XRBIN_1 rbin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=88.65
+XRBIP_0 oin rbip_middle vss sky130_fd_pr__res_high_po_1p41 l=88.65
+XRBIP_1 rbip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=88.65
+XRAIN_0 ip rain_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
+XRAIN_1 rain_middle sni vss sky130_fd_pr__res_high_po_1p41 l=42.05
+XRAIP_0 in raip_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
+XRAIP_1 raip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=42.05
 
 * Q integrator
 XOPQ spq snq oqp oqn vcm ibias_q vdd vss opamp
@@ -24,17 +30,25 @@ XBQN snq oqp t0 t1 t2 t3 t4 vss cap_bank
 XBQP spq oqn t0 t1 t2 t3 t4 vss cap_bank
 
 * Q resistors
-XRBQN oqp snq vss sky130_fd_pr__res_high_po_1p41 l=171.0
-XRBQP oqn spq vss sky130_fd_pr__res_high_po_1p41 l=171.0
-XRAQN qp snq vss sky130_fd_pr__res_high_po_1p41 l=85.2
-XRAQP qn spq vss sky130_fd_pr__res_high_po_1p41 l=85.2
+XRBQN_0 oqp rbqn_middle vss sky130_fd_pr__res_high_po_1p41 l=88.65
+XRBQN_1 rbqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=88.65
+XRBQP_0 oqn rbqp_middle vss sky130_fd_pr__res_high_po_1p41 l=88.65
+XRBQP_1 rbqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=88.65
+XRAQN_0 qp raqn_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
+XRAQN_1 raqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=42.05
+XRAQP_0 qn raqp_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
+XRAQP_1 raqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=42.05
 
 * cross-coupling
 * R_IF sets the 2.924 MHz shift. Q drives I in phase and I drives Q
 * inverted, which puts the pole at +1 / (R_IF C_P) for an input whose Q lags
 * I by 90 degrees.
-XRFIN oqp sni vss sky130_fd_pr__res_high_po_1p41 l=25.38
-XRFIP oqn spi vss sky130_fd_pr__res_high_po_1p41 l=25.38
-XRFQN oin snq vss sky130_fd_pr__res_high_po_1p41 l=25.38
-XRFQP oip spq vss sky130_fd_pr__res_high_po_1p41 l=25.38
+XRFIN_0 oqp rfin_middle vss sky130_fd_pr__res_high_po_1p41 l=13.34
+XRFIN_1 rfin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=13.34
+XRFIP_0 oqn rfip_middle vss sky130_fd_pr__res_high_po_1p41 l=13.34
+XRFIP_1 rfip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=13.34
+XRFQN_0 oin rfqn_middle vss sky130_fd_pr__res_high_po_1p41 l=13.34
+XRFQN_1 rfqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=13.34
+XRFQP_0 oip rfqp_middle vss sky130_fd_pr__res_high_po_1p41 l=13.34
+XRFQP_1 rfqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=13.34
 .ends section_a2

@@ -7,8 +7,9 @@ file mkdir $out_dir
 cd $out_dir
 
 # Resistor segments, each value drawn as two equal segments in series
-# R_B 171.0 um, R_A 85.2 um and R_IF 25.38 um in cells/section_a2.spice
-set res_length [dict create rb 171.0 ra 85.2 rif 25.38]
+# Their lengths come from cells/section_a2.spice, so the two never disagree.
+set res_prefix [dict create rb XRB ra XRA rif XRF]
+set res_names {IN IP QN QP}
 
 # Array geometry
 # Column pitch holds six top-plate tracks, a vss shield and one bottom-plate track
@@ -35,6 +36,46 @@ set outer_groups {f 4 3 f 4 2 f 4 3 f 4 f}
 set inner_groups {4 f 3 4 1 x f 4 2 3 f 4}
 
 puts "section_a2: start"
+
+# Read each resistor's segment length from the schematic
+# Every value needs NAME_0 and NAME_1 on all four resistors, all of one length.
+proc schematic_segments {path prefixes names} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set lengths [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(X\S+)\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po_1p41\s+l=([0-9.]+)\s*$} \
+                $line -> name length]} {
+            dict set lengths [string toupper $name] $length
+        }
+    }
+    set result [dict create]
+    dict for {key prefix} $prefixes {
+        set seen {}
+        foreach n $names {
+            foreach k {0 1} {
+                set name ${prefix}${n}_$k
+                if {![dict exists $lengths $name]} {
+                    error "$path has no segment $name"
+                }
+                lappend seen [dict get $lengths $name]
+            }
+        }
+        if {[llength [lsort -unique -real $seen]] != 1} {
+            error "$path gives the segments of ${prefix}* unequal lengths: $seen"
+        }
+        dict set result $key [lindex $seen 0]
+    }
+    return $result
+}
+if {[catch {
+    set res_length [schematic_segments [file join $root cells section_a2.spice] $res_prefix $res_names]
+} err]} {
+    puts "section_a2: $err"
+    exit 1
+}
+puts "section_a2: segments $res_length"
 
 # ---------------------------------------------------------------- helpers
 
@@ -178,16 +219,49 @@ puts "section_a2: device cells"
 # Draw the unit, 11.03 um square for 250 fF as in cells/cap_bank.spice
 device_cell cap_unit sky130_fd_pr__cap_mim_m3_1 {w 11.03 l 11.03}
 
+# Cut the top plate's landing to a 2 by 2 array of via3 cuts
+# The generator lands metal4 on the whole top plate, and Magic's extraction
+# couples that metal4 to the metal3 bottom plate through the MIM layer, about
+# 11.4 fF a unit. Silicon has no such part, since the kit's MIM model already
+# holds the plate's area and edge capacitance. The small landing sits at the
+# plate's left edge, under the top-plate stub. A lone unit extracts 0.28 fF.
+
+# Find the plate's outline
+set plate_x1 1e9; set plate_y1 1e9; set plate_x2 -1e9; set plate_y2 -1e9
+foreach r [concat [cell_rects cap_unit mimcap] [cell_rects cap_unit mimcapcontact]] {
+    lassign $r x1 y1 x2 y2
+    set plate_x1 [expr {min($plate_x1, $x1)}]
+    set plate_y1 [expr {min($plate_y1, $y1)}]
+    set plate_x2 [expr {max($plate_x2, $x2)}]
+    set plate_y2 [expr {max($plate_y2, $y2)}]
+}
+
+# Landing on the plate's left edge, 0.2 um inside it as the generator draws
+set landing_size 0.72
+set landing_x1 [expr {$plate_x1 + 0.2}]
+set landing_x2 [expr {$landing_x1 + $landing_size}]
+set landing_half [expr {$landing_size / 2.0}]
+# Replace the full landing with the small one
+load cap_unit -silent
+box [g $plate_x1]um [g $plate_y1]um [g $plate_x2]um [g $plate_y2]um
+erase metal4
+erase mimcc
+paint mimcap
+rect mimcc $landing_x1 -$landing_half $landing_x2 $landing_half
+rect metal4 [expr {$landing_x1 - 0.005}] [expr {-$landing_half - 0.005}] \
+    [expr {$landing_x2 + 0.005}] [expr {$landing_half + 0.005}]
+save cap_unit
+
 # Draw the dummy unit with its plates shorted on metal4
 fresh_cell cap_dummy
 place cap_unit 0 0
-rect metal4 4.5 -5.0 6.0 5.0
+rect metal4 $landing_x1 -0.25 6.0 0.25
 save cap_dummy
 
 # Draw the resistor segments
 foreach {name length} $res_length {
     device_cell res_$name sky130_fd_pr__res_high_po_1p41 \
-        [list l [g [expr {$length / 2.0}]] guard 1]
+        [list l [g $length] guard 1]
 }
 
 # Draw the switches, W = 1 2 4 8 16 um as in cells/cap_bank.spice
