@@ -330,11 +330,17 @@ def quadrature_figures(minus90, plus90, centre=2e6):
     }
 
 
+def model_figures(minus90, plus90):
+    """Return the model's image rejection, gain, centre frequency and bandwidth, measured as trim_ac measures."""
+    return response.trim_ac_figures(minus90, plus90)
+
+
 def model_bench(folder):
     code = trim.search(folder)
     fits = fit_cascade(folder, code)
-    model = quadrature_figures(*run_model(folder, fits))
-    print("model: irr %.2f dB, gain %.2f dB at 2 MHz" % (model["irr_db"], model["gain_db"]), flush=True)
+    model = model_figures(*run_model(folder, fits))
+    print("model: irr %.2f dB, gain %.2f dB at 2 MHz, fc %.4f MHz, bandwidth %.4f MHz"
+          % (model["irr_db"], model["gain_db"], model["fc_mhz"], model["bw_mhz"]), flush=True)
 
     # run the transistor filter as trim_ac does
     transistors = quadrature_figures(*trim.quadrature_runs(folder, code))
@@ -349,6 +355,8 @@ def model_bench(folder):
         "irr_db": model["irr_db"],
         "irr_error_db": irr_error_db(model["irr_db"], transistors["irr_db"]),
         "transistor_irr_db": transistors["irr_db"],
+        "fc_mhz": model["fc_mhz"],
+        "bw_mhz": model["bw_mhz"],
         "code": code,
     }
     for section in CASCADE:

@@ -237,6 +237,33 @@ def test_ideal_model_meets_the_ideal_figures(compiled_model, tmp_path, header):
     assert figures["bw_mhz"] == pytest.approx(2.0, abs=0.01)
 
 
+def test_model_figures_give_band_edges_of_a_known_cascade(compiled_model, tmp_path, header):
+    minus90, plus90 = model.run_model(str(tmp_path), KNOWN, header)
+    figures = model.model_figures(minus90, plus90)
+
+    # find the analytic band edges on a fine grid
+    frequency = np.linspace(0.2e6, 5e6, 200001)
+    level = 20 * np.log10(np.abs(cascade_response(KNOWN, frequency)))
+    inside = frequency[level >= level.max() - 3]
+    low, high = inside[0], inside[-1]
+    print("model %s, analytic edges %.4f and %.4f MHz" % (figures, low / 1e6, high / 1e6))
+    assert figures["fc_mhz"] == pytest.approx((low + high) / 2e6, abs=0.003)
+    assert figures["bw_mhz"] == pytest.approx((high - low) / 1e6, abs=0.005)
+
+
+def test_slipped_r_if_moves_the_model_band(compiled_model, tmp_path, header):
+    # R_IF ten times too large leaves B2 with a tenth of its shift
+    slipped = dict(IDEAL, b2=dict(IDEAL["b2"], shift_error=-0.9))
+    minus90, plus90 = model.run_model(str(tmp_path), slipped, header)
+    figures = model.model_figures(minus90, plus90)
+    print("model with B2's shift at a tenth: %s" % figures)
+    assert figures["fc_mhz"] < 1.5
+    assert figures["bw_mhz"] < 1.0
+
+    # the bandwidth row misses by more, so the planted fault aims at it
+    assert (1.8 - figures["bw_mhz"]) / 1.8 > (1.9 - figures["fc_mhz"]) / 1.9
+
+
 def test_wrong_shift_sign_moves_the_model_figure(compiled_model, tmp_path, header):
     reversed_b1 = dict(IDEAL, b1=dict(IDEAL["b1"], shift_error=-2.0))
     for name in ("right", "wrong"):
