@@ -15,6 +15,7 @@ include mk/flow.mk
 include mk/rtl.mk
 include mk/model.mk
 include mk/trim.mk
+include mk/linearity.mk
 
 # Draw section A2
 layout: build/layout/section_a2.mag build/extracted/section_a2.merged.spice

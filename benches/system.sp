@@ -73,6 +73,11 @@ let half = vsup / 2
 let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
 echo "code = $&code"
 
+* supply current in test mode, while the search runs
+meas tran idd_test avg i(vdd) from=2.1u to=8.85u
+let idd_test_ma = -1000 * idd_test
+echo "idd_test_ma = $&idd_test_ma"
+
 * supply current in normal operation
 meas tran idd avg i(vdd) from=13.5u to=23.5u
 let idd_ma = -1000 * idd

@@ -9,6 +9,11 @@ for the drawn section was reviewed against it. The table keeps every case that h
 its severity, the fix, and the test or run that covers it now. Where the run
 is not built yet, the case stands in ``signoff/pending``.
 
+A figure in the failing-case column comes from a one-off run or estimate made
+at the time of the review, and is not kept up to date. A figure in the last
+column that the last sign-off run or a record gives is quoted by
+``make datasheet`` (``robiq/datasheet.py``), which names its run.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -70,12 +75,13 @@ is not built yet, the case stands in ``signoff/pending``.
        (preset_error_mv) and the ramp's zero crossing.
    * - 6
      - A code found at 27 C moves fc by about 3 % at -40 C or 85 C, because
-       res_high_po drifts and the MIM does not.
+       res_high_po drifts and the MIM does not (estimate of the review).
      - minor
      - Each corner is judged with the code found there. The datasheet
        states the drift.
      - ``make trim`` records fc at -40 C and 85 C with the code found at
        27 C in each corner (``doc/trim.md``), and the datasheet quotes it.
+       fc moves by |drift|.
    * - 7
      - The replica op-amp drives the ladder taps during preset, so its
        offset times its gain moves the preset level by up to 0.45 V.
@@ -83,11 +89,11 @@ is not built yet, the case stands in ``signoff/pending``.
      - Transmission gates disconnect the op-amp outputs from the banks
        during preset. The op-amp sits in unity feedback meanwhile, and the
        banks' output plates charge from the taps alone.
-     - The centre_frequency_mismatch row holds fc after trim in all 60
-       samples of the trim_ac mismatch run (1.946 to 2.010 MHz on the
-       schematic). The replica bench at tt with 20 samples puts the ramp's
-       start within 4.7 to 10.6 mV of -V_ref2, with a sigma of 1.2 mV. Its
-       mean is part of the R_ref setting at tt.
+     - The centre_frequency_mismatch row holds fc after trim in every
+       sample of the trim_ac mismatch run, |fc_mismatch|. A one-off run of
+       the replica bench at tt with 20 samples, on the schematic, put the
+       ramp's start within 4.7 to 10.6 mV of -V_ref2, with a sigma of
+       1.2 mV. Its mean is part of the R_ref setting at tt.
    * - 8
      - At 1.62 V with the inputs near vdd at power-up, every op-amp output
        goes to vdd and the resistor network then holds the virtual grounds
@@ -97,9 +103,10 @@ is not built yet, the case stands in ``signoff/pending``.
      - The CMFB controls the output-stage PMOS loads, so it can turn them
        off and let the outputs fall.
      - The startup bench holds the inputs at vdd through the supply ramp and
-       releases them at every corner (row startup_recovery). At slow the
-       output of section A2 sits 0.92 V above vcm while the inputs are held,
-       and 9 us after release every output is within 9.5 mV of vcm.
+       releases them at every corner (row startup_recovery). In a one-off
+       run at slow on the schematic, the output of section A2 sat 0.92 V
+       above vcm while the inputs were held. 9 us after release every
+       output is within |startup_worst| of vcm.
    * - 9
      - The loop bench held code 10000. With every bank bit on (code 31, the
        largest C_P and feedback factor) the differential phase margin was
@@ -138,9 +145,9 @@ is not built yet, the case stands in ``signoff/pending``.
        comparator and logic, with the filter's bias pins loaded by kit
        PMOS diodes). The system bench keeps the whole macro. The planted
        R_IF fault aims at the noise row.
-     - ``time .ci/run`` in a clean clone with an empty HOME on 8 cores:
-       21 min 40 s, with section A2 extracted in every filter bench and the
-       stock flow in the build.
+     - ``time .ci/run`` in a clean clone with an empty HOME on 8 cores,
+       measured once: 21 min 40 s, with section A2 extracted in every filter
+       bench and the stock flow in the build.
    * - 13
      - A command bench receives only the cells of its own list, so with
        section_a2 missing from trim_ac's list the image rejection row would
@@ -173,3 +180,11 @@ is not built yet, the case stands in ``signoff/pending``.
        bench of a recorded make target, with the bench clock stopped once
        the code is read.
      - ``make system-gates`` at each corner (``doc/system_gates.md``).
+
+.. figures begin
+
+.. |drift| replace:: -3.1 to +2.7 % (held_code against test_mode at 27 C, ``doc/trim.md``)
+.. |fc_mismatch| replace:: 1.943 to 2.017 MHz over 20 samples at each corner (trim_ac, section_a2 extracted, the rest schematic, sign-off run ``build/signoff/robiq``, as the results table of ``doc/datasheet.md`` quotes it)
+.. |startup_worst| replace:: 3.02 mV, the worst of startup at the three corners (section_a2 extracted, the rest schematic, sign-off run ``build/signoff/robiq``, as the results table of ``doc/datasheet.md`` quotes it) and at the 4 crossings of ``doc/crossings.md``
+
+.. figures end

@@ -9,7 +9,6 @@ from pathlib import Path
 
 from . import trim_target
 from .errors import MeasurementError
-from .recorded import EXTRACTED
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "datasheet.md"
@@ -18,11 +17,19 @@ MACRO_RUN = ROOT / "build" / "signoff" / "robiq"
 SECTION_RUN = ROOT / "build" / "signoff" / "section_a2"
 MACRO_CONFIG = ROOT / "signoff" / "robiq.toml"
 SECTION_CONFIG = ROOT / "signoff" / "section_a2.toml"
+CROSSINGS_RECORD = ROOT / "doc" / "crossings.md"
+LINEARITY_RECORD = ROOT / "doc" / "linearity.md"
+DUT = ROOT / "benches" / "dut.sp"
+README = ROOT / "README.md"
+REVIEW = ROOT / "doc" / "design_review.rst"
+FAILURES = ROOT / "doc" / "failures.md"
 
 CORNERS = ("tt", "slow", "fast")
 FIGURE_LINE = r"^\s*%s\s*=\s*(\S+)\s*$"
 LOGS = ("command.log", "post.log", "run.log")
 IMAGE = re.compile(r"!\[[^\]]*\]\(([^)]+)\)")
+# Signoff marks an extraction as Magic's or, with its own extracted key, the project's.
+EXTRACTED = re.compile(r"^\* (\w+), extracted by (?:Magic|the project)", re.MULTILINE)
 
 
 class Row:
@@ -42,6 +49,7 @@ ROWS = (
     Row("Code found by the search", printed=("trim_ac", "code"), form="%d"),
     Row("Image rejection from power-up (dB)", spec="function_corners", form="%.1f"),
     Row("Supply current, normal operation (mA)", spec="supply_current", printed=("system", "idd_ma"), form="%.2f"),
+    Row("Supply current, test mode (mA)", printed=("system", "idd_test_ma"), form="%.2f"),
     Row("Centre frequency after trim (MHz)", spec="centre_frequency", form="%.3f"),
     Row("-3 dB bandwidth after trim (MHz)", spec="bandwidth", form="%.3f"),
     Row("Image rejection without mismatch (dB)", spec="image_rejection_typical", form="%.1f"),
@@ -59,6 +67,10 @@ ROWS = (
     Row("Model against transistors, image rejection (dB)", spec="model_agreement", form="%.3f",
         netlist="model fitted to the sections, against the transistors"),
     Row("Image rejection of the model (dB)", spec="model_image_rejection", form="%.1f",
+        netlist="model fitted to the sections"),
+    Row("Centre frequency of the model (MHz)", spec="model_centre_frequency", form="%.3f",
+        netlist="model fitted to the sections"),
+    Row("-3 dB bandwidth of the model (MHz)", spec="model_bandwidth", form="%.3f",
         netlist="model fitted to the sections"),
     Row("Failures of the logic bench", spec="logic_bench", form="%d", netlist="RTL and routed netlist in Icarus"),
     Row("Setup slack, worse of slow and fast (ns)", spec="flow_setup_slack", form="%.2f", netlist="routed netlist"),
@@ -148,6 +160,16 @@ class SignoffRun:
             return "%s extracted, the rest schematic" % ", ".join(extracted)
         return "schematic"
 
+    def figure(self, name):
+        """Return a figure that the run's report gives, such as a drawn cell's area."""
+        figures = self.report.get("figures", {})
+        if not isinstance(figures, dict) or name not in figures:
+            raise MeasurementError("%s/report.json gives no figure %s" % (self.name(), name))
+        try:
+            return float(figures[name])
+        except (TypeError, ValueError):
+            raise MeasurementError("%s/report.json: %s = %r is not a number" % (self.name(), name, figures[name])) from None
+
     def printed(self, bench, corner, figure):
         """Return a figure that a run printed in its logs."""
         folder = self.run_folder(bench, corner)
@@ -181,6 +203,24 @@ def limit_text(row, stretch=None):
         text += " (stretch)"
     if stretch is not None:
         text += " (%g stretch)" % stretch.get("max", stretch.get("min"))
+    return text
+
+
+def limit_with_unit(row):
+    """Return the limit of a spec row in words, with its unit after each number."""
+    unit = " %s" % row["unit"] if row.get("unit") else ""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        text = "%g to %g%s" % (low, high, unit)
+    elif low is not None:
+        text = "at least %g%s" % (low, unit)
+    elif high is not None:
+        text = "at most %g%s" % (high, unit)
+    else:
+        raise MeasurementError("row %s has no limit" % row["name"])
+    corners = row.get("corners")
+    if corners and set(corners) != set(CORNERS):
+        text += " at %s" % ", ".join(corners)
     return text
 
 
@@ -326,6 +366,431 @@ def quoted_table(name, record=TRIM_RECORD):
     return "\n".join(lines)
 
 
+# electrical characteristics over corners, crossings and records
+
+TABLE_LINE = re.compile(r"^\|(.*)\|\s*$")
+SPICE_NUMBER = re.compile(r"^([-+0-9.eE]+)(f|p|n|u|m|k|meg|g)?$", re.IGNORECASE)
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NOMINAL = "the three corners"
+
+
+def markdown_tables(text):
+    """Return every table of a Markdown text as its header and its rows, each a dict by column."""
+    tables, lines = [], []
+    for line in text.splitlines() + [""]:
+        match = TABLE_LINE.match(line.strip())
+        if match:
+            lines.append([cell.strip() for cell in match.group(1).split("|")])
+            continue
+        if len(lines) >= 2:
+            header = lines[0]
+            rows = []
+            for cells in lines[2:]:
+                if len(cells) != len(header):
+                    raise MeasurementError("a table row has %d cells under %d headings: %s" % (len(cells), len(header), " | ".join(cells)))
+                rows.append(dict(zip(header, cells)))
+            tables.append((header, rows))
+        lines = []
+    return tables
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise MeasurementError("%r is not a SPICE number" % text)
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+class Record:
+    """A generated Markdown record, read by its tables."""
+
+    def __init__(self, path, target):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise MeasurementError("%s is missing (run make %s)" % (self.path, target))
+        self.tables = markdown_tables(self.path.read_text())
+
+    def name(self):
+        return str(self.path.relative_to(ROOT)) if self.path.is_relative_to(ROOT) else str(self.path)
+
+    def table(self, first):
+        """Return the rows of the table whose first heading is given."""
+        for header, rows in self.tables:
+            if header[0] == first:
+                return rows
+        raise MeasurementError("%s has no table headed %s" % (self.name(), first))
+
+
+class Crossings(Record):
+    """The runs of make crossings at the crossings of the specification's ranges."""
+
+    def __init__(self, path=CROSSINGS_RECORD):
+        super().__init__(path, "crossings")
+        self.names = [row["Crossing"] for row in self.table("Crossing")]
+        self.runs = self.table("Bench")
+        if not self.names:
+            raise MeasurementError("%s lists no crossing" % self.name())
+
+    def values(self, bench, about):
+        """Return each crossing's value of a row, and the netlist, refusing a failed or missing run."""
+        found, netlists = {}, []
+        for run in self.runs:
+            if run["Bench"] != bench:
+                continue
+            if run["Row"] == "run failed":
+                raise MeasurementError("%s: %s failed at %s (%s)" % (self.name(), bench, run["Crossing"], run["Status"]))
+            if run["Row"] != about:
+                continue
+            try:
+                found[run["Crossing"]] = float(run["Figure"].split()[0])
+            except (ValueError, IndexError):
+                raise MeasurementError("%s: %s at %s holds %r, not a figure" % (self.name(), bench, run["Crossing"], run["Figure"])) from None
+            netlists.append(run["Netlist"])
+        missing = [name for name in self.names if name not in found]
+        if missing:
+            raise MeasurementError("%s holds no %s row '%s' at %s" % (self.name(), bench, about, ", ".join(missing)))
+        return [(name, found[name]) for name in self.names], ", ".join(dict.fromkeys(netlists))
+
+
+class Linearity(Record):
+    """The runs of make linearity: tones at tt, clock tolerance and pin loads."""
+
+    def __init__(self, path=LINEARITY_RECORD):
+        super().__init__(path, "linearity")
+        self.summary = {row["Key"]: row for row in self.table("Key")}
+
+    def entry(self, key):
+        if key not in self.summary:
+            raise MeasurementError("%s has no summary row %s (run make linearity)" % (self.name(), key))
+        return self.summary[key]
+
+    def number(self, key):
+        entry = self.entry(key)
+        try:
+            return float(entry["Value"])
+        except ValueError:
+            raise MeasurementError("%s: %s is %r, not a figure" % (self.name(), key, entry["Value"])) from None
+
+    def run(self, key):
+        return "%s in `%s`" % (self.entry(key)["Run"], self.name())
+
+
+def nominal_values(run, name):
+    """Return each corner's value of a row without mismatch samples."""
+    entries = [(where, value) for where, value in run.values.get(name, []) if " sample " not in " %s " % where]
+    corners = run.rows[name].get("corners", CORNERS)
+    missing = [corner for corner in corners if corner not in {corner_of(where) for where, _ in entries}]
+    if missing:
+        raise MeasurementError("%s holds no %s at %s" % (run.name(), name, ", ".join(missing)))
+    return entries
+
+
+def sample_values(run, name):
+    """Return every mismatch sample of a row, and the count at each corner."""
+    entries = [(where, value) for where, value in run.values.get(name, []) if " sample " in " %s " % where]
+    if not entries:
+        raise MeasurementError("%s holds no mismatch sample of %s" % (run.name(), name))
+    counts = {corner_of(where) for where, _ in entries}
+    per_corner = {corner: sum(1 for where, _ in entries if corner_of(where) == corner) for corner in counts}
+    if len(set(per_corner.values())) != 1:
+        raise MeasurementError("%s: the corners of %s hold %s samples" % (run.name(), name, sorted(per_corner.values())))
+    return entries, per_corner.popitem()[1]
+
+
+def printed_values(run, bench, figure):
+    return [(corner, run.printed(bench, corner, figure)) for corner in CORNERS]
+
+
+def typical_of(entries):
+    """Return the value at tt without mismatch, or None."""
+    for where, value in entries:
+        if corner_of(where) == "tt" and " sample " not in " %s " % where:
+            return value
+    return None
+
+
+def place(where):
+    """Return a run's place in words, such as 'slow at 85 C' for 'slow temp=85'."""
+    return re.sub(r"\s*temp=(-?[0-9.]+)", r" at \1 C", where)
+
+
+class Line:
+    """One line of the electrical characteristics."""
+
+    def __init__(self, label, conditions, unit, form, run, entries=None, low=None, typical=None, high=None, where=True):
+        self.cells = [label, conditions, "", "", "", unit, run]
+        if entries:
+            smallest = min(entries, key=lambda entry: entry[1])
+            greatest = max(entries, key=lambda entry: entry[1])
+            self.cells[2], self.cells[4] = form % smallest[1], form % greatest[1]
+            value = typical_of(entries)
+            self.cells[3] = form % value if value is not None else ""
+            if where and len(entries) > 1:
+                self.cells[6] += ", least at %s, greatest at %s" % (place(smallest[0]), place(greatest[0]))
+        for column, value in ((2, low), (3, typical), (4, high)):
+            if value is not None:
+                self.cells[column] = value if isinstance(value, str) else form % value
+
+    def text(self):
+        return "| %s |" % " | ".join(self.cells)
+
+
+def corners_and_crossings(run, name, crossings, bench=None):
+    """Return a row's values at the corners and at the crossings, with the run's words."""
+    row = run.rows[name]
+    bench = bench or row["figure"].split(".")[0]
+    entries = nominal_values(run, name)
+    at_crossings, netlist = crossings.values(bench, row["about"])
+    where = "%s at %s (%s) and at the %d crossings of `%s` (%s)" % (
+        bench, NOMINAL, run.netlist(bench, entries[0][0]), len(at_crossings), crossings.name(), netlist)
+    return entries + at_crossings, where
+
+
+def characteristic_lines(macro, section, crossings, linearity, dut_text):
+    """Return the lines of the electrical characteristics."""
+    lines = []
+
+    def macro_run(bench, where="tt"):
+        return "%s at %s (%s)" % (bench, NOMINAL, macro.netlist(bench, where))
+
+    # trimmed response
+    entries, run = corners_and_crossings(macro, "centre_frequency", crossings)
+    lines.append(Line("Centre frequency after trim", "code found at each corner", "MHz", "%.3f", run, entries))
+    entries, run = corners_and_crossings(macro, "bandwidth", crossings)
+    lines.append(Line("-3 dB bandwidth after trim", "code found at each corner", "MHz", "%.3f", run, entries))
+    entries = printed_values(macro, "trim_ac", "irr_db")
+    at_crossings, netlist = crossings.values("trim_ac", macro.rows["image_rejection_typical"]["about"])
+    lines.append(Line("Image rejection, +2 MHz over -2 MHz", "no mismatch", "dB", "%.1f",
+                      "%s and at the %d crossings of `%s` (%s)" % (macro_run("trim_ac"), len(at_crossings), crossings.name(), netlist),
+                      entries + at_crossings))
+    samples, count = sample_values(macro, "image_rejection")
+    worst = min(samples, key=lambda entry: entry[1])
+    lines.append(Line("Image rejection, +2 MHz over -2 MHz", "worst of %d mismatch samples at each corner" % count, "dB", "%.1f",
+                      "%s, worst at %s" % (macro_run("trim_ac", samples[0][0]), place(worst[0])), low=worst[1]))
+    samples, count = sample_values(macro, "centre_frequency_mismatch")
+    lines.append(Line("Centre frequency after trim", "%d mismatch samples at each corner" % count, "MHz", "%.3f",
+                      macro_run("trim_ac", samples[0][0]), samples))
+    lines.append(Line("Passband gain at +2 MHz", "no mismatch", "dB", "%.2f", macro_run("trim_ac"),
+                      printed_values(macro, "trim_ac", "gain_db")))
+
+    # noise, offset and start-up
+    entries = nominal_values(macro, "noise")
+    lines.append(Line("Input-referred noise, 1 to 3 MHz", "85 C, estimated from .noise", "uVrms", "%.0f",
+                      "noise at %s (%s)" % (NOMINAL, macro.netlist("noise", entries[0][0])), entries))
+    samples_i, count = sample_values(macro, "offset_i")
+    samples_q, _ = sample_values(macro, "offset_q")
+    worst = max(samples_i + samples_q, key=lambda entry: entry[1])
+    lines.append(Line("Differential output offset, I and Q", "untrimmed, worst of %d mismatch samples at each corner" % count, "mV",
+                      "%.2f", "%s, worst at %s" % (macro_run("offset", samples_i[0][0]), place(worst[0])), high=worst[1]))
+    entries, run = corners_and_crossings(macro, "startup_recovery", crossings)
+    lines.append(Line("Output error 9 us after release from vdd", "inputs held at vdd through the supply ramp", "mV", "%.2f", run,
+                      entries))
+
+    # supply
+    lines.append(Line("Supply current", "normal operation, tones at +2 and -2 MHz", "mA", "%.2f", macro_run("system"),
+                      printed_values(macro, "system", "idd_ma")))
+    lines.append(Line("Supply current", "test mode, while the search runs", "mA", "%.2f", macro_run("system"),
+                      printed_values(macro, "system", "idd_test_ma")))
+
+    # pins
+    entries = [(corner, linearity.number("zin_kohm_%s" % corner)) for corner in CORNERS]
+    lines.append(Line("Input impedance, differential, each channel", "at 2 MHz", "kohm", "%.1f",
+                      linearity.run("zin_kohm_tt").replace(" at tt,", " at %s," % NOMINAL), entries))
+    entries = [(corner, linearity.number("zin_band_kohm_%s" % corner)) for corner in CORNERS]
+    lines.append(Line("Input impedance, differential, each channel", "least from 1 to 3 MHz", "kohm", "%.1f",
+                      linearity.run("zin_band_kohm_tt").replace(" at tt,", " at %s," % NOMINAL), entries, where=False))
+    loads = [(node, spice_number(value)) for _, node, value in model_load_lines(dut_text)]
+    lines.append(Line("Output load, each output pin to ground", "every filter bench runs with it", "pF", "%g",
+                      "`benches/dut.sp`, the bench of every filter run", high=max(value for _, value in loads) * 1e12))
+    for bit in range(5):
+        entries = [(corner, linearity.number("trim%d_pf_%s" % (bit, corner))) for corner in CORNERS]
+        lines.append(Line("Load of trim%d" % bit, "rising from 0 to vdd through 1 kohm, the other pins held", "pF", "%.3f",
+                          linearity.run("trim%d_pf_tt" % bit).replace(" at tt,", " at %s," % NOMINAL), entries))
+
+    # clock tolerance
+    for error in (-2, 2):
+        entries = [(corner, linearity.number("fc_clock_%s_%+g" % (corner, error))) for corner in CORNERS]
+        lines.append(Line("Move of the centre frequency after trim", "bench clock %+g %% off 16 MHz" % error, "%", "%+.1f",
+                          linearity.run("fc_clock_tt_%+g" % error).replace(" at tt,", " at %s," % NOMINAL), entries))
+
+    # linearity at tt
+    iip3 = linearity.entry("iip3_v")
+    lines.append(Line("In-band IIP3, input-referred, per tone", "tones at +1.9 and +2.1 MHz, tt", "V peak differential", "%s",
+                      linearity.run("iip3_v"), typical=iip3["Value"]))
+    compression = linearity.entry("p1db_mv")
+    value = compression["Value"]
+    if value.startswith("above "):
+        lines.append(Line("Input level for 1 dB compression", "tone at +2 MHz, tt, the gain falls by less than 1 dB up to the"
+                          " largest level run", "mV peak differential", "%s", linearity.run("p1db_mv"), low=value.split()[1]))
+    else:
+        lines.append(Line("Input level for 1 dB compression", "tone at +2 MHz, tt", "mV peak differential", "%s",
+                          linearity.run("p1db_mv"), typical=value))
+
+    # area
+    if section is None:
+        lines.append(Line("Area of section A2", "drawn", "um^2", "%s", "not given, as the section has no sign-off report"))
+    else:
+        area = section.figure("section_a2.area_um2")
+        lines.append(Line("Area of section A2", "drawn, the only drawn part of the filter", "mm^2", "%.3f",
+                          "lvs of `%s`, `%s/report.json`" % (SECTION_CONFIG.relative_to(ROOT), section.name()),
+                          typical=area / 1e6))
+    return lines
+
+
+def model_load_lines(dut_text):
+    from .model import LOAD_LINE
+
+    loads = LOAD_LINE.findall(dut_text)
+    if len(loads) != 4:
+        raise MeasurementError("benches/dut.sp has %d output load capacitors, not 4" % len(loads))
+    return loads
+
+
+def characteristics_table(macro, section, crossings, linearity, dut_text):
+    lines = [
+        "Generated by `make datasheet` (robiq/datasheet.py) from `%s/report.json` (signoff %s, verdict %s), `%s` and `%s`."
+        % (macro.name(), macro.version, macro.verdict, crossings.name(), linearity.name()),
+        "Do not edit it by hand.",
+        "",
+        "| Parameter | Conditions | Min | Typ | Max | Unit | Run |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    lines += [line.text() for line in characteristic_lines(macro, section, crossings, linearity, dut_text)]
+    return "\n".join(lines)
+
+
+# summary of the README
+
+def summary_table(macro, section, crossings):
+    """Return the README's table of main results."""
+    rows = []
+
+    def limit(name):
+        return limit_with_unit(macro.rows[name])
+
+    for name, label in (("centre_frequency", "Centre frequency after trim"), ("bandwidth", "-3 dB bandwidth after trim")):
+        entries, run = corners_and_crossings(macro, name, crossings)
+        values = [value for _, value in entries]
+        rows.append((label, "%.3f to %.3f MHz" % (min(values), max(values)), limit(name), run))
+    samples, count = sample_values(macro, "image_rejection")
+    rows.append(("Image rejection, +2 MHz over -2 MHz", "%.1f dB or more over %d mismatch samples at each corner"
+                 % (min(value for _, value in samples), count), limit("image_rejection"),
+                 "trim_ac at %s (%s)" % (NOMINAL, macro.netlist("trim_ac", samples[0][0]))))
+    entries = nominal_values(macro, "noise")
+    rows.append(("Input-referred noise, 1 to 3 MHz at 85 C", "%.0f uVrms or less" % max(value for _, value in entries), limit("noise"),
+                 "noise at %s (%s), estimated from .noise" % (NOMINAL, macro.netlist("noise", entries[0][0]))))
+    samples_i, count = sample_values(macro, "offset_i")
+    samples_q, _ = sample_values(macro, "offset_q")
+    rows.append(("Differential output offset, untrimmed", "%.2f mV or less over %d mismatch samples at each corner"
+                 % (max(value for _, value in samples_i + samples_q), count), limit("offset_i"),
+                 "offset at %s (%s)" % (NOMINAL, macro.netlist("offset", samples_i[0][0]))))
+    entries = nominal_values(macro, "supply_current")
+    rows.append(("Supply current at tt", "%.2f mA" % typical_of(entries), limit("supply_current"),
+                 "system at tt (%s)" % macro.netlist("system", "tt")))
+    if section is None:
+        rows.append(("Area of section A2", "not given", "", "the section has no sign-off report"))
+    else:
+        rows.append(("Area of section A2, the only drawn section", "%.3f mm^2" % (section.figure("section_a2.area_um2") / 1e6), "",
+                     "lvs of `%s`" % SECTION_CONFIG.relative_to(ROOT)))
+    lines = [
+        "Generated by `make datasheet` (robiq/datasheet.py) from `%s/report.json` (signoff %s, verdict %s)%s and `%s`."
+        % (macro.name(), macro.version, macro.verdict,
+           ", `%s/report.json` (verdict %s)" % (section.name(), section.verdict) if section else "", crossings.name()),
+        "Do not edit it by hand. The datasheet, `doc/datasheet.md`, gives every figure with its run.",
+        "",
+        "| Figure | Result | Specification | Run |",
+        "|---|---|---|---|",
+    ]
+    lines += ["| %s |" % " | ".join(row) for row in rows]
+    return "\n".join(lines)
+
+
+# figures that other documents quote
+
+FIGURE_SPAN = re.compile(r"<!-- figure (\w+) -->(.*?)<!-- end -->")
+SUBSTITUTION = re.compile(r"\|(\w+)\|")
+
+
+def drift_text(record=TRIM_RECORD):
+    """Return the move of fc with the code found at 27 C held at -40 and 85 C, from the trim record."""
+    path = Path(record)
+    if not path.is_file():
+        raise MeasurementError("%s is missing (run make trim)" % path)
+    found, held = None, None
+    for header, rows in markdown_tables(path.read_text()):
+        if "Code held" in header:
+            held = rows
+        elif "Code found" in header and "Bandwidth after trim (MHz)" in header:
+            found = rows
+    if found is None or held is None:
+        raise MeasurementError("%s lacks the test mode or the held code table" % path)
+    try:
+        trimmed = {row["Corner"]: float(row["fc after trim (MHz)"]) for row in found if row["Temperature (C)"] == "27"}
+        moves = [float(row["fc with the code held (MHz)"]) / trimmed[row["Corner"]] - 1 for row in held]
+    except (ValueError, KeyError) as error:
+        raise MeasurementError("%s: a held code run has no figure (%s)" % (path, error)) from None
+    name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    return "%+.1f to %+.1f %% (held_code against test_mode at 27 C, `%s`)" % (100 * min(moves), 100 * max(moves), name)
+
+
+def quoted_figures(macro, crossings, record=TRIM_RECORD):
+    """Return the figures that the review and the failure list quote, each with its run."""
+    figures = {}
+    source = "sign-off run `%s`" % macro.name()
+
+    samples, count = sample_values(macro, "centre_frequency_mismatch")
+    values = [value for _, value in samples]
+    figures["fc_mismatch"] = "%.3f to %.3f MHz over %d samples at each corner (trim_ac, %s, %s)" % (
+        min(values), max(values), count, macro.netlist("trim_ac", samples[0][0]), source)
+    entries, run = corners_and_crossings(macro, "startup_recovery", crossings)
+    figures["startup_worst"] = "%.2f mV, the worst of %s, %s" % (max(value for _, value in entries), run, source)
+    figures["drift"] = drift_text(record)
+
+    # trimmed codes and figures
+    noise = dict(nominal_values(macro, "noise"))
+    slow = next(where for where in noise if corner_of(where) == "slow")
+    tt = next(where for where in noise if corner_of(where) == "tt")
+    figures["noise_code_slow"] = "%d (noise at slow and 85 C, %s)" % (macro.printed("noise", slow, "code"), source)
+    figures["noise_tt"] = "%.0f uVrms (noise at tt and 85 C, %s, %s)" % (noise[tt], macro.netlist("noise", tt), source)
+    fc = dict(nominal_values(macro, "centre_frequency"))
+    figures["trim_tt"] = "code %d and fc %.3f MHz (trim_ac at tt, %s, %s)" % (
+        macro.printed("trim_ac", "tt", "code"), fc["tt"], macro.netlist("trim_ac", "tt"), source)
+    model = dict(nominal_values(macro, "model_centre_frequency"))
+    figures["model_fc_tt"] = "%.3f MHz (model at tt, %s)" % (model["tt"], source)
+
+    # least loop figures over the corners and crossings
+    entries, run = corners_and_crossings(macro, "common_mode_loop_gain", crossings)
+    figures["cm_loop_gain_least"] = "%.1f dB, the least of %s, %s" % (min(value for _, value in entries), run, source)
+    entries, run = corners_and_crossings(macro, "replica_phase_margin", crossings)
+    figures["replica_margin_least"] = "%.1f degrees, the least of %s, %s" % (min(value for _, value in entries), run, source)
+    return figures
+
+
+def fill_spans(text, figures, document):
+    """Fill each marked figure of a Markdown document."""
+    names = [name for name, _ in FIGURE_SPAN.findall(text)]
+    unknown = sorted(set(names) - set(figures))
+    if unknown:
+        raise MeasurementError("%s quotes %s, which the generator does not give" % (document, ", ".join(unknown)))
+    return FIGURE_SPAN.sub(lambda match: "<!-- figure %s -->%s<!-- end -->" % (match.group(1), figures[match.group(1)]), text)
+
+
+def fill_substitutions(text, figures, document):
+    """Write the substitution definitions of every figure that an RST document quotes."""
+    begin, end = ".. figures begin", ".. figures end"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise MeasurementError("%s needs one '%s' and one '%s' after it" % (document, begin, end))
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    used = sorted(set(SUBSTITUTION.findall(head + tail)))
+    unknown = [name for name in used if name not in figures]
+    if unknown:
+        raise MeasurementError("%s quotes %s, which the generator does not give" % (document, ", ".join(unknown)))
+    definitions = ["", ".. Generated by make datasheet (robiq/datasheet.py). Do not edit them by hand.", ""]
+    definitions += [".. |%s| replace:: %s" % (name, figures[name].replace("`", "``")) for name in used]
+    return "%s%s\n%s\n\n%s%s" % (head, begin, "\n".join(definitions), end, tail)
+
+
 def replace_between(text, name, body):
     """Replace the text between a pair of marker comments."""
     begin, end = "<!-- %s begin -->" % name, "<!-- %s end -->" % name
@@ -343,24 +808,41 @@ def missing_images(text, folder):
 def main(arguments):
     document = Path(arguments[0]) if arguments else DOCUMENT
     try:
-        text = document.read_text() if document.is_file() else None
-        if text is None:
-            raise MeasurementError("%s is missing" % document)
-        print("reading %s and %s" % (MACRO_RUN.relative_to(ROOT), SECTION_RUN.relative_to(ROOT)), flush=True)
-        text = replace_between(text, "results", results_table())
-        print("reading %s" % TRIM_RECORD.relative_to(ROOT), flush=True)
+        for path in (document, README, REVIEW, FAILURES, DUT):
+            if not path.is_file():
+                raise MeasurementError("%s is missing" % path)
+        print("reading %s and %s" % (MACRO_RUN, SECTION_RUN), flush=True)
+        macro = SignoffRun(MACRO_RUN, MACRO_CONFIG)
+        section = SignoffRun(SECTION_RUN, SECTION_CONFIG) if SECTION_RUN.is_dir() else None
+        print("reading %s and %s" % (CROSSINGS_RECORD, LINEARITY_RECORD), flush=True)
+        crossings = Crossings(CROSSINGS_RECORD)
+        linearity = Linearity(LINEARITY_RECORD)
+
+        # fill the datasheet
+        text = replace_between(document.read_text(), "results",
+                               results_table(MACRO_RUN, SECTION_RUN, ROWS, MACRO_CONFIG, SECTION_CONFIG))
+        text = replace_between(text, "characteristics",
+                               characteristics_table(macro, section, crossings, linearity, DUT.read_text()))
+        print("reading %s" % TRIM_RECORD, flush=True)
         for name in QUOTES:
-            text = replace_between(text, name, quoted_table(name))
+            text = replace_between(text, name, quoted_table(name, TRIM_RECORD))
+
+        # fill the README and the figures that other documents quote
+        readme = replace_between(README.read_text(), "summary", summary_table(macro, section, crossings))
+        figures = quoted_figures(macro, crossings, TRIM_RECORD)
+        review = fill_substitutions(REVIEW.read_text(), figures, REVIEW.name)
+        failures = fill_spans(FAILURES.read_text(), figures, FAILURES.name)
     except MeasurementError as error:
         print("robiq.datasheet failed: %s" % error, file=sys.stderr)
         return 1
-    document.write_text(text)
-    print("wrote %s" % document, flush=True)
+    for path, content in ((document, text), (README, readme), (REVIEW, review), (FAILURES, failures)):
+        path.write_text(content)
+        print("wrote %s" % path, flush=True)
 
     # Fail on a picture that is not made yet
-    missing = missing_images(text, document.parent)
+    missing = missing_images(text, document.parent) + missing_images(readme, README.parent)
     for path in missing:
-        print("robiq.datasheet: %s names %s, which is missing" % (document, path), file=sys.stderr)
+        print("robiq.datasheet: %s is named but missing" % path, file=sys.stderr)
     return 1 if missing else 0
 
 

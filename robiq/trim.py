@@ -20,8 +20,9 @@ LOGIC_IMAGE = ROOT / "build" / "flow" / "trim_sar_gates.vvp"
 # Lines that void a run, as in any ngspice deck
 FATAL = re.compile(r"error|fatal|abort|not available|no such vector|can not be reused|mismatched xspice", re.IGNORECASE)
 
-SEARCH_STOP = "7.6u"
-SEARCH_READ = "7.5u"
+SEARCH_STOP = 7.6e-6
+SEARCH_READ = 7.5e-6
+CLOCK_HZ = 16e6
 SWEEP = "dec 200 100k 10meg"
 NOISE_SWEEP = "lin 201 1meg 3meg"
 SUPPLY = "\n".join((
@@ -139,13 +140,19 @@ def supply_and_inputs(q_phase):
     ))
 
 
-def search_sources():
+def clock_source(clock_hz=CLOCK_HZ):
+    """Return the bench clock, first rising edge half a period in, with 1 ns edges."""
+    period = 1e9 / clock_hz
+    return "VCLK sclk 0 pulse(0 {vdd} %.6gn 1n 1n %.6gn %.6gn)" % (period / 2, period / 2 - 1, period)
+
+
+def search_sources(clock_hz=CLOCK_HZ):
     """Return the supply, reference and tester sources for a search from reset."""
     return "\n".join((
         SUPPLY,
         "",
         "* tester runs the search",
-        "VCLK sclk 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)",
+        clock_source(clock_hz),
         "VRST srst 0 pwl(0 0 200n 0 201n {vdd})",
         "VTEST stest 0 pwl(0 0 300n 0 301n {vdd})",
     ))
@@ -165,8 +172,10 @@ def tester(code):
     return "\n".join(lines)
 
 
-def search(folder):
+def search(folder, clock_hz=CLOCK_HZ):
     """Run the search in a transient and return the code it lands on."""
+    # stretch the run with a slower clock, since the search counts periods
+    scale = max(1.0, CLOCK_HZ / clock_hz)
     control = """
 save v(vdd) v(done) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
 tran 1n {stop}
@@ -180,8 +189,8 @@ meas tran c4 find v(xdut.code4) at={read}
 let half = vsup / 2
 let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
 echo "code = $&code"
-""".format(stop=SEARCH_STOP, read=SEARCH_READ)
-    output = run_deck(folder, "search", deck("robiq trim search", search_sources(), control, "trim_loop.sp"))
+""".format(stop="%.6gu" % (SEARCH_STOP * scale * 1e6), read="%.6gu" % (SEARCH_READ * scale * 1e6))
+    output = run_deck(folder, "search", deck("robiq trim search", search_sources(clock_hz), control, "trim_loop.sp"))
     found = CODE_LINE.findall(output)
     if len(found) != 1:
         raise MeasurementError("the search printed %d codes" % len(found))

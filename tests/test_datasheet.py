@@ -218,3 +218,252 @@ def test_case_values_are_unequal():
         for corner in ("tt", "slow", "fast"):
             values = [row["value"] for row in rows if row["row"] == name and row["where"].startswith(corner + " ")]
             assert len(set(values)) == len(values) == 2
+
+
+# electrical characteristics, the README's summary and the quoted figures
+
+CROSSINGS = os.path.join(CASES, "datasheet_crossings.md")
+LINEARITY = os.path.join(CASES, "datasheet_linearity.md")
+SECTION_REPORT = {"version": "1.6c", "verdict": "PASS", "figures": {"section_a2.area_um2": 286420.7},
+                  "checks": {"spec": {"items": [{"name": "section_noise", "status": "pass"}]}}}
+
+TRIM_RECORD_CASE = """# Trim record
+
+| Corner | Temperature (C) | Code found | fc at code 16 (MHz) | fc after trim (MHz) | Bandwidth after trim (MHz) | Image rejection after trim (dB) | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 15 | 1.945 | 2.000 | 1.970 | 48.5 | schematic | fc inside 1.9 to 2.1 MHz |
+| slow | 27 | 8 | 1.513 | 2.020 | 1.913 | 48.8 | schematic | fc inside 1.9 to 2.1 MHz |
+
+| Corner | Temperature (C) | Code held | fc with the code held (MHz) | fc with the code found there (MHz) | Netlist | Status |
+|---|---|---|---|---|---|---|
+| tt | -40 | 15 | 2.060 | 1.998 | schematic | fc inside 1.9 to 2.1 MHz |
+| tt | 85 | 15 | 1.940 | 2.014 | schematic | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | 8 | 2.080 | 1.989 | schematic | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | 8 | 1.959 | 2.054 | schematic | fc inside 1.9 to 2.1 MHz |
+"""
+
+
+def make_full_run(folder):
+    """Write the sign-off case with every row that the characteristics read, and the section's report."""
+    with open(os.path.join(CASES, "datasheet_characteristics.json")) as stream:
+        case = json.load(stream)
+    macro = folder / "robiq"
+    (macro / "spec").mkdir(parents=True)
+    (macro / "config.toml").write_text(case["config"])
+    (macro / "report.json").write_text(json.dumps(case["report"]))
+    (macro / "spec" / "values.csv").write_text("\n".join(case["values"]) + "\n")
+    for name, text in case["files"].items():
+        path = macro / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    section = folder / "section_a2"
+    (section / "spec").mkdir(parents=True)
+    (section / "report.json").write_text(json.dumps(SECTION_REPORT))
+    (section / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nsection_noise,tt temp=85,70,uVrms,extracted\n")
+    print("wrote the full sign-off case in %s" % folder)
+    return (datasheet.SignoffRun(macro, macro / "config.toml"), datasheet.SignoffRun(section, datasheet.SECTION_CONFIG))
+
+
+def characteristics(tmp_path, crossings=CROSSINGS, linearity=LINEARITY):
+    macro, section = make_full_run(tmp_path / "runs")
+    text = datasheet.characteristics_table(macro, section, datasheet.Crossings(crossings), datasheet.Linearity(linearity),
+                                           datasheet.DUT.read_text())
+    return {line.split(" | ")[0][2:] + " / " + line.split(" | ")[1]: line for line in text.splitlines() if line.startswith("| ")}
+
+
+def test_characteristics_cover_corners_and_crossings(tmp_path):
+    lines = characteristics(tmp_path)
+    for line in lines.values():
+        print(line)
+    centre = lines["Centre frequency after trim / code found at each corner"]
+    assert "| 1.989 | 2.011 | 2.044 | MHz |" in centre
+    assert "least at slow, greatest at ff_hot_high_rc" in centre
+    bandwidth = lines["-3 dB bandwidth after trim / code found at each corner"]
+    assert "| 1.865 | 1.970 | 1.979 | MHz |" in bandwidth
+    assert "| 46.2 |  |  | dB |" in lines["Image rejection, +2 MHz over -2 MHz / worst of 2 mismatch samples at each corner"]
+    assert "| 1.943 |  | 2.017 | MHz |" in lines["Centre frequency after trim / 2 mismatch samples at each corner"]
+    assert "| 115 | 121 | 128 | uVrms |" in lines["Input-referred noise, 1 to 3 MHz / 85 C, estimated from .noise"]
+    assert "greatest at slow at 85 C" in lines["Input-referred noise, 1 to 3 MHz / 85 C, estimated from .noise"]
+    assert "|  |  | 3.36 | mV |" in lines["Differential output offset, I and Q / untrimmed, worst of 2 mismatch samples at each corner"]
+    assert "| 0.59 | 1.95 | 3.02 | mV |" in lines["Output error 9 us after release from vdd / inputs held at vdd through the supply ramp"]
+    assert "| 6.62 | 7.61 | 8.34 | mA |" in lines["Supply current / test mode, while the search runs"]
+    assert "| 35.0 | 39.5 | 43.3 | kohm |" in lines["Input impedance, differential, each channel / at 2 MHz"]
+    assert "|  |  | 1 | pF |" in lines["Output load, each output pin to ground / every filter bench runs with it"]
+    assert "| 0.371 | 0.393 | 0.413 | pF |" in lines["Load of trim4 / rising from 0 to vdd through 1 kohm, the other pins held"]
+    assert "| -3.3 | -3.3 | +0.0 | % |" in lines["Move of the centre frequency after trim / bench clock -2 % off 16 MHz"]
+    assert "|  | 17.6 |  | V peak differential |" in lines["In-band IIP3, input-referred, per tone / tones at +1.9 and +2.1 MHz, tt"]
+    compression = [line for key, line in lines.items() if key.startswith("Input level for 1 dB compression")][0]
+    assert "| 1365 |  |  | mV peak differential |" in compression
+    assert "|  | 0.286 |  | mm^2 |" in [line for key, line in lines.items() if key.startswith("Area of section A2")][0]
+
+
+def test_crossings_in_either_order_give_the_same_line(tmp_path):
+    text = open(CROSSINGS).read()
+    rows = [line for line in text.splitlines() if line.startswith("| trim_ac ")]
+    reordered = tmp_path / "crossings.md"
+    reordered.write_text(text.replace("\n".join(rows), "\n".join(rows[::-1])))
+    first = characteristics(tmp_path / "first")
+    second = characteristics(tmp_path / "second", crossings=reordered)
+    key = "-3 dB bandwidth after trim / code found at each corner"
+    assert first[key].split(" | ")[2:6] == second[key].split(" | ")[2:6]
+
+
+def test_failed_crossing_run_fails(tmp_path):
+    text = open(CROSSINGS).read()
+    failed = tmp_path / "crossings.md"
+    failed.write_text(text + "| trim_ac | ss_hot_low_rc | not stated | run failed |  |  | exit 1: no output |\n")
+    with pytest.raises(MeasurementError, match="trim_ac failed at ss_hot_low_rc"):
+        characteristics(tmp_path, crossings=failed)
+
+
+def test_missing_crossing_value_fails(tmp_path):
+    text = open(CROSSINGS).read()
+    short = tmp_path / "crossings.md"
+    short.write_text("\n".join(line for line in text.splitlines()
+                               if not (line.startswith("| trim_ac | ff_hot_high_rc") and "bandwidth" in line)) + "\n")
+    with pytest.raises(MeasurementError, match="at ff_hot_high_rc"):
+        characteristics(tmp_path, crossings=short)
+
+
+def test_missing_records_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="make crossings"):
+        datasheet.Crossings(tmp_path / "crossings.md")
+    with pytest.raises(MeasurementError, match="make linearity"):
+        datasheet.Linearity(tmp_path / "linearity.md")
+
+
+def test_missing_or_garbled_linearity_figure_fails(tmp_path):
+    text = open(LINEARITY).read()
+    missing = tmp_path / "missing.md"
+    missing.write_text("\n".join(line for line in text.splitlines() if not line.startswith("| trim4_pf_slow ")) + "\n")
+    with pytest.raises(MeasurementError, match="trim4_pf_slow"):
+        characteristics(tmp_path / "first", linearity=missing)
+    garbled = tmp_path / "garbled.md"
+    garbled.write_text(text.replace("| 39.5 |", "| 39.x5 |"))
+    with pytest.raises(MeasurementError, match="not a figure"):
+        characteristics(tmp_path / "second", linearity=garbled)
+
+
+def test_missing_test_mode_current_fails(tmp_path):
+    macro, section = make_full_run(tmp_path / "runs")
+    log = macro.run_folder("system", "slow") / "run.log"
+    log.write_text(log.read_text().replace("idd_test_ma", "idd_other"))
+    with pytest.raises(MeasurementError, match="prints idd_test_ma"):
+        datasheet.characteristics_table(macro, section, datasheet.Crossings(CROSSINGS), datasheet.Linearity(LINEARITY),
+                                        datasheet.DUT.read_text())
+
+
+def test_missing_area_fails(tmp_path):
+    macro, section = make_full_run(tmp_path / "runs")
+    section.report["figures"] = {}
+    with pytest.raises(MeasurementError, match="no figure section_a2.area_um2"):
+        datasheet.summary_table(macro, section, datasheet.Crossings(CROSSINGS))
+
+
+def test_summary_table(tmp_path):
+    macro, section = make_full_run(tmp_path / "runs")
+    text = datasheet.summary_table(macro, section, datasheet.Crossings(CROSSINGS))
+    print(text)
+    assert "| Centre frequency after trim | 1.989 to 2.044 MHz | 1.9 to 2.1 MHz |" in text
+    assert "| Image rejection, +2 MHz over -2 MHz | 46.2 dB or more over 2 mismatch samples at each corner | at least 38 dB |" in text
+    assert "| Supply current at tt | 7.53 mA | at most 8.5 mA at tt |" in text
+    assert "| 0.286 mm^2 |" in text
+    assert "verdict PASS" in text.splitlines()[0]
+
+
+def test_quoted_figures_name_their_runs(tmp_path):
+    macro, _ = make_full_run(tmp_path / "runs")
+    record = tmp_path / "trim.md"
+    record.write_text(TRIM_RECORD_CASE)
+    figures = datasheet.quoted_figures(macro, datasheet.Crossings(CROSSINGS), record)
+    for name, text in figures.items():
+        print("%s: %s" % (name, text))
+    assert figures["fc_mismatch"].startswith("1.943 to 2.017 MHz over 2 samples at each corner (trim_ac")
+    assert figures["startup_worst"].startswith("3.02 mV, the worst of startup")
+    assert figures["drift"].startswith("-3.0 to +3.0 % (held_code")
+    assert figures["noise_code_slow"].startswith("7 (noise at slow and 85 C")
+    assert figures["trim_tt"].startswith("code 15 and fc 2.011 MHz (trim_ac at tt")
+    assert figures["cm_loop_gain_least"].startswith("35.9 dB")
+    assert figures["replica_margin_least"].startswith("48.7 degrees")
+    for text in figures.values():
+        assert "sign-off run" in text or "trim.md" in text
+
+
+def test_drift_refuses_a_failed_held_run(tmp_path):
+    record = tmp_path / "trim.md"
+    record.write_text(TRIM_RECORD_CASE.replace("| 1.959 |", "| |"))
+    with pytest.raises(MeasurementError, match="no figure"):
+        datasheet.drift_text(record)
+    record.write_text(TRIM_RECORD_CASE.split("| Corner | Temperature (C) | Code held")[0])
+    with pytest.raises(MeasurementError, match="held code"):
+        datasheet.drift_text(record)
+
+
+def test_spans_are_filled_and_unknown_names_fail():
+    text = "Lands on code <!-- figure code -->8<!-- end --> now, fc <!-- figure fc -->old<!-- end -->.\n"
+    filled = datasheet.fill_spans(text, {"code": "7 (noise)", "fc": "2.011 MHz", "spare": "x"}, "failures.md")
+    assert filled == "Lands on code <!-- figure code -->7 (noise)<!-- end --> now, fc <!-- figure fc -->2.011 MHz<!-- end -->.\n"
+    with pytest.raises(MeasurementError, match="quotes fc"):
+        datasheet.fill_spans(text, {"code": "7"}, "failures.md")
+
+
+def test_substitutions_are_written_and_unknown_names_fail():
+    text = "Case\n\n   within |startup| of vcm.\n\n.. figures begin\n.. |old| replace:: x\n.. figures end\n"
+    filled = datasheet.fill_substitutions(text, {"startup": "3.02 mV (`doc/crossings.md`)", "other": "y"}, "review.rst")
+    print(filled)
+    assert ".. |startup| replace:: 3.02 mV (``doc/crossings.md``)" in filled
+    assert "|old|" not in filled and "|other|" not in filled
+    with pytest.raises(MeasurementError, match="quotes startup"):
+        datasheet.fill_substitutions(text, {}, "review.rst")
+    with pytest.raises(MeasurementError, match="figures begin"):
+        datasheet.fill_substitutions("no markers |startup|\n", {"startup": "1"}, "review.rst")
+
+
+def test_tables_with_a_short_row_fail():
+    with pytest.raises(MeasurementError, match="cells"):
+        datasheet.markdown_tables("| A | B |\n|---|---|\n| 1 |\n")
+
+
+def test_places_read_as_words():
+    assert datasheet.place("slow temp=85") == "slow at 85 C"
+    assert datasheet.place("tt temp=-40") == "tt at -40 C"
+    assert datasheet.place("fast sample 3") == "fast sample 3"
+
+
+def test_main_fills_every_document(tmp_path, monkeypatch):
+    macro, section = make_full_run(tmp_path / "runs")
+    documents = tmp_path / "documents"
+    documents.mkdir()
+    for name in ("doc/datasheet.md", "README.md", "doc/design_review.rst", "doc/failures.md"):
+        (documents / os.path.basename(name)).write_text((datasheet.ROOT / name).read_text())
+    record = tmp_path / "trim.md"
+    record.write_text((datasheet.ROOT / "doc" / "trim.md").read_text())
+    for picture in ("section_a2_layout.png", "response_tt.png", "model_sweep.png", "noise_tt.png"):
+        (documents / picture).write_bytes(b"png")
+    (documents / "doc").mkdir()
+    (documents / "doc" / "section_a2_layout.png").write_bytes(b"png")
+    settings = {"MACRO_RUN": macro.folder, "SECTION_RUN": section.folder, "MACRO_CONFIG": macro.folder / "config.toml",
+                "README": documents / "README.md", "REVIEW": documents / "design_review.rst",
+                "FAILURES": documents / "failures.md", "TRIM_RECORD": record, "CROSSINGS_RECORD": datasheet.Path(CROSSINGS),
+                "LINEARITY_RECORD": datasheet.Path(LINEARITY), "ROWS": ROWS[1:3]}
+    for name, value in settings.items():
+        monkeypatch.setattr(datasheet, name, value)
+    assert datasheet.main([str(documents / "datasheet.md")]) == 0
+
+    sheet = (documents / "datasheet.md").read_text()
+    assert "| Centre frequency after trim | code found at each corner | 1.989 | 2.011 | 2.044 | MHz |" in sheet
+    assert "| Image rejection, worst of 2 mismatch samples (dB) | at least 38 | 46.5 | 46.2 | 46.3 |" in sheet
+    readme = (documents / "README.md").read_text()
+    assert readme.index("<!-- summary begin -->") < readme.index("## Design")
+    assert "| -3 dB bandwidth after trim | 1.865 to 1.979 MHz | 1.8 to 2.2 MHz |" in readme
+    review = (documents / "design_review.rst").read_text()
+    assert ".. |fc_mismatch| replace:: 1.943 to 2.017 MHz over 2 samples" in review
+    assert ".. |drift| replace:: -3.1 to +2.7 %" in review
+    failures = (documents / "failures.md").read_text()
+    assert "<!-- figure noise_code_slow -->7 (noise at slow and 85 C" in failures
+    assert "<!-- figure cm_loop_gain_least -->35.9 dB" in failures
+
+
+def test_main_fails_without_a_sign_off_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "MACRO_RUN", tmp_path / "robiq")
+    assert datasheet.main([str(datasheet.DOCUMENT)]) == 1

@@ -1,0 +1,635 @@
+"""Linearity, clock tolerance and pin loads on transistors"""
+
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import datasheet, post, recorded, response, tones, trim, trim_target
+from .errors import MeasurementError
+
+ROOT = recorded.ROOT
+BUILD = ROOT / "build" / "linearity"
+CONFIG = BUILD / "robiq.toml"
+REPORT = ROOT / "doc" / "linearity.md"
+
+# In-band two tones and their third-order products
+TWO_TONES = (1.9e6, 2.1e6)
+PRODUCTS = (1.7e6, 2.3e6)
+TWO_TONE_MV = (50, 100, 200, 400)
+TWO_TONE_WINDOW = 10e-6
+
+# Single tone for compression
+COMPRESSION_TONE = 2e6
+COMPRESSION_MV = (50, 200, 400, 600, 800, 1000, 1200, 1400)
+COMPRESSION_WINDOW = 4e-6
+COMPRESSION_DB = 1.0
+
+# Transient settings
+# The slowest pole decays with a time constant of about 0.42 us, so 6 us
+# leaves the start-up of the tones more than 100 dB down.
+SETTLE = 6e-6
+STEP = 2e-9
+SAMPLE_RATE = 100e6
+
+# A level's IM3 rises 3 dB for each dB of input within this much
+SLOPE_TOLERANCE = 0.5
+
+# Clock off by these amounts at each corner
+CLOCK_ERRORS_PCT = (-2.0, 0.0, 2.0)
+CORNERS = ("tt", "slow", "fast")
+LINEARITY_CORNER = "tt"
+
+# Input impedance band
+BAND = (1e6, 3e6)
+
+# Trim pin steps, one pin at a time
+TRIM_STEP_AT = 100e-9
+TRIM_STEP_SPACING = 300e-9
+TRIM_SETTLE = 250e-9
+TRIM_RESISTANCE = 1e3
+
+# Runs at once, each one ngspice thread
+WORKERS = 2
+
+PINS_IN = ("inip", "inin", "inqp", "inqn")
+PINS_OUT = ("outip", "outin", "outqp", "outqn")
+
+
+# measurement
+
+def spectral_lines(time_points, signal, frequencies, start, stop, sample_rate=SAMPLE_RATE):
+    """Return the complex amplitude of each signed frequency over a window of whole periods."""
+    span = stop - start
+    if span <= 0:
+        raise MeasurementError("window %g to %g s is empty" % (start, stop))
+    for frequency in frequencies:
+        periods = abs(frequency) * span
+        if frequency == 0 or abs(periods - round(periods)) > 1e-6 * max(periods, 1):
+            raise MeasurementError("window %g to %g s holds no whole number of periods of %g Hz" % (start, stop, frequency))
+
+    # resample onto a uniform grid and correlate
+    points = int(round(span * sample_rate))
+    grid, real = tones.resample(time_points, np.real(signal), start, stop, points)
+    _, imaginary = tones.resample(time_points, np.imag(signal), start, stop, points)
+    samples = real + 1j * imaginary
+    return np.array([np.mean(samples * np.exp(-2j * np.pi * frequency * grid)) for frequency in frequencies])
+
+
+def input_tones(time_points, x, frequencies, start, stop):
+    """Return the input's tone amplitudes, checking that each turns at +f."""
+    plus = spectral_lines(time_points, x, frequencies, start, stop)
+    minus = spectral_lines(time_points, x, [-frequency for frequency in frequencies], start, stop)
+    for frequency, wanted, other in zip(frequencies, plus, minus):
+        if abs(wanted) <= 0 or abs(wanted) < 10 * abs(other):
+            raise MeasurementError("the input holds no quadrature tone at +%g Hz (I and Q swapped or a tone missing)" % frequency)
+    return plus
+
+
+def two_tone_figures(time_points, x, y, gain_at, start, stop, tones_hz=TWO_TONES, products_hz=PRODUCTS):
+    """Return the input tones, the IM3 products and the input-referred IIP3 of a two-tone run.
+
+    gain_at returns the small-signal gain magnitude at a frequency, which refers
+    each product to the input.
+    """
+    low, high = tones_hz
+    if not np.allclose(sorted(products_hz), sorted((2 * low - high, 2 * high - low))):
+        raise MeasurementError("the products %s are not the third-order products of %s" % (products_hz, tones_hz))
+    inputs = input_tones(time_points, x, tones_hz, start, stop)
+    outputs = spectral_lines(time_points, y, tones_hz, start, stop)
+    products = spectral_lines(time_points, y, products_hz, start, stop)
+
+    # refer each product to the input through the gain at its own frequency
+    level = float(np.mean(np.abs(inputs)))
+    referred = [abs(product) / gain_at(frequency) for product, frequency in zip(products, products_hz)]
+    worst = max(referred)
+    if worst <= 0:
+        raise MeasurementError("the output holds no third-order product")
+    return {
+        "input_mv": level * 1e3,
+        "gain_db": float(20 * np.log10(np.mean(np.abs(outputs)) / level)),
+        "im3_low_dbc": float(20 * np.log10(abs(products[0]) / np.mean(np.abs(outputs)))),
+        "im3_high_dbc": float(20 * np.log10(abs(products[1]) / np.mean(np.abs(outputs)))),
+        "im3_in_mv": worst * 1e3,
+        "iip3_mv": float(level * np.sqrt(level / worst)) * 1e3,
+    }
+
+
+def single_tone_figures(time_points, x, y, start, stop, tone_hz=COMPRESSION_TONE):
+    """Return the input level and the gain of one quadrature tone."""
+    level = abs(input_tones(time_points, x, [tone_hz], start, stop)[0])
+    output = abs(spectral_lines(time_points, y, [tone_hz], start, stop)[0])
+    if output <= 0:
+        raise MeasurementError("the output holds no tone at +%g Hz" % tone_hz)
+    return {"input_mv": level * 1e3, "gain_db": float(20 * np.log10(output / level))}
+
+
+def compression_point(levels_mv, gains_db, compression_db=COMPRESSION_DB):
+    """Return the input level where the gain has fallen by compression_db from the smallest level's.
+
+    Returns None when no level reaches it.
+    """
+    if len(levels_mv) != len(gains_db) or len(levels_mv) < 2:
+        raise MeasurementError("compression needs at least two levels with a gain each")
+    order = np.argsort(levels_mv)
+    levels = np.asarray(levels_mv, dtype=float)[order]
+    drop = np.asarray(gains_db, dtype=float)[order[0]] - np.asarray(gains_db, dtype=float)[order]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("two runs share the input level %s" % levels)
+    beyond = np.nonzero(drop >= compression_db)[0]
+    if beyond.size == 0:
+        return None
+
+    # interpolate against the level in dB
+    above = beyond[0]
+    below = above - 1
+    fraction = (compression_db - drop[below]) / (drop[above] - drop[below])
+    decibels = 20 * np.log10(levels[below]) + fraction * 20 * np.log10(levels[above] / levels[below])
+    return float(10 ** (decibels / 20))
+
+
+def chosen_iip3(runs):
+    """Return the IIP3 of the lowest level whose IM3 rises at 3 dB per dB to the next level, and that level.
+
+    runs is a list of (level_mv, im3_in_mv, iip3_mv). Returns (None, None) when no pair of levels has that slope.
+    """
+    if len(runs) < 2:
+        return None, None
+    runs = sorted(runs)
+    for first, second in zip(runs, runs[1:]):
+        slope = np.log10(second[1] / first[1]) / np.log10(second[0] / first[0])
+        if abs(slope - 3) <= SLOPE_TOLERANCE:
+            return first[2], first[0]
+    return None, None
+
+
+def impedance(voltage, current):
+    """Return the impedance of a differential pin pair, refusing a negative resistance."""
+    if np.any(np.abs(current) <= 0):
+        raise MeasurementError("the input current is zero at some frequency")
+    value = np.asarray(voltage) / np.asarray(current)
+    if np.any(value.real <= 0):
+        raise MeasurementError("the input shows a negative resistance, so the current's sign is wrong")
+    return value
+
+
+def edge_capacitance(time_points, drive, pin, resistance, start, stop):
+    """Return the charge that a pin drew through its series resistor over a window, over its swing."""
+    time_points = np.asarray(time_points, dtype=float)
+    if start < time_points[0] or stop > time_points[-1]:
+        raise MeasurementError("window %g to %g s lies outside the transient" % (start, stop))
+    inside = (time_points >= start) & (time_points <= stop)
+    current = (np.asarray(drive) - np.asarray(pin)) / resistance
+    charge = np.trapezoid(current[inside], time_points[inside])
+    swing = np.interp(stop, time_points, pin) - np.interp(start, time_points, pin)
+    if abs(swing) < 0.1:
+        raise MeasurementError("the pin moved by only %.3g V" % swing)
+    return float(charge / swing)
+
+
+# decks
+
+def parameter(name):
+    return trim_target.parameter(name)
+
+
+def code_parameter():
+    code = parameter("forced_code")
+    if code != int(code) or not 0 <= code <= 31:
+        raise MeasurementError("code %g is not a code" % code)
+    return int(code)
+
+
+def tone_sources(tones_hz, level_mv):
+    """Return quadrature tones at +f, each of level_mv peak differential, I a cosine and Q a sine."""
+    lines = [
+        "* quadrature tones at +f, %g mV peak differential each" % level_mv,
+        "VCMB cmb 0 {0.4*vdd}",
+    ]
+    for channel, phase in (("i", 90), ("q", 0)):
+        positive = ["cmb"] + ["src%sp%d" % (channel, index) for index in range(1, len(tones_hz))] + ["src%sp" % channel]
+        negative = ["cmb"] + ["src%sn%d" % (channel, index) for index in range(1, len(tones_hz))] + ["src%sn" % channel]
+        for index, frequency in enumerate(tones_hz):
+            wave = "sin(0 %gm %g 0 0 %g)" % (level_mv / 2, frequency, phase)
+            lines.append("V%sP%d %s %s %s" % (channel.upper(), index, positive[index + 1], positive[index], wave))
+            lines.append("V%sN%d %s %s %s" % (channel.upper(), index, negative[index], negative[index + 1], wave))
+    return "\n".join(lines)
+
+
+def run_tones(folder, code, tones_hz, level_mv, stop):
+    """Run a transient with tones at a forced code and return the time, input and output."""
+    control = """
+save {saved}
+tran {step} {stop} 0 {step}
+let xi = v(inip) - v(inin)
+let xq = v(inqp) - v(inqn)
+let yi = v(outip) - v(outin)
+let yq = v(outqp) - v(outqn)
+write tones.raw xi xq yi yq
+""".format(saved=" ".join("v(%s)" % node for node in PINS_IN + PINS_OUT), step="%gn" % (STEP * 1e9), stop="%gu" % (stop * 1e6))
+    body = "\n\n".join((trim.SUPPLY, tone_sources(tones_hz, level_mv), trim.tester(code)))
+    trim.run_deck(folder, "tones", trim.deck("robiq tones at a forced code", body, control))
+    return read_tones(folder)
+
+
+def read_tones(folder):
+    """Return the time, the complex input and the complex output of a tone run."""
+    plot = post.read_plot(folder, "tones.raw", "xi", "xq", "yi", "yq")
+    x = plot.real("xi") + 1j * plot.real("xq")
+    y = plot.real("yi") + 1j * plot.real("yq")
+    return plot.real(plot.names[0]), x, y
+
+
+def ac_with_currents(folder, code, q_phase, name):
+    """Run one quadrature AC run at a code with the differential input currents."""
+    control = """
+save {saved} i(vip) i(vin) i(vqp) i(vqn)
+ac {sweep}
+let xi = v(inip) - v(inin)
+let xq = v(inqp) - v(inqn)
+let yi = v(outip) - v(outin)
+let yq = v(outqp) - v(outqn)
+let ii = (i(vin) - i(vip)) / 2
+let iq = (i(vqn) - i(vqp)) / 2
+write {name}.raw xi xq yi yq ii iq
+""".format(saved=" ".join("v(%s)" % node for node in PINS_IN + PINS_OUT), sweep=trim.SWEEP, name=name)
+    body = "\n\n".join((trim.supply_and_inputs(q_phase), trim.tester(code)))
+    trim.run_deck(folder, name, trim.deck("robiq quadrature AC with input currents", body, control))
+    plot = post.read_plot(folder, "%s.raw" % name, "xi", "xq", "yi", "yq", "ii", "iq")
+    return response.QuadratureRun.from_plot(plot, name), plot
+
+
+def input_impedance(plot, band=BAND, at=2e6):
+    """Return the lower of the I and Q input impedances at a frequency and their least over a band, in kohm."""
+    frequency = plot.real(plot.names[0])
+    values = [np.abs(impedance(plot.vector(voltage), plot.vector(current))) for voltage, current in (("xi", "ii"), ("xq", "iq"))]
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 3:
+        raise MeasurementError("the AC run holds too few points from %g to %g Hz" % band)
+    return {
+        "zin_kohm": min(float(np.interp(at, frequency, value)) for value in values) / 1e3,
+        "zin_band_kohm": min(float(value[inside].min()) for value in values) / 1e3,
+    }
+
+
+def small_signal_gain(folder, code):
+    """Return a function of frequency that gives the gain at +f of a quadrature AC run at the code."""
+    trim.quadrature_ac(folder, code, -90, "ac_minus90.raw")
+    run = post.read_run(folder, "ac_minus90.raw")
+    run.check_input(+1)
+    magnitude = np.abs(response.positive_response(run))
+
+    def gain_at(frequency):
+        return 10 ** (response.interpolate_db(run.frequency, magnitude, frequency) / 20)
+    return gain_at
+
+
+# benches
+
+def two_tones(folder):
+    code = code_parameter()
+    level_mv = parameter("tone_mv")
+    gain_at = small_signal_gain(folder, code)
+    time_points, x, y = run_tones(folder, code, TWO_TONES, level_mv, SETTLE + TWO_TONE_WINDOW + 0.1e-6)
+    figures = two_tone_figures(time_points, x, y, gain_at, SETTLE, SETTLE + TWO_TONE_WINDOW)
+    figures["code"] = code
+    return figures
+
+
+def compression(folder):
+    code = code_parameter()
+    level_mv = parameter("tone_mv")
+    time_points, x, y = run_tones(folder, code, [COMPRESSION_TONE], level_mv, SETTLE + COMPRESSION_WINDOW + 0.1e-6)
+    figures = single_tone_figures(time_points, x, y, SETTLE, SETTLE + COMPRESSION_WINDOW)
+    figures["code"] = code
+    return figures
+
+
+def clock_tolerance(folder):
+    error_pct = parameter("clock_error_pct")
+    code = trim.search(folder, trim.CLOCK_HZ * (1 + error_pct / 100))
+    minus90, plot = ac_with_currents(folder, code, -90, "ac_minus90")
+    plus90, _ = ac_with_currents(folder, code, 90, "ac_plus90")
+    figures = response.trim_ac_figures(minus90, plus90)
+    figures.update(input_impedance(plot))
+    figures["code"] = code
+    return figures
+
+
+def trim_pins(folder):
+    """Step each trim pin in turn from 0 to vdd through the tester's resistor and return each pin's load."""
+    lines = [
+        trim.SUPPLY,
+        "VCMB cmb 0 {0.4*vdd}",
+        "VIP srcip cmb 0",
+        "VIN srcin cmb 0",
+        "VQP srcqp cmb 0",
+        "VQN srcqn cmb 0",
+        "",
+        "* tester idle, trim pins stepped in turn",
+        "VCLK sclk 0 0",
+        "VRST srst 0 0",
+        "VTEST stest 0 0",
+    ]
+    for bit in range(5):
+        step = (TRIM_STEP_AT + bit * TRIM_STEP_SPACING) * 1e9
+        lines.append("VT%d st%d 0 pwl(0 0 %gn 0 %gn {vdd})" % (bit, bit, step, step + 1))
+    saved = " ".join("v(st%d) v(trim%d)" % (bit, bit) for bit in range(5))
+    control = """
+save {saved}
+tran 0.05n {stop}n 0 0.1n
+write pins.raw {saved}
+""".format(saved=saved, stop="%g" % ((TRIM_STEP_AT + 4 * TRIM_STEP_SPACING + TRIM_SETTLE) * 1e9 + 20))
+    trim.run_deck(folder, "pins", trim.deck("robiq trim pin step", "\n".join(lines), control))
+    plot = post.read_plot(folder, "pins.raw", *["v(trim%d)" % bit for bit in range(5)])
+    time_points = plot.real(plot.names[0])
+    figures = {}
+    for bit in range(5):
+        step = TRIM_STEP_AT + bit * TRIM_STEP_SPACING
+        capacitance = edge_capacitance(time_points, plot.real("v(st%d)" % bit), plot.real("v(trim%d)" % bit), TRIM_RESISTANCE,
+                                       step - TRIM_STEP_AT / 2, step + TRIM_SETTLE)
+        figures["trim%d_pf" % bit] = capacitance * 1e12
+    return figures
+
+
+BENCHES = {"two_tones": two_tones, "compression": compression, "clock_tolerance": clock_tolerance, "trim_pins": trim_pins}
+
+
+# record
+
+class Job:
+    """One bench at one corner with its --at settings, and its outcome."""
+
+    def __init__(self, bench, corner, **settings):
+        self.bench = bench
+        self.corner = corner
+        self.settings = settings
+        self.figures = {}
+        self.netlist = ""
+        self.failure = None
+
+    def name(self):
+        parts = [self.bench, self.corner] + ["%s_%g" % item for item in sorted(self.settings.items())]
+        return "_".join(parts).replace("-", "m").replace(".", "p")
+
+    def run(self):
+        folder = BUILD / "runs" / self.name()
+        print("running %s" % self.name(), flush=True)
+        result = recorded.simulate(CONFIG, self.bench, self.corner, folder, BUILD / "runs" / ("%s.log" % self.name()),
+                                   sorted(self.settings.items()))
+        self.netlist = netlist_of(result, folder / "spec" / self.bench)
+        self.figures = result.figures()
+        if result.returncode != 0 or not self.figures:
+            self.failure = "run failed, exit %d: %s" % (result.returncode, result.last_line())
+            self.figures = {}
+        print("finished %s: %s" % (self.name(), self.failure or "done"), flush=True)
+        return self
+
+
+def netlist_of(result, folder):
+    """Name a run's netlist from signoff's closing line and the extraction in its own cells."""
+    netlist = result.netlist()
+    if ", extracted " not in netlist:
+        extracted = set()
+        for cells in folder.glob("*/cells.spice"):
+            extracted.update(datasheet.EXTRACTED.findall(cells.read_text()))
+        if extracted:
+            netlist += ", extracted %s" % ", ".join(sorted(extracted))
+    return netlist
+
+
+class NotRun:
+    """A run that could not start, because the search it needs failed."""
+
+    def __init__(self, bench, corner, reason, **settings):
+        self.bench = bench
+        self.corner = corner
+        self.settings = settings
+        self.figures = {}
+        self.netlist = ""
+        self.failure = reason
+
+
+def run_all(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(Job.run, jobs))
+
+
+def write_config():
+    cells = ", ".join('"%s"' % cell for cell in trim_target.trim_cells())
+    blocks = []
+    for name in BENCHES:
+        blocks.append([
+            "[[bench]]",
+            'name = "%s"' % name,
+            'command = "python3 -m robiq.linearity %s"' % name,
+            "cell = [%s]" % cells,
+        ])
+    recorded.write_config(CONFIG, "robiq/linearity.py: the sign-off configuration with the linearity record's benches added.",
+                          blocks)
+
+
+def cell(job, name, form):
+    if job.failure or name not in job.figures:
+        return ""
+    return form % job.figures[name]
+
+
+def outcome(job):
+    return job.failure or "measured"
+
+
+def summary(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs):
+    """Return the summary rows as (key, figure, value, unit, run)."""
+    rows = []
+
+    # linearity at tt
+    measured = [(job.settings["tone_mv"], job.figures["im3_in_mv"], job.figures["iip3_mv"]) for job in two_tone_jobs
+                if not job.failure]
+    iip3, level = chosen_iip3(measured)
+    netlist = next((job.netlist for job in two_tone_jobs if job.netlist), "not stated")
+    rows.append(("iip3_v", "In-band IIP3, input-referred, per tone", "%.1f" % (iip3 / 1e3) if iip3 else "not found", "V peak differential",
+                 "two_tones at %s, %s, from the %g mV level" % (LINEARITY_CORNER, netlist, level) if iip3 else
+                 "two_tones at %s, no two levels with an IM3 slope of 3 +/- %g" % (LINEARITY_CORNER, SLOPE_TOLERANCE)))
+    levels = [job.figures["input_mv"] for job in compression_jobs if not job.failure]
+    gains = [job.figures["gain_db"] for job in compression_jobs if not job.failure]
+    point = compression_point(levels, gains) if len(levels) >= 2 else None
+    netlist = next((job.netlist for job in compression_jobs if job.netlist), "not stated")
+    if point:
+        value = "%.0f" % point
+    elif levels:
+        value = "above %.0f" % max(levels)
+    else:
+        value = "not measured"
+    rows.append(("p1db_mv", "Input level for 1 dB compression at +2 MHz", value, "mV peak differential",
+                 "compression at %s, %s" % (LINEARITY_CORNER, netlist) if point or levels else
+                 "compression at %s, no run measured" % LINEARITY_CORNER))
+
+    # clock, input impedance and trim pins at each corner
+    for corner in CORNERS:
+        nominal = next((job for job in clock_jobs if job.corner == corner and job.settings["clock_error_pct"] == 0), None)
+        for job in clock_jobs:
+            if job.corner != corner or job.failure or nominal is None or nominal.failure:
+                continue
+            error = job.settings["clock_error_pct"]
+            if error == 0:
+                continue
+            moved = 100 * (job.figures["fc_mhz"] / nominal.figures["fc_mhz"] - 1)
+            rows.append(("fc_clock_%s_%+g" % (corner, error), "fc move with the clock %+g %%, %s" % (error, corner),
+                         "%+.2f" % moved, "%", "clock_tolerance at %s, %s" % (corner, job.netlist)))
+        if nominal and not nominal.failure:
+            for key, label in (("zin_kohm", "Input impedance at 2 MHz"), ("zin_band_kohm", "Least input impedance, 1 to 3 MHz")):
+                rows.append(("%s_%s" % (key, corner), "%s, %s" % (label, corner), "%.1f" % nominal.figures[key],
+                             "kohm differential", "clock_tolerance at %s, clock 0 %%, %s" % (corner, nominal.netlist)))
+    for job in pin_jobs:
+        if job.failure:
+            continue
+        for bit in range(5):
+            rows.append(("trim%d_pf_%s" % (bit, job.corner), "Load of trim%d, %s" % (bit, job.corner),
+                         "%.3f" % job.figures["trim%d_pf" % bit], "pF", "trim_pins at %s, %s" % (job.corner, job.netlist)))
+    return rows
+
+
+def write_report(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs, minutes):
+    lines = [
+        "# Linearity, clock tolerance and pin loads",
+        "",
+        "Generated by `make linearity` (robiq/linearity.py) from `signoff sim` runs without mismatch.",
+        "Do not edit it by hand.",
+        "",
+        "Each run simulates the macro on transistors with section A2 extracted, as trim_ac does. The netlist column is",
+        "the one that signoff printed for the run. The linearity runs force the code that the search found at %s" % LINEARITY_CORNER,
+        "with the bench clock at 16 MHz (the clock_tolerance run at 0 %). Each tone run is a transient with steps of at",
+        "most %g ns. The first %g us are left to settle, and the complex output V_I + jV_Q is then resampled at %g MHz and"
+        % (STEP * 1e9, SETTLE * 1e6, SAMPLE_RATE / 1e6),
+        "correlated with each tone over a whole number of its periods. Levels are peak differential per channel. The",
+        "level set is the source's, and the input level is the one measured at the pins behind the 500 ohm source.",
+        "",
+        "## Summary",
+        "",
+        "| Key | Figure | Value | Unit | Run |",
+        "|---|---|---|---|---|",
+    ]
+    for row in summary(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs):
+        lines.append("| %s |" % " | ".join(row))
+    lines += [
+        "",
+        "## Two tones in the band",
+        "",
+        "Two quadrature tones at +%g and +%g MHz of equal level. The third-order products at +%g and +%g MHz are"
+        % (TWO_TONES[0] / 1e6, TWO_TONES[1] / 1e6, PRODUCTS[0] / 1e6, PRODUCTS[1] / 1e6),
+        "referred to the input through the small-signal gain of a quadrature AC run at the same code. IIP3 is the level",
+        "of each tone at which the worse input-referred product would equal it, taken from the lowest level whose",
+        "product rises %g +/- %g dB for each dB of input to the next level (bench two_tones)." % (3, SLOPE_TOLERANCE),
+        "",
+        "| Level set (mV) | Input level (mV) | Gain (dB) | IM3 at +%g MHz (dBc) | IM3 at +%g MHz (dBc) | IM3 at the input (mV) | IIP3 (V) | Corner | Netlist | Status |"
+        % (PRODUCTS[0] / 1e6, PRODUCTS[1] / 1e6),
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for job in two_tone_jobs:
+        lines.append("| %g | %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
+            job.settings["tone_mv"], cell(job, "input_mv", "%.2f"), cell(job, "gain_db", "%.3f"),
+            cell(job, "im3_low_dbc", "%.1f"), cell(job, "im3_high_dbc", "%.1f"), cell(job, "im3_in_mv", "%.3g"),
+            "%.1f" % (job.figures["iip3_mv"] / 1e3) if not job.failure else "", job.corner, job.netlist, outcome(job)))
+    lines += [
+        "",
+        "## Compression at +2 MHz",
+        "",
+        "One quadrature tone at +%g MHz. The compression is the gain's fall from that of the smallest level, and the"
+        % (COMPRESSION_TONE / 1e6),
+        "%g dB point is interpolated against the input level in dB (bench compression). The largest level takes each"
+        % COMPRESSION_DB,
+        "input pin to within about 40 mV of vss at 1.8 V, so no larger level is run.",
+        "",
+        "| Level set (mV) | Input level (mV) | Gain (dB) | Compression (dB) | Corner | Netlist | Status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    reference = next((job.figures["gain_db"] for job in sorted(compression_jobs, key=lambda job: job.settings["tone_mv"])
+                      if not job.failure), None)
+    for job in compression_jobs:
+        drop = "%.3f" % (reference - job.figures["gain_db"]) if not job.failure and reference is not None else ""
+        lines.append("| %g | %s | %s | %s | %s | %s | %s |" % (
+            job.settings["tone_mv"], cell(job, "input_mv", "%.1f"), cell(job, "gain_db", "%.3f"), drop, job.corner,
+            job.netlist, outcome(job)))
+    lines += [
+        "",
+        "## Clock tolerance and input impedance",
+        "",
+        "The search runs with the bench clock off by the amount given, and the quadrature AC runs at the code found give",
+        "fc, the bandwidth and the input impedance. The impedance is the differential voltage at a channel's pins over",
+        "its differential current, the lower of I and Q (bench clock_tolerance).",
+        "",
+        "| Corner | Clock error (%) | Clock (MHz) | Code found | fc after trim (MHz) | Bandwidth (MHz) | Image rejection (dB) | Input impedance at 2 MHz (kohm) | Netlist | Status |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for job in clock_jobs:
+        error = job.settings["clock_error_pct"]
+        lines.append("| %s | %+g | %.2f | %s | %s | %s | %s | %s | %s | %s |" % (
+            job.corner, error, trim.CLOCK_HZ * (1 + error / 100) / 1e6, cell(job, "code", "%d"), cell(job, "fc_mhz", "%.3f"),
+            cell(job, "bw_mhz", "%.3f"), cell(job, "irr_db", "%.1f"), cell(job, "zin_kohm", "%.1f"), job.netlist,
+            outcome(job)))
+    lines += [
+        "",
+        "## Trim pin loads",
+        "",
+        "With the tester idle, each trim pin in turn steps from 0 to vdd through the tester's %g kohm, %g ns after the"
+        % (TRIM_RESISTANCE / 1e3, TRIM_STEP_SPACING * 1e9),
+        "one before it, while the others hold. Each load is the charge drawn through that resistor in the %g ns after"
+        % (TRIM_SETTLE * 1e9),
+        "its step over the pin's swing (bench trim_pins).",
+        "",
+        "| Corner | trim0 (pF) | trim1 (pF) | trim2 (pF) | trim3 (pF) | trim4 (pF) | Netlist | Status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for job in pin_jobs:
+        lines.append("| %s | %s | %s | %s |" % (job.corner, " | ".join(cell(job, "trim%d_pf" % bit, "%.3f") for bit in range(5)),
+                                              job.netlist, outcome(job)))
+    jobs = two_tone_jobs + compression_jobs + clock_jobs + pin_jobs
+    failed = sum(1 for job in jobs if job.failure)
+    lines += [
+        "",
+        "## Runs",
+        "",
+        "%d runs of which %d failed, %d at once, in %.1f minutes of wall time." % (len(jobs), failed, WORKERS, minutes),
+    ]
+    REPORT.write_text("\n".join(lines) + "\n")
+    print("wrote %s" % REPORT.relative_to(ROOT), flush=True)
+    return failed
+
+
+def record():
+    started = time.monotonic()
+    write_config()
+
+    # search with the clock off, and step the trim pins, at every corner
+    clock_jobs = [Job("clock_tolerance", corner, clock_error_pct=error) for corner in CORNERS for error in CLOCK_ERRORS_PCT]
+    pin_jobs = [Job("trim_pins", corner) for corner in CORNERS]
+    run_all(clock_jobs + pin_jobs)
+
+    # run the tones at the code found with the bench clock
+    found = next(job for job in clock_jobs if job.corner == LINEARITY_CORNER and job.settings["clock_error_pct"] == 0)
+    if found.failure:
+        reason = "not run, as the search at %s failed" % LINEARITY_CORNER
+        two_tone_jobs = [NotRun("two_tones", LINEARITY_CORNER, reason, tone_mv=level) for level in TWO_TONE_MV]
+        compression_jobs = [NotRun("compression", LINEARITY_CORNER, reason, tone_mv=level) for level in COMPRESSION_MV]
+    else:
+        code = int(found.figures["code"])
+        two_tone_jobs = [Job("two_tones", LINEARITY_CORNER, forced_code=code, tone_mv=level) for level in TWO_TONE_MV]
+        compression_jobs = [Job("compression", LINEARITY_CORNER, forced_code=code, tone_mv=level) for level in COMPRESSION_MV]
+        run_all(two_tone_jobs + compression_jobs)
+
+    minutes = (time.monotonic() - started) / 60
+    failed = write_report(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs, minutes)
+    print("%d runs failed, %.1f minutes of wall time" % (failed, minutes), flush=True)
+    return 1 if failed else 0
+
+
+def main(arguments):
+    if arguments in ([], ["record"]):
+        return record()
+    return post.run_bench("robiq.linearity", BENCHES, arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

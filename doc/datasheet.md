@@ -58,6 +58,16 @@ A picture of the drawn section A2, from `make layout-picture`:
 | Load | 1 pF per output pin |
 | Tester drive | clk through 50 ohm, rst_n, test and trim pins through 1 kohm, 1 ns edges |
 
+## Electrical characteristics
+
+The table gives each figure's least, typical and greatest value over the three corners and, where the runs cover them, the crossings of the specification's ranges in `doc/crossings.md`. The typical value is the one at tt (1.8 V, 27 C) without mismatch. The corners are tt, slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every trimmed figure uses the code that the search found at its corner. Levels are peak differential per channel. The run column names the bench, where it ran and the netlist that it simulated.
+
+<!-- characteristics begin -->
+The last sign-off run (`build/signoff/robiq/report.json`, signoff 1.6c) was made before the system bench printed the test-mode current and before the model rows were added, so this table is not filled yet. `make datasheet` fills it from the next sign-off run, `doc/crossings.md` and `doc/linearity.md`.
+<!-- characteristics end -->
+
+The clock rows show that fc follows the bench clock through the replica. Each code step adds one unit to 16 fixed units plus the code, 2 to 4 % of the RC product over the codes found, so a clock error moves fc by a whole step or not at all, depending on where the error puts the search's threshold against its rounding. The IIP3 is extrapolated from the levels where the third-order products rise 3 dB for each dB of input, so it can lie above the supply. Where the gain never falls by 1 dB, the compression row gives the largest input level run, which takes the input pins close to vss.
+
 ## Normal operation
 
 In normal operation test is low and the code found in test mode is held on trim0 to trim4. You may stop the clock, because neither the filter nor the replica uses it then. Drive each channel differentially around vcm, which the macro provides.
@@ -174,4 +184,6 @@ Do not edit it by hand.
 - Only section A2 is drawn. Its extraction holds capacitance only, and the other blocks run on their schematics with estimated wire loads.
 - The mismatch rows draw 20 samples at each corner. The temperature and offset runs of the trim record use no mismatch.
 - The runs at the crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
+- Linearity is run at tt only, on one code, with input levels up to the one that takes the input pins to vss. Outputs are verified with 1 pF to ground on each pin and no resistive load.
+- The input impedance, the clock and the trim pin runs use no mismatch.
 - Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.

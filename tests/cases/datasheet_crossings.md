@@ -1,0 +1,23 @@
+# Crossings
+
+A small record in the form that `make crossings` writes, for the datasheet tests.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_low_rc | ss | 1.62 | -40 | low |
+| ff_hot_high_rc | ff | 1.62 | 85 | high |
+
+| Bench | Crossing | Netlist | Row | Limit | Figure | Status |
+|---|---|---|---|---|---|---|
+| loop | ss_cold_low_rc | Schematic of bias, cap_bank, opamp | DC gain of the common-mode loop | at least 30 | 38.655 dB | met on the schematic |
+| loop | ff_hot_high_rc | Schematic of bias, cap_bank, opamp | DC gain of the common-mode loop | at least 30 | 35.907 dB | met on the schematic |
+| replica_loop | ss_cold_low_rc | Schematic of bias, replica, comparator | worst margin of the replica op-amp | at least 45 | 48.847 deg | met on the schematic |
+| replica_loop | ff_hot_high_rc | Schematic of bias, replica, comparator | worst margin of the replica op-amp | at least 45 | 57.367 deg | met on the schematic |
+| startup | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 0.5914 mV | met on the schematic |
+| startup | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 3.0155 mV | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9994 MHz | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9791 MHz | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.104 dB | met on the schematic (stretch) |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 2.0442 MHz | met on the schematic |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8646 MHz | met on the schematic |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 49.294 dB | met on the schematic (stretch) |
