@@ -55,7 +55,6 @@ A picture of the drawn section A2, from `make layout-picture`:
 | Clock on clk in test mode | 16 MHz |
 | Input level | 50 mV peak differential per channel |
 | Source impedance | 500 ohm per input pin |
-| Load | 1 pF per output pin |
 | Tester drive | clk through 50 ohm, rst_n, test and trim pins through 1 kohm, 1 ns edges |
 
 ## Electrical characteristics
