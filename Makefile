@@ -16,6 +16,7 @@ include mk/rtl.mk
 include mk/model.mk
 include mk/trim.mk
 include mk/section.mk
+include mk/linearity.mk
 
 # Draw section A2
 layout: build/layout/section_a2.mag build/extracted/section_a2.merged.spice

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CLOSING = "Not a sign-off. "
-EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic", re.MULTILINE)
+EXTRACTED = re.compile(r"^\* (\w+), extracted by (?:Magic|the project)", re.MULTILINE)
 PRINTED_FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 
 
