@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import trim_target
 from .errors import MeasurementError
+from .recorded import EXTRACTED
 
 ROOT = Path(__file__).resolve().parents[1]
 DOCUMENT = ROOT / "doc" / "datasheet.md"
@@ -29,7 +30,6 @@ FIGURE_LINE = r"^\s*%s\s*=\s*(\S+)\s*$"
 LOGS = ("command.log", "post.log", "run.log")
 IMAGE = re.compile(r"!\[[^\]]*\]\(([^)]+)\)")
 # Signoff marks an extraction as Magic's or, with its own extracted key, the project's.
-EXTRACTED = re.compile(r"^\* (\w+), extracted by (?:Magic|the project)", re.MULTILINE)
 
 
 class Row:
