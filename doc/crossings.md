@@ -39,19 +39,19 @@ and it names the netlist. A bench that no row judges shows the figures that it p
 | comparator | ff_hot_high_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ff_cold_high_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ss_hot_low_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
-| startup | ss_cold_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 2 more, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 0.5914 mV | met on the schematic |
-| startup | ff_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 2 more, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 3.0155 mV | met on the schematic |
-| startup | ff_cold_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 2 more, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 0.6188 mV | met on the schematic |
-| startup | ss_hot_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 2 more, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 0.5502 mV | met on the schematic |
-| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9994 MHz | met on the schematic |
-| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9791 MHz | met on the schematic |
-| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.104 dB | met on the schematic (stretch) |
-| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 2.0202 MHz | met on the schematic |
-| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8646 MHz | met on the schematic |
-| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 49.294 dB | met on the schematic (stretch) |
-| trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 2.0442 MHz | met on the schematic |
-| trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9602 MHz | met on the schematic |
-| trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.36 dB | met on the schematic (stretch) |
-| trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9874 MHz | met on the schematic |
-| trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9389 MHz | met on the schematic |
-| trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.65 dB | met on the schematic (stretch) |
+| startup | ss_cold_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 2 more, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 0.9282 mV | met on the schematic |
+| startup | ff_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 2 more, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 4.8405 mV | met on the schematic |
+| startup | ff_cold_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 2 more, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.2171 mV | met on the schematic |
+| startup | ss_hot_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 2 more, extracted section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 1.2545 mV | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9992 MHz | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9943 MHz | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.012 dB | met on the schematic (stretch) |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 2.0157 MHz | met on the schematic |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8429 MHz | met on the schematic |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 49.396 dB | met on the schematic (stretch) |
+| trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 2.0389 MHz | met on the schematic |
+| trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9344 MHz | met on the schematic |
+| trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.472 dB | met on the schematic (stretch) |
+| trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9864 MHz | met on the schematic |
+| trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9564 MHz | met on the schematic |
+| trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.557 dB | met on the schematic (stretch) |

@@ -44,6 +44,9 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | The search landed on code 16 at tt after the op-amp rework, and fc read 1.946 MHz. | The ramp at the search's own decision crossed zero 0.2 ns before the comparator clock, so the threshold sat at 32.0 units, half a unit too high. The replica bench's crossing time had put it at 31.7. | R_ref measured at the search's decision in its own deck and lengthened by 1.2 %. The search now finds <!-- figure trim_tt -->code 15 and fc 2.011 MHz (trim_ac at tt, section_a2 extracted, the rest schematic, sign-off run `build/signoff/robiq`, as the results table of `doc/datasheet.md` quotes it)<!-- end -->. |
 | With section A2 extracted, the bandwidth read 1.51 MHz at tt and the passband rose by 2.3 dB. | The drawn banks add about 12 fF of plate coupling per unit (4.7 % of C_P), and the drawn op-amp adds phase lag, so A2's pole sat at 2.54 + j0.32 MHz against the schematic's 2.80 + j0.34. | A2's R_B and R_IF fitted in two steps to the extracted section's AC run at tt (section_noise deck at 27 C), which puts its pole at 2.80 + j0.34 MHz. |
 | The whole sign-off took 28 minutes with section A2 extracted. | The extraction holds 1,138 transistors, one per finger, against 78 in the schematic section, so every run of the macro became several times slower. The offset bench ran 4 us of transient in each of 60 samples, and the system bench kept the clock running through its tones. | The offset is read from the operating point, since no latch drives the filter, and the system bench's tester stops the clock once the code is read. |
+| Every search in a clone under a path with capital letters found no logic, and ngspice went on with a warning. | ngspice lowercases d_cosim's sim_args, so the absolute path of the logic's image named a folder that does not exist. | The image is named relative to the run folder. Every deck copies it there before its first analysis, and the trim procedure copies it beside each of its decks. A missing image voids the run through the mismatched port counts. |
+| The CI run stopped in pytest on a new machine. | The model sweep's test imported matplotlib, which `requirements.txt` did not list, and packages installed on the development machine hid it. | Every imported package is listed, and the sweep checks its runs before it loads pyplot. CI is proven in a fresh Python environment. |
+| Each filter run spent most of its time in section A2's transistors. | Magic extracts every finger as a device, 1,138 in the section against 83 devices with nf. | `layout/merge_fingers.py` merges the parallel fingers of each transistor in Magic's extraction, and signoff simulates that netlist. section_noise read 70.14 against 70.13 uVrms before the merge (tt, 85 C), and the whole sign-off of `signoff/robiq.toml` takes about 10 minutes on 4 cores. |
 | Section A2's schematic simulated each resistor about 255 ohm below its drawn value. | The layout draws every resistor as two segments in series, each with its own contacts, while `cells/section_a2.spice` wrote it as one device. LVS sums the lengths and does not see the contacts. | The schematic writes each resistor as its two segments (NAME_0 and NAME_1), and `layout/section_a2.tcl` reads their lengths from it. R_A's segments are 42.05 um, which keeps 19.9 kohm with the contacts. |
 | With the true bank unit, A2's pole read 2.925 + j0.346 MHz against 2.80 + j0.34 (section_noise deck at tt and 27 C, code 10000, section A2 extracted). | R_B and R_IF had been fitted to an extraction that held the false plate coupling of the kit's unit. | `robiq/section_fit.py` (`make section-fit`) refits both to the op-amps' lag alone. Segments of 88.65 um (R_B) and 13.34 um (R_IF) put the pole at 2.799 + j0.341 MHz. |
 
@@ -60,7 +63,7 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | Banks differed by 24 fF of coupling from their own output to their bit-4 plates (0.3 % of C_P at code 16). | A bank's bit-4 track sat beside its own output track in some columns and not in others. | A vss shield track runs between each bottom-plate track and the next column's tracks. |
 | The section's build overwrote the op-amp's own build output. | Both scripts saved a cell named opamp into build/layout. | The section renames its copy to section_a2_opamp. |
 | Each bank unit extracted about 11.7 fF between its plates on top of its MIM device, 4.6 to 4.7 % of every bank's capacitance (`make plates`). | The kit's generator lands metal4 on the whole top plate, and Magic's sky130A extraction does not let the MIM layer shield that metal4 from the metal3 bottom plate. The kit's MIM model already holds the plate's area and edge capacitance, so silicon has no such part. | The unit's landing is cut to a 2 by 2 array of via3 cuts at the plate's left edge, under the top-plate stub. Every bank now reads 0.13 to 0.30 % of its MIM capacitance at codes 0, 16 and 31. |
-| The planted strap fault of section A2 stopped in its build instead of in LVS. | `make layout` extracts the section through `signoff extract`, which matches the layout against the schematic and refuses the fault before signoff's own LVS runs. | None yet. With the fault's build set to `make -s build/layout/section_a2.mag`, which draws the layout alone, LVS catches the fault. |
+| The planted strap fault of section A2 stopped in its build instead of in LVS. | `make layout` extracts the section through `signoff extract`, which matches the layout against the schematic and refuses the fault before signoff's own LVS runs. | The fault's build is `make -s build/layout/section_a2.mag`, which draws the layout alone, and LVS catches the fault. |
 
 ## Filter model
 
