@@ -113,7 +113,7 @@ Hold rst_n low while the supply comes up, then release it and raise test. Each b
 
 ## Records
 
-The trim record (`doc/trim.md`, from `make trim`) holds the code and fc before and after trim at each corner and at -40, 27 and 85 C, fc at -40 and 85 C with the code found at 27 C, and the search with a 3 mV offset source on the replica op-amp. The runs at the crossings of the specification's ranges are in `doc/crossings.md`. The linearity record (`doc/linearity.md`, from `make linearity`) holds the two-tone and compression runs at tt, the search with the bench clock 2 % off at each corner, the input impedance and the loads of the trim pins. The system bench with the logic on transistors is in `doc/system_gates.md`.
+The trim record (`doc/trim.md`, from `make trim`) holds the code and fc before and after trim at each corner and at -40, 27 and 85 C, fc at -40 and 85 C with the code found at 27 C, and the search with a 3 mV offset source on the replica op-amp. The runs at the crossings of the specification's ranges are in `doc/crossings.md`. The linearity record (`doc/linearity.md`, from `make linearity`) holds the two-tone and compression runs at tt, the search with the bench clock 2 % off at each corner, the input impedance and the loads of the trim pins. The system bench with the logic on transistors is in `doc/system_gates.md`. It was last run before the bank unit was redrawn and section A2 refitted, and has not been rerun since, because it takes about 100 minutes.
 
 Rows that are not met yet are listed in `signoff/pending`, each with its figure and reason.
 
@@ -148,7 +148,7 @@ These make targets run what is too long for CI, and each writes a generated docu
 | Target | What it runs | Writes | Time on this machine |
 |---|---|---|---|
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges that the three corners leave out | `doc/crossings.md` | a few minutes |
-| `make trim` | Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs | `doc/trim.md` | about 20 minutes on 2 cores |
+| `make trim` | Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs | `doc/trim.md` | about 8 minutes on 2 cores |
 | `make model-sweep` | The model bench at each corner, then the model from -6 to +6 MHz | `doc/model_sweep.md`, `doc/model_sweep.png` | about 6 minutes |
 | `make linearity` | Two tones and one compressing tone at tt, the search with the bench clock 2 % off at each corner, and a step on each trim pin | `doc/linearity.md` | about 9 minutes on 2 cores |
 | `make system-gates` | The system bench at each corner with the logic as kit cells on transistors | `doc/system_gates.md` | about 100 minutes, three corners at once |

@@ -14,20 +14,20 @@ level set is the source's, and the input level is the one measured at the pins b
 
 | Key | Figure | Value | Unit | Run |
 |---|---|---|---|---|
-| iip3_v | In-band IIP3, input-referred, per tone | 17.6 | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level |
-| p1db_mv | Input level for 1 dB compression at +2 MHz | above 1365 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_tt_-2 | fc move with the clock -2 %, tt | -3.31 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_tt_+2 | fc move with the clock +2 %, tt | +3.28 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_kohm_tt | Input impedance at 2 MHz, tt | 39.5 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_band_kohm_tt | Least input impedance, 1 to 3 MHz, tt | 38.7 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| iip3_v | In-band IIP3, input-referred, per tone | 16.6 | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level |
+| p1db_mv | Input level for 1 dB compression at +2 MHz | above 1367 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_tt_-2 | fc move with the clock -2 %, tt | -3.33 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_tt_+2 | fc move with the clock +2 %, tt | +3.27 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_kohm_tt | Input impedance at 2 MHz, tt | 38.9 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_band_kohm_tt | Least input impedance, 1 to 3 MHz, tt | 38.2 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
 | fc_clock_slow_-2 | fc move with the clock -2 %, slow | +0.00 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_slow_+2 | fc move with the clock +2 %, slow | +4.23 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_kohm_slow | Input impedance at 2 MHz, slow | 43.3 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_band_kohm_slow | Least input impedance, 1 to 3 MHz, slow | 42.6 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_fast_-2 | fc move with the clock -2 %, fast | -2.47 | % | clock_tolerance at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_fast_+2 | fc move with the clock +2 %, fast | +2.57 | % | clock_tolerance at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_kohm_fast | Input impedance at 2 MHz, fast | 35.0 | kohm differential | clock_tolerance at fast, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_band_kohm_fast | Least input impedance, 1 to 3 MHz, fast | 34.4 | kohm differential | clock_tolerance at fast, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_slow_+2 | fc move with the clock +2 %, slow | +4.25 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_kohm_slow | Input impedance at 2 MHz, slow | 42.7 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_band_kohm_slow | Least input impedance, 1 to 3 MHz, slow | 42.0 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_fast_-2 | fc move with the clock -2 %, fast | -2.46 | % | clock_tolerance at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_fast_+2 | fc move with the clock +2 %, fast | +2.56 | % | clock_tolerance at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_kohm_fast | Input impedance at 2 MHz, fast | 34.6 | kohm differential | clock_tolerance at fast, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_band_kohm_fast | Least input impedance, 1 to 3 MHz, fast | 33.9 | kohm differential | clock_tolerance at fast, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim0_pf_tt | Load of trim0, tt | 0.184 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim1_pf_tt | Load of trim1, tt | 0.208 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim2_pf_tt | Load of trim2, tt | 0.235 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
@@ -53,10 +53,10 @@ product rises 3 +/- 0.5 dB for each dB of input to the next level (bench two_ton
 
 | Level set (mV) | Input level (mV) | Gain (dB) | IM3 at +1.7 MHz (dBc) | IM3 at +2.3 MHz (dBc) | IM3 at the input (mV) | IIP3 (V) | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| 50 | 48.76 | -0.328 | -104.6 | -102.2 | 0.000373 | 17.6 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 100 | 97.53 | -0.328 | -92.0 | -90.0 | 0.00302 | 17.5 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 200 | 195.06 | -0.326 | -79.8 | -78.0 | 0.0242 | 17.5 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 400 | 390.11 | -0.325 | -66.1 | -69.3 | 0.195 | 17.4 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 50 | 48.75 | 0.181 | -103.6 | -101.1 | 0.00042 | 16.6 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 100 | 97.50 | 0.181 | -90.9 | -89.0 | 0.00341 | 16.5 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 200 | 194.99 | 0.183 | -78.8 | -76.9 | 0.0272 | 16.5 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 400 | 389.98 | 0.183 | -63.5 | -68.2 | 0.265 | 15.0 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Compression at +2 MHz
 
@@ -66,14 +66,14 @@ input pin to within about 40 mV of vss at 1.8 V, so no larger level is run.
 
 | Level set (mV) | Input level (mV) | Gain (dB) | Compression (dB) | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| 50 | 48.8 | -0.332 | 0.000 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 200 | 195.1 | -0.332 | -0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 400 | 390.1 | -0.330 | -0.002 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 600 | 585.2 | -0.328 | -0.004 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 800 | 780.2 | -0.330 | -0.002 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1000 | 975.3 | -0.336 | 0.004 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1200 | 1170.3 | -0.329 | -0.003 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1400 | 1365.4 | -0.272 | -0.060 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 50 | 48.7 | 0.177 | 0.000 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 200 | 195.0 | 0.178 | -0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 400 | 390.0 | 0.180 | -0.002 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 600 | 585.0 | 0.182 | -0.004 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 800 | 780.0 | 0.177 | -0.000 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1000 | 975.0 | 0.174 | 0.004 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1200 | 1169.9 | 0.190 | -0.012 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1400 | 1367.0 | 0.884 | -0.706 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Clock tolerance and input impedance
 
@@ -83,15 +83,15 @@ its differential current, the lower of I and Q (bench clock_tolerance).
 
 | Corner | Clock error (%) | Clock (MHz) | Code found | fc after trim (MHz) | Bandwidth (MHz) | Image rejection (dB) | Input impedance at 2 MHz (kohm) | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -2 | 15.68 | 16 | 1.945 | 1.904 | 49.0 | 39.4 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| tt | +0 | 16.00 | 15 | 2.011 | 1.970 | 48.5 | 39.5 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| tt | +2 | 16.32 | 14 | 2.077 | 2.010 | 48.0 | 39.5 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | -2 | 15.68 | 9 | 1.988 | 1.928 | 48.7 | 43.3 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | +0 | 16.00 | 9 | 1.988 | 1.928 | 48.7 | 43.3 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | +2 | 16.32 | 8 | 2.072 | 1.993 | 48.0 | 43.4 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| fast | -2 | 15.68 | 25 | 1.958 | 1.902 | 49.0 | 35.0 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| fast | +0 | 16.00 | 24 | 2.007 | 1.943 | 48.6 | 35.0 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| fast | +2 | 16.32 | 23 | 2.059 | 1.968 | 48.3 | 35.1 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| tt | -2 | 15.68 | 16 | 1.942 | 1.899 | 49.1 | 38.9 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| tt | +0 | 16.00 | 15 | 2.008 | 1.968 | 48.5 | 38.9 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| tt | +2 | 16.32 | 14 | 2.074 | 2.008 | 48.1 | 39.0 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | -2 | 15.68 | 9 | 1.983 | 1.904 | 48.8 | 42.7 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | +0 | 16.00 | 9 | 1.983 | 1.904 | 48.8 | 42.7 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | +2 | 16.32 | 8 | 2.067 | 1.969 | 48.1 | 42.8 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| fast | -2 | 15.68 | 25 | 1.957 | 1.919 | 48.9 | 34.5 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| fast | +0 | 16.00 | 24 | 2.006 | 1.961 | 48.5 | 34.6 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| fast | +2 | 16.32 | 23 | 2.058 | 1.987 | 48.2 | 34.6 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Trim pin loads
 
@@ -107,4 +107,4 @@ its step over the pin's swing (bench trim_pins).
 
 ## Runs
 
-24 runs of which 0 failed, 2 at once, in 9.5 minutes of wall time.
+24 runs of which 0 failed, 2 at once, in 12.1 minutes of wall time.

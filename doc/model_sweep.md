@@ -9,9 +9,9 @@ The errors are relative to the Butterworth poles shifted to 2 MHz. The gain is t
 | Value | tt | slow | fast |
 |---|---|---|---|
 | Code found by the search | 15 | 9 | 24 |
-| A2 damping error (%) | -10.58 | -8.56 | -10.84 |
-| A2 shift error (%) | -0.83 | -2.27 | -1.48 |
-| A2 gain at 2 MHz | 0.95 | 0.97 | 0.96 |
+| A2 damping error (%) | -9.64 | -7.80 | -9.76 |
+| A2 shift error (%) | -0.93 | -2.84 | -1.14 |
+| A2 gain at 2 MHz | 1.01 | 1.04 | 1.01 |
 | A1 damping error (%) | -0.99 | -1.24 | -0.88 |
 | A1 shift error (%) | -0.80 | -1.23 | -0.95 |
 | A1 gain at 2 MHz | 1.00 | 0.99 | 1.00 |
@@ -21,11 +21,11 @@ The errors are relative to the Butterworth poles shifted to 2 MHz. The gain is t
 | B1 damping error (%) | -0.32 | -0.58 | -0.29 |
 | B1 shift error (%) | -0.62 | -1.18 | -0.68 |
 | B1 gain at 2 MHz | 1.00 | 0.99 | 1.00 |
-| Centre frequency of the model (MHz) | 2.012 | 1.989 | 2.008 |
-| Bandwidth of the model (MHz) | 1.970 | 1.926 | 1.942 |
-| Image rejection of the model (dB) | 48.48 | 48.68 | 48.59 |
-| Image rejection of the transistors (dB) | 48.49 | 48.67 | 48.60 |
-| Model error (dB) | 0.000 | 0.006 | 0.012 |
-| Group delay of the model at 2 MHz (us) | 0.415 | 0.421 | 0.417 |
+| Centre frequency of the model (MHz) | 2.009 | 1.983 | 2.007 |
+| Bandwidth of the model (MHz) | 1.967 | 1.904 | 1.959 |
+| Image rejection of the model (dB) | 48.49 | 48.78 | 48.51 |
+| Image rejection of the transistors (dB) | 48.49 | 48.78 | 48.52 |
+| Model error (dB) | 0.001 | 0.008 | 0.011 |
+| Group delay of the model at 2 MHz (us) | 0.415 | 0.424 | 0.416 |
 
 ![Model sweep](model_sweep.png)

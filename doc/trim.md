@@ -14,15 +14,15 @@ The search runs from reset in test mode (bench test_mode). fc before trim is rea
 
 | Corner | Temperature (C) | Code found | fc at code 16 (MHz) | fc after trim (MHz) | Bandwidth after trim (MHz) | Image rejection after trim (dB) | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 16 | 1.998 | 1.998 | 1.974 | 48.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 27 | 15 | 1.945 | 2.011 | 1.970 | 48.5 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 85 | 14 | 1.885 | 2.014 | 1.934 | 48.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | 9 | 1.555 | 1.989 | 1.927 | 48.7 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 27 | 8 | 1.513 | 2.019 | 1.913 | 48.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | 7 | 1.466 | 2.054 | 1.950 | 48.7 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | -40 | 27 | 2.665 | 1.977 | 1.958 | 48.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 27 | 25 | 2.600 | 2.019 | 1.974 | 48.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | 24 | 2.524 | 2.007 | 1.944 | 48.6 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | -40 | 16 | 1.994 | 1.994 | 1.969 | 48.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 27 | 15 | 1.942 | 2.008 | 1.968 | 48.5 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 85 | 14 | 1.882 | 2.011 | 1.932 | 48.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | 9 | 1.550 | 1.983 | 1.904 | 48.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 27 | 8 | 1.508 | 2.014 | 1.889 | 48.9 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | 7 | 1.462 | 2.048 | 1.930 | 48.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | -40 | 27 | 2.665 | 1.977 | 1.972 | 48.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 27 | 25 | 2.599 | 2.019 | 1.990 | 48.2 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | 24 | 2.522 | 2.006 | 1.961 | 48.5 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 
 ## Code found at 27 C, held at other temperatures
 
@@ -30,12 +30,12 @@ The code that the search found at 27 C is forced on the trim pins at each other 
 
 | Corner | Temperature (C) | Code held | fc with the code held (MHz) | fc with the code found there (MHz) | Netlist | Status |
 |---|---|---|---|---|---|---|
-| tt | -40 | 15 | 2.066 | 1.998 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 85 | 15 | 1.950 | 2.014 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | 8 | 2.073 | 1.989 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | 8 | 1.959 | 2.054 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | -40 | 15 | 2.063 | 1.994 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 85 | 15 | 1.947 | 2.011 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | 8 | 2.067 | 1.983 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | 8 | 1.954 | 2.048 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 | fast | -40 | 25 | 2.074 | 1.977 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | 25 | 1.957 | 2.007 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | 25 | 1.957 | 2.006 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 
 ## Replica with an offset source
 
@@ -45,15 +45,15 @@ found in test mode at the same corner and temperature.
 
 | Corner | Temperature (C) | Offset (mV) | Code found | Code without the source | fc after trim (MHz) | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | +3 | 16 | 15 | 1.945 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 27 | -3 | 15 | 15 | 2.011 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | +3 | 9 | 9 | 1.989 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | -3 | 9 | 9 | 1.989 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | +3 | 24 | 24 | 2.007 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | -3 | 24 | 24 | 2.007 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | +3 | 8 | 7 | 1.959 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | -3 | 7 | 7 | 2.054 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 27 | +3 | 16 | 15 | 1.942 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 27 | -3 | 15 | 15 | 2.008 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | +3 | 9 | 9 | 1.983 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | -3 | 9 | 9 | 1.983 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | +3 | 24 | 24 | 2.006 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | -3 | 24 | 24 | 2.006 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | +3 | 8 | 7 | 1.954 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | -3 | 7 | 7 | 2.048 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 
 ## Runs
 
-23 runs of which 0 failed, 2 at once, in 19.1 minutes of wall time.
+23 runs of which 0 failed, 2 at once, in 8.1 minutes of wall time.
