@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .errors import MeasurementError
+from .model import logical_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "section_a2.merged.spice"
@@ -30,22 +31,6 @@ def number(text):
         raise MeasurementError("%r is not a number" % text)
     scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
     return float(match.group(1)) * scale
-
-
-def logical_lines(text):
-    """Return the lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise MeasurementError("a continuation line opens the netlist")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
 
 
 class Kit:
