@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import datasheet, post, recorded, response, tones, trim, trim_target
+from . import post, recorded, response, tones, trim, trim_target
 from .errors import MeasurementError
 
 ROOT = recorded.ROOT
@@ -378,25 +378,13 @@ class Job:
         print("running %s" % self.name(), flush=True)
         result = recorded.simulate(CONFIG, self.bench, self.corner, folder, BUILD / "runs" / ("%s.log" % self.name()),
                                    sorted(self.settings.items()))
-        self.netlist = netlist_of(result, folder / "spec" / self.bench)
+        self.netlist = result.netlist()
         self.figures = result.figures()
         if result.returncode != 0 or not self.figures:
             self.failure = "run failed, exit %d: %s" % (result.returncode, result.last_line())
             self.figures = {}
         print("finished %s: %s" % (self.name(), self.failure or "done"), flush=True)
         return self
-
-
-def netlist_of(result, folder):
-    """Name a run's netlist from signoff's closing line and the extraction in its own cells."""
-    netlist = result.netlist()
-    if ", extracted " not in netlist:
-        extracted = set()
-        for cells in folder.glob("*/cells.spice"):
-            extracted.update(datasheet.EXTRACTED.findall(cells.read_text()))
-        if extracted:
-            netlist += ", extracted %s" % ", ".join(sorted(extracted))
-    return netlist
 
 
 class NotRun:
