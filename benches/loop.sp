@@ -33,8 +33,7 @@ xrifn vcmsrc sp 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 * op-amp under test, split at its outputs
 * Each output is opened between the stages (side a) and everything they drive
 * (side b), which includes the op-amp's own common-mode sense.
-xamp sp sn outpa outna vcmfb ibias1 vddop 0 opamp_stages
-xcmfb outp outn vcm vcmfb ibias1 vddop 0 opamp_cmfb
+xamp sp sn outpa outna outp outn vcm ibias1 vddop 0 opamp
 
 * loop-break probes
 vprobep outpa outp dc 0 ac 0
@@ -80,8 +79,8 @@ xrifp2 outp3 sn2 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 xrifn2 outn3 sp2 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 xrifp3 outn2 sn3 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 xrifn3 outp2 sp3 0 sky130_fd_pr__res_high_po_1p41 l=28.36
-xstarti sp2 sn2 outp2 outn2 vcm ibias2 vdd2 0 opamp
-xstartq sp3 sn3 outp3 outn3 vcm ibias3 vdd2 0 opamp
+xstarti sp2 sn2 outp2 outn2 outp2 outn2 vcm ibias2 vdd2 0 opamp
+xstartq sp3 sn3 outp3 outn3 outp3 outn3 vcm ibias3 vdd2 0 opamp
 xbankp2 sn2 outp2 b0 b0 b0 b0 b4 0 cap_bank
 xbankn2 sp2 outn2 b0 b0 b0 b0 b4 0 cap_bank
 xbankp3 sn3 outp3 b0 b0 b0 b0 b4 0 cap_bank

@@ -24,7 +24,7 @@ xrifp vcmsrc sn 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 xrifn vcmsrc sp 0 sky130_fd_pr__res_high_po_1p41 l=28.36
 * a zero source in series with one input gives the noise gain
 vseries sp spin dc 0 ac 0
-xdut spin sn outp outn vcm ibias1 vdd 0 opamp
+xdut spin sn outp outn outp outn vcm ibias1 vdd 0 opamp
 xbankp sn outp b0 b0 b0 b0 b4 0 cap_bank
 xbankn sp outn b0 b0 b0 b0 b4 0 cap_bank
 xrbp outp sn 0 sky130_fd_pr__res_high_po_1p41 l=224.88
@@ -48,7 +48,7 @@ rnoisea2 nsrc nsp 20.4k noisy=0
 rnoiseif1 vcmsrc nsn 6.8k noisy=0
 rnoiseif2 vcmsrc nsp 6.8k noisy=0
 vnoiseser nsp nspin dc 0 ac 0
-xnoise nspin nsn noutp noutn vcm ibias2 vdd 0 opamp
+xnoise nspin nsn noutp noutn noutp noutn vcm ibias2 vdd 0 opamp
 cnoisep nsn noutp 8p
 cnoisen nsp noutn 8p
 rnoisebp noutp nsn 52k noisy=0

@@ -34,8 +34,7 @@ rcentrep vcm chargep 1g
 rcentren vcm chargen 1g
 
 * amplifier under test, split at its outputs
-xamp sp sn outpa outna vcmfb ib9 vdd 0 opamp_stages
-xcmfb outp outn vcm vcmfb ib9 vdd 0 opamp_cmfb
+xamp sp sn outpa outna outp outn vcm ib9 vdd 0 opamp
 xnet chargep chargen vref2p vref2n outp outn sp sn rst preset
 + bits bits bits bits bits vdd 0 replica_network
 

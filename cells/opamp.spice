@@ -1,16 +1,8 @@
 * robiq op-amp
-.subckt opamp inp inn outp outn vcm ibias vdd vss
-
-* amplifier and common-mode loop
-xstages inp inn outp outn vcmfb ibias vdd vss opamp_stages
-xcmfb outp outn vcm vcmfb ibias vdd vss opamp_cmfb
-.ends opamp
-
-* amplifier stages
-* The loop bench opens the output nodes between these two halves, so the
-* common-mode loop through opamp_cmfb is broken at the same point as the
-* differential loop.
-.subckt opamp_stages inp inn outp outn vcmfb ibias vdd vss
+.subckt opamp inp inn outp outn sensep sensen vcm ibias vdd vss
+* The common-mode sense has pins of its own, which the level above ties to
+* the outputs. The loop benches open the outputs between outp and sensep, so
+* both loops break at one point on the drawn cell too.
 
 * bias diode
 * three 4 um fingers for the 10 uA from the ibias pin
@@ -23,25 +15,47 @@ XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=90 ad=52.2 as=53.3
 * load sink bias
 * 14 uA into a ninth-scale copy of one sink, with three of the sink's resistor
 * units in series, sets the sink gates at the sinks' own current density
-XMNB nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16.8 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94
-XMNR nbias nbias nrep vss sky130_fd_pr__nfet_01v8 L=2 W=11.2 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+XMNB nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=18.9 nf=4 ad=2.741 as=4.111 pd=20.06 ps=30.09
+XMNR nbias nbias nrep vss sky130_fd_pr__nfet_01v8 L=2 W=25.2 nf=2 ad=3.654 as=7.308 pd=25.78 ps=51.56
 XRNR1 nrep nrep1 vss sky130_fd_pr__res_high_po_1p41 l=30.36
-XRNR2 nrep1 nrep2 vss sky130_fd_pr__res_high_po_1p41 l=30.36
-XRNR3 nrep2 vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRNR2 nrep1 vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 
 * PMOS cascode bias
 * A divider at 0.21 vdd keeps the pair and its cascodes saturated at every
 * corner, because both limits move with vcm = 0.4 vdd. 10 uA at 1.8 V.
-XRPT vdd pcas vss sky130_fd_pr__res_high_po_1p41 l=617.1
-XRPB pcas vss vss sky130_fd_pr__res_high_po_1p41 l=163.1
+XRPT_0 vdd rpt_1 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_1 rpt_1 rpt_2 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_2 rpt_2 rpt_3 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_3 rpt_3 rpt_4 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_4 rpt_4 rpt_5 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_5 rpt_5 rpt_6 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_6 rpt_6 rpt_7 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_7 rpt_7 rpt_8 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_8 rpt_8 rpt_9 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_9 rpt_9 rpt_10 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_10 rpt_10 rpt_11 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_11 rpt_11 rpt_12 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_12 rpt_12 rpt_13 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_13 rpt_13 rpt_14 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_14 rpt_14 rpt_15 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_15 rpt_15 rpt_16 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_16 rpt_16 rpt_17 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_17 rpt_17 rpt_18 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_18 rpt_18 rpt_19 vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPT_19 rpt_19 pcas vss sky130_fd_pr__res_high_po_1p41 l=31.795
+XRPB_0 pcas rpb_1 vss sky130_fd_pr__res_high_po_1p41 l=28.86
+XRPB_1 rpb_1 rpb_2 vss sky130_fd_pr__res_high_po_1p41 l=28.86
+XRPB_2 rpb_2 rpb_3 vss sky130_fd_pr__res_high_po_1p41 l=28.86
+XRPB_3 rpb_3 rpb_4 vss sky130_fd_pr__res_high_po_1p41 l=28.86
+XRPB_4 rpb_4 vss vss sky130_fd_pr__res_high_po_1p41 l=28.86
 
 * input pair
 * Low-threshold devices with the n-well on the tail, because the inputs sit at
 * 0.4 vdd. The kit gives them 10.9 mV um of threshold mismatch, so 384 um^2
 * each keeps the pair near 0.8 mV of offset sigma. L = 0.5 at that area takes
 * the pair toward weak inversion, for the gm that sets the noise.
-XM1 pairn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=768 nf=64 ad=111.4 as=114.8 pd=786.6 ps=811.1
-XM2 pairp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=768 nf=64 ad=111.4 as=114.8 pd=786.6 ps=811.1
+XM1 pairn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.75 W=768 nf=64 ad=111.4 as=114.8 pd=786.6 ps=811.1
+XM2 pairp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.75 W=768 nf=64 ad=111.4 as=114.8 pd=786.6 ps=811.1
 
 * pair cascodes
 * Low-threshold, in the pair's n-well. W = 576 keeps vdsat low enough for the
@@ -56,29 +70,61 @@ XM2C firstp pcas pairp tail sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=83.52
 * the 24 uA that the sinks leave of the pair current and mirror it into the
 * second stage. Their current noise is the largest after the pair's, so they
 * carry as little as the sinks' spread allows.
-XM3 firstn loadgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
-XM4 firstp loadgate vss vss sky130_fd_pr__nfet_01v8 L=2 W=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+XM3 firstn loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=66 nf=11 ad=9.57 as=9.57 pd=76.4 ps=76.4
+XM4 firstp loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=66 nf=11 ad=9.57 as=9.57 pd=76.4 ps=76.4
 
 * load sinks
 * 120 uA each with 0.3 V across three parallel 7.3 kohm resistors. The
 * degeneration leaves the resistors' thermal noise, near 4kT/R, well under
 * that of an undegenerated transistor at this current.
-XM3S firstn nbias sinkn vss sky130_fd_pr__nfet_01v8 L=2 W=100.8 nf=24 ad=14.62 as=15.83 pd=107.8 ps=116.7
-XM4S firstp nbias sinkp vss sky130_fd_pr__nfet_01v8 L=2 W=100.8 nf=24 ad=14.62 as=15.83 pd=107.8 ps=116.7
+XM3S firstn nbias sinkn vss sky130_fd_pr__nfet_01v8 L=2 W=201.6 nf=48 ad=29.23 as=30.45 pd=215.7 ps=224.4
+XM4S firstp nbias sinkp vss sky130_fd_pr__nfet_01v8 L=2 W=201.6 nf=48 ad=29.23 as=30.45 pd=215.7 ps=224.4
 XRS3A sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRS3B sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRS3C sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRS3D sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRS4A sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRS4B sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRS4C sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
+XRS4D sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 
 * first-stage common-mode sense
 * 500 kohm each, since they set the first-stage gain. Narrow poly keeps them
 * small. About 0.6 pF across each holds the loads diode-like on the common
 * mode up to the output loop's crossover. With 100 fF the replica, whose
 * outputs carry no resistive load, kept only 21 deg of common-mode margin.
-XRF1 firstn loadgate vss sky130_fd_pr__res_high_po_0p35 l=500.5
-XRF2 firstp loadgate vss sky130_fd_pr__res_high_po_0p35 l=500.5
+XRF1_0 firstn rf1_1 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_1 rf1_1 rf1_2 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_2 rf1_2 rf1_3 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_3 rf1_3 rf1_4 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_4 rf1_4 rf1_5 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_5 rf1_5 rf1_6 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_6 rf1_6 rf1_7 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_7 rf1_7 rf1_8 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_8 rf1_8 rf1_9 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_9 rf1_9 rf1_10 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_10 rf1_10 rf1_11 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_11 rf1_11 rf1_12 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_12 rf1_12 rf1_13 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_13 rf1_13 rf1_14 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_14 rf1_14 rf1_15 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF1_15 rf1_15 loadgate vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_0 firstp rf2_1 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_1 rf2_1 rf2_2 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_2 rf2_2 rf2_3 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_3 rf2_3 rf2_4 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_4 rf2_4 rf2_5 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_5 rf2_5 rf2_6 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_6 rf2_6 rf2_7 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_7 rf2_7 rf2_8 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_8 rf2_8 rf2_9 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_9 rf2_9 rf2_10 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_10 rf2_10 rf2_11 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_11 rf2_11 rf2_12 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_12 rf2_12 rf2_13 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_13 rf2_13 rf2_14 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_14 rf2_14 rf2_15 vss sky130_fd_pr__res_high_po_0p35 l=31.281
+XRF2_15 rf2_15 loadgate vss sky130_fd_pr__res_high_po_0p35 l=31.281
 XCF1 loadgate firstn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
@@ -86,8 +132,8 @@ XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * Sized for nine times the load current at the load's gate voltage, so the
 * mirror action sets near 210 uA. W = 200 keeps the gate voltage low enough
 * for the pair's cascodes at fast.
-XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8 L=1 W=200 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
-XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8 L=1 W=200 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
+XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=59.16 pd=429 ps=437.6
+XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=59.16 pd=429 ps=437.6
 
 * output loads, set by the common-mode loop
 * Six times the loop's diode. L = 0.3 keeps the gate capacitance on vcmfb low.
@@ -99,22 +145,37 @@ XM7B outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 
 * integrator sets it, at 48 deg or more at the three corners and codes 0 and
 * 31; the A2 integrator keeps 63 deg or more. A longer zero resistor helps
 * at res low but loses margin fast at ff and cold with res high.
-XCC1 firstn zerop sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XRZ1 zerop outp vss sky130_fd_pr__res_high_po_1p41 l=1.8
-XCC2 firstp zeron sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XRZ2 zeron outn vss sky130_fd_pr__res_high_po_1p41 l=1.8
+XCC1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XMZ1 firstn zgate zerop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XCC2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XMZ2 firstp zgate zeron vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
-.ends opamp_stages
+* zero device bias
+XMZS zgate ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMZB2 zgate zgate zcopy vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMZB1 zcopy zcopy vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * common-mode feedback
-.subckt opamp_cmfb outp outn vcm vcmfb ibias vdd vss
-
 * output sense
 * 60 kohm each, with 100 fF across each to keep the sense pole out of the loop
-XRS1 outp sense vss sky130_fd_pr__res_high_po_1p41 l=259.7
-XRS2 outn sense vss sky130_fd_pr__res_high_po_1p41 l=259.7
-XCS1 sense outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCS2 sense outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRS1_0 sensep rs1_1 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS1_1 rs1_1 rs1_2 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS1_2 rs1_2 rs1_3 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS1_3 rs1_3 rs1_4 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS1_4 rs1_4 rs1_5 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS1_5 rs1_5 rs1_6 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS1_6 rs1_6 rs1_7 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS1_7 rs1_7 sense vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS2_0 sensen rs2_1 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS2_1 rs2_1 rs2_2 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS2_2 rs2_2 rs2_3 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS2_3 rs2_3 rs2_4 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS2_4 rs2_4 rs2_5 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS2_5 rs2_5 rs2_6 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS2_6 rs2_6 rs2_7 vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XRS2_7 rs2_7 sense vss sky130_fd_pr__res_high_po_1p41 l=32.462
+XCS1 sense sensep sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCS2 sense sensen sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * The loop has two paths into the control diode. The fast path, a
 * diode-loaded pair, sets the crossover near 3 MHz. The slow path, a
@@ -155,6 +216,5 @@ XMCS vcmfb slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 p
 
 * control diode
 * W = 7.5 sets its current above the fast path's 38 uA by the slow path's share
-XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-
-.ends opamp_cmfb
+XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+.ends opamp

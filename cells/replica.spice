@@ -3,7 +3,7 @@
 + vcm ibias vdd vss
 
 * integrator amplifier and its network
-XOA sp sn outp outn vcm ibias vdd vss opamp
+XOA sp sn outp outn outp outn vcm ibias vdd vss opamp
 XNET vref1p vref1n vref2p vref2n outp outn sp sn rst preset b0 b1 b2 b3 b4
 + vdd vss replica_network
 .ends replica
@@ -34,8 +34,8 @@ XMIN presetb preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0
 * reset to unity feedback
 * The amplifier holds its inputs at vcm plus its offset, which the banks then store.
 * W = 2 is ample, because each switch carries only the 4 uA of its R_ref.
-XMRP outp rst sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRN outn rst sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRP outp rst sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
+XMRN outn rst sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
 
 * output switches, open during preset
 * About 300 ohm over 0.23 to 1.07 V, a zero far above the 2 MHz band
@@ -57,10 +57,10 @@ XMPHP platen presetb vref2p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1
 * 5 kohm and 2 pF on each output stand in at high frequency for the
 * resistive loads that every filter op-amp drives, and give the replica's
 * loops about 4 deg more margin. They draw no current once the ramp is linear.
-XRDP outp dampp vss sky130_fd_pr__res_high_po_1p41 l=21.5
-XCDP dampp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XRDN outn dampn vss sky130_fd_pr__res_high_po_1p41 l=21.5
-XCDN dampn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XRDP outp dampp vss sky130_fd_pr__res_high_po_1p41 l=9.7
+XCDP dampp vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XRDN outn dampn vss sky130_fd_pr__res_high_po_1p41 l=9.7
+XCDN dampn vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * node wires
 * Bank top plates add 30 fF and bottom plates 200 fF, as in the filter.

@@ -4,7 +4,7 @@
 
 * I integrator
 * outp feeds back to the inverting summing node sn_i
-XOPI spi sni oip oin vcm ibias_i vdd vss opamp
+XOPI spi sni oip oin oip oin vcm ibias_i vdd vss opamp
 XBIN sni oip t0 t1 t2 t3 t4 vss cap_bank
 XBIP spi oin t0 t1 t2 t3 t4 vss cap_bank
 XRBIN oip sni vss sky130_fd_pr__res_high_po_1p41 l={l_b}
@@ -13,7 +13,7 @@ XRAIN ip sni vss sky130_fd_pr__res_high_po_1p41 l={l_a}
 XRAIP in spi vss sky130_fd_pr__res_high_po_1p41 l={l_a}
 
 * Q integrator
-XOPQ spq snq oqp oqn vcm ibias_q vdd vss opamp
+XOPQ spq snq oqp oqn oqp oqn vcm ibias_q vdd vss opamp
 XBQN snq oqp t0 t1 t2 t3 t4 vss cap_bank
 XBQP spq oqn t0 t1 t2 t3 t4 vss cap_bank
 XRBQN oqp snq vss sky130_fd_pr__res_high_po_1p41 l={l_b}

@@ -3,7 +3,7 @@
 
 * I integrator
 * outp feeds back to the inverting summing node sni
-XOPI spi sni oip oin vcm ibias_i vdd vss opamp
+XOPI spi sni oip oin oip oin vcm ibias_i vdd vss opamp
 XBIN sni oip t0 t1 t2 t3 t4 vss cap_bank
 XBIP spi oin t0 t1 t2 t3 t4 vss cap_bank
 
@@ -25,7 +25,7 @@ XRAIP_0 in raip_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
 XRAIP_1 raip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=42.05
 
 * Q integrator
-XOPQ spq snq oqp oqn vcm ibias_q vdd vss opamp
+XOPQ spq snq oqp oqn oqp oqn vcm ibias_q vdd vss opamp
 XBQN snq oqp t0 t1 t2 t3 t4 vss cap_bank
 XBQP spq oqn t0 t1 t2 t3 t4 vss cap_bank
 
