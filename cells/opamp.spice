@@ -125,8 +125,8 @@ XRF2_12 rf2_12 rf2_13 vss sky130_fd_pr__res_high_po_0p35 l=31.281
 XRF2_13 rf2_13 rf2_14 vss sky130_fd_pr__res_high_po_0p35 l=31.281
 XRF2_14 rf2_14 rf2_15 vss sky130_fd_pr__res_high_po_0p35 l=31.281
 XRF2_15 rf2_15 loadgate vss sky130_fd_pr__res_high_po_0p35 l=31.281
-XCF1 loadgate firstn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCF1 loadgate firstn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * second stage
 * Sized for nine times the load current at the load's gate voltage, so the
@@ -145,15 +145,15 @@ XM7B outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 
 * integrator sets it, at 48 deg or more at the three corners and codes 0 and
 * 31; the A2 integrator keeps 63 deg or more. A longer zero resistor helps
 * at res low but loses margin fast at ff and cold with res high.
-XCC1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XCC1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMZ1 firstn zgate zerop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-XCC2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XCC2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMZ2 firstp zgate zeron vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * zero device bias
 XMZS zgate ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMZB2 zgate zgate zcopy vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMZB1 zcopy zcopy vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMZB1 zcopy zcopy vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=18 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
 
 * common-mode feedback
 * output sense
