@@ -17,3 +17,13 @@ section-pole:
 # It rewrites their segment lengths in cells/section_a2.spice.
 section-fit:
 	$(PYTHON) -m robiq.section_fit
+
+# Write section A2's resistors for the op-amp benches
+# The loop and opamp_ac benches include them, so they simulate the segments
+# that the section draws.
+SECTION_RESISTORS := build/benches/section_resistors.spice
+
+all: $(SECTION_RESISTORS)
+
+$(SECTION_RESISTORS): cells/section_a2.spice cells/filter.spice cells/section.spice robiq/section_resistors.py robiq/model.py
+	@$(PYTHON) -m robiq.section_resistors $@
