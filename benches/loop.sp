@@ -1,19 +1,17 @@
 robiq op-amp loop gain in the A2 integrator
+.include "$ROOT/build/benches/section_resistors.spice"
 
 * supplies and references
 vsup vdd 0 {vdd}
 vmeter vdd vddop 0
 vterm vcmsrc 0 {0.4*vdd}
 iref vdd iref 10u
-xbias iref ibias1 ibias2 ibias3 vdd vdd vdd vdd vdd vdd
+xbias iref ibias1 vdd vdd vdd vdd vdd vdd vdd vdd
 + vcm vref1p vref1n vref2p vref2n vdd 0 bias
 
 * trim bits
-* The loop runs at codes 0 and 31, the extremes of the feedback factor. The
-* start-up section stays at code 10000.
+* The loop runs at codes 0 and 31, the extremes of the feedback factor.
 vbits bits 0 0
-vbit4 b4 0 {vdd}
-vbit0 b0 0 0
 
 * mixer outputs, 500 ohm per side at vcm
 vinp srcp 0 {0.4*vdd}
@@ -22,13 +20,15 @@ rsrcp srcp ip 500
 rsrcn srcn in 500
 
 * input resistors R_A
-xrap ip sn 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xran in sp 0 sky130_fd_pr__res_high_po_1p41 l=85.31
+* The resistors are the filter's own, section A2's as its segments, from
+* the include that make all generates.
+xrap ip sn 0 section_a2_rain
+xran in sp 0 section_a2_raip
 
 * cross-coupling R_IF from the other channel's outputs
 * The Q outputs are low-impedance nodes at vcm for this loop.
-xrifp vcmsrc sn 0 sky130_fd_pr__res_high_po_1p41 l=28.36
-xrifn vcmsrc sp 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xrifp vcmsrc sn 0 section_a2_rfin
+xrifn vcmsrc sp 0 section_a2_rfip
 
 * op-amp under test, split at its outputs
 * Each output is opened between the stages (side a) and everything they drive
@@ -44,63 +44,21 @@ iproben 0 outn dc 0 ac 0
 * feedback, C_P and R_B
 xbankp sn outp bits bits bits bits bits 0 cap_bank
 xbankn sp outn bits bits bits bits bits 0 cap_bank
-xrbp outp sn 0 sky130_fd_pr__res_high_po_1p41 l=224.88
-xrbn outn sp 0 sky130_fd_pr__res_high_po_1p41 l=224.88
+xrbp outp sn 0 section_a2_rbin
+xrbn outn sp 0 section_a2_rbip
 
 * loads, next section's R_A and the Q channel's R_IF
 * Both end on virtual grounds, modelled by the node held at vcm.
-xloadap outp vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xloadan outn vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xloadifp outp vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=28.36
-xloadifn outn vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xloadap outp vcmsrc 0 next_section_rain
+xloadan outn vcmsrc 0 next_section_raip
+xloadifp outp vcmsrc 0 section_a2_rfqp
+xloadifn outn vcmsrc 0 section_a2_rfqn
 
 * wires and bank plates
 cwsp sp 0 50f
 cwsn sn 0 50f
 cwoutp outp 0 230f
 cwoutn outn 0 230f
-
-* start-up section, A2 with both channels on whole op-amp cells
-* Both channels' inputs and the next section's virtual grounds are held at vdd,
-* then released to vcm. A CMFB that cannot pull the outputs down leaves
-* every node near vdd here. These whole opamp instances also bring
-* opamp_stages and opamp_cmfb into the run, so keep them.
-vsup2 vdd2 0 {vdd}
-vhold hold 0 dc {0.4*vdd} pwl(0 {vdd} 1u {vdd} 1.02u {0.4*vdd})
-rsrcp2 hold ip2 500
-rsrcn2 hold in2 500
-rsrcp3 hold ip3 500
-rsrcn3 hold in3 500
-xrap2 ip2 sn2 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xran2 in2 sp2 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xrap3 ip3 sn3 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xran3 in3 sp3 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xrifp2 outp3 sn2 0 sky130_fd_pr__res_high_po_1p41 l=28.36
-xrifn2 outn3 sp2 0 sky130_fd_pr__res_high_po_1p41 l=28.36
-xrifp3 outn2 sn3 0 sky130_fd_pr__res_high_po_1p41 l=28.36
-xrifn3 outp2 sp3 0 sky130_fd_pr__res_high_po_1p41 l=28.36
-xstarti sp2 sn2 outp2 outn2 outp2 outn2 vcm ibias2 vdd2 0 opamp
-xstartq sp3 sn3 outp3 outn3 outp3 outn3 vcm ibias3 vdd2 0 opamp
-xbankp2 sn2 outp2 b0 b0 b0 b0 b4 0 cap_bank
-xbankn2 sp2 outn2 b0 b0 b0 b0 b4 0 cap_bank
-xbankp3 sn3 outp3 b0 b0 b0 b0 b4 0 cap_bank
-xbankn3 sp3 outn3 b0 b0 b0 b0 b4 0 cap_bank
-xrbp2 outp2 sn2 0 sky130_fd_pr__res_high_po_1p41 l=224.88
-xrbn2 outn2 sp2 0 sky130_fd_pr__res_high_po_1p41 l=224.88
-xrbp3 outp3 sn3 0 sky130_fd_pr__res_high_po_1p41 l=224.88
-xrbn3 outn3 sp3 0 sky130_fd_pr__res_high_po_1p41 l=224.88
-xloadap2 outp2 hold 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xloadan2 outn2 hold 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xloadap3 outp3 hold 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xloadan3 outn3 hold 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-cwsp2 sp2 0 50f
-cwsn2 sn2 0 50f
-cwoutp2 outp2 0 230f
-cwoutn2 outn2 0 230f
-cwsp3 sp3 0 50f
-cwsn3 sn3 0 50f
-cwoutp3 outp3 0 230f
-cwoutn3 outn3 0 230f
 
 .control
 set noaskquit
@@ -109,6 +67,12 @@ set noaskquit
 set pm_diff_worst = 360
 set pm_cm_worst = 360
 set cm_gain_worst = 1000
+set gain_margin_worst = 1000
+
+* sweep
+* The common-mode loop's phase crosses -180 deg only near 15 GHz, where its
+* gain is near -28 dB.
+set sweep = ( dec 20 1k 100g )
 foreach code 0 31
   let bits_level = {$code} * @vsup[dc] / 31
   alter vbits dc = bits_level
@@ -131,7 +95,7 @@ foreach code 0 31
   alter @vprobep[acmag] = 1
   alter @vproben[acmag] = 1
   alter @vproben[acphase] = 180
-  ac dec 20 1k 10g
+  ac $sweep
   set tv_diff_plot = $curplot
   let tv_diff = -(v(outpa) - v(outna)) / (v(outp) - v(outn))
 
@@ -141,7 +105,7 @@ foreach code 0 31
   alter @iprobep[acmag] = 1
   alter @iproben[acmag] = 1
   alter @iproben[acphase] = 180
-  ac dec 20 1k 10g
+  ac $sweep
   set ti_diff_plot = $curplot
   let ia = i(vprobep) - i(vproben)
   let ti_diff = -ia / (ia + 2)
@@ -153,7 +117,7 @@ foreach code 0 31
   alter @vprobep[acmag] = 1
   alter @vproben[acmag] = 1
   alter @vproben[acphase] = 0
-  ac dec 20 1k 10g
+  ac $sweep
   set tv_cm_plot = $curplot
   let tv_cm = -(v(outpa) + v(outna)) / (v(outp) + v(outn))
 
@@ -162,7 +126,7 @@ foreach code 0 31
   alter @vproben[acmag] = 0
   alter @iprobep[acmag] = 1
   alter @iproben[acmag] = 1
-  ac dec 20 1k 10g
+  ac $sweep
   let ia = i(vprobep) + i(vproben)
   let ti_cm = -ia / (ia + 2)
   alter @iprobep[acmag] = 0
@@ -207,26 +171,37 @@ foreach code 0 31
   if dc_loop_cm_db < $cm_gain_worst
     set cm_gain_worst = "$&dc_loop_cm_db"
   end
+
+  * gain margins at the first -180 deg crossing above unity gain
+  * A loop whose phase stays above -180 deg to the top of the sweep gets its
+  * gain there, a lower bound of its margin, printed under a name of its own.
+  foreach loop diff cm
+    let loop_db = tdb_{$loop}
+    let loop_phase = tph_{$loop}
+    let unity_hz = ugf_{$loop}_hz
+    let above_unity = real(frequency) gt unity_hz
+    let lowest_phase = vecmin(loop_phase + 1e6 * (1 - above_unity))
+    let top = length(loop_db) - 1
+    if lowest_phase gt -180
+      let gain_margin = -loop_db[top]
+      echo "gain_margin_{$loop}_code{$code}_lower_bound_db = $&gain_margin"
+    else
+      meas ac cross_{$loop}_code{$code}_hz when loop_phase=-180 cross=1 from=$&unity_hz
+      meas ac cross_{$loop}_code{$code}_db find loop_db at=cross_{$loop}_code{$code}_hz
+      let gain_margin = -cross_{$loop}_code{$code}_db
+      let crossover_mhz = cross_{$loop}_code{$code}_hz / 1e6
+      echo "gain_margin_{$loop}_code{$code}_db = $&gain_margin"
+      echo "phase_crossover_{$loop}_code{$code}_mhz = $&crossover_mhz"
+    end
+    if gain_margin lt $gain_margin_worst
+      set gain_margin_worst = "$&gain_margin"
+    end
+  end
 end
 echo "pm_diff_deg = $pm_diff_worst"
 echo "pm_cm_deg = $pm_cm_worst"
 echo "cm_loop_gain_db = $cm_gain_worst"
+echo "gain_margin_db = $gain_margin_worst"
 
-* start-up from inputs held at vdd
-tran 2n 4u
-let cm_out2 = (v(outp2) + v(outn2)) / 2 - v(vcm)
-let cm_sum2 = (v(sp2) + v(sn2)) / 2 - v(vcm)
-let diff_out2 = v(outp2) - v(outn2)
-meas tran held_out_cm_v find cm_out2 at=0.9u
-meas tran held_sum_cm_v find cm_sum2 at=0.9u
-meas tran released_out_cm_v find cm_out2 at=4u
-meas tran released_sum_cm_v find cm_sum2 at=4u
-meas tran released_out_diff_v find diff_out2 at=4u
-let startup_held_out_cm_mv = 1000 * held_out_cm_v
-let startup_held_sum_cm_mv = 1000 * held_sum_cm_v
-let startup_out_cm_mv = 1000 * released_out_cm_v
-let startup_sum_cm_mv = 1000 * released_sum_cm_v
-let startup_out_diff_mv = 1000 * released_out_diff_v
-print startup_held_out_cm_mv startup_held_sum_cm_mv startup_out_cm_mv startup_sum_cm_mv startup_out_diff_mv
 .endc
 .end

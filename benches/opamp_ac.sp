@@ -1,4 +1,5 @@
 robiq op-amp gain, offset and noise in the A2 integrator
+.include "$ROOT/build/benches/section_resistors.spice"
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -18,21 +19,27 @@ rsrcp srcp ip 500
 rsrcn srcn in 500
 
 * integrator
-xrap ip sn 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xran in sp 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xrifp vcmsrc sn 0 sky130_fd_pr__res_high_po_1p41 l=28.36
-xrifn vcmsrc sp 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+* The resistors are the filter's own, section A2's as its segments, from
+* the include that make all generates. The Q outputs that drive R_IF are
+* held at vcm.
+xrap ip sn 0 section_a2_rain
+xran in sp 0 section_a2_raip
+xrifp vcmsrc sn 0 section_a2_rfin
+xrifn vcmsrc sp 0 section_a2_rfip
 * a zero source in series with one input gives the noise gain
 vseries sp spin dc 0 ac 0
 xdut spin sn outp outn outp outn vcm ibias1 vdd 0 opamp
 xbankp sn outp b0 b0 b0 b0 b4 0 cap_bank
 xbankn sp outn b0 b0 b0 b0 b4 0 cap_bank
-xrbp outp sn 0 sky130_fd_pr__res_high_po_1p41 l=224.88
-xrbn outn sp 0 sky130_fd_pr__res_high_po_1p41 l=224.88
-xloadap outp vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xloadan outn vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=85.31
-xloadifp outp vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=28.36
-xloadifn outn vcmsrc 0 sky130_fd_pr__res_high_po_1p41 l=28.36
+xrbp outp sn 0 section_a2_rbin
+xrbn outn sp 0 section_a2_rbip
+
+* loads, next section's R_A and the Q channel's R_IF
+* Both end on virtual grounds, modelled by the node held at vcm.
+xloadap outp vcmsrc 0 next_section_rain
+xloadan outn vcmsrc 0 next_section_raip
+xloadifp outp vcmsrc 0 section_a2_rfqp
+xloadifn outn vcmsrc 0 section_a2_rfqn
 
 * wires and bank plates
 cwsp sp 0 50f
@@ -68,37 +75,53 @@ op
 let offset_in_mv = 1000 * (v(sp) - v(sn))
 let out_diff_mv = 1000 * (v(outp) - v(outn))
 print offset_in_mv out_diff_mv
+let rest_level = 0.4 * v(vdd)
+set rest = "$&rest_level"
 
-* loaded gain at rest and at +-0.45 V per side
-let vc = 0.4 * v(vdd)
+* loaded gain at rest
 ac lin 1 1k 1k
 let gain_mid_db = db((v(outp) - v(outn)) / (v(sp) - v(sn)))
 print gain_mid_db
-alter vinp dc = op1.vc + 0.177
-alter vinn dc = op1.vc - 0.177
-ac lin 1 1k 1k
-let gain_low_db = db((v(outp) - v(outn)) / (v(sp) - v(sn)))
-print gain_low_db
-op
-let swing_low_mv = 1000 * (v(outp) - v(outn)) / 2
-print swing_low_mv
-alter vinp dc = op1.vc - 0.177
-alter vinn dc = op1.vc + 0.177
-ac lin 1 1k 1k
-let gain_high_db = db((v(outp) - v(outn)) / (v(sp) - v(sn)))
-print gain_high_db
-op
-let swing_high_mv = 1000 * (v(outp) - v(outn)) / 2
-print swing_high_mv
+set gain_least = "$&gain_mid_db"
+
+* loaded gain at 0.45 V per side, outputs low, then high
+* Each side's input step starts at 0.1 V and is scaled four times by the
+* swing that it gives, so the swing follows the integrator's DC gain.
+set sign = 1
+foreach side low high
+  set step = 0.1
+  repeat 4
+    alter vinp dc = $rest + $sign * $step
+    alter vinn dc = $rest - $sign * $step
+    op
+    let step_next = $step * 0.45 / (abs(v(outp) - v(outn)) / 2)
+    set step = "$&step_next"
+  end
+  alter vinp dc = $rest + $sign * $step
+  alter vinn dc = $rest - $sign * $step
+  ac lin 1 1k 1k
+  let gain_db = db((v(outp) - v(outn)) / (v(sp) - v(sn)))
+  echo "gain_{$side}_db = $&gain_db"
+  if gain_db lt $gain_least
+    set gain_least = "$&gain_db"
+  end
+  op
+  let swing_mv = 1000 * (v(outp) - v(outn)) / 2
+  echo "swing_{$side}_mv = $&swing_mv"
+  set sign = -1
+end
+echo "loaded_gain_db = $gain_least"
 
 * noise of the op-amp alone, referred to its input
-alter vinp dc = op1.vc
-alter vinn dc = op1.vc
+alter vinp dc = $rest
+alter vinn dc = $rest
 noise v(noutp,noutn) vnoisein dec 20 1meg 3meg
+setplot previous
+set spectrum_plot = $curplot
 alter @vnoiseser[acmag] = 1
 ac dec 20 1meg 3meg
 let noise_gain = v(noutp) - v(noutn)
-let vn_density = noise3.onoise_spectrum / abs(noise_gain)
+let vn_density = {$spectrum_plot}.onoise_spectrum / abs(noise_gain)
 let vn_max_nv = 1e9 * vecmax(vn_density)
 let vn_min_nv = 1e9 * vecmin(vn_density)
 print vn_max_nv vn_min_nv

@@ -61,6 +61,12 @@ xcmp outp outn 0 cmp cmpb vdd 0 comparator
 set noaskquit
 set pm_worst = 360
 set cm_gain_worst = 1000
+set gain_margin_worst = 1000
+
+* sweep
+* In the ramp the common-mode loop's phase crosses -180 deg only near 1 to
+* 3 GHz, and in the loop bench near 15 GHz, so both sweep to 100 GHz.
+set sweep = ( dec 20 1k 100g )
 
 foreach reset_high 1 0
   let phase_level = {$reset_high} * @vsup[dc]
@@ -88,7 +94,7 @@ foreach reset_high 1 0
     alter @vprobep[acmag] = 1
     alter @vproben[acmag] = 1
     alter @vproben[acphase] = 180
-    ac dec 20 1k 10g
+    ac $sweep
     set tv_diff_plot = $curplot
     let tv_diff = -(v(outpa) - v(outna)) / (v(outp) - v(outn))
 
@@ -98,7 +104,7 @@ foreach reset_high 1 0
     alter @iprobep[acmag] = 1
     alter @iproben[acmag] = 1
     alter @iproben[acphase] = 180
-    ac dec 20 1k 10g
+    ac $sweep
     set ti_diff_plot = $curplot
     let ia = i(vprobep) - i(vproben)
     let ti_diff = -ia / (ia + 2)
@@ -110,7 +116,7 @@ foreach reset_high 1 0
     alter @vprobep[acmag] = 1
     alter @vproben[acmag] = 1
     alter @vproben[acphase] = 0
-    ac dec 20 1k 10g
+    ac $sweep
     set tv_cm_plot = $curplot
     let tv_cm = -(v(outpa) + v(outna)) / (v(outp) + v(outn))
 
@@ -119,7 +125,7 @@ foreach reset_high 1 0
     alter @vproben[acmag] = 0
     alter @iprobep[acmag] = 1
     alter @iproben[acmag] = 1
-    ac dec 20 1k 10g
+    ac $sweep
     let ia = i(vprobep) + i(vproben)
     let ti_cm = -ia / (ia + 2)
     alter @iprobep[acmag] = 0
@@ -160,9 +166,36 @@ foreach reset_high 1 0
     if dc_loop_cm_db < $cm_gain_worst
       set cm_gain_worst = "$&dc_loop_cm_db"
     end
+
+    * gain margins at the first -180 deg crossing above unity gain
+    * A loop whose phase stays above -180 deg to the top of the sweep gets its
+    * gain there, a lower bound of its margin, printed under a name of its own.
+    foreach loop diff cm
+      let loop_db = tdb_{$loop}
+      let loop_phase = tph_{$loop}
+      let unity_hz = ugf_{$loop}_hz
+      let above_unity = real(frequency) gt unity_hz
+      let lowest_phase = vecmin(loop_phase + 1e6 * (1 - above_unity))
+      let top = length(loop_db) - 1
+      if lowest_phase gt -180
+        let gain_margin = -loop_db[top]
+        echo "gain_margin_{$loop}_{$phase}_code{$code}_lower_bound_db = $&gain_margin"
+      else
+        meas ac cross_{$loop}_{$phase}_code{$code}_hz when loop_phase=-180 cross=1 from=$&unity_hz
+        meas ac cross_{$loop}_{$phase}_code{$code}_db find loop_db at=cross_{$loop}_{$phase}_code{$code}_hz
+        let gain_margin = -cross_{$loop}_{$phase}_code{$code}_db
+        let crossover_mhz = cross_{$loop}_{$phase}_code{$code}_hz / 1e6
+        echo "gain_margin_{$loop}_{$phase}_code{$code}_db = $&gain_margin"
+        echo "phase_crossover_{$loop}_{$phase}_code{$code}_mhz = $&crossover_mhz"
+      end
+      if gain_margin lt $gain_margin_worst
+        set gain_margin_worst = "$&gain_margin"
+      end
+    end
   end
 end
 echo "pm_deg = $pm_worst"
 echo "cm_loop_gain_db = $cm_gain_worst"
+echo "gain_margin_db = $gain_margin_worst"
 .endc
 .end
