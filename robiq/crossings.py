@@ -11,32 +11,42 @@ CONFIG = BUILD / "robiq.toml"
 REPORT = ROOT / "doc" / "crossings.md"
 
 # Crossings that the three locked corners leave out
+# Each is its name, process, supply, temperature, resistor and capacitor
+# corners. The first four hold resistors and capacitors at one corner. The
+# kit's mixed corners follow, where the op-amp's phase lag or its
+# compensation is at its worst, and ss at 1.62 V and 85 C with both high,
+# where the switches' on-resistance is highest.
 CROSSINGS = (
-    ("ss_cold_low_rc", "ss", 1.62, -40, "low"),
-    ("ff_hot_high_rc", "ff", 1.62, 85, "high"),
-    ("ff_cold_high_rc", "ff", 1.62, -40, "high"),
-    ("ss_hot_low_rc", "ss", 1.98, 85, "low"),
+    ("ss_cold_low_rc", "ss", 1.62, -40, "low", "low"),
+    ("ff_hot_high_rc", "ff", 1.62, 85, "high", "high"),
+    ("ff_cold_high_rc", "ff", 1.62, -40, "high", "high"),
+    ("ss_hot_low_rc", "ss", 1.98, 85, "low", "low"),
+    ("ff_hot_low_res_high_cap", "ff", 1.62, 85, "low", "high"),
+    ("ss_hot_low_res_high_cap", "ss", 1.62, 85, "low", "high"),
+    ("ff_cold_high_res_low_cap", "ff", 1.98, -40, "high", "low"),
+    ("ff_cold_low_res_high_cap", "ff", 1.62, -40, "low", "high"),
+    ("ss_hot_high_rc", "ss", 1.62, 85, "high", "high"),
 )
 
-# The shortest bench of each block
-BENCHES = ("loop", "replica_loop", "replica", "comparator", "startup", "trim_ac")
+# The shortest bench of each block, and the op-amp's gain bench
+BENCHES = ("loop", "replica_loop", "opamp_ac", "replica", "comparator", "startup", "trim_ac")
 
 # Runs at once, each one ngspice thread
-WORKERS = 4
+WORKERS = 2
 
 
 def write_config():
     """Write the configuration that adds the crossings to the sign-off corners."""
     blocks = []
-    for name, process, vdd, temp, passives in CROSSINGS:
+    for name, process, vdd, temp, res, cap in CROSSINGS:
         blocks.append([
             "[[corner]]",
             'name = "%s"' % name,
             'process = "%s"' % process,
             "vdd = %g" % vdd,
             "temp = %d" % temp,
-            'res = "%s"' % passives,
-            'cap = "%s"' % passives,
+            'res = "%s"' % res,
+            'cap = "%s"' % cap,
         ])
     recorded.write_config(CONFIG, "robiq/crossings.py: the sign-off configuration with the crossing corners added.", blocks)
 
@@ -52,7 +62,9 @@ def run(bench, crossing):
     printed = result.printed()
     if result.returncode == 0 and not rows and printed and "=" in printed[0]:
         rows = [("no row", "", printed[0].replace("|", "/"), "printed")]
-    if result.returncode != 0 or not rows:
+
+    # Keep the rows' own status, since a missed row also ends the run with exit 1
+    if not rows:
         rows = [("run failed", "", "", "exit %d: %s" % (result.returncode, result.last_line()))]
     print("finished %s at %s" % (bench, crossing), flush=True)
     return bench, crossing, result.netlist(), rows
@@ -68,11 +80,11 @@ def write_report(results):
         "Each block's shortest bench runs once at each crossing below. The status is the one that signoff printed,",
         "and it names the netlist. A bench that no row judges shows the figures that it printed.",
         "",
-        "| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |",
-        "|---|---|---|---|---|",
+        "| Crossing | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |",
+        "|---|---|---|---|---|---|",
     ]
-    for name, process, vdd, temp, passives in CROSSINGS:
-        lines.append("| %s | %s | %g | %d | %s |" % (name, process, vdd, temp, passives))
+    for name, process, vdd, temp, res, cap in CROSSINGS:
+        lines.append("| %s | %s | %g | %d | %s | %s |" % (name, process, vdd, temp, res, cap))
     lines += [
         "",
         "| Bench | Crossing | Netlist | Row | Limit | Figure | Status |",

@@ -1,0 +1,79 @@
+"""Crossings record"""
+
+import tomllib
+
+from robiq import crossings, datasheet, recorded
+
+
+def test_config_sets_resistors_and_capacitors_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(recorded, "ROOT", tmp_path)
+    config = tmp_path / "build" / "robiq.toml"
+    monkeypatch.setattr(crossings, "CONFIG", config)
+    crossings.write_config()
+    with open(config, "rb") as stream:
+        written = tomllib.load(stream)
+    print(config.read_text())
+    assert written["include"] == "signoff/robiq.toml"
+    corners = {corner["name"]: corner for corner in written["corner"]}
+    assert list(corners) == [crossing[0] for crossing in crossings.CROSSINGS]
+    assert corners["ff_hot_low_res_high_cap"] == {"name": "ff_hot_low_res_high_cap", "process": "ff", "vdd": 1.62,
+                                                  "temp": 85, "res": "low", "cap": "high"}
+    assert (corners["ff_cold_high_res_low_cap"]["res"], corners["ff_cold_high_res_low_cap"]["cap"]) == ("high", "low")
+    assert corners["ss_hot_high_rc"]["vdd"] == 1.62
+
+
+def test_crossing_names_are_unique_and_describe_the_passives():
+    names = [crossing[0] for crossing in crossings.CROSSINGS]
+    assert len(set(names)) == len(names)
+    for name, _, _, _, res, cap in crossings.CROSSINGS:
+        if res == cap:
+            assert name.endswith("_%s_rc" % res)
+        else:
+            assert name.endswith("_%s_res_%s_cap" % (res, cap))
+
+
+def test_report_lists_each_crossing_and_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "REPORT", tmp_path / "crossings.md")
+    rows = [("least differential gain", "at least 60", "65.2 dB", "met on the schematic")]
+    results = [("opamp_ac", crossing[0], "Schematic of bias, opamp, cap_bank", rows) for crossing in crossings.CROSSINGS]
+    crossings.write_report(results)
+    text = (tmp_path / "crossings.md").read_text()
+    print(text)
+    assert "| ss_hot_low_res_high_cap | ss | 1.62 | 85 | low | high |" in text
+
+    # the datasheet reads the same names back
+    record = datasheet.Crossings(tmp_path / "crossings.md")
+    assert record.names == [crossing[0] for crossing in crossings.CROSSINGS]
+    values, netlist = record.values("opamp_ac", "least differential gain")
+    assert [value for _, value in values] == [65.2] * len(crossings.CROSSINGS)
+
+
+def fake_simulate(table, returncode, stdout):
+    """Return a stand-in for recorded.simulate that leaves a table, or none."""
+    def simulate(config, bench, corner, folder, log, at=(), samples=0):
+        if table is not None:
+            (folder / "spec").mkdir(parents=True)
+            (folder / "spec" / "table.md").write_text(table)
+        return recorded.Run(bench, corner, folder, returncode, stdout, "")
+    return simulate
+
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| least gain margin | at least 10 | 7.7315 | dB | ss_hot_high_rc | 7.7315 | 7.7315 | missed on the schematic |
+"""
+
+
+def test_missed_row_keeps_its_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BUILD", tmp_path)
+    monkeypatch.setattr(recorded, "simulate", fake_simulate(TABLE, 1, "Not a sign-off.\n"))
+    _, _, _, rows = crossings.run("loop", "ss_hot_high_rc")
+    assert rows == [("least gain margin", "at least 10", "7.7315 dB", "missed on the schematic")]
+
+
+def test_run_without_a_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BUILD", tmp_path)
+    monkeypatch.setattr(recorded, "simulate", fake_simulate(None, 2, "SIGNOFF ERROR: .include in benches/loop.sp\n"))
+    _, _, _, rows = crossings.run("loop", "ss_hot_high_rc")
+    assert rows == [("run failed", "", "", "exit 2: SIGNOFF ERROR: .include in benches/loop.sp")]
