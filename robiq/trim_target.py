@@ -29,7 +29,7 @@ OFFSET_RUNS = (("tt", None), ("slow", None), ("fast", None), ("slow", 85))
 WORKERS = 2
 
 # Replica amplifier line that the offset source cuts
-AMPLIFIER = re.compile(r"^(XOA\s+)sp(\s+sn\s+outp\s+outn\s+vcm\s+ibias\s+vdd\s+vss\s+opamp\s*)$", re.MULTILINE)
+AMPLIFIER = re.compile(r"^(XOA\s+)sp(\s+sn\s+outp\s+outn\s+outp\s+outn\s+vcm\s+ibias\s+vdd\s+vss\s+opamp\s*)$", re.MULTILINE)
 REPLICA = re.compile(r"^\.subckt\s+replica\s.*?^\.ends\s+replica\s*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 

@@ -6,15 +6,15 @@ from robiq import trim_target
 from robiq.errors import MeasurementError
 
 REPLICA = """* cells
-.subckt opamp inp inn outp outn vcm ibias vdd vss
-XOA inp inn outp outn vcm ibias vdd vss stage
+.subckt opamp inp inn outp outn sensep sensen vcm ibias vdd vss
+XOA inp inn outp outn sensep sensen vcm ibias vdd vss stage
 .ends opamp
 .subckt replica vref1p vref1n vref2p vref2n outp outn rst preset b0 b1 b2 b3 b4 vcm ibias vdd vss
-XOA sp sn outp outn vcm ibias vdd vss opamp
+XOA sp sn outp outn outp outn vcm ibias vdd vss opamp
 XNET vref1p vref1n vref2p vref2n outp outn sp sn rst preset b0 b1 b2 b3 b4 vdd vss replica_network
 .ends replica
 .subckt section_a2 ip in
-XOA sp sn outp outn vcm ibias vdd vss opamp
+XOA sp sn outp outn outp outn vcm ibias vdd vss opamp
 .ends section_a2
 """
 
@@ -22,7 +22,7 @@ XOA sp sn outp outn vcm ibias vdd vss opamp
 def test_offset_source_cuts_the_positive_input():
     text = trim_target.offset_netlist(REPLICA, 3.0)
     replica = text.split(".subckt replica")[1].split(".ends replica")[0]
-    assert "XOA sp_offset sn outp outn vcm ibias vdd vss opamp" in replica
+    assert "XOA sp_offset sn outp outn outp outn vcm ibias vdd vss opamp" in replica
     assert "VOFFSET sp_offset sp dc 3m" in replica
     assert text.count("VOFFSET") == 1
 
@@ -40,9 +40,17 @@ def test_other_cells_are_untouched():
 
 def test_missing_pattern_fails():
     with pytest.raises(MeasurementError, match="amplifier lines"):
-        trim_target.offset_netlist(REPLICA.replace("XOA sp sn outp outn vcm ibias vdd vss opamp\nXNET", "XOA sp sn outp outn vcm vdd vss opamp\nXNET"), 3.0)
+        trim_target.offset_netlist(REPLICA.replace("XOA sp sn outp outn outp outn vcm ibias vdd vss opamp\nXNET",
+                                                   "XOA sp sn outp outn vcm ibias vdd vss opamp\nXNET"), 3.0)
     with pytest.raises(MeasurementError, match="replica subcircuits"):
         trim_target.offset_netlist(REPLICA.replace(".subckt replica ", ".subckt copy "), 3.0)
+
+
+def test_project_replica_takes_the_source():
+    text = (trim_target.ROOT / "cells" / "replica.spice").read_text()
+    changed = trim_target.offset_netlist(text, 3.0)
+    assert "XOA sp_offset sn outp outn outp outn vcm ibias vdd vss opamp" in changed
+    assert "VOFFSET sp_offset sp dc 3m" in changed
 
 
 def test_parameter_needs_a_number(monkeypatch):
