@@ -114,7 +114,7 @@ Hold rst_n low while the supply comes up, then release it and raise test. Each b
 
 ## Records
 
-The trim record (`doc/trim.md`, from `make trim`) holds the code and fc before and after trim at each corner and at -40, 27 and 85 C, fc at -40 and 85 C with the code found at 27 C, and the search with a 3 mV offset source on the replica op-amp. The runs at the crossings of the specification's ranges are in `doc/crossings.md`. The linearity record (`doc/linearity.md`, from `make linearity`) holds the two-tone and compression runs at tt, the search with the bench clock 2 % off at each corner, the input impedance and the loads of the trim pins. The system bench with the logic on transistors is in `doc/system_gates.md`. It was last run before the bank unit was redrawn and section A2 refitted, and has not been rerun since, because it takes about 100 minutes.
+The trim record (`doc/trim.md`, from `make trim`) holds the code and fc before and after trim at each corner and at -40, 27 and 85 C, fc at -40 and 85 C with the code found at 27 C, and the search with a 3 mV offset source on the replica op-amp. The runs at the crossings of the specification's ranges are in `doc/crossings.md`. It holds each block's shortest bench and the op-amp's gain bench at nine crossings that the three corners leave out. In four of them the resistors and capacitors share one corner. The kit's mixed corners, resistors low with capacitors high or the reverse, make four more, where the op-amp's phase lag or its compensation is at its worst. The last is ss at 1.62 V and 85 C with both high, where the switches' on-resistance is highest. The linearity record (`doc/linearity.md`, from `make linearity`) holds the two-tone and compression runs at tt, the search with the bench clock 2 % off at each corner, the input impedance and the loads of the trim pins. The system bench with the logic on transistors is in `doc/system_gates.md`. It was last run before the bank unit was redrawn and section A2 refitted, and has not been rerun since, because it takes about 100 minutes.
 
 Rows that are not met yet are listed in `signoff/pending`, each with its figure and reason.
 
@@ -164,8 +164,9 @@ These make targets run what is too long for CI, and each writes a generated docu
 | trim_ac | Search, then AC with Q at -90 and +90 degrees on the code found | fc_mhz, bw_mhz, irr_db, code |
 | noise | Search, then .noise of channel I divided by the complex gain of a quadrature AC run | vn_uvrms, each section's share |
 | offset | The filter at code 10000 with its inputs at vcm | offset_i_mv, offset_q_mv |
-| loop | One op-amp in an A2 integrator at codes 0 and 31, loops broken by Tian's method | pm_diff_deg, pm_cm_deg, cm_loop_gain_db, saturation margins |
-| replica_loop | The replica op-amp in reset and at the ramp's zero crossing, at codes 0 and 31, loops broken at its outputs | pm_deg, cm_loop_gain_db |
+| loop | One op-amp in an A2 integrator at codes 0 and 31, with section A2's resistors as drawn and A1's R_A as a load, loops broken by Tian's method | pm_diff_deg, pm_cm_deg, cm_loop_gain_db, gain_margin_db (least of both loops), saturation margins |
+| replica_loop | The replica op-amp in reset and at the ramp's zero crossing, at codes 0 and 31, loops broken at its outputs | pm_deg, cm_loop_gain_db, gain_margin_db (least of both loops) |
+| opamp_ac | One op-amp in an A2 integrator at code 10000, with section A2's resistors as drawn and A1's R_A as a load, at rest and with its outputs 0.45 V each way on each side, and a second op-amp in an integrator of noiseless parts for .noise | loaded_gain_db (least of the three), gain_mid_db, gain_low_db, gain_high_db, vn_max_nv |
 | startup | Inputs held at vdd during the supply ramp, then released to vcm | startup_error_mv |
 | replica | One search step of the replica at code 10000 | preset_error_mv, cross_ns |
 | comparator | Decisions on 1 mV and 10 mV steps | decisions_wrong, decide_ns |
