@@ -23,31 +23,31 @@ XRNR2 nrep1 vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 * PMOS cascode bias
 * A divider at 0.21 vdd keeps the pair and its cascodes saturated at every
 * corner, because both limits move with vcm = 0.4 vdd. 10 uA at 1.8 V.
-XRPT_0 vdd rpt_1 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_1 rpt_1 rpt_2 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_2 rpt_2 rpt_3 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_3 rpt_3 rpt_4 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_4 rpt_4 rpt_5 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_5 rpt_5 rpt_6 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_6 rpt_6 rpt_7 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_7 rpt_7 rpt_8 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_8 rpt_8 rpt_9 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_9 rpt_9 rpt_10 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_10 rpt_10 rpt_11 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_11 rpt_11 rpt_12 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_12 rpt_12 rpt_13 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_13 rpt_13 rpt_14 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_14 rpt_14 rpt_15 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_15 rpt_15 rpt_16 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_16 rpt_16 rpt_17 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_17 rpt_17 rpt_18 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_18 rpt_18 rpt_19 vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPT_19 rpt_19 pcas vss sky130_fd_pr__res_high_po_1p41 l=31.795
-XRPB_0 pcas rpb_1 vss sky130_fd_pr__res_high_po_1p41 l=28.86
-XRPB_1 rpb_1 rpb_2 vss sky130_fd_pr__res_high_po_1p41 l=28.86
-XRPB_2 rpb_2 rpb_3 vss sky130_fd_pr__res_high_po_1p41 l=28.86
-XRPB_3 rpb_3 rpb_4 vss sky130_fd_pr__res_high_po_1p41 l=28.86
-XRPB_4 rpb_4 vss vss sky130_fd_pr__res_high_po_1p41 l=28.86
+XRPT_0 vdd rpt_1 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_1 rpt_1 rpt_2 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_2 rpt_2 rpt_3 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_3 rpt_3 rpt_4 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_4 rpt_4 rpt_5 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_5 rpt_5 rpt_6 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_6 rpt_6 rpt_7 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_7 rpt_7 rpt_8 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_8 rpt_8 rpt_9 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_9 rpt_9 rpt_10 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_10 rpt_10 rpt_11 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_11 rpt_11 rpt_12 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_12 rpt_12 rpt_13 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_13 rpt_13 rpt_14 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_14 rpt_14 rpt_15 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_15 rpt_15 rpt_16 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_16 rpt_16 rpt_17 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_17 rpt_17 rpt_18 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_18 rpt_18 rpt_19 vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPT_19 rpt_19 pcas vss sky130_fd_pr__res_high_po_1p41 l=30.625
+XRPB_0 pcas rpb_1 vss sky130_fd_pr__res_high_po_1p41 l=33.54
+XRPB_1 rpb_1 rpb_2 vss sky130_fd_pr__res_high_po_1p41 l=33.54
+XRPB_2 rpb_2 rpb_3 vss sky130_fd_pr__res_high_po_1p41 l=33.54
+XRPB_3 rpb_3 rpb_4 vss sky130_fd_pr__res_high_po_1p41 l=33.54
+XRPB_4 rpb_4 vss vss sky130_fd_pr__res_high_po_1p41 l=33.54
 
 * input pair
 * Low-threshold devices with the n-well on the tail, because the inputs sit at
@@ -62,16 +62,16 @@ XM2 pairp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.75 W=768 nf=64 ad=111.4 
 * fast corner, where the pair and its cascode share 0.3 V. L = 1 holds the
 * loaded gain above 60 dB at fast, where the short pair's output resistance
 * is lowest.
-XM1C firstn pcas pairn tail sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
-XM2C firstp pcas pairp tail sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
+XM1C firstn pcas pairn tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=288 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
+XM2C firstp pcas pairp tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=288 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
 
 * first-stage loads
 * Gates on the resistor mid-point, a diode for common mode only. They carry
 * the 24 uA that the sinks leave of the pair current and mirror it into the
 * second stage. Their current noise is the largest after the pair's, so they
 * carry as little as the sinks' spread allows.
-XM3 firstn loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=66 nf=11 ad=9.57 as=9.57 pd=76.4 ps=76.4
-XM4 firstp loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=66 nf=11 ad=9.57 as=9.57 pd=76.4 ps=76.4
+XM3 firstn loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=49.5 nf=9 ad=9.57 as=9.57 pd=76.4 ps=76.4
+XM4 firstp loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=49.5 nf=9 ad=9.57 as=9.57 pd=76.4 ps=76.4
 
 * load sinks
 * 120 uA each with 0.3 V across three parallel 7.3 kohm resistors. The
@@ -132,8 +132,8 @@ XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Sized for nine times the load current at the load's gate voltage, so the
 * mirror action sets near 210 uA. W = 200 keeps the gate voltage low enough
 * for the pair's cascodes at fast.
-XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=59.16 pd=429 ps=437.6
-XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=59.16 pd=429 ps=437.6
+XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=300 nf=75 ad=58 as=59.16 pd=429 ps=437.6
+XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=300 nf=75 ad=58 as=59.16 pd=429 ps=437.6
 
 * output loads, set by the common-mode loop
 * Six times the loop's diode. L = 0.3 keeps the gate capacitance on vcmfb low.
@@ -146,9 +146,9 @@ XM7B outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 
 * 31; the A2 integrator keeps 63 deg or more. A longer zero resistor helps
 * at res low but loses margin fast at ff and cold with res high.
 XCC1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-XMZ1 firstn zgate zerop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMZ1 firstn zgate zerop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=28 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
 XCC2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-XMZ2 firstp zgate zeron vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMZ2 firstp zgate zeron vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=28 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * zero device bias
 XMZS zgate ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16

@@ -18,6 +18,13 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | The common-mode loop had 8 to 12 dB of DC gain, and the output common mode sat 26 mV low at ff and 1.62 V. | With diode loads throughout, the loop gain is bounded by the sense pair's gm/Id times the output current times the load resistance, about 10 dB into the filter's 5 kohm loads. | A slow high-gain path (long-channel amplifier on 2 pF) in parallel with the fast diode path, and a wider sense pair. The loop bench reads <!-- figure cm_loop_gain_least -->35.9 dB, the least of loop at the three corners (schematic) and at the 4 crossings of `doc/crossings.md` (Schematic of bias, cap_bank, opamp), sign-off run `build/signoff/robiq`<!-- end --> or more. |
 | Differential phase margin was 36.6 degrees at code 31 at ff, 1.62 V, -40 C with res and cap high. | The loop bench held code 10000, and the zero resistor rises with res high and cold while 1/gm of the second stage does not. | The loop bench runs codes 0 and 31, and the compensation is 3.5 pF with 0.7 kohm. |
 | The replica's common-mode margin was 21 degrees in reset, and its differential margin 33 degrees in the ramp at code 31 (replica_loop bench, tt). | Its outputs drive no resistive load, so the output common-mode pole sits near 300 kHz, and the first-stage loads stop acting as diodes on the common mode above 500 kHz. The light load also leaves the output poles underdamped. | 0.6 pF across each first-stage sense resistor, the larger Miller capacitor, and 5 kohm with 2 pF of damping on each replica output. The replica reads <!-- figure replica_margin_least -->45.4 degrees, the least of replica_loop at the three corners (schematic) and at the 4 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator), sign-off run `build/signoff/robiq`<!-- end --> or more. |
+| Loaded gain fell to 46.8 dB at rest and 43.2 dB at +-0.43 V per side at ff, 1.62 V, 85 C with res low and cap high, against 67.5 dB at tt (one-off opamp_ac run, schematic). | The pair's cascode sat in triode, with 0.117 V across it against a vdsat of 0.138 V. At that corner the pair's source-gate voltage is only 0.23 V, so the stack from vcm down to the second stage's gate at 0.62 V left 0.36 V for the pair and its cascode together. The sinks under them had 0.29 V of degeneration and a vdsat of 0.16 V, and the pair at L = 0.5 had little output resistance near the edge of saturation. | Low-threshold NMOS for the second stage and the first-stage loads, which lowers their gates to about 0.47 V there, the second stage twice as wide, sinks twice as wide on 0.21 V of degeneration, the pair at L = 0.75 and the cascode gate at 0.185 vdd. opamp_ac then read 62.3 dB or more over the swing at every corner and crossing (one-off runs on the schematic before the cell was drawn). |
+| Miller feedback into the sources of the pair's cascodes, the first compensation tried without a zero resistor, left every loop unstable (loop bench at tt, schematic, 3.5 pF). | The cascode's source node carries the gate capacitance of a 576 um cascode and the pair's drains, about 3 pF against 2 mS, so its pole sits near 100 MHz, inside the loop's new crossover near 200 MHz. | Miller capacitors to the second stage's input again, with the zero set by a MOS device instead of poly. |
+| A poly zero resistor cannot hold the margins at every corner. Drawn as two segments it read 924 ohm against its 669 ohm of body, and the loop bench read 33.7 degrees at slow. | Its contacts carry no temperature coefficient and move with the res corner by 12.5 %, while 1/gm of the second stage follows neither. | An nfet_01v8_lvt in triode between the second stage's gate and each Miller capacitor. Its gate is biased by a diode copy of the second stage at the same current density, which puts the zero device's source level at the gate's own level, and a second diode on top that sets the overdrive. |
+| The zero device's resistance moved from 1.6 to 2.5 times 1/gm of the second stage over the corners, and the replica kept 27 degrees at ss, 1.62 V, -40 C with res and cap low (one-off diag and replica_loop runs, schematic). | The copy of the second stage ran at 2.2 times the second stage's current density, so the zero device's source sat lower than the second stage's gate by an amount that moved with the corner. | The copy sized at the second stage's density (W = 18 at L = 1 for 10 uA). |
+| The common-mode loop's DC gain fell to 12 dB at ss, 1.62 V, -40 C with res and cap low after the second stage became low-threshold (loop bench, schematic). | The second stage's current fell at the cold slow corners more than the fast path's fixed share of the control diode, so the slow path ran out of range and turned off. | The control diode widened from 7.5 to 8.5 um, so the slow path sits inside its range from 30.1 dB at ff, 1.62 V, 85 C to 43.9 dB at tt. |
+| The replica's differential margin in reset fell to 27 degrees at ss, 1.62 V, -40 C with res and cap low with the longer pair (replica_loop, schematic). | Each reset switch of W = 2 (a few kohm) and the pair's gate capacitance made a pole in the unity feedback. | Reset switches of W = 6. |
+| The replica's common-mode margin in reset at code 31 was 44 degrees at ff, 1.98 V, -40 C with res high and cap low (replica_loop, schematic). | The first-stage loads stop acting as diodes on the common mode above the corner of their sense resistors and the 0.6 pF across each. | 1.25 pF across each first-stage sense resistor. |
 | The first start-up bench never formed the dead state. | R_IF ended at vcm, which clamped the summing nodes. | The start-up case uses both channels with their real cross-coupling. |
 
 ## Comparator and logic
