@@ -57,7 +57,7 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | Section A2's schematic simulated each resistor about 255 ohm below its drawn value. | The layout draws every resistor as two segments in series, each with its own contacts, while `cells/section_a2.spice` wrote it as one device. LVS sums the lengths and does not see the contacts. | The schematic writes each resistor as its two segments (NAME_0 and NAME_1), and `layout/section_a2.tcl` reads their lengths from it. R_A's segments are 42.05 um, which keeps 19.9 kohm with the contacts. |
 | With the true bank unit, A2's pole read 2.925 + j0.346 MHz against 2.80 + j0.34 (section_noise deck at tt and 27 C, code 10000, section A2 extracted). | R_B and R_IF had been fitted to an extraction that held the false plate coupling of the kit's unit. | `robiq/section_fit.py` (`make section-fit`) refits both to the op-amps' lag alone. Segments of 88.65 um (R_B) and 13.34 um (R_IF) put the pole at 2.799 + j0.341 MHz. |
 | With the first op-amp, the trimmed bandwidth read 1.786 MHz at ff, 1.62 V, 85 C with res low and cap high, below the specification's 1.8 MHz, and fc 1.924 MHz (trim_ac, code 16, section A2 extracted). At slow it read 3.3 % below tt. | The loss was split by runs of trim_ac at each corner's own code, with one cause changed at a time in scratch copies: ideal op-amps (a VCVS of 1e5), a VCVS with the op-amp's loaded gain alone, a VCVS with its unity-gain frequency alone, the code one step either way, and A2 on its schematic against its extraction. Against tt, at the mixed corner the code and the passives took 4.2 points of bandwidth (the search landed one code high, and at code 15 the same filter read 1.841 MHz), the lag 3.4 points, the gain of 46.8 dB 1.2 points, and A2's extraction 1.3 points. At slow, A2's extraction took 2.6 of the 3.3 points, and the lag and the gain almost nothing. Raising the cascode's gate did not restore the gain, because the first stage had only 0.25 V from tail to output at the mixed corner. | The op-amp redesign above: 62 dB or more of loaded gain at the three corners, a narrower spread of its unity-gain frequency, and MIM capacitors that extract true. The mixed res and cap corners run in `make crossings`. |
-| After the redesign, the search at ff, 1.62 V, 85 C with res low and cap high still lands on code 16 where the filter is centred by 15.5 units, so fc reads 1.937 MHz and the bandwidth 1.875 MHz (one-off trim_ac runs, schematic). Both meet the specification's ranges, but miss the 1.95 MHz and 1.9 MHz that the budget aims at. | The replica's threshold at that corner sits more than half a unit above the filter's centre, against half a unit at tt. With macromodel op-amps in the replica the same search lands on 15, so the transistor replica op-amp moves the decision by more than its DC gain or a single-pole lag explain. The cause has not been found. | None yet. `signoff/pending` keeps the figure. |
+| After the redesign, the search at ff, 1.62 V, 85 C with res low and cap high still lands on code 16, where code 15 centres the filter, so fc reads 1.937 MHz and the bandwidth 1.875 MHz (one-off trim_ac runs, schematic). Both meet the specification's ranges, but miss the 1.95 MHz and 1.9 MHz that the budget aims at. | The replica's threshold at that corner sits more than a unit above the filter's centre, against half a unit at tt. With macromodel op-amps in the replica the same search lands on 15, so the transistor replica op-amp moves the decision by more than its DC gain or a single-pole lag explain. The cause has not been found. | None yet. `signoff/pending` keeps the figure. |
 
 ## Layout
 
