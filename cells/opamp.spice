@@ -16,7 +16,7 @@ XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=90 ad=52.2 as=53.3
 * 14 uA into a ninth-scale copy of one sink, with three of the sink's resistor
 * units in series, sets the sink gates at the sinks' own current density
 XMNB nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=18.9 nf=4 ad=2.741 as=4.111 pd=20.06 ps=30.09
-XMNR nbias nbias nrep vss sky130_fd_pr__nfet_01v8 L=2 W=25.2 nf=2 ad=3.654 as=7.308 pd=25.78 ps=51.56
+XMNR nbias nbias nrep vss sky130_fd_pr__nfet_01v8 L=2 W=25.2 nf=3 ad=3.654 as=7.308 pd=25.78 ps=51.56
 XRNR1 nrep nrep1 vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRNR2 nrep1 vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 
@@ -132,8 +132,8 @@ XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * Sized for nine times the load current at the load's gate voltage, so the
 * mirror action sets near 210 uA. W = 200 keeps the gate voltage low enough
 * for the pair's cascodes at fast.
-XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=59.16 pd=429 ps=437.6
-XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=59.16 pd=429 ps=437.6
+XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=50 ad=58 as=59.16 pd=429 ps=437.6
+XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=50 ad=58 as=59.16 pd=429 ps=437.6
 
 * output loads, set by the common-mode loop
 * Six times the loop's diode. L = 0.3 keeps the gate capacitance on vcmfb low.
@@ -146,9 +146,9 @@ XM7B outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 
 * 31; the A2 integrator keeps 63 deg or more. A longer zero resistor helps
 * at res low but loses margin fast at ff and cold with res high.
 XCC1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XMZ1 firstn zgate zerop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMZ1 firstn zgate zerop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
 XCC2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XMZ2 firstp zgate zeron vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMZ2 firstp zgate zeron vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * zero device bias
 XMZS zgate ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -188,8 +188,8 @@ XMCT ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64
 * fast path sense pair
 * W = 32 raises gm/Id to about 15 for the loop gain, and its gate load
 * lowers the high-frequency shelf of the loop.
-XMC1 csensed sense ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMC2 crefd vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMC1 csensed sense ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=8 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMC2 crefd vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=8 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * fast path loads
 XMC3 csensed csensed vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -216,5 +216,5 @@ XMCS vcmfb slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 p
 
 * control diode
 * W = 7.5 sets its current above the fast path's 38 uA by the slow path's share
-XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8.5 nf=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 .ends opamp

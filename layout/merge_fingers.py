@@ -107,15 +107,75 @@ def merge(text):
     return "\n".join(lines) + "\n", before, after
 
 
+def schematic_devices(text):
+    """Return the MOS devices of a schematic with their nets, model and total size."""
+    devices = []
+    for line in logical_lines(text):
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "Xx" or len(tokens) < 6 or not MOS.fullmatch(tokens[5]):
+            continue
+        values = {}
+        for token in tokens[6:]:
+            key, separator, value = token.partition("=")
+            if separator:
+                values[key.lower()] = number(value)
+        devices.append({"name": tokens[0], "drain": tokens[1], "gate": tokens[2], "source": tokens[3],
+                        "body": tokens[4], "model": tokens[5], "w": values["w"], "l": values["l"]})
+    return devices
+
+
+def same_device(line, device):
+    """Tell whether a merged line is the schematic's device: nets, model, L and W within 1 %."""
+    tokens = line.split()
+    values = {key.lower(): number(value) for key, _, value in (token.partition("=") for token in tokens[6:])}
+    ends = sorted((tokens[1].lower(), tokens[3].lower()))
+    return (tokens[5] == device["model"] and tokens[2].lower() == device["gate"].lower()
+            and tokens[4].lower() == device["body"].lower()
+            and ends == sorted((device["drain"].lower(), device["source"].lower()))
+            and abs(values["l"] - device["l"]) <= 1e-6
+            and abs(values["w"] - device["w"]) <= 0.01 * device["w"])
+
+
+def name_devices(text, schematic_text):
+    """Give each merged device the name of its schematic device, so that benches can probe it."""
+    lines = text.splitlines()
+    devices = schematic_devices(schematic_text)
+    for device in devices:
+        found = [index for index, line in enumerate(lines) if parse_merged(line) and same_device(line, device)]
+        if len(found) != 1:
+            raise ValueError("%d merged devices match %s of the schematic" % (len(found), device["name"]))
+        tokens = lines[found[0]].split()
+        # Orient drain and source as the schematic does, with their junctions
+        if tokens[1].lower() != device["drain"].lower():
+            tokens[1], tokens[3] = tokens[3], tokens[1]
+            swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+            tokens[6:] = [swap.get(key.lower(), key) + separator + value
+                          for key, separator, value in (token.partition("=") for token in tokens[6:])]
+        lines[found[0]] = " ".join([device["name"]] + tokens[1:])
+    return "\n".join(lines) + "\n", len(devices)
+
+
+def parse_merged(line):
+    """Tell whether a merged line is a MOS device."""
+    tokens = line.split()
+    return len(tokens) > 6 and tokens[0][0] in "Xx" and MOS.fullmatch(tokens[5]) is not None
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    if len(arguments) not in (2, 3):
+        print("usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice [SCHEMATIC.spice]",
+              file=sys.stderr)
         return 2
-    source, target = arguments
+    source, target = arguments[:2]
     print("merge_fingers: reading %s" % source, flush=True)
     try:
         text, before, after = merge(Path(source).read_text())
-    except (OSError, ValueError) as error:
+        if len(arguments) == 3:
+            # Name devices as the schematic does, for probes such as @m.xamp.xm1...[vdsat]
+            print("merge_fingers: naming devices after %s" % arguments[2], flush=True)
+            text, named = name_devices(text, Path(arguments[2]).read_text())
+            print("merge_fingers: named %d devices" % named, flush=True)
+    except (OSError, ValueError, KeyError) as error:
         print("merge_fingers: %s" % error, file=sys.stderr)
         return 1
     if before == 0:

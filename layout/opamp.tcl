@@ -2,71 +2,13 @@
 
 namespace eval opamp_layout {
 
-    # Set transistor sizes from cells/opamp.spice (W is the total of nf fingers)
-    # XMC1 and XMC2 take eight 4 um fingers, XMC6 two, to keep their rows' heights
-    variable mos_sizes {
-        XMB  {W 12    L 0.5 nf 3}
-        XMT  {W 360   L 0.5 nf 90}
-        XMNB {W 16.8  L 0.5 nf 4}
-        XMNR {W 11.2  L 2   nf 2}
-        XM1  {W 768   L 0.5 nf 64}
-        XM2  {W 768   L 0.5 nf 64}
-        XM1C {W 576   L 1   nf 48}
-        XM2C {W 576   L 1   nf 48}
-        XM3  {W 30    L 2   nf 5}
-        XM4  {W 30    L 2   nf 5}
-        XM3S {W 100.8 L 2   nf 24}
-        XM4S {W 100.8 L 2   nf 24}
-        XM6  {W 200   L 1   nf 50}
-        XM6B {W 200   L 1   nf 50}
-        XM7  {W 36    L 0.3 nf 6}
-        XM7B {W 36    L 0.3 nf 6}
-        XMCT {W 24    L 0.5 nf 6}
-        XMC1 {W 32    L 0.5 nf 8}
-        XMC2 {W 32    L 0.5 nf 8}
-        XMC3 {W 2     L 0.5 nf 1}
-        XMC4 {W 2     L 0.5 nf 1}
-        XMC5 {W 8     L 0.5 nf 4}
-        XMC6 {W 7.5   L 0.3 nf 2}
-        XMST {W 1.2   L 0.5 nf 1}
-        XMS1 {W 4     L 2   nf 1}
-        XMS2 {W 4     L 2   nf 1}
-        XMS3 {W 1     L 4   nf 1}
-        XMS4 {W 1     L 4   nf 1}
-        XMCS {W 2     L 0.5 nf 1}
-    }
-
-    # Set resistor lengths (n equal segments in series, merged by LVS)
-    variable res_sizes {
-        XRNR1 {w 1p41 l 30.36 n 1}
-        XRNR2 {w 1p41 l 30.36 n 1}
-        XRNR3 {w 1p41 l 30.36 n 1}
-        XRPT  {w 1p41 l 617.1 n 20}
-        XRPB  {w 1p41 l 163.1 n 5}
-        XRS3A {w 1p41 l 30.36 n 1}
-        XRS3B {w 1p41 l 30.36 n 1}
-        XRS3C {w 1p41 l 30.36 n 1}
-        XRS4A {w 1p41 l 30.36 n 1}
-        XRS4B {w 1p41 l 30.36 n 1}
-        XRS4C {w 1p41 l 30.36 n 1}
-        XRF1  {w 0p35 l 500.5 n 16}
-        XRF2  {w 0p35 l 500.5 n 16}
-        XRZ1  {w 1p41 l 1.8   n 2}
-        XRZ2  {w 1p41 l 1.8   n 2}
-        XRS1  {w 1p41 l 259.7 n 8}
-        XRS2  {w 1p41 l 259.7 n 8}
-    }
-
-    # Set MIM capacitor sides
-    variable cap_sizes {
-        XCF1 {w 17 l 17}
-        XCF2 {w 17 l 17}
-        XCC1 {w 42 l 42}
-        XCC2 {w 42 l 42}
-        XCS1 {w 7  l 7}
-        XCS2 {w 7  l 7}
-        XCSL {w 32 l 32}
-    }
+    # Sizes read from cells/opamp.spice by read_schematic
+    # MOS: W (total of nf fingers), L, nf and the kit's device
+    variable mos_sizes
+    # Resistors: width, segment length and count of equal segments in series
+    variable res_sizes
+    # MIM capacitors: sides and the top and bottom plate nets
+    variable cap_sizes
 
     # Set units per side of the interleaved cascodes and sinks
     variable units 6
@@ -74,6 +16,84 @@ namespace eval opamp_layout {
     variable dev
     variable wires
     variable pins
+}
+
+# Read every device's size from the op-amp's schematic
+# A resistor written as NAME_0, NAME_1 and so on is NAME drawn as that many
+# equal segments in series.
+proc opamp_layout::read_schematic {path} {
+    variable mos_sizes
+    variable res_sizes
+    variable cap_sizes
+    set mos_sizes [dict create]
+    set res_sizes [dict create]
+    set cap_sizes [dict create]
+    set segments [dict create]
+    set f [open $path]
+    set text [read $f]
+    close $f
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+opamp\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^x} $line]} continue
+        set tokens [regexp -all -inline {\S+} $line]
+        set name [string toupper [lindex $tokens 0]]
+        set values [dict create]
+        foreach token $tokens {
+            if {[regexp {^(\w+)=(\S+)$} $token -> key value]} {
+                dict set values [string tolower $key] $value
+            }
+        }
+        set model [lsearch -inline -glob $tokens sky130_fd_pr__*]
+        switch -glob -- $model {
+            sky130_fd_pr__?fet_* {
+                foreach key {w l nf} {
+                    if {![dict exists $values $key]} {error "$path: $name has no $key"}
+                }
+                dict set mos_sizes $name [dict create W [dict get $values w] \
+                    L [dict get $values l] nf [dict get $values nf] type $model]
+            }
+            sky130_fd_pr__res_high_po_* {
+                regexp {res_high_po_(\w+)$} $model -> width
+                if {![regexp {^(.+)_([0-9]+)$} $name -> base k]} {
+                    set base $name
+                    set k 0
+                }
+                dict lappend segments $base [list $k [dict get $values l] $width]
+            }
+            sky130_fd_pr__cap_mim_m3_1 {
+                dict set cap_sizes $name [dict create w [dict get $values w] \
+                    l [dict get $values l] top [lindex $tokens 1] bottom [lindex $tokens 2]]
+            }
+            default {
+                error "$path: $name is no device that the layout draws"
+            }
+        }
+    }
+    if {[dict size $mos_sizes] == 0} {error "$path holds no subcircuit opamp"}
+
+    # Check that each resistor's segments run from 0 and share one length
+    dict for {base list} $segments {
+        set list [lsort -integer -index 0 $list]
+        set n [llength $list]
+        for {set k 0} {$k < $n} {incr k} {
+            if {[lindex $list $k 0] != $k} {error "$path: ${base} lacks segment $k"}
+        }
+        set lengths [lsort -unique -real [lmap s $list {lindex $s 1}]]
+        if {[llength $lengths] != 1} {
+            error "$path: the segments of $base have unequal lengths $lengths"
+        }
+        dict set res_sizes $base [dict create w [lindex $list 0 2] l [lindex $lengths 0] n $n]
+    }
 }
 
 # Round to the 5 nm grid
@@ -258,11 +278,23 @@ proc opamp_layout::source_up {name contacts ytop} {
     }
 }
 
-# Tie a diode: bridge the bottom gate strap to one drain contact
-proc opamp_layout::diode {name j} {
-    set gy [gate_y $name bottom]
+# Extend source contacts in metal1 to a strap below the device
+proc opamp_layout::source_down {name contacts ybottom} {
+    foreach j $contacts {
+        set x [cx $name $j]
+        rect metal1 [expr {$x - 0.115}] $ybottom [expr {$x + 0.115}] [bottom $name]
+    }
+}
+
+# Tie a diode: bridge the gate strap on one side to one drain contact
+proc opamp_layout::diode {name j {side bottom}} {
+    set gy [gate_y $name $side]
     set x [cx $name $j]
-    rect metal1 [expr {$x - 0.115}] [expr {$gy - 0.115}] [expr {$x + 0.115}] [expr {[bottom $name] + 0.2}]
+    if {$side eq "bottom"} {
+        rect metal1 [expr {$x - 0.115}] [expr {$gy - 0.115}] [expr {$x + 0.115}] [expr {[bottom $name] + 0.2}]
+    } else {
+        rect metal1 [expr {$x - 0.115}] [expr {[top $name] - 0.2}] [expr {$x + 0.115}] [expr {$gy + 0.115}]
+    }
     rect metal1 [expr {[fx $name 0] - 0.1}] [expr {$gy - 0.115}] [expr {$x + 0.115}] [expr {$gy + 0.115}]
 }
 
@@ -319,16 +351,29 @@ proc opamp_layout::rhead {group k side} {
     return [list [lindex $h 0] [lindex $h 2]]
 }
 
-# Draw one MIM capacitor with its lower left corner of capm at x y
-proc opamp_layout::mim {name w l x y} {
+# Draw one MIM capacitor with its plate's lower left corner at x y
+# The top plate lands on a 2 by 2 array of via3 cuts at the plate's top edge,
+# centred on xt. The generator lands metal4 on the whole plate, and Magic's
+# extraction couples that metal4 to the metal3 bottom plate by about 4.5 % of
+# the device, which the kit's MIM model already holds and silicon does not have.
+proc opamp_layout::mim {name w l x y xt} {
     variable dev
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $w
     dict set p l $l
     dict set p bconnect 0
     dict set p tconnect 0
-    # The generator centres the plate; shift by half the side
-    place $name sky130_fd_pr__cap_mim_m3_1 $p [expr {$x + $w / 2.0}] [expr {$y + $l / 2.0}]
+    # The generator centres its outline, which holds the bottom plate's contact
+    # on the right, so the plate sits 0.73 um left of the centre
+    place $name sky130_fd_pr__cap_mim_m3_1 $p [expr {$x + $w / 2.0 + 0.73}] [expr {$y + $l / 2.0}]
+    # Replace the full landing with the small one
+    box values [g $x]um [g $y]um [g [expr {$x + $w}]]um [g [expr {$y + $l}]]um
+    erase metal4
+    erase mimcc
+    paint mimcap
+    set yt [expr {$y + $l - 0.2}]
+    rect mimcc [expr {$xt - 0.36}] [expr {$yt - 0.72}] [expr {$xt + 0.36}] $yt
+    rect metal4 [expr {$xt - 0.365}] [expr {$yt - 0.725}] [expr {$xt + 0.365}] [expr {$yt + 0.005}]
     set dev($name) [dict create x $x y $y w $w l $l]
 }
 
@@ -365,6 +410,7 @@ proc opamp_layout::pin {name index layer x1 y1 x2 y2} {
     dict set pins $name [list [g [expr {($x1 + $x2) / 2.0}]] [g [expr {($y1 + $y2) / 2.0}]] $layer]
 }
 
+# Return a transistor's size, finger width and kit device
 proc opamp_layout::size {name key} {
     variable mos_sizes
     return [dict get [dict get $mos_sizes $name] $key]
@@ -372,9 +418,20 @@ proc opamp_layout::size {name key} {
 proc opamp_layout::finger {name} {
     return [expr {[size $name W] / double([size $name nf])}]
 }
+proc opamp_layout::type {name} {
+    return [size $name type]
+}
 
-# Build the cell opamp in the current session
-proc opamp_layout::build {} {
+# Drop a gate via and join it to a bus on metal2
+proc opamp_layout::gate_tap {name side i net bus_y} {
+    set y [gate_via $name $side $i $net]
+    set x [fx $name $i]
+    wire metal2 $net [expr {$x - 0.17}] [expr {min($y, $bus_y) - 0.17}] \
+        [expr {$x + 0.17}] [expr {max($y, $bus_y) + 0.17}]
+}
+
+# Build the cell opamp of a schematic in the current session
+proc opamp_layout::build {schematic} {
     variable dev
     variable wires
     variable pins
@@ -382,6 +439,7 @@ proc opamp_layout::build {} {
     variable res_sizes
     variable cap_sizes
     array unset dev
+    read_schematic $schematic
     set wires {}
     set pins [dict create]
 
@@ -392,10 +450,6 @@ proc opamp_layout::build {} {
     cellname create opamp
     load opamp -silent
     snap internal
-
-    set pfet sky130_fd_pr__pfet_01v8
-    set plvt sky130_fd_pr__pfet_01v8_lvt
-    set nfet sky130_fd_pr__nfet_01v8
 
     # Set the outline: ring centres at +-half, top ring at y = 0
     set half 80.0
@@ -408,13 +462,14 @@ proc opamp_layout::build {} {
     set prow_top -2.4
     # Pack the row outward from the tail source at the axis
     set order_left {XMB XMCT XMC6 XM7}
-    set order_right {XMNB XM7B}
+    set order_right {XMZS XMNB XM7B}
+    set row {XMT XMB XMCT XMC6 XM7 XMZS XMNB XM7B XMST}
     # Align short devices at the bottom of a taller neighbour, so gate lines stay shared
     set align_bottom [dict create XMC6 [finger XM7] XMST [finger XMT]]
     set nf [size XMT nf]
-    set span [expr {$nf * (0.5 + 0.29) + 0.29}]
+    set span [expr {$nf * ([size XMT L] + 0.29) + 0.29}]
     set w [finger XMT]
-    mos XMT $pfet $w [size XMT L] $nf 0 [expr {$prow_top - $w / 2.0}] 0 1
+    mos XMT [type XMT] $w [size XMT L] $nf 0 [expr {$prow_top - $w / 2.0}] 0 1
     set edge [expr {-$span / 2.0}]
     foreach name $order_left {
         set nf [size $name nf]; set l [size $name L]; set w [finger $name]
@@ -424,24 +479,24 @@ proc opamp_layout::build {} {
         if {[dict exists $align_bottom $name]} {
             set yc [expr {$prow_top - [dict get $align_bottom $name] + $w / 2.0}]
         }
-        mos $name $pfet $w $l $nf [expr {$edge - $span / 2.0}] $yc 0 1
+        mos $name [type $name] $w $l $nf [expr {$edge - $span / 2.0}] $yc 0 1
         set edge [expr {$edge - $span}]
     }
-    set edge [expr {([size XMT nf] * 0.79 + 0.29) / 2.0}]
+    set edge [expr {([size XMT nf] * ([size XMT L] + 0.29) + 0.29) / 2.0}]
     foreach name $order_right {
         set nf [size $name nf]; set l [size $name L]; set w [finger $name]
         set span [expr {$nf * ($l + 0.29) + 0.29}]
         set edge [expr {$edge + 2.5}]
-        mos $name $pfet $w $l $nf [expr {$edge + $span / 2.0}] [expr {$prow_top - $w / 2.0}] 0 1
+        mos $name [type $name] $w $l $nf [expr {$edge + $span / 2.0}] [expr {$prow_top - $w / 2.0}] 0 1
         set edge [expr {$edge + $span}]
     }
     # Put the slow path tail at the right end, its drain on the right lane
     set lane [expr {$right - 3.0}]
     set w [finger XMST]
     set yc [expr {$prow_top - [dict get $align_bottom XMST] + $w / 2.0}]
-    mos XMST $pfet $w [size XMST L] [size XMST nf] [expr {$lane - 0.5 * ([size XMST L] + 0.29)}] $yc 0 1
+    mos XMST [type XMST] $w [size XMST L] [size XMST nf] [expr {$lane - 0.5 * ([size XMST L] + 0.29)}] $yc 0 1
     # Tie every even contact (source) up to the vdd tap
-    foreach name {XMT XMB XMCT XMC6 XM7 XMNB XM7B XMST} {
+    foreach name $row {
         set nf [dict get $dev($name) nf]
         set sources {}
         for {set j 0} {$j <= $nf} {incr j 2} {lappend sources $j}
@@ -450,7 +505,9 @@ proc opamp_layout::build {} {
     }
     # Tap the vdd well and strap it to the rail
     tap n [expr {$left + 2.0}] $ntap_y [expr {$right - 2.0}] $ntap_y
-    set prow_bottom [expr {$prow_top - 6.0 - 0.6}]
+    set tallest 0
+    foreach name $row {set tallest [expr {max($tallest, [finger $name])}]}
+    set prow_bottom [expr {$prow_top - $tallest - 0.6}]
     rect nwell [expr {$left + 1.0}] [expr {$ntap_y + 0.6}] [expr {$right - 1.0}] [expr {$prow_bottom - 0.9}]
     wire metal2 vdd [expr {$left - 0.4}] [expr {$ntap_y - 0.4}] [expr {$right + 0.4}] 0.4
     for {set x [expr {$left + 3.0}]} {$x < $right - 2.5} {set x [expr {$x + 2.0}]} {
@@ -458,18 +515,20 @@ proc opamp_layout::build {} {
     }
 
     # Join drains on m2 buses near the bottom of each device
-    foreach name {XMT XMB XMCT XMC6 XM7 XMNB XM7B XMST} net {tail ibias ctail vcmfb outp nbias outn stail} {
+    # A drain bus that would come near the ibias bus moves up clear of it.
+    set ibias_y [expr {[gate_y XMT bottom] - 0.06}]
+    foreach name $row net {tail ibias ctail vcmfb outp zgate nbias outn stail} {
         set nf [dict get $dev($name) nf]
         set yb [expr {[bottom $name] + 0.8}]
+        if {abs($yb - $ibias_y) < 0.6} {set yb [expr {$ibias_y + 0.6}]}
         dict set dev($name) drain_y $yb
         for {set j 1} {$j <= $nf} {incr j 2} {contact_via $name $j $yb $net}
         bus $net $yb [expr {[cx $name 1] - 0.2}] [expr {[cx $name [expr {$nf - ($nf % 2 == 0 ? 1 : 0)}]] + 0.2}]
     }
     # Run ibias under the gates of XMCT to XMST and out to the left edge
-    set ibias_y [expr {[gate_y XMT bottom] - 0.06}]
-    foreach name {XMCT XMB XMT XMNB XMST} {
+    foreach name {XMCT XMB XMT XMZS XMNB XMST} {
         set nf [dict get $dev($name) nf]
-        for {set i 0} {$i < $nf} {incr i 4} {gate_via $name bottom $i ibias}
+        for {set i 0} {$i < $nf} {incr i 4} {gate_tap $name bottom $i ibias $ibias_y}
     }
     bus ibias $ibias_y [expr {$left - 0.4}] [expr {[fx XMST 0] + 0.2}]
     # Tie the bias diode drain to its gate line
@@ -492,7 +551,7 @@ proc opamp_layout::build {} {
     set w [finger XM1]
     set pair_nf [expr {[size XM1 nf] + [size XM2 nf] + 2}]
     set pair_y [expr {$ring_y - 1.2 - 0.55 - $w / 2.0}]
-    mos PAIR $plvt $w [size XM1 L] $pair_nf 0 $pair_y
+    mos PAIR [type XM1] $w [size XM1 L] $pair_nf 0 $pair_y
     set pair_tail [expr {$pair_y + 3.0}]
     set pair_n $pair_y
     set pair_p [expr {$pair_y - 3.0}]
@@ -528,7 +587,7 @@ proc opamp_layout::build {} {
         set m [expr {$u % 4}]
         set side [expr {($m == 0 || $m == 3) ? "A" : "B"}]
         set name CAS$u
-        mos $name $plvt $w $l $unit_nf [expr {$x0 + $u * $pitch}] $cas_y 1 0
+        mos $name [type XM1C] $w $l $unit_nf [expr {$x0 + $u * $pitch}] $cas_y 1 0
         gate_strap $name top 0 [expr {$unit_nf - 1}]
         for {set j 0} {$j <= $unit_nf} {incr j} {
             if {$j % 2 == 0} {
@@ -549,8 +608,8 @@ proc opamp_layout::build {} {
         [fx CAS[expr {$count - 1}] [expr {$unit_nf - 1}]] [expr {[gate_y CAS0 top] + 0.115}]
     set dl [expr {$cas_left - 1.0 - $dummy_span / 2.0}]
     set dr [expr {$cas_right + 1.0 + $dummy_span / 2.0}]
-    mos CASDL $plvt $w $l 2 $dl $cas_y 1 0
-    mos CASDR $plvt $w $l 2 $dr $cas_y 1 0
+    mos CASDL [type XM1C] $w $l 2 $dl $cas_y 1 0
+    mos CASDR [type XM1C] $w $l 2 $dr $cas_y 1 0
     # Tie cascode dummies to the tail ring beside them
     set tail_left [expr {$dl - $dummy_span / 2.0 - 1.2}]
     set tail_right [expr {$dr + $dummy_span / 2.0 + 1.2}]
@@ -563,7 +622,7 @@ proc opamp_layout::build {} {
 
     # Ring the tail well with its own tap, tied to the tail
     set ring_bottom [expr {[bottom CAS0] - 0.8}]
-    set pair_half [expr {$pair_nf * 0.79 / 2.0 + 2.0}]
+    set pair_half [expr {($pair_nf * ([size XM1 L] + 0.29) + 0.29) / 2.0 + 2.0}]
     if {$tail_right < $pair_half} {set tail_right $pair_half; set tail_left [expr {-$pair_half}]}
     ring n $tail_left $ring_y $tail_right $ring_bottom
     rect nwell [expr {$tail_left - 0.6}] [expr {$ring_y + 0.6}] [expr {$tail_right + 0.6}] [expr {$ring_bottom - 0.6}]
@@ -578,7 +637,7 @@ proc opamp_layout::build {} {
         via2 $x $ring_y tail
     }
     # Join pair drains to cascode sources
-    foreach x {-44 -28 -12 4 20 36} {
+    foreach x {-44 -28 -12 4 20 34} {
         column pairn $x $cas_pairn $pair_n
         via2 $x $pair_n pairn
         set x [expr {$x + 8}]
@@ -592,7 +651,7 @@ proc opamp_layout::build {} {
     set l [size XM6 L]
     set n1_nf [expr {[size XM6 nf] + [size XM6B nf] + 2}]
     set n1_y [expr {$tail_well_bottom - 1.2 - 2.52 - $w / 2.0}]
-    mos SECOND $nfet $w $l $n1_nf 0 $n1_y
+    mos SECOND [type XM6] $w $l $n1_nf 0 $n1_y
     set n1_outp [expr {$n1_y + 1.3}]
     set n1_vss $n1_y
     set n1_outn [expr {$n1_y - 1.3}]
@@ -622,79 +681,106 @@ proc opamp_layout::build {} {
     set tap1_y [expr {$n1_firstp - 0.2 - 0.9}]
     tap p [expr {$left + 0.085}] $tap1_y [expr {$right - 0.085}] $tap1_y
 
-    # Sinks as ABBA units between the two first-stage loads
+    # Sinks as ABBA units between the two first-stage loads, in two rows
+    # Two rows keep the schematic's finger widths, which choose the kit's
+    # model bins. The lower row mirrors the upper one's pattern, and each load
+    # is split between the rows.
     set w [finger XM3S]
     set l [size XM3S L]
-    set unit_nf [expr {[size XM3S nf] / $units}]
-    set n2_top [expr {$tap1_y - 0.3 - 0.75 - 0.16 - 0.4}]
-    set n2_y [expr {$n2_top - $w / 2.0}]
-    set unit_span [expr {$unit_nf * ($l + 0.29) + 0.29}]
-    set pitch [expr {$unit_span + 1.0}]
-    set x0 [expr {-($count - 1) * $pitch / 2.0}]
-    set s1 [expr {$n2_top - 0.6}]
-    set s2 [expr {$n2_top - 1.6}]
-    set s3 [expr {$n2_top - 2.6}]
-    set s4 [expr {$n2_top - 3.6}]
-    for {set u 0} {$u < $count} {incr u} {
-        set m [expr {$u % 4}]
-        set side [expr {($m == 0 || $m == 3) ? "A" : "B"}]
-        set name SINK$u
-        mos $name $nfet $w $l $unit_nf [expr {$x0 + $u * $pitch}] $n2_y 1 0
-        for {set j 0} {$j <= $unit_nf} {incr j} {
-            if {$j % 2 == 0} {
-                if {$side eq "A"} {contact_via $name $j $s3 sinkn} else {contact_via $name $j $s4 sinkp}
-            } else {
-                if {$side eq "A"} {contact_via $name $j $s1 firstn} else {contact_via $name $j $s2 firstp}
-            }
-        }
-    }
-    set last_unit SINK[expr {$count - 1}]
-    set sink_gate [gate_y SINK0 top]
-    rect metal1 [fx SINK0 0] [expr {$sink_gate - 0.115}] [fx $last_unit [expr {$unit_nf - 1}]] [expr {$sink_gate + 0.115}]
-    set sink_left [expr {[cx SINK0 0] - 0.2}]
-    set sink_right [expr {[cx $last_unit $unit_nf] + 0.2}]
-    # Loads at both ends, mirrored
+    set sink_rows 2
+    set unit_nf [expr {[size XM3S nf] / ($units * $sink_rows)}]
+    if {$unit_nf * $units * $sink_rows != [size XM3S nf]} {error "XM3S has no whole fingers per unit"}
     set w3 [finger XM3]
     set l3 [size XM3 L]
     set nf3 [size XM3 nf]
-    set span3 [expr {$nf3 * ($l3 + 0.29) + 0.29}]
-    set xl [expr {$sink_left - 2.0 - $span3 / 2.0}]
-    set xr [expr {$sink_right + 2.0 + $span3 / 2.0}]
-    mos XM3 $nfet $w3 $l3 $nf3 $xl [expr {$n2_top - $w3 / 2.0}] 1 0
-    mos XM4 $nfet $w3 $l3 $nf3 $xr [expr {$n2_top - $w3 / 2.0}] 1 0
-    gate_strap XM3 top 0 [expr {$nf3 - 1}]
-    gate_strap XM4 top 0 [expr {$nf3 - 1}]
-    # Drains on odd contacts counted from the sink side
-    for {set j 0} {$j <= $nf3} {incr j} {
-        set jl [expr {$nf3 - $j}]
-        if {$j % 2 == 1} {
-            contact_via XM3 $jl $s1 firstn
-            contact_via XM4 $j $s2 firstp
-        } else {
-            contact_via XM3 $jl $s4 vss
-            contact_via XM4 $j $s3 vss
+    set parts [list [expr {($nf3 + 1) / 2}] [expr {$nf3 / 2}]]
+    set unit_span [expr {$unit_nf * ($l + 0.29) + 0.29}]
+    set pitch [expr {$unit_span + 1.0}]
+    set x0 [expr {-($count - 1) * $pitch / 2.0}]
+    set sink_left [expr {$x0 - $unit_span / 2.0 + 0.145 - 0.2}]
+    set sink_right [expr {-$sink_left}]
+    set row_top [expr {$tap1_y - 0.3 - 0.75 - 0.16 - 0.4}]
+    set sink_tops {}
+    set sink_buses {}
+    set sink_gates {}
+    set row_taps {}
+    for {set r 0} {$r < $sink_rows} {incr r} {
+        lappend sink_tops $row_top
+        set s1 [expr {$row_top - 0.6}]
+        set s2 [expr {$row_top - 1.6}]
+        set s3 [expr {$row_top - 2.6}]
+        set s4 [expr {$row_top - 3.6}]
+        lappend sink_buses [list $s1 $s2 $s3 $s4]
+        for {set u 0} {$u < $count} {incr u} {
+            set m [expr {$u % 4}]
+            set side [expr {(($m == 0 || $m == 3) ^ $r) ? "A" : "B"}]
+            set name SINK${r}_$u
+            mos $name [type XM3S] $w $l $unit_nf [expr {$x0 + $u * $pitch}] [expr {$row_top - $w / 2.0}] 1 0
+            for {set j 0} {$j <= $unit_nf} {incr j} {
+                if {$j % 2 == 0} {
+                    if {$side eq "A"} {contact_via $name $j $s3 sinkn} else {contact_via $name $j $s4 sinkp}
+                } else {
+                    if {$side eq "A"} {contact_via $name $j $s1 firstn} else {contact_via $name $j $s2 firstp}
+                }
+            }
+        }
+        set last_unit SINK${r}_[expr {$count - 1}]
+        set sink_gate [gate_y SINK${r}_0 top]
+        lappend sink_gates $sink_gate
+        rect metal1 [fx SINK${r}_0 0] [expr {$sink_gate - 0.115}] [fx $last_unit [expr {$unit_nf - 1}]] [expr {$sink_gate + 0.115}]
+        # Loads at both ends, mirrored, their inner edges 2 um from the sinks
+        set nf_part [lindex $parts $r]
+        set span3 [expr {$nf_part * ($l3 + 0.29) + 0.29}]
+        set a XM3_$r
+        set b XM4_$r
+        mos $a [type XM3] $w3 $l3 $nf_part [expr {$sink_left - 2.0 - $span3 / 2.0}] [expr {$row_top - $w3 / 2.0}] 1 0
+        mos $b [type XM4] $w3 $l3 $nf_part [expr {$sink_right + 2.0 + $span3 / 2.0}] [expr {$row_top - $w3 / 2.0}] 1 0
+        gate_strap $a top 0 [expr {$nf_part - 1}]
+        gate_strap $b top 0 [expr {$nf_part - 1}]
+        # Drains on odd contacts counted from the sink side
+        for {set j 0} {$j <= $nf_part} {incr j} {
+            set jl [expr {$nf_part - $j}]
+            if {$j % 2 == 1} {
+                contact_via $a $jl $s1 firstn
+                contact_via $b $j $s2 firstp
+            } else {
+                contact_via $a $jl $s4 vss
+                contact_via $b $j $s3 vss
+            }
+        }
+        bus firstn $s1 [expr {[cx $a 0] - 0.2}] $sink_right
+        bus firstp $s2 $sink_left [expr {[cx $b $nf_part] + 0.2}]
+        bus sinkn $s3 [expr {$left + 3.0}] $sink_right
+        bus sinkp $s4 $sink_left [expr {$right - 3.0}]
+        bus vss $s4 [expr {$left - 0.3}] [expr {[cx $a $nf_part] + 0.2}]
+        bus vss $s3 [expr {[cx $b 0] - 0.2}] [expr {$right + 0.3}]
+        via1 $left $s4 vss
+        via1 $right $s3 vss
+        set bottom_row [expr {$row_top - max($w, $w3)}]
+        if {$r < $sink_rows - 1} {
+            # Separate the rows with a substrate tap
+            set y [expr {$bottom_row - 1.005}]
+            tap p [expr {$left + 0.085}] $y [expr {$right - 0.085}] $y
+            lappend row_taps $y
+            set row_top [expr {$y - 0.3 - 0.75 - 0.16 - 0.4}]
         }
     }
-    bus firstn $s1 [expr {[cx XM3 0] - 0.2}] $sink_right
-    bus firstp $s2 $sink_left [expr {[cx XM4 $nf3] + 0.2}]
-    bus sinkn $s3 [expr {$left + 3.0}] $sink_right
-    bus sinkp $s4 $sink_left [expr {$right - 3.0}]
-    bus vss $s4 [expr {$left - 0.3}] [expr {[cx XM3 $nf3] + 0.2}]
-    bus vss $s3 [expr {[cx XM4 0] - 0.2}] [expr {$right + 0.3}]
-    via1 $left $s4 vss
-    via1 $right $s3 vss
+    lassign [lindex $sink_buses 0] s1 s2 s3 s4
+    lassign [lindex $sink_buses end] s1b s2b s3b s4b
     # Tie the cascode drains to the second-stage gates and the sinks
-    foreach x {-54 -30 -6 18 42} {
-        column firstn $x $s1 $cas_firstn
+    foreach x {-54 -30 -6 18 40.5} {
+        column firstn $x $s1b $cas_firstn
+        via2 $x $s1 firstn
         via2 $x $n1_firstn firstn
         via2 $x $cas_firstn firstn
         set xp [expr {$x + 10.5}]
-        column firstp $xp $s2 $cas_firstp
+        column firstp $xp $s2b $cas_firstp
+        via2 $xp $s2 firstp
         via2 $xp $n1_firstp firstp
         via2 $xp $cas_firstp firstp
     }
 
-    set tap2_y [expr {[bottom XM3] - 0.8 - 0.205}]
+    set tap2_y [expr {$bottom_row - 0.8 - 0.205}]
 
 
     # --- common-mode loop and replica row ----------------------------------
@@ -704,15 +790,17 @@ proc opamp_layout::build {} {
     set wc [finger XMC1]
     set span_c [expr {[size XMC1 nf] * ([size XMC1 L] + 0.29) + 0.29}]
     set xc1 [expr {$xw + $span_c + 1.0}]
-    mos XMC2 $plvt $wc [size XMC2 L] [size XMC2 nf] $xw [expr {$n3_top - $wc / 2.0}] 0 1
-    mos XMC1 $plvt $wc [size XMC1 L] [size XMC1 nf] $xc1 [expr {$n3_top - $wc / 2.0}] 0 1
+    mos XMC2 [type XMC2] $wc [size XMC2 L] [size XMC2 nf] $xw [expr {$n3_top - $wc / 2.0}] 0 1
+    mos XMC1 [type XMC1] $wc [size XMC1 L] [size XMC1 nf] $xc1 [expr {$n3_top - $wc / 2.0}] 0 1
     set wn [finger XMC3]
-    mos XMC3 $nfet $wn [size XMC3 L] 1 [expr {$xc1 + 7.9}] [expr {$n3_top - $wn / 2.0}] 0 1
+    mos XMC3 [type XMC3] $wn [size XMC3 L] [size XMC3 nf] [expr {$xc1 + 7.9}] [expr {$n3_top - $wn / 2.0}] 0 1
     set w5 [finger XMC5]
-    mos XMC5 $nfet $w5 [size XMC5 L] [size XMC5 nf] [expr {$xc1 + 11.9}] [expr {$n3_top - $w5 / 2.0}] 0 1
-    mos XMC4 $nfet $wn [size XMC4 L] 1 [expr {$xc1 + 16.9}] [expr {$n3_top - $wn / 2.0}] 0 1
+    mos XMC5 [type XMC5] $w5 [size XMC5 L] [size XMC5 nf] [expr {$xc1 + 11.9}] [expr {$n3_top - $w5 / 2.0}] 0 1
+    mos XMC4 [type XMC4] $wn [size XMC4 L] [size XMC4 nf] [expr {$xc1 + 16.9}] [expr {$n3_top - $wn / 2.0}] 0 1
+    # Centre the replica under the nbias source's drain
+    set x_nbias [cx XMNB 1]
     set wr [finger XMNR]
-    mos XMNR $nfet $wr [size XMNR L] [size XMNR nf] [fx XMNB 1] [expr {$n3_top - $wr / 2.0}] 0 1
+    mos XMNR [type XMNR] $wr [size XMNR L] [size XMNR nf] $x_nbias [expr {$n3_top - $wr / 2.0}] 0 1
     foreach name {XMC2 XMC1 XMC3 XMC5 XMC4 XMNR} {
         gate_strap $name bottom 0 [expr {[dict get $dev($name) nf] - 1}]
     }
@@ -738,9 +826,9 @@ proc opamp_layout::build {} {
     set xs3 [expr {$xs2 - 5.0}]
     set xs4 [expr {$xs3 - 5.08}]
     set xcs [expr {$xs4 - 3.33}]
-    foreach {name type x} [list XMS1 $plvt $xs1 XMS2 $plvt $xs2 XMS3 $nfet $xs3 XMS4 $nfet $xs4 XMCS $nfet $xcs] {
+    foreach {name x} [list XMS1 $xs1 XMS2 $xs2 XMS3 $xs3 XMS4 $xs4 XMCS $xcs] {
         set w [finger $name]
-        mos $name $type $w [size $name L] [size $name nf] $x [expr {$n3_top - $w / 2.0}] 0 1
+        mos $name [type $name] $w [size $name L] [size $name nf] $x [expr {$n3_top - $w / 2.0}] 0 1
         gate_strap $name bottom 0 0
     }
     # Tie sources up: XMS1 left, XMS2 right, the NMOS on their inner sides
@@ -830,23 +918,78 @@ proc opamp_layout::build {} {
     column stail $lane $ctap_y [dict get $dev(XMST) drain_y] 0
     via1 $lane $ctap_y stail
     via2 $lane $ctap_y stail
-    # Replica: nbias on the drain side, nrep on the sources
+    # Replica: nbias on the drains, nrep on the sources
     set nb_y [expr {[dict get $dev(XMNR) y] - 1.2}]
     set nr_y [expr {[dict get $dev(XMNR) y] + 1.2}]
-    contact_via XMNR 1 $nb_y nbias
-    contact_via XMNR 0 $nr_y nrep
-    contact_via XMNR 2 $nr_y nrep
-    bus nrep $nr_y [expr {[cx XMNR 0] - 0.2}] [expr {[cx XMNR 2] + 0.2}]
-    set x [cx XMNR 1]
+    set nf [size XMNR nf]
+    for {set j 0} {$j <= $nf} {incr j} {
+        if {$j % 2} {contact_via XMNR $j $nb_y nbias} else {contact_via XMNR $j $nr_y nrep}
+    }
+    bus nbias $nb_y [expr {min([cx XMNR 1], $x_nbias) - 0.2}] [expr {max([cx XMNR [expr {$nf - 1 + $nf % 2}]], $x_nbias) + 0.2}]
+    bus nrep $nr_y [expr {[cx XMNR 0] - 0.2}] [expr {[cx XMNR [expr {$nf - $nf % 2}]] + 0.2}]
+    set x $x_nbias
     column nbias $x $nb_y [dict get $dev(XMNB) drain_y]
     via2 $x [dict get $dev(XMNB) drain_y] nbias
-    via1 $x $sink_gate nbias
-    via2 $x $sink_gate nbias
+    foreach y $sink_gates {
+        via1 $x $y nbias
+        via2 $x $y nbias
+    }
+
+    # Zero devices and their bias copy, left of the replica
+    # Their gates face the tap above, where the zgate bus runs clear of the
+    # row's other buses.
+    set zgate_y [expr {$n3_top + 0.75}]
+    set x [expr {[cx XMNR 0] - 2.5}]
+    foreach name {XMZB2 XMZB1 XMZ2 XMZ1} {
+        set nf [size $name nf]
+        set l [size $name L]
+        set w [finger $name]
+        set span [expr {$nf * ($l + 0.29) + 0.29}]
+        set x [expr {$x - $span / 2.0}]
+        mos $name [type $name] $w $l $nf $x [expr {$n3_top - $w / 2.0}] 1 0
+        gate_strap $name top 0 [expr {$nf - 1}]
+        set x [expr {$x - $span / 2.0 - 2.0}]
+    }
+    set zero_left [expr {[cx XMZ1 0] - 1.0}]
+    # Join zcopy: the two diodes in series
+    diode XMZB2 1 top
+    diode XMZB1 1 top
+    set y [expr {[top XMZB2] - 1.0}]
+    contact_via XMZB2 0 $y zcopy
+    contact_via XMZB1 1 $y zcopy
+    bus zcopy $y [expr {[cx XMZB1 1] - 0.2}] [expr {[cx XMZB2 0] + 0.2}]
+    # Join zgate: the zero devices' gates, the diode and the copy source's drain
+    foreach name {XMZ1 XMZ2} {
+        for {set i 0} {$i < [size $name nf]} {incr i 2} {gate_tap $name top $i zgate $zgate_y}
+    }
+    gate_tap XMZB2 top 0 zgate $zgate_y
+    set x_zgate [cx XMZS 1]
+    bus zgate $zgate_y [expr {[fx XMZ1 0] - 0.2}] [expr {$x_zgate + 0.2}]
+    column zgate $x_zgate $zgate_y [dict get $dev(XMZS) drain_y]
+    via2 $x_zgate [dict get $dev(XMZS) drain_y] zgate
+    # Drains to the first-stage outputs, sources down to the Miller tracks
+    set zero_columns [dict create]
+    foreach name {XMZ1 XMZ2} drain {firstn firstp} source {zerop zeron} ys [list $s1b $s2b] {
+        set nf [size $name nf]
+        set yd [expr {[dict get $dev($name) y] + 0.8}]
+        set yz [expr {[dict get $dev($name) y] - 0.8}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            if {$j % 2} {contact_via $name $j $yd $drain} else {contact_via $name $j $yz $source}
+        }
+        bus $drain $yd [expr {[cx $name 1] - 0.2}] [expr {[cx $name [expr {$nf - 1 + $nf % 2}]] + 0.2}]
+        bus $source $yz [expr {[cx $name 0] - 0.2}] [expr {[cx $name [expr {$nf - $nf % 2}]] + 0.2}]
+        set x [cx $name 1]
+        column $drain $x $yd $ys
+        via2 $x $ys $drain
+        dict set zero_columns $source [list [cx $name [expr {$nf - $nf % 2}]] $yz]
+    }
 
     set tap3_y [expr {min($r_y, [bottom XMNR] - 0.8) - 1.0}]
     tap p [expr {$left + 0.085}] $tap3_y [expr {$right - 0.085}] $tap3_y
+    # Tie the bias copy's sources down to this tap
+    source_down XMZB1 {0 2} [expr {$tap3_y + 0.1}]
     # Strap the middle of the broken tap above down to this one, since the wells cut it off the ring
-    foreach x {-40.0 20.0} {
+    foreach x [list [expr {$well_right + 3.0}] [expr {$zero_left - 3.0}]] {
         rect metal1 [expr {$x - 0.3}] $tap3_y [expr {$x + 0.3}] $tap2_y
     }
 
@@ -855,34 +998,36 @@ proc opamp_layout::build {} {
     set band_top [expr {$tap3_y - 2.0}]
     set band_base [expr {$band_top + 1.0}]
     # Pack the resistor groups from the left
+    # A chain joins its segments alternately at the bottom and the top, from
+    # the bottom, so a tap between two resistors of a chain needs an even
+    # count of segments before it.
     set groups {
-        {parallel XRS3A XRS3B XRS3C}
-        {chain XRNR1 XRNR2 XRNR3}
+        {parallel XRS3A XRS3B XRS3C XRS3D}
+        {chain XRNR1 XRNR2}
         {chain XRPT XRPB}
         {chain XRF1 XRF2}
         {chain XRS1 XRS2}
-        {chain XRZ1}
-        {chain XRZ2}
-        {parallel XRS4A XRS4B XRS4C}
+        {parallel XRS4A XRS4B XRS4C XRS4D}
     }
     set x [expr {$left + 4.0}]
     set lmax 0
     foreach group $groups {
         set kind [lindex $group 0]
         set segments {}
+        set first [dict create]
         foreach name [lrange $group 1 end] {
             set r [dict get $res_sizes $name]
-            set n [dict get $r n]
-            set l [g [expr {[dict get $r l] / double($n)}]]
+            set l [dict get $r l]
             if {$l > $lmax} {set lmax $l}
-            for {set k 0} {$k < $n} {incr k} {lappend segments [list $name $k [dict get $r w] $l]}
+            dict set first $name [llength $segments]
+            for {set k 0} {$k < [dict get $r n]} {incr k} {lappend segments [list $name $k [dict get $r w] $l]}
         }
         set width [lindex [lindex $segments 0] 2]
         if {$width eq "1p41"} {set pitch 1.89} else {set pitch 0.83}
         set heads {}
-        set index 0
         foreach segment $segments {
             lassign $segment name k width l
+            if {$width ne [lindex [lindex $segments 0] 2]} {error "opamp: $name is not as wide as its group"}
             set yc [expr {$band_top - 2.05 - $l / 2.0}]
             set p [sky130::sky130_fd_pr__res_high_po_${width}_defaults]
             dict set p l $l
@@ -890,7 +1035,6 @@ proc opamp_layout::build {} {
             place ${name}_$k sky130_fd_pr__res_high_po_$width $p $x $yc
             lappend heads [list $x [expr {$yc + $l / 2.0 + 1.0}] [expr {$yc - $l / 2.0 - 1.0}]]
             set x [expr {$x + $pitch}]
-            incr index
         }
         # Join heads: all in parallel, or alternately bottom and top in series
         set count [llength $heads]
@@ -906,10 +1050,66 @@ proc opamp_layout::build {} {
                 rect metal1 [lindex $a 0] [expr {$yh - 0.5}] [lindex $b 0] [expr {$yh + 0.5}]
             }
         }
-        set dev([lindex $group 1]) [dict create heads $heads]
+        set dev([lindex $group 1]) [dict create kind $kind heads $heads first $first]
         set x [expr {$x + 2.0}]
     }
+    set band_right [expr {$x - 2.0}]
     set band_bottom [expr {$band_top - 4.1 - $lmax}]
+
+    # Bring each resistor end out: group, end, net
+    # start and end are the chain's ends, after the tap behind a resistor of
+    # the chain, top and bottom the joined heads of a parallel group. A
+    # parallel group leaves from its outer head.
+    set ends {
+        XRS3A top sinkn
+        XRS3A bottom vss
+        XRNR1 start nrep
+        XRNR1 end vss
+        XRPT start vdd
+        XRPT after pcas
+        XRPT end vss
+        XRF1 start firstn
+        XRF1 after loadgate
+        XRF1 end firstp
+        XRS1 start sensep
+        XRS1 after sense
+        XRS1 end sensen
+        XRS4A top sinkp
+        XRS4A bottom vss
+    }
+    set starts {}
+    set vss_low {}
+    set vss_high {}
+    foreach {group where net} $ends {
+        set heads [dict get $dev($group) heads]
+        set count [llength $heads]
+        switch $where {
+            top {set k [expr {[lindex $heads 0 0] < 0 ? 0 : $count - 1}]; set side top}
+            bottom {set k -1; set side bottom}
+            start {set k 0; set side top}
+            end {set k [expr {$count - 1}]; set side [expr {$count % 2 ? "bottom" : "top"}]}
+            after {
+                set k [expr {[dict get $dev($group) first [lindex [dict keys [dict get $dev($group) first]] 1]] - 1}]
+                if {$k % 2 == 0} {error "opamp: the tap behind $group falls on a bottom join"}
+                set side top
+            }
+        }
+        if {$k < 0} {
+            # Tie every bottom head of a parallel group
+            foreach h $heads {lappend vss_low [lindex $h 0] [lindex $h 2]}
+            continue
+        }
+        lassign [lindex $heads $k] xh ytop ybottom
+        if {$net eq "vss"} {
+            if {$side eq "top"} {lappend vss_high $xh $ytop} else {lappend vss_low $xh $ybottom}
+            continue
+        }
+        if {$side ne "top"} {error "opamp: $net leaves $group at the bottom"}
+        via1 $xh $ytop $net
+        wire metal2 $net [expr {$xh - 0.2}] $ytop [expr {$xh + 0.2}] $band_base
+        lappend starts [list $net $xh m2]
+    }
+
     # Hang the first capacitor row from the band and the slow-path capacitor below it
     set cap_top [expr {$band_top - 2.6}]
     set row_depth 0
@@ -918,60 +1118,39 @@ proc opamp_layout::build {} {
     }
     set slow_top [expr {$cap_top - $row_depth - 3.0}]
     set slow_side [dict get [dict get $cap_sizes XCSL] w]
-    set ring_low [expr {min($band_bottom - 1.2, $slow_top - $slow_side - 2.0)}]
+    set ring_low [expr {min($band_bottom - 1.2, $slow_top - [dict get [dict get $cap_sizes XCSL] l] - 2.0)}]
 
-    # Tie grounded ends down to the ring
-    foreach {group k} {XRS3A 0 XRS3A 1 XRS3A 2 XRNR1 -1 XRPT -1 XRS4A 0 XRS4A 1 XRS4A 2} {
-        lassign [rhead $group $k bottom] xh yh
+    # Tie grounded ends to the ring below and the tap above
+    foreach {xh yh} $vss_low {
         rect metal1 [expr {$xh - 0.4}] $ring_low [expr {$xh + 0.4}] $yh
     }
-    # Bring outer ends up above the band: group, segment, net
-    set ends {
-        XRS3A 0 sinkn
-        XRNR1 0 nrep
-        XRPT 0 vdd
-        XRPT 19 pcas
-        XRF1 0 firstn
-        XRF1 15 loadgate
-        XRF1 -1 firstp
-        XRS1 0 outp
-        XRS1 7 sense
-        XRS1 -1 outn
-        XRZ1 0 zerop
-        XRZ1 1 outp
-        XRZ2 0 zeron
-        XRZ2 1 outn
-        XRS4A 2 sinkp
-    }
-    set starts {}
-    foreach {group k net} $ends {
-        lassign [rhead $group $k top] xh yh
-        via1 $xh $yh $net
-        wire metal2 $net [expr {$xh - 0.2}] $yh [expr {$xh + 0.2}] $band_base
-        lappend starts [list $net $xh m2]
+    foreach {xh yh} $vss_high {
+        rect metal1 [expr {$xh - 0.4}] $yh [expr {$xh + 0.4}] $tap3_y
     }
 
     # Place the capacitors over the band, plates under the heads' reach
     # Set each plate lead's inset from its side, clear of the resistor columns
     set cap_plan {
-        XCF1 loadgate firstn 2.0 2.0
-        XCC1 firstn zerop 1.0 2.0
-        XCS1 sense outp 2.0 2.0
-        XCS2 sense outn 2.0 2.0
-        XCC2 firstp zeron 1.0 1.0
-        XCF2 loadgate firstp 4.0 1.0
+        XCF1 2.0 2.0
+        XCC1 1.0 2.0
+        XCS1 2.0 2.0
+        XCS2 2.0 2.0
+        XCC2 1.0 1.0
+        XCF2 4.0 1.0
     }
     set total 0
-    foreach {name t b it ib} $cap_plan {set total [expr {$total + [dict get [dict get $cap_sizes $name] w] + 3.0}]}
+    foreach {name it ib} $cap_plan {set total [expr {$total + [dict get [dict get $cap_sizes $name] w] + 3.0}]}
     set x [expr {-$total / 2.0 + 1.5}]
-    foreach {name topnet botnet inset_top inset_bottom} $cap_plan {
+    foreach {name inset_top inset_bottom} $cap_plan {
         set c [dict get $cap_sizes $name]
         set cw [dict get $c w]
         set cl [dict get $c l]
-        mim $name $cw $cl $x [expr {$cap_top - $cl}]
-        # Lead the top plate out on m4, then drop to m3
+        set topnet [dict get $c top]
+        set botnet [dict get $c bottom]
+        # Lead the top plate out on m4 from its landing, then drop to m3
         set xt [expr {$x + $inset_top}]
-        rect metal4 [expr {$xt - 0.3}] [expr {$cap_top - 1.0}] [expr {$xt + 0.3}] $band_base
+        mim $name $cw $cl $x [expr {$cap_top - $cl}] $xt
+        rect metal4 [expr {$xt - 0.3}] [expr {$cap_top - 0.9}] [expr {$xt + 0.3}] $band_base
         via3 $xt $band_base $topnet
         lappend starts [list $topnet $xt m4]
         # Lead the bottom plate out on m3
@@ -981,29 +1160,32 @@ proc opamp_layout::build {} {
         set x [expr {$x + $cw + 3.0}]
     }
     # Place the slow-path capacitor below, its top plate lead on the right lane
+    set c [dict get $cap_sizes XCSL]
     set xs [expr {$lane + 1.4 - $slow_side}]
-    mim XCSL $slow_side $slow_side $xs [expr {$slow_top - $slow_side}]
-    rect metal4 [expr {$lane - 0.3}] [expr {$slow_top - 1.0}] [expr {$lane + 0.3}] $band_base
+    mim XCSL $slow_side [dict get $c l] $xs [expr {$slow_top - [dict get $c l]}] $lane
+    rect metal4 [expr {$lane - 0.3}] [expr {$slow_top - 0.9}] [expr {$lane + 0.3}] $band_base
     via3 $lane $band_base slow
     column slow $lane $band_base $slow_y 0
     via2 $lane $slow_y slow
     # Drop its bottom plate to the vss rail
     set xv [expr {$xs + $slow_side / 2.0}]
-    wire metal3 vss [expr {$xv - 1.5}] [expr {$ring_low - 0.2}] [expr {$xv + 1.5}] [expr {$slow_top - $slow_side + 1.0}]
+    wire metal3 vss [expr {$xv - 1.5}] [expr {$ring_low - 0.2}] [expr {$xv + 1.5}] [expr {$slow_top - [dict get $c l] + 1.0}]
     foreach dx {-1.0 0.0 1.0} {via2 [expr {$xv + $dx}] [expr {$ring_low + 0.6}] vss}
 
     # --- columns from the band to buses and tracks ------------------------
     puts "opamp: wiring the band"
-    set tracks [dict create \
-        sense    [expr {$tap3_y + 1.0}] \
-        loadgate [expr {$tap3_y + 2.0}] \
-        zerop    [expr {$tap3_y + 3.0}] \
-        zeron    [expr {$tap3_y + 4.0}] \
-        nrep     [expr {$tap3_y + 5.0}] \
-        vcm      [expr {$tap3_y + 6.0}]]
+    set track_nets {sense loadgate zerop zeron nrep vcm sensep sensen}
+    set tracks [dict create]
+    set k 1
+    foreach net $track_nets {
+        dict set tracks $net [expr {$tap3_y + $k}]
+        incr k
+    }
     set reach [dict create]
-    set landing [dict create firstn $s1 firstp $s2 outp $n1_outp outn $n1_outn \
+    set landing [dict create firstn $s1b firstp $s2b outp $n1_outp outn $n1_outn \
         sinkn $s3 sinkp $s4 vdd 0.0 pcas [gate_y CAS0 top]]
+    # Join the sink rows' source buses on the way up
+    set passing [dict create sinkn $s3b sinkp $s4b]
     puts "opamp: band columns $starts"
     foreach start $starts {
         lassign $start net xs kind
@@ -1017,18 +1199,37 @@ proc opamp_layout::build {} {
             set yl [dict get $landing $net]
             column $net $xs $band_base $yl $land
             via2 $xs $yl $net
+            if {[dict exists $passing $net]} {via2 $xs [dict get $passing $net] $net}
             if {$net eq "pcas"} {via1 $xs $yl $net}
         }
     }
     # Land the far ends of the tracks on their gates
     # sense runs on to the slow path's sense gate, XMS1.
-    foreach {name side finger net} {XM3 top 2 loadgate XM4 top 2 loadgate XMC1 bottom 0 sense XMS1 bottom 0 sense} {
+    # The loads take their gates on mirrored fingers, clear of the ctail column.
+    foreach {name side finger net} {XMC1 bottom 0 sense XMS1 bottom 0 sense} {
         set xg [fx $name $finger]
         set yg [gate_via $name $side $finger $net]
         via2 $xg $yg $net
         column $net $xg [dict get $tracks $net] $yg 0
         via3 $xg [dict get $tracks $net] $net
         dict lappend reach $net $xg
+    }
+    # Land loadgate on both parts of each load, on the third finger from the sinks
+    foreach name {XM3 XM4} {
+        set xg ""
+        for {set r 0} {$r < $sink_rows} {incr r} {
+            set part ${name}_$r
+            set nf_part [dict get $dev($part) nf]
+            set finger [expr {$name eq "XM3" ? $nf_part - 3 : 2}]
+            if {$xg eq ""} {set xg [fx $part $finger]}
+            if {abs([fx $part $finger] - $xg) > 0.01} {error "the parts of $name are not aligned"}
+            set yg [gate_via $part top $finger loadgate]
+            via2 $xg $yg loadgate
+            if {$r == 0} {set ytop $yg}
+        }
+        column loadgate $xg [dict get $tracks loadgate] $ytop 0
+        via3 $xg [dict get $tracks loadgate] loadgate
+        dict lappend reach loadgate $xg
     }
     # Carry vcm from its bus to the slow path's reference gate
     foreach {xg yg} [list $vcm_x $vcm_y [fx XMS2 0] [gate_via XMS2 bottom 0 vcm]] {
@@ -1037,11 +1238,24 @@ proc opamp_layout::build {} {
         via3 $xg [dict get $tracks vcm] vcm
         dict lappend reach vcm $xg
     }
-    set xg [cx XMNR 0]
-    via2 $xg $nr_y nrep
-    column nrep $xg [dict get $tracks nrep] $nr_y 0
-    via3 $xg [dict get $tracks nrep] nrep
-    dict lappend reach nrep $xg
+    # Land nrep on the replica's sources and the Miller tracks on the zero devices
+    set far [dict merge [dict create nrep [list [cx XMNR 0] $nr_y]] $zero_columns]
+    dict for {net point} $far {
+        lassign $point xg yg
+        via2 $xg $yg $net
+        column $net $xg [dict get $tracks $net] $yg 0
+        via3 $xg [dict get $tracks $net] $net
+        dict lappend reach $net $xg
+    }
+    # Bring the sense pins out at the right edge
+    set x_sense [expr {$right - 1.2}]
+    foreach net {sensep sensen} {
+        set yt [dict get $tracks $net]
+        via3 $x_sense $yt $net
+        via2 $x_sense $yt $net
+        wire metal2 $net $x_sense [expr {$yt - 0.2}] [expr {$right + 1.5}] [expr {$yt + 0.2}]
+        dict lappend reach $net $x_sense
+    }
     dict for {net xs} $reach {
         set yt [dict get $tracks $net]
         track $net $yt [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
@@ -1055,7 +1269,7 @@ proc opamp_layout::build {} {
         via1 $x $ring_low vss
     }
     # Strap the row taps to the ring sides on metal1
-    foreach yt [list $tap1_y $tap2_y $tap3_y] {
+    foreach yt [concat $tap1_y $row_taps $tap2_y $tap3_y] {
         rect metal1 [expr {$left}] [expr {$yt - 0.3}] [expr {$left + 0.6}] [expr {$yt + 0.3}]
         rect metal1 [expr {$right - 0.6}] [expr {$yt - 0.3}] [expr {$right}] [expr {$yt + 0.3}]
     }
@@ -1069,17 +1283,13 @@ proc opamp_layout::build {} {
     foreach {name y} [list outp $n1_outp outn $n1_outn] {
         wire metal2 $name [expr {$right + 0.3}] [expr {$y - 0.2}] $xr [expr {$y + 0.2}]
     }
+    # Number the ports in the schematic's order
     set index 1
-    foreach {name y} [list inp $inp_y inn $inn_y] {
-        pin $name $index metal2 $xl [expr {$y - 0.2}] [expr {$xl + 1.0}] [expr {$y + 0.2}]
-        incr index
-    }
-    foreach {name y} [list outp $n1_outp outn $n1_outn] {
-        pin $name $index metal2 [expr {$xr - 1.0}] [expr {$y - 0.2}] $xr [expr {$y + 0.2}]
-        incr index
-    }
-    foreach {name y} [list vcm $vcm_y ibias $ibias_y] {
-        pin $name $index metal2 $xl [expr {$y - 0.2}] [expr {$xl + 1.0}] [expr {$y + 0.2}]
+    foreach {name x y} [list inp $xl $inp_y inn $xl $inn_y outp $xr $n1_outp outn $xr $n1_outn \
+            sensep $xr [dict get $tracks sensep] sensen $xr [dict get $tracks sensen] \
+            vcm $xl $vcm_y ibias $xl $ibias_y] {
+        set x1 [expr {$x == $xl ? $xl : $xr - 1.0}]
+        pin $name $index metal2 $x1 [expr {$y - 0.2}] [expr {$x1 + 1.0}] [expr {$y + 0.2}]
         incr index
     }
     rect metal2 $xl [expr {$ntap_y - 0.4}] $xr 0.4
@@ -1091,7 +1301,7 @@ proc opamp_layout::build {} {
     # Export the outline with the pins
     dict set pins bbox [list [expr {$xl}] [expr {$ring_low - 0.4}] $xr 0.4]
     set ::opamp_pins $pins
-    check_wires
+    if {[check_wires] > 0} {error "routing conflicts"}
     select clear
     return $pins
 }
@@ -1099,9 +1309,14 @@ proc opamp_layout::build {} {
 # Write the cell when run on its own
 if {[lsearch -glob $::argv *opamp.tcl] >= 0} {
     set root [file dirname [file dirname [file normalize [info script]]]]
-    opamp_layout::build
+    if {[catch {opamp_layout::build [file join $root cells opamp.spice]} err]} {
+        puts "opamp: $err"
+        exit 1
+    }
     puts "opamp: pins $::opamp_pins"
     load opamp
+    lassign [dict get $::opamp_pins bbox] x1 y1 x2 y2
+    puts "opamp: size [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
     file mkdir $root/build/layout
     save $root/build/layout/opamp.mag
     gds write $root/build/layout/opamp.gds
