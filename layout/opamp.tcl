@@ -196,7 +196,7 @@ proc opamp_layout::place {name type parameters x y} {
 }
 
 # Draw a MOS row device and record its geometry
-proc opamp_layout::mos {name type w l nf x y {topc 1} {botc 1}} {
+proc opamp_layout::mos {name type w l nf x y {topc 1} {botc 1} {extra {}}} {
     variable dev
     set p [sky130::${type}_defaults]
     dict set p w $w
@@ -205,6 +205,7 @@ proc opamp_layout::mos {name type w l nf x y {topc 1} {botc 1}} {
     dict set p guard 0
     dict set p topc $topc
     dict set p botc $botc
+    foreach {key value} $extra {dict set p $key $value}
     place $name $type $p $x $y
     set kind [expr {[string match *pfet* $type] ? "p" : "n"}]
     # The generator centres the outline, so one-sided gate contacts shift the gate
@@ -729,29 +730,41 @@ proc opamp_layout::build {schematic} {
         lappend sink_gates $sink_gate
         rect metal1 [fx SINK${r}_0 0] [expr {$sink_gate - 0.115}] [fx $last_unit [expr {$unit_nf - 1}]] [expr {$sink_gate + 0.115}]
         # Loads at both ends, mirrored, their inner edges 2 um from the sinks
+        # Their contacts are covered over the middle half only. Full contacts
+        # couple the drains to the gate strap, and so the plates of XCF1 and
+        # XCF2, by about 1 fF more on each load.
         set nf_part [lindex $parts $r]
         set span3 [expr {$nf_part * ($l3 + 0.29) + 0.29}]
         set a XM3_$r
         set b XM4_$r
-        mos $a [type XM3] $w3 $l3 $nf_part [expr {$sink_left - 2.0 - $span3 / 2.0}] [expr {$row_top - $w3 / 2.0}] 1 0
-        mos $b [type XM4] $w3 $l3 $nf_part [expr {$sink_right + 2.0 + $span3 / 2.0}] [expr {$row_top - $w3 / 2.0}] 1 0
+        set cover {viadrn 50 viasrc 50 diffcov 50}
+        mos $a [type XM3] $w3 $l3 $nf_part [expr {$sink_left - 2.0 - $span3 / 2.0}] [expr {$row_top - $w3 / 2.0}] 1 0 $cover
+        mos $b [type XM4] $w3 $l3 $nf_part [expr {$sink_right + 2.0 + $span3 / 2.0}] [expr {$row_top - $w3 / 2.0}] 1 0 $cover
         gate_strap $a top 0 [expr {$nf_part - 1}]
         gate_strap $b top 0 [expr {$nf_part - 1}]
-        # Drains on odd contacts counted from the sink side
+        # Drains on odd contacts counted from the sink side, on buses inside the cover
+        set drain_y [expr {$row_top - 1.95}]
         for {set j 0} {$j <= $nf_part} {incr j} {
             set jl [expr {$nf_part - $j}]
             if {$j % 2 == 1} {
-                contact_via $a $jl $s1 firstn
-                contact_via $b $j $s2 firstp
+                contact_via $a $jl $drain_y firstn
+                contact_via $b $j $drain_y firstp
             } else {
                 contact_via $a $jl $s4 vss
                 contact_via $b $j $s3 vss
             }
         }
-        bus firstn $s1 [expr {[cx $a 0] - 0.2}] $sink_right
-        bus firstp $s2 $sink_left [expr {[cx $b $nf_part] + 0.2}]
+        # Jog the load drains up to the sinks' drain buses in the gaps
+        set jog_a [expr {$sink_left - 1.0}]
+        set jog_b [expr {$sink_right + 1.0}]
+        bus firstn $drain_y [expr {[cx $a 0] - 0.2}] [expr {$jog_a + 0.2}]
+        bus firstp $drain_y [expr {$jog_b - 0.2}] [expr {[cx $b $nf_part] + 0.2}]
+        wire metal2 firstn [expr {$jog_a - 0.2}] $drain_y [expr {$jog_a + 0.2}] $s1
+        wire metal2 firstp [expr {$jog_b - 0.2}] $drain_y [expr {$jog_b + 0.2}] $s2
+        bus firstn $s1 [expr {$jog_a - 0.2}] $sink_right
+        bus firstp $s2 $sink_left [expr {$jog_b + 0.2}]
         bus sinkn $s3 [expr {$left + 3.0}] $sink_right
-        bus sinkp $s4 $sink_left [expr {$right - 3.0}]
+        bus sinkp $s4 $sink_left $sink_right
         bus vss $s4 [expr {$left - 0.3}] [expr {[cx $a $nf_part] + 0.2}]
         bus vss $s3 [expr {[cx $b 0] - 0.2}] [expr {$right + 0.3}]
         via1 $left $s4 vss
