@@ -1,4 +1,4 @@
-"""Plate coupling of section A2's banks"""
+"""Plate coupling of section A2's banks and the op-amp's capacitors"""
 
 import argparse
 import os
@@ -12,6 +12,8 @@ from .model import logical_lines
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "section_a2.merged.spice"
 SCHEMATIC = ROOT / "cells" / "section_a2.spice"
+OPAMP_EXTRACTED = ROOT / "build" / "extracted" / "opamp.merged.spice"
+OPAMP_SCHEMATIC = ROOT / "cells" / "opamp.spice"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 GROUPS = ("fixed", 0, 1, 2, 3, 4)
 CODES = (0, 16, 31)
@@ -151,6 +153,64 @@ def measure(netlist_text, schematic_text, kit):
             for bank in read_banks(schematic_text)}
 
 
+def read_opamp_capacitors(schematic_text):
+    """Return the MIM capacitors of the op-amp's schematic with their plates and sides."""
+    capacitors = []
+    inside = False
+    for line in logical_lines(schematic_text):
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == "opamp"
+            continue
+        if tokens[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and tokens[0][0] in "Xx" and MIM in tokens:
+            if tokens.index(MIM) != 3:
+                raise MeasurementError("a MIM capacitor without two plates: %s" % line)
+            values = dict(token.lower().split("=", 1) for token in tokens[4:] if "=" in token)
+            if "w" not in values or "l" not in values:
+                raise MeasurementError("a MIM capacitor without w and l: %s" % line)
+            capacitors.append({"name": tokens[0].upper(), "top": tokens[1].lower(), "bottom": tokens[2].lower(),
+                               "w": number(values["w"]), "l": number(values["l"])})
+    if not capacitors:
+        raise MeasurementError("the op-amp's schematic holds no %s in a subcircuit opamp" % MIM)
+    return capacitors
+
+
+def measure_opamp(netlist_text, schematic_text, kit):
+    """Return each op-amp capacitor with its MIM and parasitic plate-to-plate capacitance."""
+    couplings, mims = read_netlist(netlist_text)
+    capacitors = read_opamp_capacitors(schematic_text)
+    for capacitor in capacitors:
+        plates = (capacitor["top"], capacitor["bottom"])
+        devices = [mim for mim in mims if mim[:2] == plates]
+        if len(devices) != 1:
+            raise MeasurementError("%s: %d MIM devices from %s to %s in the extraction, not 1"
+                                   % (capacitor["name"], len(devices), *plates))
+        _, _, w, l = devices[0]
+        if abs(w - capacitor["w"]) > 0.01 or abs(l - capacitor["l"]) > 0.01:
+            raise MeasurementError("%s is drawn %g by %g um, while the schematic gives %g by %g"
+                                   % (capacitor["name"], w, l, capacitor["w"], capacitor["l"]))
+        capacitor["mim"] = kit.capacitance(w, l)
+        capacitor["parasitic"] = couplings.get(frozenset(plates), 0.0)
+    return capacitors
+
+
+def report_opamp(capacitors):
+    """Print each op-amp capacitor's parasitic against its MIM capacitance, and return the worst ratio in percent."""
+    worst = 0.0
+    print("op-amp capacitors")
+    print("  %-9s %-9s %-9s %10s %14s %8s" % ("capacitor", "top", "bottom", "mim_fF", "parasitic_fF", "ratio_%"))
+    for capacitor in capacitors:
+        ratio = 100 * capacitor["parasitic"] / capacitor["mim"]
+        worst = max(worst, ratio)
+        print("  %-9s %-9s %-9s %10.1f %14.3f %8.3f" % (capacitor["name"], capacitor["top"], capacitor["bottom"],
+                                                      capacitor["mim"] * 1e15, capacitor["parasitic"] * 1e15, ratio))
+    print("worst op-amp parasitic over MIM: %.3f %%" % worst)
+    return worst
+
+
 def report(banks):
     """Print each bank's groups and codes, and return the worst ratio in percent."""
     worst = 0.0
@@ -179,18 +239,26 @@ def report(banks):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m robiq.plates",
-                                     description="Print the plate-to-plate parasitic of section A2's banks against their MIM capacitance.")
+                                     description="Print the plate-to-plate parasitic of section A2's banks and of the "
+                                                 "op-amp's capacitors against their MIM capacitance.")
     parser.add_argument("netlist", nargs="?", default=str(EXTRACTED), help="extracted section (default: %(default)s)")
     parser.add_argument("--schematic", default=str(SCHEMATIC), help="section schematic that names the banks")
-    parser.add_argument("--max-percent", type=float, help="fail when a bank's parasitic exceeds this share of its MIM capacitance")
+    parser.add_argument("--opamp", default=str(OPAMP_EXTRACTED), help="extracted op-amp (default: %(default)s)")
+    parser.add_argument("--opamp-schematic", default=str(OPAMP_SCHEMATIC), help="op-amp schematic that names its capacitors")
+    parser.add_argument("--max-percent", type=float,
+                        help="fail when a bank's or an op-amp capacitor's parasitic exceeds this share of its MIM capacitance")
     options = parser.parse_args(arguments)
     try:
-        for path in (options.netlist, options.schematic):
+        for path in (options.netlist, options.schematic, options.opamp, options.opamp_schematic):
             if not os.path.isfile(path):
                 raise MeasurementError("%s is missing (make layout writes the extraction)" % path)
+        kit = read_kit()
         print("plates: reading %s" % options.netlist, flush=True)
-        banks = measure(Path(options.netlist).read_text(), Path(options.schematic).read_text(), read_kit())
+        banks = measure(Path(options.netlist).read_text(), Path(options.schematic).read_text(), kit)
         worst = report(banks)
+        print("plates: reading %s" % options.opamp, flush=True)
+        capacitors = measure_opamp(Path(options.opamp).read_text(), Path(options.opamp_schematic).read_text(), kit)
+        worst = max(worst, report_opamp(capacitors))
     except MeasurementError as error:
         print("plates: %s" % error, file=sys.stderr)
         return 1

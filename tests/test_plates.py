@@ -1,4 +1,4 @@
-"""Plate coupling of the section's banks"""
+"""Plate coupling of the section's banks and the op-amp's capacitors"""
 
 import pytest
 
@@ -42,6 +42,34 @@ def fragment(extra_fixed_f=0.0, drop=None):
     return "\n".join(lines) + "\n"
 
 
+OPAMP_SCHEMATIC = """* op-amp fragment
+.subckt opamp inp inn outp outn sensep sensen vcm ibias vdd vss
+XCF1 loadgate firstn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCC1 zerop outp sky130_fd_pr__cap_mim_m3_1
++ w=42 l=42
+XCSL slow vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends opamp
+.subckt other a b
+XCX a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends other
+"""
+
+
+def opamp_fragment(coupling_f=None, side=42):
+    """Return an extracted op-amp fragment, each capacitor's plates coupled by the given capacitance."""
+    coupling_f = coupling_f or {"XCF1": 1e-15, "XCC1": 0.5e-15, "XCSL": 5e-15}
+    lines = ["* opamp, extracted by Magic", ".subckt opamp inp inn outp outn sensep sensen vcm ibias vdd vss",
+             "X0 loadgate firstn %s l=17 w=17" % plates.MIM,
+             "X1 zerop outp %s l=%g w=%g" % (plates.MIM, side, side),
+             "X2 slow vss %s l=32 w=32" % plates.MIM,
+             "C0 firstn loadgate %gf" % (coupling_f["XCF1"] * 1e15),
+             "C1 outp zerop %gf" % (coupling_f["XCC1"] * 1e15),
+             "C2 slow vss %gf" % (coupling_f["XCSL"] * 1e15),
+             "C3 outp vss 40f",
+             ".ends"]
+    return "\n".join(lines) + "\n"
+
+
 def test_unit_matches_the_kit_model():
     assert KIT.capacitance(11.03, 11.03) == pytest.approx(250.58e-15, rel=1e-4)
 
@@ -82,15 +110,64 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
 
 
+def write_inputs(tmp_path, section_text, opamp_text):
+    """Write both extractions and both schematics, and return the arguments that name them."""
+    paths = {}
+    for name, text in (("section", section_text), ("schematic", SCHEMATIC), ("opamp", opamp_text),
+                       ("opamp_schematic", OPAMP_SCHEMATIC)):
+        paths[name] = tmp_path / ("%s.spice" % name)
+        paths[name].write_text(text)
+    return [str(paths["section"]), "--schematic", str(paths["schematic"]), "--opamp", str(paths["opamp"]),
+            "--opamp-schematic", str(paths["opamp_schematic"]), "--max-percent", "1"]
+
+
 def test_limit_fails_a_coupled_bank(tmp_path, monkeypatch):
     monkeypatch.setattr(plates, "read_kit", lambda: KIT)
-    netlist = tmp_path / "section.spice"
-    schematic = tmp_path / "schematic.spice"
-    schematic.write_text(SCHEMATIC)
-    netlist.write_text(fragment())
-    assert plates.main([str(netlist), "--schematic", str(schematic), "--max-percent", "1"]) == 0
-    netlist.write_text(fragment(extra_fixed_f=10e-15))
-    assert plates.main([str(netlist), "--schematic", str(schematic), "--max-percent", "1"]) == 1
+    assert plates.main(write_inputs(tmp_path, fragment(), opamp_fragment())) == 0
+    assert plates.main(write_inputs(tmp_path, fragment(extra_fixed_f=10e-15), opamp_fragment())) == 1
+
+
+def test_opamp_capacitors_of_a_known_fragment():
+    capacitors = {c["name"]: c for c in plates.measure_opamp(opamp_fragment(), OPAMP_SCHEMATIC, KIT)}
+    assert sorted(capacitors) == ["XCC1", "XCF1", "XCSL"]
+    assert capacitors["XCF1"]["top"] == "loadgate" and capacitors["XCF1"]["bottom"] == "firstn"
+    assert capacitors["XCC1"]["mim"] == pytest.approx(KIT.capacitance(42, 42))
+    assert capacitors["XCC1"]["parasitic"] == pytest.approx(0.5e-15)
+    # coupling to another net is no plate coupling
+    assert capacitors["XCSL"]["parasitic"] == pytest.approx(5e-15)
+
+
+def test_report_gives_the_worst_opamp_ratio(capsys):
+    worst = plates.report_opamp(plates.measure_opamp(opamp_fragment(), OPAMP_SCHEMATIC, KIT))
+    # the slow-path capacitor's 5 fF is the largest share
+    assert worst == pytest.approx(100 * 5e-15 / KIT.capacitance(32, 32), rel=1e-6)
+    assert "XCF1" in capsys.readouterr().out
+
+
+def test_limit_fails_a_coupled_opamp_capacitor(tmp_path, monkeypatch):
+    monkeypatch.setattr(plates, "read_kit", lambda: KIT)
+    # 4.5 % across the Miller capacitor, as the kit generator's full landing extracts
+    coupled = opamp_fragment({"XCF1": 1e-15, "XCC1": 0.045 * KIT.capacitance(42, 42), "XCSL": 5e-15})
+    assert plates.main(write_inputs(tmp_path, fragment(), coupled)) == 1
+
+
+def test_opamp_capacitor_of_another_size_fails():
+    with pytest.raises(MeasurementError, match="XCC1 is drawn 40 by 40"):
+        plates.measure_opamp(opamp_fragment(side=40), OPAMP_SCHEMATIC, KIT)
+
+
+def test_absent_opamp_capacitor_fails():
+    text = "\n".join(line for line in opamp_fragment().splitlines() if not line.startswith("X1 "))
+    with pytest.raises(MeasurementError, match="XCC1: 0 MIM devices from zerop to outp"):
+        plates.measure_opamp(text, OPAMP_SCHEMATIC, KIT)
+
+
+def test_missing_opamp_netlist_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(plates, "read_kit", lambda: KIT)
+    arguments = write_inputs(tmp_path, fragment(), opamp_fragment())
+    arguments[arguments.index("--opamp") + 1] = str(tmp_path / "none.spice")
+    assert plates.main(arguments) == 1
+    assert "none.spice is missing" in capsys.readouterr().err
 
 
 def test_kit_values_read_from_the_kit():
