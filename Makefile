@@ -18,10 +18,27 @@ include mk/trim.mk
 include mk/section.mk
 include mk/linearity.mk
 
-# Draw section A2
-layout: build/layout/section_a2.mag build/extracted/section_a2.merged.spice
+# Draw the op-amp and section A2
+layout: build/layout/opamp.mag build/extracted/opamp.merged.spice \
+	build/layout/section_a2.mag build/extracted/section_a2.merged.spice
 
-build/layout/section_a2.mag: layout/section_a2.tcl layout/opamp.tcl
+build/layout/opamp.mag: layout/opamp.tcl cells/opamp.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	@echo "magic: layout/opamp.tcl, log in build/layout/opamp.log"
+	@$(MAGIC) layout/opamp.tcl </dev/null >build/layout/opamp.log 2>&1 || \
+		{ tail -n 20 build/layout/opamp.log; exit 1; }
+	@grep "^opamp: size" build/layout/opamp.log
+	@test -f $@
+
+# Extract the op-amp with its fingers merged and named as in its schematic
+# The names let the benches probe its devices, as on the schematic.
+build/extracted/opamp.merged.spice: build/layout/opamp.mag layout/merge_fingers.py cells/opamp.spice
+	@signoff extract -D opamp_extracted= --out build/layout/extract_opamp signoff/opamp.toml opamp >build/layout/opamp.extract.log 2>&1 || \
+		{ tail -n 20 build/layout/opamp.extract.log; exit 1; }
+	@$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice $@ cells/opamp.spice
+
+build/layout/section_a2.mag: layout/section_a2.tcl layout/opamp.tcl cells/opamp.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	@echo "magic: layout/section_a2.tcl, log in build/layout/section_a2.log"

@@ -15,8 +15,8 @@ XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=90 ad=52.2 as=53.3
 * load sink bias
 * 14 uA into a ninth-scale copy of one sink, with three of the sink's resistor
 * units in series, sets the sink gates at the sinks' own current density
-XMNB nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=18.9 nf=4 ad=2.741 as=4.111 pd=20.06 ps=30.09
-XMNR nbias nbias nrep vss sky130_fd_pr__nfet_01v8 L=2 W=25.2 nf=3 ad=3.654 as=7.308 pd=25.78 ps=51.56
+XMNB nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=18.9 nf=4 ad=2.743 as=4.115 pd=20.08 ps=30.12
+XMNR nbias nbias nrep vss sky130_fd_pr__nfet_01v8 L=2 W=25.2 nf=3 ad=4.872 as=4.872 pd=34.76 ps=34.76
 XRNR1 nrep nrep1 vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRNR2 nrep1 vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 
@@ -54,31 +54,31 @@ XRPB_4 rpb_4 vss vss sky130_fd_pr__res_high_po_1p41 l=28.86
 * 0.4 vdd. The kit gives them 10.9 mV um of threshold mismatch, so 384 um^2
 * each keeps the pair near 0.8 mV of offset sigma. L = 0.5 at that area takes
 * the pair toward weak inversion, for the gm that sets the noise.
-XM1 pairn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.75 W=768 nf=64 ad=111.4 as=114.8 pd=786.6 ps=811.1
-XM2 pairp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.75 W=768 nf=64 ad=111.4 as=114.8 pd=786.6 ps=811.1
+XM1 pairn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.75 W=768 nf=64 ad=111.4 as=111.4 pd=786.6 ps=786.6
+XM2 pairp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.75 W=768 nf=64 ad=111.4 as=111.4 pd=786.6 ps=786.6
 
 * pair cascodes
 * Low-threshold, in the pair's n-well. W = 576 keeps vdsat low enough for the
 * fast corner, where the pair and its cascode share 0.3 V. L = 1 holds the
 * loaded gain above 60 dB at fast, where the short pair's output resistance
 * is lowest.
-XM1C firstn pcas pairn tail sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
-XM2C firstp pcas pairp tail sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=83.52 as=87 pd=589.9 ps=614.5
+XM1C firstn pcas pairn tail sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=83.52 as=104.4 pd=589.9 ps=737.4
+XM2C firstp pcas pairp tail sky130_fd_pr__pfet_01v8_lvt L=1 W=576 nf=48 ad=83.52 as=104.4 pd=589.9 ps=737.4
 
 * first-stage loads
 * Gates on the resistor mid-point, a diode for common mode only. They carry
 * the 24 uA that the sinks leave of the pair current and mirror it into the
 * second stage. Their current noise is the largest after the pair's, so they
 * carry as little as the sinks' spread allows.
-XM3 firstn loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=66 nf=11 ad=9.57 as=9.57 pd=76.4 ps=76.4
-XM4 firstp loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=66 nf=11 ad=9.57 as=9.57 pd=76.4 ps=76.4
+XM3 firstn loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=66 nf=11 ad=10.44 as=12.18 pd=75.48 ps=88.06
+XM4 firstp loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=66 nf=11 ad=10.44 as=12.18 pd=75.48 ps=88.06
 
 * load sinks
 * 120 uA each with 0.3 V across three parallel 7.3 kohm resistors. The
 * degeneration leaves the resistors' thermal noise, near 4kT/R, well under
 * that of an undegenerated transistor at this current.
-XM3S firstn nbias sinkn vss sky130_fd_pr__nfet_01v8 L=2 W=201.6 nf=48 ad=29.23 as=30.45 pd=215.7 ps=224.4
-XM4S firstp nbias sinkp vss sky130_fd_pr__nfet_01v8 L=2 W=201.6 nf=48 ad=29.23 as=30.45 pd=215.7 ps=224.4
+XM3S firstn nbias sinkn vss sky130_fd_pr__nfet_01v8 L=2 W=201.6 nf=48 ad=29.23 as=43.85 pd=215.5 ps=323.3
+XM4S firstp nbias sinkp vss sky130_fd_pr__nfet_01v8 L=2 W=201.6 nf=48 ad=29.23 as=43.85 pd=215.5 ps=323.3
 XRS3A sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRS3B sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRS3C sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
@@ -132,8 +132,8 @@ XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * Sized for nine times the load current at the load's gate voltage, so the
 * mirror action sets near 210 uA. W = 200 keeps the gate voltage low enough
 * for the pair's cascodes at fast.
-XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=50 ad=58 as=59.16 pd=429 ps=437.6
-XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=50 ad=58 as=59.16 pd=429 ps=437.6
+XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=50 ad=58 as=58 pd=414.5 ps=414.5
+XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=50 ad=58 as=58 pd=414.5 ps=414.5
 
 * output loads, set by the common-mode loop
 * Six times the loop's diode. L = 0.3 keeps the gate capacitance on vcmfb low.
@@ -146,9 +146,9 @@ XM7B outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 
 * 31; the A2 integrator keeps 63 deg or more. A longer zero resistor helps
 * at res low but loses margin fast at ff and cold with res high.
 XCC1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XMZ1 firstn zgate zerop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMZ1 firstn zgate zerop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XCC2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XMZ2 firstp zgate zeron vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad=2.32 as=4.64 pd=17.16 ps=34.32
+XMZ2 firstp zgate zeron vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * zero device bias
 XMZS zgate ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -188,8 +188,8 @@ XMCT ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64
 * fast path sense pair
 * W = 32 raises gm/Id to about 15 for the loop gain, and its gate load
 * lowers the high-frequency shelf of the loop.
-XMC1 csensed sense ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=8 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMC2 crefd vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=8 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMC1 csensed sense ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMC2 crefd vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * fast path loads
 XMC3 csensed csensed vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -216,5 +216,5 @@ XMCS vcmfb slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 p
 
 * control diode
 * W = 7.5 sets its current above the fast path's 38 uA by the slow path's share
-XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8.5 nf=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
 .ends opamp

@@ -142,6 +142,11 @@ proc opamp_layout::bus {net y x1 x2} {
 }
 proc opamp_layout::column {net x y1 y2 {land 1}} {
     wire metal3 $net [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+    # Widen a stub between stacked vias to the metal3 minimum area
+    if {abs($y2 - $y1) < 0.2} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        wire metal3 $net [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    }
     if {$land} {via2 $x $y1 $net}
 }
 proc opamp_layout::track {net y x1 x2} {
@@ -1002,7 +1007,7 @@ proc opamp_layout::build {schematic} {
     # Tie the bias copy's sources down to this tap
     source_down XMZB1 {0 2} [expr {$tap3_y + 0.1}]
     # Strap the middle of the broken tap above down to this one, since the wells cut it off the ring
-    foreach x [list [expr {$well_right + 3.0}] [expr {$zero_left - 3.0}]] {
+    foreach x [list [expr {[cx XMC4 1] + 3.0}] [expr {$zero_left - 3.0}]] {
         rect metal1 [expr {$x - 0.3}] $tap3_y [expr {$x + 0.3}] $tap2_y
     }
 
@@ -1266,6 +1271,7 @@ proc opamp_layout::build {schematic} {
         set yt [dict get $tracks $net]
         via3 $x_sense $yt $net
         via2 $x_sense $yt $net
+        column $net $x_sense $yt $yt 0
         wire metal2 $net $x_sense [expr {$yt - 0.2}] [expr {$right + 1.5}] [expr {$yt + 0.2}]
         dict lappend reach $net $x_sense
     }

@@ -191,8 +191,8 @@ proc port_label {name layer x1 y1 x2 y2} {
 
 # Read the drawn op-amp's pins and outline
 # The copy is renamed so that build/layout/opamp.mag stays the op-amp's own output
-proc opamp_drawn {} {
-    set pins [opamp_layout::build]
+proc opamp_drawn {schematic} {
+    set pins [opamp_layout::build $schematic]
     set bbox [dict get $pins bbox]
     cellname rename opamp section_a2_opamp
     save section_a2_opamp
@@ -203,7 +203,7 @@ proc opamp_drawn {} {
 # A section without its op-amps must never reach the build folder.
 if {[catch {
     namespace eval :: [list source [file join $root layout opamp.tcl]]
-    set opamp_info [opamp_drawn]
+    set opamp_info [opamp_drawn [file join $root cells opamp.spice]]
 } err]} {
     puts "section_a2: the op-amp did not build: $err"
     exit 1
@@ -632,6 +632,7 @@ set pin_nets_i [dict create inp spi inn sni outp oip outn oin vcm vcm ibias ibia
 set pin_nets_q [dict create inp spq inn snq outp oqp outn oqn vcm vcm ibias ibias_q]
 set upper_left $width
 set upper_right 0
+set trunks [dict create]
 foreach side {i q} {
     set k_inner 0
     set k_outer 0
@@ -667,6 +668,7 @@ foreach side {i q} {
         }
         hwire metal2 $edge [expr {$xt + $dir * 0.25}] $y $pw
         via2 $xt $y
+        dict set trunks $side,$pin [list $xt $y $dir]
         if {$net eq "vcm"} {
             # Down to the common-mode bus
             vwire metal3 $xt [expr {$y_vcm - 0.25}] [expr {$y + 0.25}] 0.5
@@ -679,6 +681,16 @@ foreach side {i q} {
             set upper_left [expr {min($upper_left, $xt)}]
             set upper_right [expr {max($upper_right, $xt)}]
         }
+    }
+    # Tie each sense pin to its output's trunk, extended down to it
+    foreach {pin out} {sensep outp sensen outn} {
+        lassign [dict get $opamp_info pins $pin] px py player
+        set y [expr {$opamp_y + $py}]
+        set edge [expr {$side eq "i" ? $opamp_i_x + $px : $opamp_q_x - $px}]
+        lassign [dict get $trunks $side,$out] xt yo dir
+        hwire metal2 $edge [expr {$xt + $dir * 0.25}] $y 0.5
+        via2 $xt $y
+        vwire metal3 $xt [expr {min($y, $yo) - 0.25}] [expr {max($y, $yo) + 0.25}] 0.5
     }
 }
 
