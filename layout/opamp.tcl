@@ -471,7 +471,7 @@ proc opamp_layout::build {schematic} {
     set order_right {XMZS XMNB XM7B}
     set row {XMT XMB XMCT XMC6 XM7 XMZS XMNB XM7B XMST}
     # Align short devices at the bottom of a taller neighbour, so gate lines stay shared
-    set align_bottom [dict create XMC6 [finger XM7] XMST [finger XMT]]
+    set align_bottom [dict create XMST [finger XMT]]
     set nf [size XMT nf]
     set span [expr {$nf * ([size XMT L] + 0.29) + 0.29}]
     set w [finger XMT]
@@ -544,7 +544,7 @@ proc opamp_layout::build {schematic} {
     set vcmfb_y [expr {[gate_y XM7 bottom] - 0.06}]
     foreach name {XM7 XMC6 XM7B} {
         set nf [dict get $dev($name) nf]
-        for {set i 0} {$i < $nf} {incr i 2} {gate_via $name bottom $i vcmfb}
+        for {set i 0} {$i < $nf} {incr i 2} {gate_tap $name bottom $i vcmfb $vcmfb_y}
     }
     bus vcmfb $vcmfb_y [expr {$left + 2.0}] [expr {[fx XM7B 5] + 0.2}]
     set xj [cx XMC6 1]
@@ -653,29 +653,57 @@ proc opamp_layout::build {schematic} {
 
     # --- NMOS rows ---------------------------------------------------------
     puts "opamp: drawing the NMOS rows"
+    # Second stage as two ABBA rows, the lower one with its halves swapped
+    # Two rows keep the schematic's finger width. Their firstp gates face each
+    # other across the gap, and each row takes half of XM6 and of XM6B.
     set w [finger XM6]
     set l [size XM6 L]
-    set n1_nf [expr {[size XM6 nf] + [size XM6B nf] + 2}]
-    set n1_y [expr {$tail_well_bottom - 1.2 - 2.52 - $w / 2.0}]
-    mos SECOND [type XM6] $w $l $n1_nf 0 $n1_y
-    set n1_outp [expr {$n1_y + 1.3}]
-    set n1_vss $n1_y
-    set n1_outn [expr {$n1_y - 1.3}]
+    set n1_nf [expr {([size XM6 nf] + [size XM6B nf]) / 2 + 2}]
     set last [expr {$n1_nf - 1}]
-    interleave SECOND $n1_nf $n1_vss vss $n1_outp outp firstn $n1_outn outn firstp
-    set xa [expr {[cx SECOND 1] - 0.2}]
-    set xb [expr {[cx SECOND $last] + 0.2}]
-    set n1_firstn [expr {[gate_y SECOND top] + 0.06}]
-    set n1_firstp [expr {[gate_y SECOND bottom] - 0.06}]
-    bus firstn $n1_firstn [expr {[fx SECOND 0] + 0.5}] [expr {[fx SECOND $last] - 0.5}]
-    bus firstp $n1_firstp [expr {[fx SECOND 0] + 0.5}] [expr {[fx SECOND $last] - 0.5}]
-    bus vss $n1_vss [expr {$left - 0.3}] [expr {$right + 0.3}]
-    via1 $left $n1_vss vss
-    via1 $right $n1_vss vss
+    set y [expr {$tail_well_bottom - 1.2 - 2.52 - $w / 2.0}]
+    set second_outp {}
+    set second_outn {}
+    foreach r {0 1} {
+        set name SECOND_$r
+        mos $name [type XM6] $w $l $n1_nf 0 $y
+        set y_vss [dict get $dev($name) y]
+        if {$r == 0} {
+            interleave $name $n1_nf $y_vss vss [expr {$y_vss + 1.3}] outp firstn [expr {$y_vss - 1.3}] outn firstp
+            lappend second_outp [expr {$y_vss + 1.3}]
+            lappend second_outn [expr {$y_vss - 1.3}]
+            set n1_firstn [expr {[gate_y $name top] + 0.06}]
+            set n1_firstp [expr {[gate_y $name bottom] - 0.06}]
+            set gates [list firstn $n1_firstn firstp $n1_firstp]
+        } else {
+            interleave $name $n1_nf $y_vss vss [expr {$y_vss + 1.3}] outn firstp [expr {$y_vss - 1.3}] outp firstn
+            lappend second_outn [expr {$y_vss + 1.3}]
+            lappend second_outp [expr {$y_vss - 1.3}]
+            set n1_firstp_b [expr {[gate_y $name top] + 0.06}]
+            set n1_firstn_b [expr {[gate_y $name bottom] - 0.06}]
+            set gates [list firstp $n1_firstp_b firstn $n1_firstn_b]
+        }
+        foreach {net yg} $gates {
+            bus $net $yg [expr {[fx $name 0] + 0.5}] [expr {[fx $name $last] - 0.5}]
+        }
+        bus vss $y_vss [expr {$left - 0.3}] [expr {$right + 0.3}]
+        via1 $left $y_vss vss
+        via1 $right $y_vss vss
+        set y [expr {$y_vss - $w - 1.4}]
+    }
+    # Join the facing firstp buses into one
+    wire metal2 firstp [expr {[fx SECOND_0 0] + 0.5}] [expr {$n1_firstp_b - 0.2}] \
+        [expr {[fx SECOND_0 $last] - 0.5}] [expr {$n1_firstp + 0.2}]
+    set xa [expr {[cx SECOND_0 1] - 0.2}]
+    set n1_outp [lindex $second_outp 0]
+    set n1_outn [lindex $second_outn 0]
     set outp_left [expr {min([cx XM7 1] - 0.2, $xa)}]
-    set outn_left [expr {$xa}]
-    bus outp $n1_outp $outp_left [expr {$right + 1.5}]
-    bus outn $n1_outn $outn_left [expr {$right + 1.5}]
+    foreach y $second_outp {bus outp $y $outp_left [expr {$right + 1.5}]}
+    foreach y $second_outn {bus outn $y $xa [expr {$right + 1.5}]}
+    # Join the rows' outputs beside them
+    foreach net {outp outn} x [list [expr {$right - 5.0}] [expr {$right - 6.0}]] ys [list $second_outp $second_outn] {
+        column $net $x [lindex $ys 1] [lindex $ys 0] 1
+        via2 $x [lindex $ys 0] $net
+    }
     # Bring the output loads down to the output buses
     column outp [cx XM7 1] $n1_outp [dict get $dev(XM7) drain_y]
     via2 [cx XM7 1] [dict get $dev(XM7) drain_y] outp
@@ -684,7 +712,7 @@ proc opamp_layout::build {schematic} {
     via2 $xo [dict get $dev(XM7B) drain_y] outn
 
     # Separate the rows with substrate taps tied to the ring
-    set tap1_y [expr {$n1_firstp - 0.2 - 0.9}]
+    set tap1_y [expr {$n1_firstn_b - 0.2 - 0.9}]
     tap p [expr {$left + 0.085}] $tap1_y [expr {$right - 0.085}] $tap1_y
 
     # Sinks as ABBA units between the two first-stage loads, in two rows
@@ -790,6 +818,7 @@ proc opamp_layout::build {schematic} {
         column firstn $x $s1b $cas_firstn
         via2 $x $s1 firstn
         via2 $x $n1_firstn firstn
+        via2 $x $n1_firstn_b firstn
         via2 $x $cas_firstn firstn
         set xp [expr {$x + 10.5}]
         column firstp $xp $s2b $cas_firstp
@@ -811,10 +840,10 @@ proc opamp_layout::build {schematic} {
     mos XMC2 [type XMC2] $wc [size XMC2 L] [size XMC2 nf] $xw [expr {$n3_top - $wc / 2.0}] 0 1
     mos XMC1 [type XMC1] $wc [size XMC1 L] [size XMC1 nf] $xc1 [expr {$n3_top - $wc / 2.0}] 0 1
     set wn [finger XMC3]
-    mos XMC3 [type XMC3] $wn [size XMC3 L] [size XMC3 nf] [expr {$xc1 + 7.9}] [expr {$n3_top - $wn / 2.0}] 0 1
+    mos XMC3 [type XMC3] $wn [size XMC3 L] [size XMC3 nf] [expr {$xc1 + $span_c / 2.0 + 4.6}] [expr {$n3_top - $wn / 2.0}] 0 1
     set w5 [finger XMC5]
-    mos XMC5 [type XMC5] $w5 [size XMC5 L] [size XMC5 nf] [expr {$xc1 + 11.9}] [expr {$n3_top - $w5 / 2.0}] 0 1
-    mos XMC4 [type XMC4] $wn [size XMC4 L] [size XMC4 nf] [expr {$xc1 + 16.9}] [expr {$n3_top - $wn / 2.0}] 0 1
+    mos XMC5 [type XMC5] $w5 [size XMC5 L] [size XMC5 nf] [expr {$xc1 + $span_c / 2.0 + 9.0}] [expr {$n3_top - $w5 / 2.0}] 0 1
+    mos XMC4 [type XMC4] $wn [size XMC4 L] [size XMC4 nf] [expr {$xc1 + $span_c / 2.0 + 13.6}] [expr {$n3_top - $wn / 2.0}] 0 1
     # Centre the replica under the nbias source's drain
     set x_nbias [cx XMNB 1]
     set wr [finger XMNR]
@@ -1192,18 +1221,19 @@ proc opamp_layout::build {schematic} {
 
     # --- columns from the band to buses and tracks ------------------------
     puts "opamp: wiring the band"
-    set track_nets {sense loadgate zerop zeron nrep vcm sensep sensen}
+    # Set the tracks' heights above the tap, 1.5 um apart except within a pair
+    # The common-mode nets sit between quiet ones, and each pair's halves see
+    # the same neighbours. At 1 um, sense and loadgate took 12 fF across the
+    # common-mode loop and loadgate 6 fF from zerop alone.
     set tracks [dict create]
-    set k 1
-    foreach net $track_nets {
+    foreach {net k} {sense 1.0 nrep 4.0 loadgate 7.0 vcm 10.0 zerop 12.0 zeron 13.0 sensep 14.5 sensen 15.5} {
         dict set tracks $net [expr {$tap3_y + $k}]
-        incr k
     }
     set reach [dict create]
     set landing [dict create firstn $s1b firstp $s2b outp $n1_outp outn $n1_outn \
         sinkn $s3 sinkp $s4 vdd 0.0 pcas [gate_y CAS0 top]]
-    # Join the sink rows' source buses on the way up
-    set passing [dict create sinkn $s3b sinkp $s4b]
+    # Join the rows' buses on the way up
+    set passing [dict create sinkn $s3b sinkp $s4b outp [lindex $second_outp 1] outn [lindex $second_outn 1]]
     puts "opamp: band columns $starts"
     foreach start $starts {
         lassign $start net xs kind
@@ -1224,7 +1254,7 @@ proc opamp_layout::build {schematic} {
     # Land the far ends of the tracks on their gates
     # sense runs on to the slow path's sense gate, XMS1.
     # The loads take their gates on mirrored fingers, clear of the ctail column.
-    foreach {name side finger net} {XMC1 bottom 0 sense XMS1 bottom 0 sense} {
+    foreach {name side finger net} [list XMC1 bottom [expr {[size XMC1 nf] - 1}] sense XMS1 bottom 0 sense] {
         set xg [fx $name $finger]
         set yg [gate_via $name $side $finger $net]
         via2 $xg $yg $net
