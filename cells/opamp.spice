@@ -132,8 +132,8 @@ XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Sized for nine times the load current at the load's gate voltage, so the
 * mirror action sets near 210 uA. W = 200 keeps the gate voltage low enough
 * for the pair's cascodes at fast.
-XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=300 nf=75 ad=43.5 as=43.5 pd=310.9 ps=310.9
-XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=300 nf=75 ad=43.5 as=43.5 pd=310.9 ps=310.9
+XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=300 nf=80 ad=43.5 as=43.5 pd=311.6 ps=311.6
+XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=300 nf=80 ad=43.5 as=43.5 pd=311.6 ps=311.6
 
 * output loads, set by the common-mode loop
 * Six times the loop's diode. L = 0.3 keeps the gate capacitance on vcmfb low.

@@ -383,6 +383,43 @@ proc opamp_layout::mim {name w l x y xt} {
     set dev($name) [dict create x $x y $y w $w l $l]
 }
 
+# Return the height that a column from the band rises to
+proc opamp_layout::reach_y {net tracks landing} {
+    if {[dict exists $tracks $net]} {return [dict get $tracks $net]}
+    return [dict get $landing $net]
+}
+
+# Return the x nearest x0 in lo to hi where an m3 column of net from y1 to y2
+# keeps the rule from the routing drawn and from the columns taken
+proc opamp_layout::clear_x {x0 lo hi net y1 y2 taken} {
+    variable wires
+    set ya [expr {min($y1, $y2) - 0.5}]
+    set yb [expr {max($y1, $y2) + 0.5}]
+    set blocked {}
+    foreach w $wires {
+        lassign $w layer other x1 wy1 x2 wy2
+        if {$layer ne "metal3" || $other eq "" || $other eq $net} continue
+        if {$wy2 < $ya || $wy1 > $yb} continue
+        lappend blocked [list [expr {$x1 - 0.55}] [expr {$x2 + 0.55}]]
+    }
+    foreach t $taken {
+        lassign $t xt other
+        if {$other eq $net} continue
+        lappend blocked [list [expr {$xt - 0.95}] [expr {$xt + 0.95}]]
+    }
+    set x0 [expr {min(max($x0, $lo), $hi)}]
+    for {set k 0} {$k < 2000} {incr k} {
+        set x [g [expr {$x0 + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]]
+        if {$x < $lo || $x > $hi} continue
+        set free 1
+        foreach b $blocked {
+            if {$x > [lindex $b 0] && $x < [lindex $b 1]} {set free 0; break}
+        }
+        if {$free} {return $x}
+    }
+    error "no clear place for a $net lead between $lo and $hi"
+}
+
 # Report routing shapes of different nets that come closer than the rule
 proc opamp_layout::check_wires {} {
     variable wires
@@ -458,7 +495,13 @@ proc opamp_layout::build {schematic} {
     snap internal
 
     # Set the outline: ring centres at +-half, top ring at y = 0
-    set half 80.0
+    # The capacitor row, from the ring's left side to the slow capacitor's
+    # lane at the right, sets the width.
+    set cap_row 0.0
+    foreach name {XCF1 XCC1 XCS1 XCS2 XCC2 XCF2} {
+        set cap_row [expr {$cap_row + [dict get [dict get $cap_sizes $name] w] + 3.0}]
+    }
+    set half [expr {max(80.0, ceil($cap_row + 4.1) / 2.0)}]
     set left [expr {-$half}]
     set right $half
 
@@ -585,10 +628,11 @@ proc opamp_layout::build {schematic} {
     set pitch [expr {$unit_span + 1.0}]
     set count [expr {2 * $units}]
     set x0 [expr {-($count - 1) * $pitch / 2.0}]
-    set cas_pairn [expr {$cas_y + 4.5}]
-    set cas_pairp [expr {$cas_y + 1.5}]
-    set cas_firstn [expr {$cas_y - 1.5}]
-    set cas_firstp [expr {$cas_y - 4.5}]
+    # Spread the four buses evenly over the finger
+    set cas_pairn [expr {$cas_y + 0.375 * $w}]
+    set cas_pairp [expr {$cas_y + 0.125 * $w}]
+    set cas_firstn [expr {$cas_y - 0.125 * $w}]
+    set cas_firstp [expr {$cas_y - 0.375 * $w}]
     for {set u 0} {$u < $count} {incr u} {
         set m [expr {$u % 4}]
         set side [expr {($m == 0 || $m == 3) ? "A" : "B"}]
@@ -642,11 +686,14 @@ proc opamp_layout::build {schematic} {
         via1 $x $ring_y tail
         via2 $x $ring_y tail
     }
-    # Join pair drains to cascode sources
-    foreach x {-44 -28 -12 4 20 34} {
+    # Join pair drains to cascode sources, the columns mirrored about the axis
+    set cas_a [expr {[cx CAS0 0] + 1.0}]
+    set cas_pitch [expr {2.0 * -$cas_a / 6.0}]
+    for {set k 0} {$k < 6} {incr k} {
+        set x [expr {$cas_a + ($k + 0.25) * $cas_pitch}]
         column pairn $x $cas_pairn $pair_n
         via2 $x $pair_n pairn
-        set x [expr {$x + 8}]
+        set x [expr {$cas_a + ($k + 0.75) * $cas_pitch}]
         column pairp $x $cas_pairp $pair_p
         via2 $x $pair_p pairp
     }
@@ -658,6 +705,9 @@ proc opamp_layout::build {schematic} {
     # other across the gap, and each row takes half of XM6 and of XM6B.
     set w [finger XM6]
     set l [size XM6 L]
+    if {[size XM6 nf] % 2 || [size XM6B nf] != [size XM6 nf]} {
+        error "XM6 and XM6B need one even finger count to share two rows"
+    }
     set n1_nf [expr {([size XM6 nf] + [size XM6B nf]) / 2 + 2}]
     set last [expr {$n1_nf - 1}]
     set y [expr {$tail_well_bottom - 1.2 - 2.52 - $w / 2.0}]
@@ -798,10 +848,13 @@ proc opamp_layout::build {schematic} {
         bus firstp $s2 $sink_left [expr {$jog_b + 0.2}]
         bus sinkn $s3 [expr {$left + 3.0}] $sink_right
         bus sinkp $s4 $sink_left $sink_right
-        bus vss $s4 [expr {$left - 0.3}] [expr {[cx $a $nf_part] + 0.2}]
-        bus vss $s3 [expr {[cx $b 0] - 0.2}] [expr {$right + 0.3}]
-        via1 $left $s4 vss
-        via1 $right $s3 vss
+        # Strap the load sources to the ring on metal1, clear of the sense pins
+        bus vss $s4 [expr {$left + 1.8}] [expr {[cx $a $nf_part] + 0.2}]
+        bus vss $s3 [expr {[cx $b 0] - 0.2}] [expr {$right - 1.8}]
+        via1 [expr {$left + 2.0}] $s4 vss
+        via1 [expr {$right - 2.0}] $s3 vss
+        rect metal1 $left [expr {$s4 - 0.17}] [expr {$left + 2.17}] [expr {$s4 + 0.17}]
+        rect metal1 [expr {$right - 2.17}] [expr {$s3 - 0.17}] $right [expr {$s3 + 0.17}]
         set bottom_row [expr {$row_top - max($w, $w3)}]
         if {$r < $sink_rows - 1} {
             # Separate the rows with a substrate tap
@@ -814,13 +867,15 @@ proc opamp_layout::build {schematic} {
     lassign [lindex $sink_buses 0] s1 s2 s3 s4
     lassign [lindex $sink_buses end] s1b s2b s3b s4b
     # Tie the cascode drains to the second-stage gates and the sinks
-    foreach x {-54 -30 -6 18 40.5} {
+    set first_pitch [expr {2.0 * -$cas_a / 5.0}]
+    for {set k 0} {$k < 5} {incr k} {
+        set x [expr {$cas_a + ($k + 0.2) * $first_pitch}]
         column firstn $x $s1b $cas_firstn
         via2 $x $s1 firstn
         via2 $x $n1_firstn firstn
         via2 $x $n1_firstn_b firstn
         via2 $x $cas_firstn firstn
-        set xp [expr {$x + 10.5}]
+        set xp [expr {$cas_a + ($k + 0.8) * $first_pitch}]
         column firstp $xp $s2b $cas_firstp
         via2 $xp $s2 firstp
         via2 $xp $n1_firstp firstp
@@ -1175,8 +1230,32 @@ proc opamp_layout::build {schematic} {
         rect metal1 [expr {$xh - 0.4}] $yh [expr {$xh + 0.4}] $tap3_y
     }
 
+    # Set the tracks' heights above the tap, 1.5 um apart except within a pair
+    # The common-mode nets sit between quiet ones, and each pair's halves see
+    # the same neighbours. At 1 um, sense and loadgate took 12 fF across the
+    # common-mode loop and loadgate 6 fF from zerop alone.
+    set tracks [dict create]
+    foreach {net k} {sense 1.0 nrep 4.0 loadgate 7.0 vcm 10.0 zerop 12.0 zeron 13.0 sensep 14.5 sensen 15.5} {
+        dict set tracks $net [expr {$tap3_y + $k}]
+    }
+    set reach [dict create]
+    set landing [dict create firstn $s1b firstp $s2b outp $n1_outp outn $n1_outn \
+        sinkn $s3 sinkp $s4 vdd 0.0 pcas [gate_y CAS0 top]]
+
+    # Keep the plate leads off every column that will rise through the rows
+    set taken {}
+    foreach start $starts {lappend taken [list [lindex $start 1] [lindex $start 0]]}
+    lappend taken [list [fx XMC1 [expr {[size XMC1 nf] - 1}]] sense] [list [fx XMS1 0] sense] \
+        [list $vcm_x vcm] [list [fx XMS2 0] vcm] [list [cx XMNR 0] nrep] \
+        [list [expr {$right - 1.2}] sensep]
+    foreach name {XM3_0 XM4_0} finger [list [expr {[dict get $dev(XM3_0) nf] - 3}] 2] {
+        lappend taken [list [fx $name $finger] loadgate]
+    }
+    dict for {net point} $zero_columns {lappend taken [list [lindex $point 0] $net]}
+
     # Place the capacitors over the band, plates under the heads' reach
-    # Set each plate lead's inset from its side, clear of the resistor columns
+    # Each plate lead starts at its inset from the plate's side and moves to
+    # the nearest place clear of the columns.
     set cap_plan {
         XCF1 2.0 2.0
         XCC1 1.0 2.0
@@ -1185,23 +1264,33 @@ proc opamp_layout::build {schematic} {
         XCC2 1.0 1.0
         XCF2 4.0 1.0
     }
-    set total 0
-    foreach {name it ib} $cap_plan {set total [expr {$total + [dict get [dict get $cap_sizes $name] w] + 3.0}]}
-    set x [expr {-$total / 2.0 + 1.5}]
+    # Keep leads that land on a bus within its ends
+    set spans [dict create firstn [list $jog_a $sink_right] firstp [list $sink_left $jog_b] \
+        outp [list $outp_left $right] outn [list [cx SECOND_0 1] $right]]
+    set x [expr {$left + 1.5}]
     foreach {name inset_top inset_bottom} $cap_plan {
         set c [dict get $cap_sizes $name]
         set cw [dict get $c w]
         set cl [dict get $c l]
         set topnet [dict get $c top]
         set botnet [dict get $c bottom]
+        set lo [expr {$x + 0.8}]
+        set hi [expr {$x + $cw - 0.8}]
         # Lead the top plate out on m4 from its landing, then drop to m3
-        set xt [expr {$x + $inset_top}]
+        set xt [clear_x [expr {$x + $inset_top}] $lo $hi $topnet $band_base [reach_y $topnet $tracks $landing] $taken]
+        lappend taken [list $xt $topnet]
         mim $name $cw $cl $x [expr {$cap_top - $cl}] $xt
         rect metal4 [expr {$xt - 0.3}] [expr {$cap_top - 0.9}] [expr {$xt + 0.3}] $band_base
         via3 $xt $band_base $topnet
         lappend starts [list $topnet $xt m4]
         # Lead the bottom plate out on m3
-        set xb [expr {$x + $cw - $inset_bottom}]
+        if {[dict exists $spans $botnet]} {
+            lassign [dict get $spans $botnet] a b
+            set lo [expr {max($lo, $a + 0.3)}]
+            set hi [expr {min($hi, $b - 0.3)}]
+        }
+        set xb [clear_x [expr {$x + $cw - $inset_bottom}] $lo $hi $botnet $band_base [reach_y $botnet $tracks $landing] $taken]
+        lappend taken [list $xb $botnet]
         wire metal3 $botnet [expr {$xb - 0.3}] [expr {$cap_top - 1.0}] [expr {$xb + 0.3}] $band_base
         lappend starts [list $botnet $xb m3]
         set x [expr {$x + $cw + 3.0}]
@@ -1221,17 +1310,6 @@ proc opamp_layout::build {schematic} {
 
     # --- columns from the band to buses and tracks ------------------------
     puts "opamp: wiring the band"
-    # Set the tracks' heights above the tap, 1.5 um apart except within a pair
-    # The common-mode nets sit between quiet ones, and each pair's halves see
-    # the same neighbours. At 1 um, sense and loadgate took 12 fF across the
-    # common-mode loop and loadgate 6 fF from zerop alone.
-    set tracks [dict create]
-    foreach {net k} {sense 1.0 nrep 4.0 loadgate 7.0 vcm 10.0 zerop 12.0 zeron 13.0 sensep 14.5 sensen 15.5} {
-        dict set tracks $net [expr {$tap3_y + $k}]
-    }
-    set reach [dict create]
-    set landing [dict create firstn $s1b firstp $s2b outp $n1_outp outn $n1_outn \
-        sinkn $s3 sinkp $s4 vdd 0.0 pcas [gate_y CAS0 top]]
     # Join the rows' buses on the way up
     set passing [dict create sinkn $s3b sinkp $s4b outp [lindex $second_outp 1] outn [lindex $second_outn 1]]
     puts "opamp: band columns $starts"

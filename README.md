@@ -64,11 +64,13 @@ The op-amp and the bank carry no estimated wire loads of their own, because they
 
 ## Layout
 
-Section A2 is drawn by `layout/section_a2.tcl`, a Magic script that uses the kit's device generators and wires on fixed tracks. It draws the op-amp once as a subcell with the procedures of `layout/opamp.tcl` and places it twice, the Q copy mirrored. The op-amp's input pair, second stage, cascodes and sinks are interleaved ABBA with dummies, inside a substrate guard ring. The four banks share one array of 14 by 18 units, interleaved by column so that every group of every bank has its centroid at the array's centre, with a ring of dummy units. Each resistor value is one array that interleaves I and Q, with a dummy at each end. vss shields run between all buses.
+Section A2 is drawn by `layout/section_a2.tcl`, a Magic script that uses the kit's device generators and wires on fixed tracks. It draws the op-amp once as a subcell with the procedures of `layout/opamp.tcl` and places it twice, the Q copy mirrored, with each sense pin tied to its output. The four banks share one array of 14 by 18 units, interleaved by column so that every group of every bank has its centroid at the array's centre, with a ring of dummy units. Each resistor value is one array that interleaves I and Q, with a dummy at each end. vss shields run between all buses.
 
-Its area is in the table of main results. `make layout` builds build/layout/section_a2.mag and its GDS. `signoff/section_a2.toml` signs the section off on its own: Magic's and KLayout's DRC, LVS against `cells/section_a2.spice`, and the section's noise row on the extraction. Every bench of `signoff/robiq.toml` that simulates the filter runs the extracted section in place of its schematic.
+`layout/opamp.tcl` also builds the op-amp as a cell of its own, 178 by 165 um. It reads every device's size, every resistor's segments and every MIM side from `cells/opamp.spice` when it runs, so a new sizing needs no edit of the script while the floorplan still fits. The input pair, cascodes, sinks and second stage are interleaved ABBA with dummies, inside a substrate guard ring. The second stage shares two rows between XM6 and XM6B, so each needs an even finger count. The row of MIM capacitors under the resistors sets the cell's width, and each plate lead takes the nearest place that is clear of the columns above it. The script checks its own wires for spacing and stops on any conflict. `signoff/opamp.toml` signs the cell off alone: Magic's and KLayout's DRC, LVS against `cells/opamp.spice`, and the loop bench's differential phase margin on its extraction at the three corners. That bench needs `build/benches/section_resistors.spice`, which `make all` writes.
 
-Each bank unit lands its top plate on a 2 by 2 array of via3 cuts. The kit's generator lands metal4 on the whole plate, and Magic's sky130A extraction then couples that metal4 to the metal3 bottom plate by about 11.7 fF a unit, which the kit's MIM model already holds and silicon does not have. With the small landing, `make plates` (`robiq/plates.py`) reads each bank's parasitic plate-to-plate capacitance from the extraction as a share of its MIM capacitance, and fails above 1 %. The op-amp's own MIM capacitors (Miller, sense and common-mode) are still drawn with the generator's full landing, so the extraction of section A2 holds about 4.5 % of false capacitance across each of them.
+The area of section A2 is in the table of main results. `make layout` builds build/layout/opamp.mag, build/layout/section_a2.mag, their GDS and their merged extractions. `signoff/section_a2.toml` signs the section off on its own: Magic's and KLayout's DRC, LVS against `cells/section_a2.spice`, and the section's noise row on the extraction. Every bench of `signoff/robiq.toml` that simulates the filter runs the extracted section in place of its schematic.
+
+Each bank unit and each of the op-amp's MIM capacitors lands its top plate on a 2 by 2 array of via3 cuts. The kit's generator lands metal4 on the whole plate, and Magic's sky130A extraction then couples that metal4 to the metal3 bottom plate by about 11.7 fF a unit, which the kit's MIM model already holds and silicon does not have. With the small landing, `make plates` (`robiq/plates.py`) reads the parasitic plate-to-plate capacitance of each bank and of each op-amp capacitor from the extractions as a share of its MIM capacitance, and fails above 1 %.
 
 Every resistor of the section is drawn as two equal segments, and `cells/section_a2.spice` writes each as those two segments, so that the schematic holds the second pair of contacts (about 255 ohm each). `layout/section_a2.tcl` reads the segment lengths from the schematic. R_B and R_IF are fitted to the drawn op-amps' phase lag by `make section-fit` (`robiq/section_fit.py`), so that the extracted section's pole sits at the schematic section's 2.80 MHz shift and 0.34 MHz damping at code 10000 and tt.
 
