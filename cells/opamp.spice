@@ -132,8 +132,8 @@ XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * Sized for nine times the load current at the load's gate voltage, so the
 * mirror action sets near 210 uA. W = 200 keeps the gate voltage low enough
 * for the pair's cascodes at fast.
-XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=58 pd=414.5 ps=414.5
-XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=58 pd=414.5 ps=414.5
+XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=58 pd=429 ps=429
+XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=400 nf=100 ad=58 as=58 pd=429 ps=429
 
 * output loads, set by the common-mode loop
 * Six times the loop's diode. L = 0.3 keeps the gate capacitance on vcmfb low.
@@ -188,8 +188,8 @@ XMCT ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64
 * fast path sense pair
 * W = 32 raises gm/Id to about 15 for the loop gain, and its gate load
 * lowers the high-frequency shelf of the loop.
-XMC1 csensed sense ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMC2 crefd vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMC1 csensed sense ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMC2 crefd vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * fast path loads
 XMC3 csensed csensed vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -216,5 +216,5 @@ XMCS vcmfb slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 p
 
 * control diode
 * W = 7.5 sets its current above the fast path's 38 uA by the slow path's share
-XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8.5 nf=1 ad=1.232 as=2.465 pd=9.08 ps=18.16
+XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 .ends opamp

@@ -557,10 +557,13 @@ proc opamp_layout::build {schematic} {
     set w [finger XM1]
     set pair_nf [expr {[size XM1 nf] + [size XM2 nf] + 2}]
     set pair_y [expr {$ring_y - 1.2 - 0.55 - $w / 2.0}]
-    mos PAIR [type XM1] $w [size XM1 L] $pair_nf 0 $pair_y
-    set pair_tail [expr {$pair_y + 3.0}]
+    # Cover the pair's contacts over their middle half, and the cascodes' over
+    # most of them. Full contacts couple the pair's drains to its gates, tail
+    # and cascode gates by tens of fF, which slows the cascodes' source pole.
+    mos PAIR [type XM1] $w [size XM1 L] $pair_nf 0 $pair_y 1 1 {viadrn 50 viasrc 50 diffcov 50}
+    set pair_tail [expr {$pair_y + 2.4}]
     set pair_n $pair_y
-    set pair_p [expr {$pair_y - 3.0}]
+    set pair_p [expr {$pair_y - 2.4}]
     # Interleave drains as ABBA, sources shared with the tail
     set last [expr {$pair_nf - 1}]
     interleave PAIR $pair_nf $pair_tail tail $pair_n pairn inp $pair_p pairp inn
@@ -585,15 +588,16 @@ proc opamp_layout::build {schematic} {
     set pitch [expr {$unit_span + 1.0}]
     set count [expr {2 * $units}]
     set x0 [expr {-($count - 1) * $pitch / 2.0}]
-    set cas_pairn [expr {$cas_y + 4.5}]
-    set cas_pairp [expr {$cas_y + 1.5}]
-    set cas_firstn [expr {$cas_y - 1.5}]
-    set cas_firstp [expr {$cas_y - 4.5}]
+    set centre [expr {$cas_y - 0.18}]
+    set cas_pairn [expr {$centre + 4.2}]
+    set cas_pairp [expr {$centre + 1.4}]
+    set cas_firstn [expr {$centre - 1.4}]
+    set cas_firstp [expr {$centre - 4.2}]
     for {set u 0} {$u < $count} {incr u} {
         set m [expr {$u % 4}]
         set side [expr {($m == 0 || $m == 3) ? "A" : "B"}]
         set name CAS$u
-        mos $name [type XM1C] $w $l $unit_nf [expr {$x0 + $u * $pitch}] $cas_y 1 0
+        mos $name [type XM1C] $w $l $unit_nf [expr {$x0 + $u * $pitch}] $cas_y 1 0 {viadrn 80 viasrc 80 diffcov 80}
         gate_strap $name top 0 [expr {$unit_nf - 1}]
         for {set j 0} {$j <= $unit_nf} {incr j} {
             if {$j % 2 == 0} {
