@@ -64,15 +64,44 @@ The op-amp and the bank carry no estimated wire loads of their own, because they
 
 ## Layout
 
-Section A2 is drawn by `layout/section_a2.tcl`, a Magic script that uses the kit's device generators and wires on fixed tracks. It draws the op-amp once as a subcell with the procedures of `layout/opamp.tcl` and places it twice, the Q copy mirrored. The op-amp's input pair, second stage, cascodes and sinks are interleaved ABBA with dummies, inside a substrate guard ring. The four banks share one array of 14 by 18 units, interleaved by column so that every group of every bank has its centroid at the array's centre, with a ring of dummy units. Each resistor value is one array that interleaves I and Q, with a dummy at each end. vss shields run between all buses.
+### Op-amp
+
+The op-amp is a cell of its own, drawn by `layout/opamp.tcl`, a Magic script that uses the kit's device generators and wires on fixed tracks. The script reads every transistor's W, L and finger count, every resistor's segments and every capacitor's sides from `cells/opamp.spice` when it runs, so the layout follows the schematic as the design is tuned. It stops when two wires of different nets come closer than the spacing rule.
+
+From the top down, the cell holds the PMOS current sources under vdd, the input pair and its cascodes in the tail's n-well, the second stage in two rows, the load sinks in two rows with the first-stage loads at their ends, the common-mode loop with the zero devices and the sink replica, and the resistors with the MIM capacitors above them. The pair, the cascodes, the second stage and the sinks are interleaved ABBA with dummies, inside a substrate guard ring. The fingers are as wide as the schematic's, because the finger width chooses the kit's model bin. The contacts of the pair, the cascodes and the loads cover only part of each finger, which lowers their coupling to the gates.
+
+| Port | Edge | Function |
+|---|---|---|
+| inp, inn | left | Inputs |
+| outp, outn | right | Outputs |
+| sensep, sensen | right | Common-mode sense inputs, which the level above ties to outp and outn |
+| vcm | left | Common-mode reference |
+| ibias | left | Bias current, 10 uA drawn from the pin |
+| vdd | top | Supply |
+| vss | bottom | Ground and guard ring |
+
+`make layout` builds build/layout/opamp.mag and its extraction, `build/extracted/opamp.merged.spice`, in which each transistor keeps its schematic name so that the benches can probe it. `signoff/opamp.toml` signs the cell off on its own: Magic's and KLayout's DRC, LVS against `cells/opamp.spice`, and the differential phase margin of the loop bench on the extraction at the three corners, with the bench's bias tree and banks on their schematics. The loop, replica_loop and opamp_ac benches of `signoff/robiq.toml` simulate the same extraction.
+
+| Figure | Result | Run |
+|---|---|---|
+| Size | 163.0 by 172.5 um | `make layout` |
+| Differential phase margin, worse of codes 0 and 31 | 57.3 deg at tt, 55.5 deg at slow, 54.4 deg at fast | loop bench of `signoff/opamp.toml`, extracted |
+
+### Section A2
+
+Section A2 is drawn by `layout/section_a2.tcl` with the same procedures. It draws the op-amp once as a subcell and places it twice, the Q copy mirrored, and ties each sense pin to the trunk of its output beside the op-amp. The four banks share one array of 14 by 18 units, interleaved by column so that every group of every bank has its centroid at the array's centre, with a ring of dummy units. Each resistor value is one array that interleaves I and Q, with a dummy at each end. vss shields run between all buses.
 
 Its area is in the table of main results. `make layout` builds build/layout/section_a2.mag and its GDS. `signoff/section_a2.toml` signs the section off on its own: Magic's and KLayout's DRC, LVS against `cells/section_a2.spice`, and the section's noise row on the extraction. Every bench of `signoff/robiq.toml` that simulates the filter runs the extracted section in place of its schematic.
 
-Each bank unit lands its top plate on a 2 by 2 array of via3 cuts. The kit's generator lands metal4 on the whole plate, and Magic's sky130A extraction then couples that metal4 to the metal3 bottom plate by about 11.7 fF a unit, which the kit's MIM model already holds and silicon does not have. With the small landing, `make plates` (`robiq/plates.py`) reads each bank's parasitic plate-to-plate capacitance from the extraction as a share of its MIM capacitance, and fails above 1 %. The op-amp's own MIM capacitors (Miller, sense and common-mode) are still drawn with the generator's full landing, so the extraction of section A2 holds about 4.5 % of false capacitance across each of them.
-
 Every resistor of the section is drawn as two equal segments, and `cells/section_a2.spice` writes each as those two segments, so that the schematic holds the second pair of contacts (about 255 ohm each). `layout/section_a2.tcl` reads the segment lengths from the schematic. R_B and R_IF are fitted to the drawn op-amps' phase lag by `make section-fit` (`robiq/section_fit.py`), so that the extracted section's pole sits at the schematic section's 2.80 MHz shift and 0.34 MHz damping at code 10000 and tt.
 
-The extraction simulated everywhere is Magic's with the parallel fingers of each transistor merged into one device with nf fingers (`layout/merge_fingers.py`), which `make layout` writes to `build/extracted/section_a2.merged.spice`. Magic extracts each finger as a device of its own, and the merged netlist makes every filter run about ten times faster with the same capacitance. signoff checks it against the schematic like its own extraction.
+### MIM capacitors
+
+Every MIM capacitor, in the banks and in the op-amp, lands its top plate on a 2 by 2 array of via3 cuts. The kit's generator lands metal4 on the whole plate, and Magic's sky130A extraction then couples that metal4 to the metal3 bottom plate by about 11.7 fF a bank unit and about 4.5 % of each op-amp capacitor. The kit's MIM model already holds the plate's capacitance, so that part is not on silicon. `make plates` (`robiq/plates.py`) reads the parasitic capacitance between the plates of each bank and of each op-amp capacitor from the extractions, as a share of its MIM capacitance, and fails above 1 %. Most of the share of XCF1 and XCF2 is the coupling of the loads' drains to their own gates, which are the plates' nets.
+
+### Merged extractions
+
+The extractions simulated everywhere are Magic's with the parallel fingers of each transistor merged into one device with nf fingers (`layout/merge_fingers.py`), which `make layout` writes to `build/extracted/section_a2.merged.spice` and `build/extracted/opamp.merged.spice`. Magic extracts each finger as a device of its own, and the merged netlist makes every filter run about ten times faster with the same capacitance. signoff checks each against its schematic like its own extraction.
 
 ![Section A2](doc/section_a2_layout.png)
 
