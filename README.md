@@ -74,7 +74,13 @@ Each bank unit and each of the op-amp's MIM capacitors lands its top plate on a 
 
 Every resistor of the section is drawn as two equal segments, and `cells/section_a2.spice` writes each as those two segments, so that the schematic holds the second pair of contacts (about 255 ohm each). `layout/section_a2.tcl` reads the segment lengths from the schematic. R_B and R_IF are fitted to the drawn op-amps' phase lag by `make section-fit` (`robiq/section_fit.py`), so that the extracted section's pole sits at the schematic section's 2.80 MHz shift and 0.34 MHz damping at code 10000 and tt.
 
-The extraction simulated everywhere is Magic's with the parallel fingers of each transistor merged into one device with nf fingers (`layout/merge_fingers.py`), which `make layout` writes to `build/extracted/section_a2.merged.spice`. Magic extracts each finger as a device of its own, and the merged netlist makes every filter run about ten times faster with the same capacitance. signoff checks it against the schematic like its own extraction.
+### MIM capacitors
+
+Every MIM capacitor, in the banks and in the op-amp, lands its top plate on a 2 by 2 array of via3 cuts. The kit's generator lands metal4 on the whole plate, and Magic's sky130A extraction then couples that metal4 to the metal3 bottom plate by about 11.7 fF a bank unit and about 4.5 % of each op-amp capacitor. The kit's MIM model already holds the plate's capacitance, so that part is not on silicon. `make plates` (`robiq/plates.py`) reads the parasitic capacitance between the plates of each bank and of each op-amp capacitor from the extractions, as a share of its MIM capacitance, and fails above 1 %. Most of the share of XCF1 and XCF2 is the coupling of the loads' drains to their own gates, which are the plates' nets.
+
+### Merged extractions
+
+The extractions simulated everywhere are Magic's with the parallel fingers of each transistor merged into one device with nf fingers (`layout/merge_fingers.py`), which `make layout` writes to `build/extracted/section_a2.merged.spice` and `build/extracted/opamp.merged.spice`. Magic extracts each finger as a device of its own, and the merged netlist makes every filter run about ten times faster with the same capacitance. signoff checks each against its schematic like its own extraction.
 
 ![Section A2](doc/section_a2_layout.png)
 
