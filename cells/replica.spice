@@ -33,9 +33,10 @@ XMIN presetb preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0
 
 * reset to unity feedback
 * The amplifier holds its inputs at vcm plus its offset, which the banks then store.
-* W = 2 is ample, because each switch carries only the 4 uA of its R_ref.
-XMRP outp rst sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
-XMRN outn rst sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
+* W = 12 keeps the switch's resistance and the pair's gate capacitance from
+* making a pole in the unity feedback, which cost 20 deg of margin at W = 2.
+XMRP outp rst sn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.74 ps=20.61
+XMRN outn rst sp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.74 ps=20.61
 
 * output switches, open during preset
 * About 300 ohm over 0.23 to 1.07 V, a zero far above the 2 MHz band
@@ -54,13 +55,13 @@ XMPHN platen preset vref2p vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.
 XMPHP platen presetb vref2p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * output damping
-* 5 kohm and 2 pF on each output stand in at high frequency for the
+* 2.5 kohm and 7 pF on each output stand in at high frequency for the
 * resistive loads that every filter op-amp drives, and give the replica's
-* loops about 4 deg more margin. They draw no current once the ramp is linear.
+* loops about 6 deg more margin. They draw about 6 uA while the ramp runs.
 XRDP outp dampp vss sky130_fd_pr__res_high_po_1p41 l=9.7
-XCDP dampp vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XCDP dampp vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 XRDN outn dampn vss sky130_fd_pr__res_high_po_1p41 l=9.7
-XCDN dampn vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XCDN dampn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * node wires
 * Bank top plates add 30 fF and bottom plates 200 fF, as in the filter.
