@@ -13,16 +13,17 @@ XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 
 XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=90 ad=52.2 as=53.36 pd=386.1 ps=394.7
 
 * load sink bias
-* 14 uA into a ninth-scale copy of one sink, with three of the sink's resistor
-* units in series, sets the sink gates at the sinks' own current density
+* 15.75 uA into an eighth-scale copy of one sink, with two of the sink's
+* resistor units in series, sets the sink gates at the sinks' own density
 XMNB nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=18.9 nf=4 ad=2.743 as=4.115 pd=20.08 ps=30.12
 XMNR nbias nbias nrep vss sky130_fd_pr__nfet_01v8 L=2 W=25.2 nf=3 ad=4.872 as=4.872 pd=34.76 ps=34.76
 XRNR1 nrep nrep1 vss sky130_fd_pr__res_high_po_1p41 l=30.36
 XRNR2 nrep1 vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 
 * PMOS cascode bias
-* A divider at 0.21 vdd keeps the pair and its cascodes saturated at every
-* corner, because both limits move with vcm = 0.4 vdd. 10 uA at 1.8 V.
+* A divider at 0.215 vdd keeps the pair and its cascodes saturated at every
+* corner, because both limits move with vcm = 0.4 vdd. At ff, 1.62 V, 85 C
+* the pair keeps 0.14 V and the cascode 0.07 V above their vdsat. 10 uA at 1.8 V.
 XRPT_0 vdd rpt_1 vss sky130_fd_pr__res_high_po_1p41 l=30.625
 XRPT_1 rpt_1 rpt_2 vss sky130_fd_pr__res_high_po_1p41 l=30.625
 XRPT_2 rpt_2 rpt_3 vss sky130_fd_pr__res_high_po_1p41 l=30.625
@@ -52,31 +53,33 @@ XRPB_4 rpb_4 vss vss sky130_fd_pr__res_high_po_1p41 l=33.54
 * input pair
 * Low-threshold devices with the n-well on the tail, because the inputs sit at
 * 0.4 vdd. The kit gives them 10.9 mV um of threshold mismatch, so 384 um^2
-* each keeps the pair near 0.8 mV of offset sigma. L = 0.5 at that area takes
-* the pair toward weak inversion, for the gm that sets the noise.
+* each would keep the pair near 0.8 mV of offset sigma. L = 0.75 raises the
+* pair's output resistance for the loaded gain at hot corners, where L = 0.5
+* left 58 dB, and keeps the input capacitance that the loop margins allow.
 XM1 pairn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=0.75 W=768 nf=64 ad=111.4 as=111.4 pd=786.6 ps=786.6
 XM2 pairp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=0.75 W=768 nf=64 ad=111.4 as=111.4 pd=786.6 ps=786.6
 
 * pair cascodes
-* Low-threshold, in the pair's n-well. W = 576 keeps vdsat low enough for the
-* fast corner, where the pair and its cascode share 0.3 V. L = 1 holds the
-* loaded gain above 60 dB at fast, where the short pair's output resistance
-* is lowest.
+* Low-threshold, in the pair's n-well. W/L = 576 keeps vdsat near 0.14 V at
+* ff, 1.62 V, 85 C, where the pair and its cascode share 0.45 V. L = 0.5
+* quarters their gate capacitance on the pair's drains, whose pole limited
+* the gain margin at L = 1.
 XM1C firstn pcas pairn tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=288 nf=48 ad=41.76 as=52.2 pd=301.9 ps=377.4
 XM2C firstp pcas pairp tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=288 nf=48 ad=41.76 as=52.2 pd=301.9 ps=377.4
 
 * first-stage loads
 * Gates on the resistor mid-point, a diode for common mode only. They carry
-* the 24 uA that the sinks leave of the pair current and mirror it into the
-* second stage. Their current noise is the largest after the pair's, so they
-* carry as little as the sinks' spread allows.
+* the 27 uA that the sinks leave of the pair current and mirror it into the
+* second stage. Low-threshold, so that the first stage's output sits low
+* enough for the cascodes at ff, 1.62 V, 85 C.
 XM3 firstn loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=49.5 nf=11 ad=7.83 as=9.135 pd=57.48 ps=67.06
 XM4 firstp loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=49.5 nf=11 ad=7.83 as=9.135 pd=57.48 ps=67.06
 
 * load sinks
-* 120 uA each with 0.3 V across three parallel 7.3 kohm resistors. The
-* degeneration leaves the resistors' thermal noise, near 4kT/R, well under
-* that of an undegenerated transistor at this current.
+* 116 uA each with 0.21 V across four parallel 7.3 kohm resistors. The
+* degeneration leaves the resistors' thermal noise, near 4kT/R, under that of
+* an undegenerated transistor at this current. W = 201.6 keeps vdsat near
+* 0.12 V, so the sinks stay saturated under the lower first-stage output.
 XM3S firstn nbias sinkn vss sky130_fd_pr__nfet_01v8 L=2 W=201.6 nf=48 ad=29.23 as=43.85 pd=215.5 ps=323.3
 XM4S firstp nbias sinkp vss sky130_fd_pr__nfet_01v8 L=2 W=201.6 nf=48 ad=29.23 as=43.85 pd=215.5 ps=323.3
 XRS3A sinkn vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
@@ -90,9 +93,9 @@ XRS4D sinkp vss vss sky130_fd_pr__res_high_po_1p41 l=30.36
 
 * first-stage common-mode sense
 * 500 kohm each, since they set the first-stage gain. Narrow poly keeps them
-* small. About 0.6 pF across each holds the loads diode-like on the common
-* mode up to the output loop's crossover. With 100 fF the replica, whose
-* outputs carry no resistive load, kept only 21 deg of common-mode margin.
+* small. About 1.25 pF across each holds the loads diode-like on the common
+* mode up to the output loop's crossover. With 0.6 pF the replica's
+* common-mode loop kept only 44 deg in reset at code 31.
 XRF1_0 firstn rf1_1 vss sky130_fd_pr__res_high_po_0p35 l=31.281
 XRF1_1 rf1_1 rf1_2 vss sky130_fd_pr__res_high_po_0p35 l=31.281
 XRF1_2 rf1_2 rf1_3 vss sky130_fd_pr__res_high_po_0p35 l=31.281
@@ -129,9 +132,10 @@ XCF1 loadgate firstn sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCF2 loadgate firstp sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * second stage
-* Sized for nine times the load current at the load's gate voltage, so the
-* mirror action sets near 210 uA. W = 200 keeps the gate voltage low enough
-* for the pair's cascodes at fast.
+* Low-threshold, at about eight times the load current, 225 uA at tt. Its
+* gate sits near 0.48 V at ff, 1.62 V, 85 C, which leaves the cascodes their
+* headroom. W = 300 keeps the gate capacitance, which sets the pole of the
+* zero device, low enough for 10 dB of gain margin.
 XM6 outp firstn vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=300 nf=80 ad=43.5 as=43.5 pd=311.6 ps=311.6
 XM6B outn firstp vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=300 nf=80 ad=43.5 as=43.5 pd=311.6 ps=311.6
 
@@ -141,16 +145,19 @@ XM7 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 p
 XM7B outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * Miller compensation
-* About 3.5 pF with 0.7 kohm in series. The replica's lightly loaded
-* integrator sets it, at 48 deg or more at the three corners and codes 0 and
-* 31; the A2 integrator keeps 63 deg or more. A longer zero resistor helps
-* at res low but loses margin fast at ff and cold with res high.
+* About 3.9 pF, with a triode NMOS in place of a zero resistor. A poly
+* resistor's contacts move with res and carry no temperature coefficient,
+* while 1/gm of the second stage follows neither. W = 28 puts the device near
+* 2.2 times 1/gm of the second stage at tt.
 XCC1 zerop outp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMZ1 firstn zgate zerop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 XCC2 zeron outn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XMZ2 firstp zgate zeron vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 
 * zero device bias
+* A diode copy of the second stage at its current density puts zcopy at the
+* second stage's gate level, and the diode above it sets the zero device's
+* overdrive, so its resistance follows 1/gm of the second stage.
 XMZS zgate ibias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMZB2 zgate zgate zcopy vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMZB1 zcopy zcopy vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=18 nf=2 ad=2.61 as=5.22 pd=19.16 ps=38.32
@@ -215,6 +222,7 @@ XCSL slow vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XMCS vcmfb slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * control diode
-* W = 7.5 sets its current above the fast path's 38 uA by the slow path's share
+* W = 8.5 keeps the slow path inside its range from the cold slow corners,
+* where the second stage carries least, to ff, 1.62 V, 85 C
 XMC6 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58
 .ends opamp
