@@ -15,10 +15,10 @@ XBIP spi oin t0 t1 t2 t3 t4 vss cap_bank
 * robiq/section_fit.py (make section-fit) sets their segments so that the
 * extracted section's pole sits at the schematic section's 2.80 + j0.34 MHz
 * at code 10000, tt and 27 C.
-XRBIN_0 oip rbin_middle vss sky130_fd_pr__res_high_po_1p41 l=84.75
-XRBIN_1 rbin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=84.75
-XRBIP_0 oin rbip_middle vss sky130_fd_pr__res_high_po_1p41 l=84.75
-XRBIP_1 rbip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=84.75
+XRBIN_0 oip rbin_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
+XRBIN_1 rbin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=81.51
+XRBIP_0 oin rbip_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
+XRBIP_1 rbip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=81.51
 XRAIN_0 ip rain_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
 XRAIN_1 rain_middle sni vss sky130_fd_pr__res_high_po_1p41 l=42.05
 XRAIP_0 in raip_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
@@ -30,10 +30,10 @@ XBQN snq oqp t0 t1 t2 t3 t4 vss cap_bank
 XBQP spq oqn t0 t1 t2 t3 t4 vss cap_bank
 
 * Q resistors
-XRBQN_0 oqp rbqn_middle vss sky130_fd_pr__res_high_po_1p41 l=84.75
-XRBQN_1 rbqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=84.75
-XRBQP_0 oqn rbqp_middle vss sky130_fd_pr__res_high_po_1p41 l=84.75
-XRBQP_1 rbqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=84.75
+XRBQN_0 oqp rbqn_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
+XRBQN_1 rbqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=81.51
+XRBQP_0 oqn rbqp_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
+XRBQP_1 rbqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=81.51
 XRAQN_0 qp raqn_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
 XRAQN_1 raqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=42.05
 XRAQP_0 qn raqp_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
@@ -43,12 +43,12 @@ XRAQP_1 raqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=42.05
 * R_IF sets the 2.924 MHz shift. Q drives I in phase and I drives Q
 * inverted, which puts the pole at +1 / (R_IF C_P) for an input whose Q lags
 * I by 90 degrees.
-XRFIN_0 oqp rfin_middle vss sky130_fd_pr__res_high_po_1p41 l=13.31
-XRFIN_1 rfin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=13.31
-XRFIP_0 oqn rfip_middle vss sky130_fd_pr__res_high_po_1p41 l=13.31
-XRFIP_1 rfip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=13.31
-XRFQN_0 oin rfqn_middle vss sky130_fd_pr__res_high_po_1p41 l=13.31
-XRFQN_1 rfqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=13.31
-XRFQP_0 oip rfqp_middle vss sky130_fd_pr__res_high_po_1p41 l=13.31
-XRFQP_1 rfqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=13.31
+XRFIN_0 oqp rfin_middle vss sky130_fd_pr__res_high_po_1p41 l=13.14
+XRFIN_1 rfin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=13.14
+XRFIP_0 oqn rfip_middle vss sky130_fd_pr__res_high_po_1p41 l=13.14
+XRFIP_1 rfip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=13.14
+XRFQN_0 oin rfqn_middle vss sky130_fd_pr__res_high_po_1p41 l=13.14
+XRFQN_1 rfqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=13.14
+XRFQP_0 oip rfqp_middle vss sky130_fd_pr__res_high_po_1p41 l=13.14
+XRFQP_1 rfqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=13.14
 .ends section_a2

@@ -21,9 +21,10 @@ BENCH = "section_noise"
 CORNER = "tt"
 TEMPERATURE = 27
 
-# The schematic section's pole at code 10000, tt and 27 C
-TARGET_SHIFT = 2.80e6
-TARGET_SIGMA = 0.34e6
+# The schematic section's pole at code 10000, tt and 27 C, with the
+# prototype widened by 4 % as in cells/filter.spice
+TARGET_SHIFT = 2.835e6
+TARGET_SIGMA = 0.354e6
 TOLERANCE = 0.005
 ROUNDS = 8
 
