@@ -36,10 +36,10 @@ XA2 ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm ib1 ib2 vdd vss section_a2
 * next section's input resistors
 * A1's summing nodes are virtual grounds, held here at vcm by the bench.
 VGROUND ground 0 {0.4*vdd}
-XLIP oip ground vss sky130_fd_pr__res_high_po_1p41 l=85.2
-XLIN oin ground vss sky130_fd_pr__res_high_po_1p41 l=85.2
-XLQP oqp ground vss sky130_fd_pr__res_high_po_1p41 l=85.2
-XLQN oqn ground vss sky130_fd_pr__res_high_po_1p41 l=85.2
+XLIP oip ground vss sky130_fd_pr__res_high_po_1p41 l=81.9
+XLIN oin ground vss sky130_fd_pr__res_high_po_1p41 l=81.9
+XLQP oqp ground vss sky130_fd_pr__res_high_po_1p41 l=81.9
+XLQN oqn ground vss sky130_fd_pr__res_high_po_1p41 l=81.9
 
 .control
 * output noise of channel I

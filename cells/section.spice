@@ -1,6 +1,6 @@
 * robiq complex section
 .subckt section ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm ibias_i ibias_q vdd vss
-+ l_a=85.2 l_b=224.6 l_if=79.1
++ l_a=81.9 l_b=224.6 l_if=79.1
 
 * I integrator
 * outp feeds back to the inverting summing node sn_i

@@ -10,7 +10,8 @@ XBIP spi oin t0 t1 t2 t3 t4 vss cap_bank
 * I resistors
 * Each resistor is the two equal segments that layout/section_a2.tcl draws
 * from these lengths, and each segment adds about 255 ohm of contacts.
-* R_A 19.9 kohm with its contacts, for unity gain at 2 MHz.
+* R_A 19.1 kohm with its contacts, for unity gain at 2 MHz with the prototype
+* widened by 4 %.
 * R_B and R_IF are fitted to the drawn op-amps' phase lag alone.
 * robiq/section_fit.py (make section-fit) sets their segments so that the
 * extracted section's pole sits at the schematic section's 2.80 + j0.34 MHz
@@ -19,10 +20,10 @@ XRBIN_0 oip rbin_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
 XRBIN_1 rbin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=81.51
 XRBIP_0 oin rbip_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
 XRBIP_1 rbip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=81.51
-XRAIN_0 ip rain_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
-XRAIN_1 rain_middle sni vss sky130_fd_pr__res_high_po_1p41 l=42.05
-XRAIP_0 in raip_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
-XRAIP_1 raip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=42.05
+XRAIN_0 ip rain_middle vss sky130_fd_pr__res_high_po_1p41 l=40.4
+XRAIN_1 rain_middle sni vss sky130_fd_pr__res_high_po_1p41 l=40.4
+XRAIP_0 in raip_middle vss sky130_fd_pr__res_high_po_1p41 l=40.4
+XRAIP_1 raip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=40.4
 
 * Q integrator
 XOPQ spq snq oqp oqn oqp oqn vcm ibias_q vdd vss opamp
@@ -34,10 +35,10 @@ XRBQN_0 oqp rbqn_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
 XRBQN_1 rbqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=81.51
 XRBQP_0 oqn rbqp_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
 XRBQP_1 rbqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=81.51
-XRAQN_0 qp raqn_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
-XRAQN_1 raqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=42.05
-XRAQP_0 qn raqp_middle vss sky130_fd_pr__res_high_po_1p41 l=42.05
-XRAQP_1 raqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=42.05
+XRAQN_0 qp raqn_middle vss sky130_fd_pr__res_high_po_1p41 l=40.4
+XRAQN_1 raqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=40.4
+XRAQP_0 qn raqp_middle vss sky130_fd_pr__res_high_po_1p41 l=40.4
+XRAQP_1 raqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=40.4
 
 * cross-coupling
 * R_IF sets the 2.924 MHz shift. Q drives I in phase and I drives Q
