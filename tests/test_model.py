@@ -185,9 +185,9 @@ def test_slip_in_the_filter_moves_the_section_bench():
 
 def test_default_length_comes_from_the_section():
     section_text = ".subckt section ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm ibias_i ibias_q vdd vss\n+ l_a=11 l_b=22 l_if=33\n.ends\n"
-    text = model.FILTER.read_text().replace("+ l_a=85.2 l_b=89.7 l_if=53.3", "+ l_b=89.7")
+    text = model.FILTER.read_text().replace("+ l_a=81.9 l_b=86.25 l_if=53.8", "+ l_b=86.25")
     stages = model.read_cascade(text, section_text)
-    assert stages[3].parameters == {"l_a": "11", "l_b": "89.7", "l_if": "33"}
+    assert stages[3].parameters == {"l_a": "11", "l_b": "86.25", "l_if": "33"}
 
 
 def test_broken_cascade_fails():
