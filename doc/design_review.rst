@@ -199,11 +199,13 @@ column that the last sign-off run or a record gives is quoted by
        lengths and passes. With the resistors split as drawn, the loop
        bench read 33.7 degrees at slow.
      - serious
-     - Not landed. The op-amp as a drawn cell of its own, with its sense
-       pins beside its outputs and its resistors drawn to their values,
-       met the loop rows but left the replica's margin under 45 degrees
-       at fast and at one crossing.
-     - ``signoff/pending`` (opamp_as_drawn).
+     - The op-amp has no poly zero any more (case 29), and every resistor
+       of every drawn cell is written in its schematic as the segments
+       drawn. The op-amp is a drawn cell of its own with sense pins beside
+       its outputs, and the loop, replica_loop and opamp_ac benches run its
+       extraction.
+     - ``signoff/opamp.toml``, and loop and replica_loop in
+       ``signoff/robiq.toml`` and ``doc/crossings.md``.
    * - 19
      - Magic's sky130A extraction adds about 11.7 fF between the plates of
        each bank unit drawn by the kit's generator, 4.7 % of C_P, which the
@@ -214,15 +216,18 @@ column that the last sign-off run or a record gives is quoted by
        each bank now reads under 0.3 % of false capacitance. Section A2's
        resistors are written as their drawn segments and refitted to the
        op-amps' lag alone by ``make section-fit``. The op-amp's own MIM
-       capacitors keep the full landing.
-     - ``make plates`` on the extraction, and trim_ac with section A2
-       extracted. ``signoff/pending`` (opamp_mim_landing).
+       capacitors have the same landing.
+     - ``make plates`` on the extractions, and trim_ac with section A2
+       extracted.
    * - 20
      - The loop and opamp_ac benches copy the A2 integrator by hand with
        R_B l = 224.88 and R_IF l = 28.36, which section A2 no longer has.
      - minor
-     - Not landed, with the drawn op-amp.
-     - ``signoff/pending`` (loop_bench_values).
+     - The benches include section A2's resistor segments from
+       ``cells/section_a2.spice`` and A1's R_A from ``cells/filter.spice``,
+       through ``build/benches/section_resistors.spice``, which
+       ``make all`` writes.
+     - The loop and opamp_ac benches.
    * - 21
      - The planted model fault (R_IF 353 for 35.3) dropped the model's image
        rejection only to 37.06 dB against the 38 dB row.
