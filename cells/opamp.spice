@@ -218,10 +218,10 @@ XMS4 slow slowd vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=
 XCSL slow vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * slow path control current
-* It carries a few uA at tt, the headroom to trim vcmfb both ways. W = 3
+* It carries a few uA at tt, the headroom to trim vcmfb both ways. W = 2.5
 * lets it carry what the hot corners at 1.62 V ask, where W = 2 ran out and
 * left the loop 29 dB of DC gain.
-XMCS vcmfb slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCS vcmfb slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * control diode
 * W = 8.5 keeps the slow path inside its range from the cold slow corners,

@@ -22,7 +22,7 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | Miller feedback into the sources of the pair's cascodes, the first compensation tried without a zero resistor, left every loop unstable (loop bench at tt, schematic, 3.5 pF). | The cascode's source node carries the gate capacitance of a 576 um cascode and the pair's drains, about 3 pF against 2 mS, so its pole sits near 100 MHz, inside the loop's new crossover near 200 MHz. | Miller capacitors to the second stage's input again, with the zero set by a MOS device instead of poly. |
 | A poly zero resistor cannot hold the margins at every corner. Drawn as two segments it read 924 ohm against its 669 ohm of body, and the loop bench read 33.7 degrees at slow. | Its contacts carry no temperature coefficient and move with the res corner by 12.5 %, while 1/gm of the second stage follows neither. | An nfet_01v8_lvt in triode between the second stage's gate and each Miller capacitor. Its gate is biased by a diode copy of the second stage at the same current density, which puts the zero device's source level at the gate's own level, and a second diode on top that sets the overdrive. |
 | The zero device's resistance moved from 1.6 to 2.5 times 1/gm of the second stage over the corners, and the replica kept 27 degrees at ss, 1.62 V, -40 C with res and cap low (one-off diag and replica_loop runs, schematic). | The copy of the second stage ran at 2.2 times the second stage's current density, so the zero device's source sat lower than the second stage's gate by an amount that moved with the corner. | The copy sized at the second stage's density (W = 18 at L = 1 for 10 uA). |
-| The common-mode loop's DC gain fell to 12 dB at ss, 1.62 V, -40 C with res and cap low after the second stage became low-threshold (loop bench, schematic). | The second stage's current fell at the cold slow corners more than the fast path's fixed share of the control diode, so the slow path ran out of range and turned off. | The control diode widened from 7.5 to 8.5 um. The slow path's control device then ran out of range at the hot corners at 1.62 V instead (29 dB at ff, 1.62 V, 85 C with res low and cap high), so it widened from 2 to 3 um. |
+| The common-mode loop's DC gain fell to 12 dB at ss, 1.62 V, -40 C with res and cap low after the second stage became low-threshold (loop bench, schematic). | The second stage's current fell at the cold slow corners more than the fast path's fixed share of the control diode, so the slow path ran out of range and turned off. | The control diode widened from 7.5 to 8.5 um. The slow path's control device then ran out of range at the hot corners at 1.62 V instead (29 dB at ff, 1.62 V, 85 C with res low and cap high), so it widened from 2 to 2.5 um, which gives 32 dB there and keeps the replica's common-mode margin in reset (3 um left it 44 degrees at ff, 1.62 V, -40 C with res and cap high). |
 | The replica's differential margin in reset fell to 27 degrees at ss, 1.62 V, -40 C with res and cap low with the longer pair (replica_loop, schematic). | Each reset switch of W = 2 (a few kohm) and the pair's gate capacitance made a pole in the unity feedback. | Reset switches of W = 12, and 7 pF behind 2.5 kohm of damping on each replica output where 2 pF behind 5 kohm stood, because the drawn op-amp's extraction costs the replica about 5 degrees more. |
 | The replica's common-mode margin in reset at code 31 was 44 degrees at ff, 1.98 V, -40 C with res high and cap low (replica_loop, schematic). | The first-stage loads stop acting as diodes on the common mode above the corner of their sense resistors and the 0.6 pF across each. | 1.25 pF across each first-stage sense resistor. |
 | The first start-up bench never formed the dead state. | R_IF ended at vcm, which clamped the summing nodes. | The start-up case uses both channels with their real cross-coupling. |
