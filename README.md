@@ -154,7 +154,7 @@ These make targets run what is too long for CI, and each writes a generated docu
 
 | Target | What it runs | Writes | Time on this machine |
 |---|---|---|---|
-| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges that the three corners leave out | `doc/crossings.md` | a few minutes |
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges that the three corners leave out | `doc/crossings.md` | about 20 minutes, two runs at once |
 | `make trim` | Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs | `doc/trim.md` | about 8 minutes on 2 cores |
 | `make model-sweep` | The model bench at each corner, then the model from -6 to +6 MHz | `doc/model_sweep.md`, `doc/model_sweep.png` | about 6 minutes |
 | `make linearity` | Two tones and one compressing tone at tt, the search with the bench clock 2 % off at each corner, and a step on each trim pin | `doc/linearity.md` | about 9 minutes on 2 cores |

@@ -21,77 +21,77 @@ and it names the netlist. A bench that no row judges shows the figures that it p
 | Bench | Crossing | Netlist | Row | Limit | Figure | Status |
 |---|---|---|---|---|---|---|
 | loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 60.008 deg | met on the schematic |
-| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 108.09 deg | met on the schematic |
-| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 43.645 dB | met on the schematic |
+| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 108.63 deg | met on the schematic |
+| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 43.075 dB | met on the schematic |
 | loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.556 dB | met on the schematic |
-| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 74.804 deg | met on the schematic |
-| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 97.434 deg | met on the schematic |
-| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 36.578 dB | met on the schematic |
+| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 74.802 deg | met on the schematic |
+| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 98.995 deg | met on the schematic |
+| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 33.742 dB | met on the schematic |
 | loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 11.311 dB | met on the schematic |
-| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 71.007 deg | met on the schematic |
-| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 96.653 deg | met on the schematic |
-| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 48.061 dB | met on the schematic |
+| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 71.006 deg | met on the schematic |
+| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 97.736 deg | met on the schematic |
+| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 47.148 dB | met on the schematic |
 | loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.801 dB | met on the schematic |
 | loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 64.448 deg | met on the schematic |
-| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 110.38 deg | met on the schematic |
-| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 44.464 dB | met on the schematic |
+| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 110.96 deg | met on the schematic |
+| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 43.727 dB | met on the schematic |
 | loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 11.65 dB | met on the schematic |
-| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 76.713 deg | met on the schematic |
-| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 100.78 deg | met on the schematic |
-| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 35.213 dB | met on the schematic |
+| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 76.711 deg | met on the schematic |
+| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 102.36 deg | met on the schematic |
+| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 32.519 dB | met on the schematic |
 | loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 11.73 dB | met on the schematic |
-| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 72.736 deg | met on the schematic |
-| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 108.29 deg | met on the schematic |
-| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 42.701 dB | met on the schematic |
+| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 72.735 deg | met on the schematic |
+| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 109.14 deg | met on the schematic |
+| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 41.497 dB | met on the schematic |
 | loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.513 dB | met on the schematic |
-| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 62.354 deg | met on the schematic |
-| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 99.227 deg | met on the schematic |
-| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 49.016 dB | met on the schematic |
-| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.052 dB | met on the schematic |
-| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 72.432 deg | met on the schematic |
-| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 101.03 deg | met on the schematic |
-| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 46.123 dB | met on the schematic |
+| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 62.353 deg | met on the schematic |
+| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 100.03 deg | met on the schematic |
+| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 48.343 dB | met on the schematic |
+| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.051 dB | met on the schematic |
+| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 72.431 deg | met on the schematic |
+| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 102.11 deg | met on the schematic |
+| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 45.234 dB | met on the schematic |
 | loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 13.252 dB | met on the schematic |
 | loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 70.593 deg | met on the schematic |
-| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 104.59 deg | met on the schematic |
-| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 44.676 dB | met on the schematic |
+| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 105.45 deg | met on the schematic |
+| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 43.416 dB | met on the schematic |
 | loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.042 dB | met on the schematic |
-| replica_loop | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 46.453 deg | met on the schematic |
+| replica_loop | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 46.458 deg | met on the schematic |
 | replica_loop | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.184 dB | met on the schematic |
-| replica_loop | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 47.169 deg | met on the schematic |
+| replica_loop | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 49.292 deg | met on the schematic |
 | replica_loop | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.408 dB | met on the schematic |
-| replica_loop | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 44.263 deg | missed on the schematic |
+| replica_loop | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 45.848 deg | met on the schematic |
 | replica_loop | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 12.489 dB | met on the schematic |
 | replica_loop | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 53.63 deg | met on the schematic |
 | replica_loop | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.275 dB | met on the schematic |
-| replica_loop | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 52.923 deg | met on the schematic |
+| replica_loop | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 54.958 deg | met on the schematic |
 | replica_loop | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.83 dB | met on the schematic |
-| replica_loop | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 58.724 deg | met on the schematic |
+| replica_loop | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 58.73 deg | met on the schematic |
 | replica_loop | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 12.307 dB | met on the schematic |
-| replica_loop | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 48.026 deg | met on the schematic |
+| replica_loop | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 49.255 deg | met on the schematic |
 | replica_loop | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.657 dB | met on the schematic |
-| replica_loop | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 51.822 deg | met on the schematic |
+| replica_loop | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 53.356 deg | met on the schematic |
 | replica_loop | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 12.915 dB | met on the schematic |
-| replica_loop | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 56.802 deg | met on the schematic |
+| replica_loop | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 57.87 deg | met on the schematic |
 | replica_loop | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.86 dB | met on the schematic |
-| opamp_ac | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 65.125 dB | met on the schematic |
-| opamp_ac | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 60.298 dB | met on the schematic |
-| opamp_ac | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 67.33 dB | met on the schematic |
-| opamp_ac | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 64.617 dB | met on the schematic |
-| opamp_ac | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 58.605 dB | missed on the schematic |
-| opamp_ac | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 61.818 dB | met on the schematic |
+| opamp_ac | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 65.123 dB | met on the schematic |
+| opamp_ac | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 60.241 dB | met on the schematic |
+| opamp_ac | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 67.328 dB | met on the schematic |
+| opamp_ac | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 64.616 dB | met on the schematic |
+| opamp_ac | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 58.538 dB | missed on the schematic |
+| opamp_ac | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 61.805 dB | met on the schematic |
 | opamp_ac | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 69.177 dB | met on the schematic |
-| opamp_ac | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 65.047 dB | met on the schematic |
-| opamp_ac | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 63.912 dB | met on the schematic |
-| replica | ss_cold_low_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.76685, ramp_late=-0.65184, tap_p=1.0646, tap_n=0.22906, preset_error_mv=11.155, cross_at=9.7879e-07, cross_ns=727.79 | printed |
-| replica | ff_hot_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79914, ramp_late=-0.73604, tap_p=1.0633, tap_n=0.2287, preset_error_mv=3.9137, cross_at=1.622e-06, cross_ns=1371 | printed |
-| replica | ff_cold_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79662, ramp_late=-0.73023, tap_p=1.0641, tap_n=0.22894, preset_error_mv=5.3941, cross_at=1.5512e-06, cross_ns=1300.2 | printed |
-| replica | ss_hot_low_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.94367, ramp_late=-0.81189, tap_p=1.3003, tap_n=0.27982, preset_error_mv=10.953, cross_at=1.0365e-06, cross_ns=785.47 | printed |
-| replica | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78684, ramp_late=-0.70331, tap_p=1.0637, tap_n=0.22878, preset_error_mv=6.3322, cross_at=1.2748e-06, cross_ns=1023.8 | printed |
-| replica | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78506, ramp_late=-0.69989, tap_p=1.0639, tap_n=0.22892, preset_error_mv=7.3125, cross_at=1.2574e-06, cross_ns=1006.4 | printed |
-| replica | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.96282, ramp_late=-0.85934, tap_p=1.3007, tap_n=0.27984, preset_error_mv=6.2603, cross_at=1.2881e-06, cross_ns=1037.1 | printed |
-| replica | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.7833, ramp_late=-0.69523, tap_p=1.0646, tap_n=0.22901, preset_error_mv=8.2081, cross_at=1.22e-06, cross_ns=968.96 | printed |
-| replica | ss_hot_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79798, ramp_late=-0.73359, tap_p=1.0635, tap_n=0.22885, preset_error_mv=4.4582, cross_at=1.5993e-06, cross_ns=1348.3 | printed |
+| opamp_ac | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 65.044 dB | met on the schematic |
+| opamp_ac | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 63.901 dB | met on the schematic |
+| replica | ss_cold_low_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.76684, ramp_late=-0.65183, tap_p=1.0646, tap_n=0.22905, preset_error_mv=11.162, cross_at=9.7879e-07, cross_ns=727.79 | printed |
+| replica | ff_hot_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79909, ramp_late=-0.73599, tap_p=1.0632, tap_n=0.22863, preset_error_mv=3.932, cross_at=1.6222e-06, cross_ns=1371.2 | printed |
+| replica | ff_cold_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79661, ramp_late=-0.73022, tap_p=1.0641, tap_n=0.22893, preset_error_mv=5.4001, cross_at=1.5513e-06, cross_ns=1300.3 | printed |
+| replica | ss_hot_low_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.94367, ramp_late=-0.8119, tap_p=1.3003, tap_n=0.27981, preset_error_mv=10.95, cross_at=1.0365e-06, cross_ns=785.49 | printed |
+| replica | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78679, ramp_late=-0.70327, tap_p=1.0636, tap_n=0.22872, preset_error_mv=6.3527, cross_at=1.2749e-06, cross_ns=1023.9 | printed |
+| replica | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78504, ramp_late=-0.69988, tap_p=1.0638, tap_n=0.2289, preset_error_mv=7.3205, cross_at=1.2574e-06, cross_ns=1006.4 | printed |
+| replica | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.96282, ramp_late=-0.85934, tap_p=1.3007, tap_n=0.27983, preset_error_mv=6.2561, cross_at=1.2882e-06, cross_ns=1037.2 | printed |
+| replica | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78329, ramp_late=-0.69522, tap_p=1.0645, tap_n=0.229, preset_error_mv=8.2128, cross_at=1.22e-06, cross_ns=969 | printed |
+| replica | ss_hot_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79797, ramp_late=-0.73358, tap_p=1.0635, tap_n=0.22883, preset_error_mv=4.4638, cross_at=1.5994e-06, cross_ns=1348.4 | printed |
 | comparator | ss_cold_low_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ff_hot_high_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ff_cold_high_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
@@ -101,21 +101,21 @@ and it names the netlist. A bench that no row judges shows the figures that it p
 | comparator | ff_cold_high_res_low_cap | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ff_cold_low_res_high_cap | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ss_hot_high_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
-| startup | ss_cold_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 1.2426 mV | met on the schematic |
-| startup | ff_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 5.3934 mV | met on the schematic |
-| startup | ff_cold_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.185 mV | met on the schematic |
-| startup | ss_hot_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.1786 mV | met on the schematic |
-| startup | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 4.817 mV | met on the schematic |
-| startup | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.3077 mV | met on the schematic |
-| startup | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.1544 mV | met on the schematic |
-| startup | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 1.9145 mV | met on the schematic |
-| startup | ss_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.6259 mV | met on the schematic |
+| startup | ss_cold_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 1.3767 mV | met on the schematic |
+| startup | ff_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 6.7782 mV | met on the schematic |
+| startup | ff_cold_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.3927 mV | met on the schematic |
+| startup | ss_hot_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.3949 mV | met on the schematic |
+| startup | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 6.0619 mV | met on the schematic |
+| startup | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.6333 mV | met on the schematic |
+| startup | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.3117 mV | met on the schematic |
+| startup | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.118 mV | met on the schematic |
+| startup | ss_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.9664 mV | met on the schematic |
 | trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9513 MHz | met on the schematic |
-| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.0344 MHz | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.0345 MHz | met on the schematic |
 | trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 47.057 dB | met on the schematic (stretch) |
 | trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9301 MHz | met on the schematic |
-| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8451 MHz | met on the schematic |
-| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.919 dB | met on the schematic (stretch) |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8449 MHz | met on the schematic |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.921 dB | met on the schematic (stretch) |
 | trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 2.0419 MHz | met on the schematic |
 | trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.0062 MHz | met on the schematic |
 | trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 47.314 dB | met on the schematic (stretch) |
@@ -123,11 +123,11 @@ and it names the netlist. A bench that no row judges shows the figures that it p
 | trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.026 MHz | met on the schematic |
 | trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 47.388 dB | met on the schematic (stretch) |
 | trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9269 MHz | met on the schematic |
-| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9015 MHz | met on the schematic |
-| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.612 dB | met on the schematic (stretch) |
-| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.953 MHz | met on the schematic |
-| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9393 MHz | met on the schematic |
-| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.246 dB | met on the schematic (stretch) |
+| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9014 MHz | met on the schematic |
+| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.613 dB | met on the schematic (stretch) |
+| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9531 MHz | met on the schematic |
+| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9392 MHz | met on the schematic |
+| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.247 dB | met on the schematic (stretch) |
 | trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9862 MHz | met on the schematic |
 | trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.05 MHz | met on the schematic |
 | trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 46.966 dB | met on the schematic (stretch) |
@@ -136,4 +136,4 @@ and it names the netlist. A bench that no row judges shows the figures that it p
 | trim_ac | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 47.545 dB | met on the schematic (stretch) |
 | trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9569 MHz | met on the schematic |
 | trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8825 MHz | met on the schematic |
-| trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.55 dB | met on the schematic (stretch) |
+| trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.551 dB | met on the schematic (stretch) |
