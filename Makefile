@@ -22,14 +22,17 @@ include mk/linearity.mk
 layout: build/layout/opamp.mag build/extracted/opamp.merged.spice \
 	build/layout/section_a2.mag build/extracted/section_a2.merged.spice
 
-build/layout/opamp.mag: layout/opamp.tcl cells/opamp.spice
+# Draw one cell with its Magic script
+build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	@echo "magic: layout/opamp.tcl, log in build/layout/opamp.log"
-	@$(MAGIC) layout/opamp.tcl </dev/null >build/layout/opamp.log 2>&1 || \
-		{ tail -n 20 build/layout/opamp.log; exit 1; }
-	@grep "^opamp: size" build/layout/opamp.log
+	@echo "magic: $<, log in build/layout/$*.log"
+	@$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || \
+		{ tail -n 20 build/layout/$*.log; exit 1; }
+	@grep "^$*: size" build/layout/$*.log
 	@test -f $@
+
+build/layout/opamp.mag: cells/opamp.spice
 
 # Extract the op-amp with its fingers merged and named as in its schematic
 # The names let the benches probe its devices, as on the schematic.
@@ -38,14 +41,7 @@ build/extracted/opamp.merged.spice: build/layout/opamp.mag layout/merge_fingers.
 		{ tail -n 20 build/layout/opamp.extract.log; exit 1; }
 	@$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice $@ cells/opamp.spice
 
-build/layout/section_a2.mag: layout/section_a2.tcl layout/opamp.tcl cells/opamp.spice
-	@mkdir -p build/layout
-	@rm -f $@
-	@echo "magic: layout/section_a2.tcl, log in build/layout/section_a2.log"
-	@$(MAGIC) layout/section_a2.tcl </dev/null >build/layout/section_a2.log 2>&1 || \
-		{ tail -n 20 build/layout/section_a2.log; exit 1; }
-	@grep "^section_a2:" build/layout/section_a2.log
-	@test -f $@
+build/layout/section_a2.mag: layout/opamp.tcl cells/opamp.spice
 
 # Extract section A2 with its fingers merged
 # Magic extracts every finger as a device, which makes the filter's runs
