@@ -40,6 +40,7 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 
 | Failure | Cause | Fix |
 |---|---|---|
+| The system bench lost its run at slow with the redesigned op-amp, on "time reversal in Icarus Shim VPI" at 3.66 us. | With a 5 ns step limit, ngspice rejected a step and went back past an edge that Icarus had already taken, which d_cosim cannot undo. | A 2 ns step limit. The same run then read 47.7 dB of image rejection (system at slow). |
 | Every trimmed bench lost its run after the search. | Icarus runs once in an ngspice process, so the AC analysis after the search's transient restarted the logic and voided the run. | The trim procedure (`robiq/trim.py`) runs the search, each AC run and the noise run in separate ngspice processes of one command bench. |
 | The system bench lost its run. | The tester was a second d_cosim instance, and Icarus runs once in a process. | The tester strobes sdo into XSPICE registers at fixed times, and the bench stops if done rose late. |
 | The code read from the search was a voltage, not a code. | `>` in an ngspice `let` line redirects output to a file. | `gt` in place of `>`. |
