@@ -149,8 +149,9 @@ column that the last sign-off run or a record gives is quoted by
        PMOS diodes). The system bench keeps the whole macro. The planted
        R_IF fault aims at the noise row.
      - ``time .ci/run`` in a clean clone with an empty HOME on 8 cores,
-       measured 9 min 32 s, with section A2's merged extraction in every
-       filter bench and the stock flow in the build.
+       measured 11 min 44 s, with section A2's and the op-amp's merged
+       extractions in every bench that uses them and the stock flow in the
+       build.
    * - 13
      - A command bench receives only the cells of its own list, so with
        section_a2 missing from trim_ac's list the image rejection row would

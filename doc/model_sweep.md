@@ -9,23 +9,23 @@ The errors are relative to the Butterworth poles shifted to 2 MHz. The gain is t
 | Value | tt | slow | fast |
 |---|---|---|---|
 | Code found by the search | 15 | 9 | 24 |
-| A2 damping error (%) | -9.64 | -7.80 | -9.76 |
-| A2 shift error (%) | -0.93 | -2.84 | -1.14 |
+| A2 damping error (%) | -6.14 | -5.04 | -4.68 |
+| A2 shift error (%) | 0.22 | -1.59 | 0.07 |
 | A2 gain at 2 MHz | 1.01 | 1.04 | 1.01 |
-| A1 damping error (%) | -0.99 | -1.24 | -0.88 |
-| A1 shift error (%) | -0.80 | -1.23 | -0.95 |
+| A1 damping error (%) | 2.45 | 2.23 | 2.57 |
+| A1 shift error (%) | -4.28 | -4.65 | -4.40 |
 | A1 gain at 2 MHz | 1.00 | 0.99 | 1.00 |
-| B2 damping error (%) | -1.95 | -1.87 | -1.94 |
-| B2 shift error (%) | -0.38 | -0.94 | -0.42 |
-| B2 gain at 2 MHz | 1.01 | 1.01 | 1.01 |
-| B1 damping error (%) | -0.32 | -0.58 | -0.29 |
-| B1 shift error (%) | -0.62 | -1.18 | -0.68 |
-| B1 gain at 2 MHz | 1.00 | 0.99 | 1.00 |
-| Centre frequency of the model (MHz) | 2.009 | 1.983 | 2.007 |
-| Bandwidth of the model (MHz) | 1.967 | 1.904 | 1.959 |
-| Image rejection of the model (dB) | 48.49 | 48.78 | 48.51 |
-| Image rejection of the transistors (dB) | 48.49 | 48.78 | 48.52 |
-| Model error (dB) | 0.001 | 0.008 | 0.011 |
-| Group delay of the model at 2 MHz (us) | 0.415 | 0.424 | 0.416 |
+| B2 damping error (%) | 0.14 | 0.13 | 0.45 |
+| B2 shift error (%) | 0.06 | -0.38 | 0.02 |
+| B2 gain at 2 MHz | 1.02 | 1.02 | 1.02 |
+| B1 damping error (%) | 2.88 | 2.64 | 3.00 |
+| B1 shift error (%) | -1.51 | -1.95 | -1.60 |
+| B1 gain at 2 MHz | 1.00 | 1.00 | 1.00 |
+| Centre frequency of the model (MHz) | 2.008 | 1.987 | 2.002 |
+| Bandwidth of the model (MHz) | 2.038 | 1.973 | 2.036 |
+| Image rejection of the model (dB) | 47.34 | 47.62 | 47.30 |
+| Image rejection of the transistors (dB) | 47.34 | 47.63 | 47.31 |
+| Model error (dB) | 0.008 | 0.011 | 0.011 |
+| Group delay of the model at 2 MHz (us) | 0.403 | 0.410 | 0.403 |
 
 ![Model sweep](model_sweep.png)

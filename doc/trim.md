@@ -14,15 +14,15 @@ The search runs from reset in test mode (bench test_mode). fc before trim is rea
 
 | Corner | Temperature (C) | Code found | fc at code 16 (MHz) | fc after trim (MHz) | Bandwidth after trim (MHz) | Image rejection after trim (dB) | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 | 16 | 1.994 | 1.994 | 1.969 | 48.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 27 | 15 | 1.942 | 2.008 | 1.968 | 48.5 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 85 | 14 | 1.882 | 2.011 | 1.932 | 48.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | 9 | 1.550 | 1.983 | 1.904 | 48.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 27 | 8 | 1.508 | 2.014 | 1.889 | 48.9 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | 7 | 1.462 | 2.048 | 1.930 | 48.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | -40 | 27 | 2.665 | 1.977 | 1.972 | 48.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 27 | 25 | 2.599 | 2.019 | 1.990 | 48.2 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | 24 | 2.522 | 2.006 | 1.961 | 48.5 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | -40 | 16 | 1.992 | 1.992 | 2.041 | 47.1 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 27 | 15 | 1.940 | 2.007 | 2.038 | 47.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 85 | 14 | 1.880 | 2.010 | 2.006 | 47.6 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | 9 | 1.548 | 1.986 | 1.974 | 47.6 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 27 | 8 | 1.506 | 2.018 | 1.954 | 47.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | 8 | 1.459 | 1.957 | 1.883 | 48.6 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | -40 | 27 | 2.664 | 1.971 | 2.043 | 47.0 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 27 | 25 | 2.599 | 2.014 | 2.062 | 47.0 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | 24 | 2.521 | 2.002 | 2.037 | 47.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 
 ## Code found at 27 C, held at other temperatures
 
@@ -30,12 +30,12 @@ The code that the search found at 27 C is forced on the trim pins at each other 
 
 | Corner | Temperature (C) | Code held | fc with the code held (MHz) | fc with the code found there (MHz) | Netlist | Status |
 |---|---|---|---|---|---|---|
-| tt | -40 | 15 | 2.063 | 1.994 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 85 | 15 | 1.947 | 2.011 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | 8 | 2.067 | 1.983 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | 8 | 1.954 | 2.048 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | -40 | 25 | 2.074 | 1.977 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | 25 | 1.957 | 2.006 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | -40 | 15 | 2.062 | 1.992 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 85 | 15 | 1.945 | 2.010 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | 8 | 2.072 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | 8 | 1.957 | 1.957 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | -40 | 25 | 2.069 | 1.971 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | 25 | 1.952 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 
 ## Replica with an offset source
 
@@ -45,15 +45,15 @@ found in test mode at the same corner and temperature.
 
 | Corner | Temperature (C) | Offset (mV) | Code found | Code without the source | fc after trim (MHz) | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | +3 | 16 | 15 | 1.942 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 27 | -3 | 15 | 15 | 2.008 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | +3 | 9 | 9 | 1.983 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | -3 | 9 | 9 | 1.983 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | +3 | 24 | 24 | 2.006 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | -3 | 24 | 24 | 2.006 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | +3 | 8 | 7 | 1.954 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | -3 | 7 | 7 | 2.048 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 27 | +3 | 16 | 15 | 1.940 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 27 | -3 | 15 | 15 | 2.007 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | +3 | 9 | 9 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | -3 | 9 | 9 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | +3 | 24 | 24 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | -3 | 24 | 24 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | +3 | 8 | 8 | 1.957 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | -3 | 7 | 8 | 2.054 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 
 ## Runs
 
-23 runs of which 0 failed, 2 at once, in 8.1 minutes of wall time.
+23 runs of which 0 failed, 2 at once, in 8.6 minutes of wall time.
