@@ -67,30 +67,30 @@ Do not edit it by hand.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | code found at each corner | 1.983 | 2.008 | 2.039 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 4 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at slow, greatest at ff_cold_high_rc |
-| -3 dB bandwidth after trim | code found at each corner | 1.843 | 1.968 | 1.994 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 4 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_high_rc, greatest at ss_cold_low_rc |
-| Image rejection, +2 MHz over -2 MHz | no mismatch | 48.0 | 48.5 | 49.4 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 4 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ss_cold_low_rc, greatest at ff_hot_high_rc |
-| Image rejection, +2 MHz over -2 MHz | worst of 20 mismatch samples at each corner | 45.9 |  |  | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), worst at slow sample 8 |
-| Centre frequency after trim | 20 mismatch samples at each corner | 1.939 |  | 2.016 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at tt sample 11, greatest at tt sample 1 |
-| Passband gain at +2 MHz | no mismatch | 0.17 | 0.18 | 0.35 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at fast, greatest at slow |
-| Input-referred noise, 1 to 3 MHz | 85 C, estimated from .noise | 110 | 116 | 121 | uVrms | noise at the three corners (section_a2 extracted, the rest schematic), least at fast at 85 C, greatest at slow at 85 C |
-| Differential output offset, I and Q | untrimmed, worst of 20 mismatch samples at each corner |  |  | 3.77 | mV | offset at the three corners (section_a2 extracted, the rest schematic), worst at slow sample 16 |
-| Output error 9 us after release from vdd | inputs held at vdd through the supply ramp | 0.93 | 1.95 | 4.84 | mV | startup at the three corners (section_a2 extracted, the rest schematic) and at the 4 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 2 more, extracted section_a2), least at ss_cold_low_rc, greatest at ff_hot_high_rc |
-| Supply current | normal operation, tones at +2 and -2 MHz | 6.54 | 7.53 | 8.17 | mA | system at the three corners (section_a2 extracted, the rest schematic), least at slow, greatest at fast |
-| Supply current | test mode, while the search runs | 6.54 | 7.54 | 8.19 | mA | system at the three corners (section_a2 extracted, the rest schematic), least at slow, greatest at fast |
-| Input impedance, differential, each channel | at 2 MHz | 34.6 | 38.9 | 42.7 | kohm | clock_tolerance at the three corners, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at fast, greatest at slow |
-| Input impedance, differential, each channel | least from 1 to 3 MHz | 33.9 | 38.2 | 42.0 | kohm | clock_tolerance at the three corners, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md` |
+| Centre frequency after trim | code found at each corner | 1.927 | 2.007 | 2.042 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_low_res_high_cap, greatest at ff_cold_high_rc |
+| -3 dB bandwidth after trim | code found at each corner | 1.845 | 2.038 | 2.050 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_high_rc, greatest at ff_cold_high_res_low_cap |
+| Image rejection, +2 MHz over -2 MHz | no mismatch | 47.0 | 47.3 | 48.9 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_cold_high_res_low_cap, greatest at ff_hot_high_rc |
+| Image rejection, +2 MHz over -2 MHz | worst of 20 mismatch samples at each corner | 45.1 |  |  | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), worst at fast sample 9 |
+| Centre frequency after trim | 20 mismatch samples at each corner | 1.934 |  | 2.015 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at tt sample 2, greatest at tt sample 3 |
+| Passband gain at +2 MHz | no mismatch | 0.24 | 0.29 | 0.48 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at fast, greatest at slow |
+| Input-referred noise, 1 to 3 MHz | 85 C, estimated from .noise | 107 | 112 | 115 | uVrms | noise at the three corners (section_a2 extracted, the rest schematic), least at fast at 85 C, greatest at slow at 85 C |
+| Differential output offset, I and Q | untrimmed, worst of 20 mismatch samples at each corner |  |  | 3.29 | mV | offset at the three corners (opamp, section_a2 extracted, the rest schematic), worst at slow sample 4 |
+| Output error 9 us after release from vdd | inputs held at vdd through the supply ramp | 1.38 | 2.47 | 27.35 | mV | startup at the three corners (opamp, section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2), least at ss_cold_low_rc, greatest at slow |
+| Supply current | normal operation, tones at +2 and -2 MHz | 6.53 | 7.84 | 8.87 | mA | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at slow, greatest at fast |
+| Supply current | test mode, while the search runs | 6.49 | 7.85 | 8.90 | mA | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at slow, greatest at fast |
+| Input impedance, differential, each channel | at 2 MHz | 33.2 | 37.4 | 41.0 | kohm | clock_tolerance at the three corners, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at fast, greatest at slow |
+| Input impedance, differential, each channel | least from 1 to 3 MHz | 32.5 | 36.6 | 40.2 | kohm | clock_tolerance at the three corners, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md` |
 | Output load, each output pin to ground | every filter bench runs with it |  |  | 1 | pF | `benches/dut.sp`, the bench of every filter run |
-| Load of trim0 | rising from 0 to vdd through 1 kohm, the other pins held | 0.183 | 0.184 | 0.185 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Load of trim1 | rising from 0 to vdd through 1 kohm, the other pins held | 0.206 | 0.208 | 0.211 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Load of trim2 | rising from 0 to vdd through 1 kohm, the other pins held | 0.230 | 0.235 | 0.241 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Load of trim3 | rising from 0 to vdd through 1 kohm, the other pins held | 0.281 | 0.292 | 0.302 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Load of trim4 | rising from 0 to vdd through 1 kohm, the other pins held | 0.371 | 0.393 | 0.413 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Move of the centre frequency after trim | bench clock -2 % off 16 MHz | -3.3 | -3.3 | +0.0 | % | clock_tolerance at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at slow |
-| Move of the centre frequency after trim | bench clock +2 % off 16 MHz | +2.6 | +3.3 | +4.2 | % | clock_tolerance at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at fast, greatest at slow |
-| In-band IIP3, input-referred, per tone | tones at +1.9 and +2.1 MHz, tt |  | 16.6 |  | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level in `doc/linearity.md` |
+| Load of trim0 | rising from 0 to vdd through 1 kohm, the other pins held | 0.184 | 0.186 | 0.187 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Load of trim1 | rising from 0 to vdd through 1 kohm, the other pins held | 0.208 | 0.210 | 0.213 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Load of trim2 | rising from 0 to vdd through 1 kohm, the other pins held | 0.232 | 0.237 | 0.243 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Load of trim3 | rising from 0 to vdd through 1 kohm, the other pins held | 0.283 | 0.294 | 0.305 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Load of trim4 | rising from 0 to vdd through 1 kohm, the other pins held | 0.373 | 0.396 | 0.415 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Move of the centre frequency after trim | bench clock -2 % off 16 MHz | -3.4 | -3.4 | +0.0 | % | clock_tolerance at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at slow |
+| Move of the centre frequency after trim | bench clock +2 % off 16 MHz | +0.0 | +3.3 | +4.3 | % | clock_tolerance at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at fast, greatest at slow |
+| In-band IIP3, input-referred, per tone | tones at +1.9 and +2.1 MHz, tt |  | 16.7 |  | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level in `doc/linearity.md` |
 | Input level for 1 dB compression | tone at +2 MHz, tt, the gain falls by less than 1 dB up to the largest level run | 1367 |  |  | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md` |
-| Area of section A2 | drawn, the only drawn part of the filter |  | 0.289 |  | mm^2 | lvs of `signoff/section_a2.toml`, `build/signoff/section_a2/report.json` |
+| Area of section A2 | drawn, the only drawn part of the filter |  | 0.294 |  | mm^2 | lvs of `signoff/section_a2.toml`, `build/signoff/section_a2/report.json` |
 <!-- characteristics end -->
 
 The clock rows show that fc follows the bench clock through the replica. Each code step adds one unit to 16 fixed units plus the code, 2 to 4 % of the RC product over the codes found, so a clock error moves fc by a whole step or not at all, depending on where the error puts the search's threshold against its rounding. The IIP3 is extrapolated from the levels where the third-order products rise 3 dB for each dB of input, so it can lie above the supply. Where the gain never falls by 1 dB, the compression row gives the largest input level run, which takes the input pins close to vss.
@@ -126,12 +126,12 @@ Do not edit it by hand.
 
 | Corner | Temperature (C) | Code found at 27 C | fc with that code (MHz) | fc with the code found there (MHz) | Netlist |
 |---|---|---|---|---|---|
-| tt | -40 | 15 | 2.063 | 1.994 | Schematic of bias, replica, comparator, extracted section_a2 |
-| tt | 85 | 15 | 1.947 | 2.011 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | -40 | 8 | 2.067 | 1.983 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 85 | 8 | 1.954 | 2.048 | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | -40 | 25 | 2.074 | 1.977 | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 85 | 25 | 1.957 | 2.006 | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | -40 | 15 | 2.062 | 1.992 | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 85 | 15 | 1.945 | 2.010 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | -40 | 8 | 2.072 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 85 | 8 | 1.957 | 1.957 | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | -40 | 25 | 2.069 | 1.971 | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 85 | 25 | 1.952 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 |
 <!-- drift end -->
 
 ## Results
@@ -144,32 +144,35 @@ Generated by `make datasheet` (robiq/datasheet.py) from `build/signoff/robiq/rep
 | Figure | Limit | tt | slow | fast | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | Code found by the search |  | 15 | 9 | 24 | trim_ac | section_a2 extracted, the rest schematic |  |
-| Image rejection from power-up (dB) | at least 38 | 48.5 | 48.8 | 48.5 | system | section_a2 extracted, the rest schematic | met |
-| Supply current, normal operation (mA) | at most 8.5 at tt | 7.53 | 6.54 | 8.17 | system | section_a2 extracted, the rest schematic | met |
-| Supply current, test mode (mA) |  | 7.54 | 6.54 | 8.19 | system | section_a2 extracted, the rest schematic |  |
-| Centre frequency after trim (MHz) | 1.9 to 2.1 | 2.008 | 1.983 | 2.006 | trim_ac | section_a2 extracted, the rest schematic | met |
-| -3 dB bandwidth after trim (MHz) | 1.8 to 2.2 | 1.968 | 1.904 | 1.961 | trim_ac | section_a2 extracted, the rest schematic | met |
-| Image rejection without mismatch (dB) | at least 45 at tt (stretch) | 48.5 |  |  | trim_ac | section_a2 extracted, the rest schematic | met (stretch) |
-| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 46.0 | 45.9 | 46.1 | trim_ac | section_a2 extracted, the rest schematic | met |
-| Centre frequency, range of 20 mismatch samples (MHz) | 1.9 to 2.1 | 1.939 to 2.016 | 1.977 to 1.992 | 2.002 to 2.014 | trim_ac | section_a2 extracted, the rest schematic | met |
-| Output offset of I, worst of 20 samples (mV) | at most 12 (6 stretch) | 3.38 | 3.39 | 3.37 | offset | section_a2 extracted, the rest schematic | met, met (stretch) |
-| Output offset of Q, worst of 20 samples (mV) | at most 12 (6 stretch) | 3.68 | 3.77 | 3.65 | offset | section_a2 extracted, the rest schematic | met, met (stretch) |
-| Input-referred noise, 1 to 3 MHz at 85 C (uVrms) | at most 150 | 116 | 121 | 110 | noise | section_a2 extracted, the rest schematic | met |
-| Differential phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 71.5 | 72.0 | 63.3 | loop | schematic | met |
-| Common-mode phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 106.4 | 105.3 | 108.6 | loop | schematic | met |
-| Common-mode loop DC gain, worse of codes 0 and 31 (dB) | at least 30 | 43.5 | 43.8 | 40.8 | loop | schematic | met |
-| Replica op-amp phase margin, worst of reset and ramp (degrees) | at least 45 | 58.2 | 58.7 | 48.7 | replica_loop | schematic | met |
-| Output error 9 us after release from vdd (mV) | at most 50 | 1.95 | 1.49 | 2.14 | startup | section_a2 extracted, the rest schematic | met |
+| Image rejection from power-up (dB) | at least 38 | 47.4 | 47.7 | 47.3 | system | opamp, section_a2 extracted, the rest schematic | met |
+| Supply current, normal operation (mA) | at most 8.5 at tt | 7.84 | 6.53 | 8.87 | system | opamp, section_a2 extracted, the rest schematic | met |
+| Supply current, test mode (mA) |  | 7.85 | 6.49 | 8.90 | system | opamp, section_a2 extracted, the rest schematic |  |
+| Centre frequency after trim (MHz) | 1.9 to 2.1 | 2.007 | 1.986 | 2.002 | trim_ac | section_a2 extracted, the rest schematic | met |
+| -3 dB bandwidth after trim (MHz) | 1.8 to 2.2 | 2.038 | 1.974 | 2.037 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Image rejection without mismatch (dB) | at least 45 at tt (stretch) | 47.3 |  |  | trim_ac | section_a2 extracted, the rest schematic | met (stretch) |
+| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 45.2 | 45.4 | 45.1 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Centre frequency, range of 20 mismatch samples (MHz) | 1.9 to 2.1 | 1.934 to 2.015 | 1.979 to 1.997 | 1.996 to 2.008 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Output offset of I, worst of 20 samples (mV) | at most 12 (6 stretch) | 3.27 | 3.29 | 3.25 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
+| Output offset of Q, worst of 20 samples (mV) | at most 12 (6 stretch) | 2.40 | 2.48 | 2.36 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
+| Input-referred noise, 1 to 3 MHz at 85 C (uVrms) | at most 150 | 112 | 115 | 107 | noise | section_a2 extracted, the rest schematic | met |
+| Differential phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 68.0 | 64.3 | 67.8 | loop | opamp extracted, the rest schematic | met |
+| Common-mode phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 104.9 | 105.0 | 106.0 | loop | opamp extracted, the rest schematic | met |
+| Common-mode loop DC gain, worse of codes 0 and 31 (dB) | at least 30 | 45.5 | 45.3 | 42.8 | loop | opamp extracted, the rest schematic | met |
+| Replica op-amp phase margin, worst of reset and ramp (degrees) | at least 45 | 57.5 | 52.2 | 57.7 | replica_loop | opamp extracted, the rest schematic | met |
+| Loop gain margin, least of both loops at codes 0 and 31 (dB) | at least 10 | 12.3 | 13.3 | 11.2 | loop | opamp extracted, the rest schematic | met |
+| Replica op-amp gain margin, least of reset and ramp (dB) | at least 10 | 12.0 | 12.2 | 11.2 | replica_loop | opamp extracted, the rest schematic | met |
+| Op-amp loaded gain, least of rest and 0.45 V swing (dB) | at least 60 | 66.1 | 67.5 | 63.5 | opamp_ac | opamp extracted, the rest schematic | met |
+| Output error 9 us after release from vdd (mV) | at most 50 | 2.47 | 27.35 | 3.31 | startup | opamp, section_a2 extracted, the rest schematic | met |
 | Wrong comparator decisions on 1 mV and 10 mV steps | at most 0 | 0 | 0 | 0 | comparator | schematic | met |
-| Model against transistors, image rejection (dB) | at most 2 at tt | 0.001 |  |  | model | model fitted to the sections, against the transistors (section_a2 extracted, the rest schematic) | met |
-| Image rejection of the model (dB) | at least 38 at tt | 48.5 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
-| Centre frequency of the model (MHz) | 1.9 to 2.1 at tt | 2.009 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
-| -3 dB bandwidth of the model (MHz) | 1.8 to 2.2 at tt | 1.967 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
+| Model against transistors, image rejection (dB) | at most 2 at tt | 0.008 |  |  | model | model fitted to the sections, against the transistors (section_a2 extracted, the rest schematic) | met |
+| Image rejection of the model (dB) | at least 38 at tt | 47.3 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
+| Centre frequency of the model (MHz) | 1.9 to 2.1 at tt | 2.008 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
+| -3 dB bandwidth of the model (MHz) | 1.8 to 2.2 at tt | 2.038 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
 | Failures of the logic bench | at most 0 at tt | 0 |  |  | logic | RTL and routed netlist in Icarus | met |
 | Setup slack, worse of slow and fast (ns) | at least 0 at tt | 3.92 |  |  | flow | routed netlist | met |
 | Hold slack, worse of slow and fast (ns) | at least 0 at tt | 0.185 |  |  | flow | routed netlist | met |
 | Routing and DRC violations | at most 0 at tt | 0 |  |  | flow | routed layout | met |
-| Section A2 alone, input-referred noise at 85 C (uVrms) | at most 150 | 68 | 72 | 65 | section_noise | section_a2 extracted, the rest schematic | met |
+| Section A2 alone, input-referred noise at 85 C (uVrms) | at most 150 | 66 | 70 | 63 | section_noise | section_a2 extracted, the rest schematic | met |
 <!-- results end -->
 
 ## Curves
@@ -196,14 +199,14 @@ Do not edit it by hand.
 
 | Corner | Temperature (C) | Offset (mV) | Code found | Code without the source | fc after trim (MHz) | Netlist |
 |---|---|---|---|---|---|---|
-| tt | 27 | +3 | 16 | 15 | 1.942 | Schematic of bias, replica, comparator, extracted section_a2 |
-| tt | 27 | -3 | 15 | 15 | 2.008 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | -40 | +3 | 9 | 9 | 1.983 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | -40 | -3 | 9 | 9 | 1.983 | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 85 | +3 | 24 | 24 | 2.006 | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 85 | -3 | 24 | 24 | 2.006 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 85 | +3 | 8 | 7 | 1.954 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 85 | -3 | 7 | 7 | 2.048 | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 27 | +3 | 16 | 15 | 1.940 | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 27 | -3 | 15 | 15 | 2.007 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | -40 | +3 | 9 | 9 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | -40 | -3 | 9 | 9 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 85 | +3 | 24 | 24 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 85 | -3 | 24 | 24 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 85 | +3 | 8 | 8 | 1.957 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 85 | -3 | 7 | 8 | 2.054 | Schematic of bias, replica, comparator, extracted section_a2 |
 <!-- offset end -->
 
 ## What is not verified

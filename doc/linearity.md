@@ -14,35 +14,35 @@ level set is the source's, and the input level is the one measured at the pins b
 
 | Key | Figure | Value | Unit | Run |
 |---|---|---|---|---|
-| iip3_v | In-band IIP3, input-referred, per tone | 16.6 | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level |
+| iip3_v | In-band IIP3, input-referred, per tone | 16.7 | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level |
 | p1db_mv | Input level for 1 dB compression at +2 MHz | above 1367 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_tt_-2 | fc move with the clock -2 %, tt | -3.33 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_tt_+2 | fc move with the clock +2 %, tt | +3.27 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_kohm_tt | Input impedance at 2 MHz, tt | 38.9 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_band_kohm_tt | Least input impedance, 1 to 3 MHz, tt | 38.2 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_tt_-2 | fc move with the clock -2 %, tt | -3.37 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_tt_+2 | fc move with the clock +2 %, tt | +3.31 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_kohm_tt | Input impedance at 2 MHz, tt | 37.4 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_band_kohm_tt | Least input impedance, 1 to 3 MHz, tt | 36.6 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
 | fc_clock_slow_-2 | fc move with the clock -2 %, slow | +0.00 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_slow_+2 | fc move with the clock +2 %, slow | +4.25 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_kohm_slow | Input impedance at 2 MHz, slow | 42.7 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_band_kohm_slow | Least input impedance, 1 to 3 MHz, slow | 42.0 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_fast_-2 | fc move with the clock -2 %, fast | -2.46 | % | clock_tolerance at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_fast_+2 | fc move with the clock +2 %, fast | +2.56 | % | clock_tolerance at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_kohm_fast | Input impedance at 2 MHz, fast | 34.6 | kohm differential | clock_tolerance at fast, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| zin_band_kohm_fast | Least input impedance, 1 to 3 MHz, fast | 33.9 | kohm differential | clock_tolerance at fast, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim0_pf_tt | Load of trim0, tt | 0.184 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim1_pf_tt | Load of trim1, tt | 0.208 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim2_pf_tt | Load of trim2, tt | 0.235 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim3_pf_tt | Load of trim3, tt | 0.292 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim4_pf_tt | Load of trim4, tt | 0.393 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim0_pf_slow | Load of trim0, slow | 0.183 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim1_pf_slow | Load of trim1, slow | 0.206 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim2_pf_slow | Load of trim2, slow | 0.230 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim3_pf_slow | Load of trim3, slow | 0.281 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim4_pf_slow | Load of trim4, slow | 0.371 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim0_pf_fast | Load of trim0, fast | 0.185 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim1_pf_fast | Load of trim1, fast | 0.211 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim2_pf_fast | Load of trim2, fast | 0.241 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim3_pf_fast | Load of trim3, fast | 0.302 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim4_pf_fast | Load of trim4, fast | 0.413 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_slow_+2 | fc move with the clock +2 %, slow | +4.33 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_kohm_slow | Input impedance at 2 MHz, slow | 41.0 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_band_kohm_slow | Least input impedance, 1 to 3 MHz, slow | 40.2 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_fast_-2 | fc move with the clock -2 %, fast | -2.47 | % | clock_tolerance at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_fast_+2 | fc move with the clock +2 %, fast | +0.00 | % | clock_tolerance at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_kohm_fast | Input impedance at 2 MHz, fast | 33.2 | kohm differential | clock_tolerance at fast, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| zin_band_kohm_fast | Least input impedance, 1 to 3 MHz, fast | 32.5 | kohm differential | clock_tolerance at fast, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim0_pf_tt | Load of trim0, tt | 0.186 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim1_pf_tt | Load of trim1, tt | 0.210 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim2_pf_tt | Load of trim2, tt | 0.237 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim3_pf_tt | Load of trim3, tt | 0.294 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim4_pf_tt | Load of trim4, tt | 0.396 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim0_pf_slow | Load of trim0, slow | 0.184 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim1_pf_slow | Load of trim1, slow | 0.208 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim2_pf_slow | Load of trim2, slow | 0.232 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim3_pf_slow | Load of trim3, slow | 0.283 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim4_pf_slow | Load of trim4, slow | 0.373 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim0_pf_fast | Load of trim0, fast | 0.187 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim1_pf_fast | Load of trim1, fast | 0.213 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim2_pf_fast | Load of trim2, fast | 0.243 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim3_pf_fast | Load of trim3, fast | 0.305 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim4_pf_fast | Load of trim4, fast | 0.415 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
 
 ## Two tones in the band
 
@@ -53,10 +53,10 @@ product rises 3 +/- 0.5 dB for each dB of input to the next level (bench two_ton
 
 | Level set (mV) | Input level (mV) | Gain (dB) | IM3 at +1.7 MHz (dBc) | IM3 at +2.3 MHz (dBc) | IM3 at the input (mV) | IIP3 (V) | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| 50 | 48.75 | 0.181 | -103.6 | -101.1 | 0.00042 | 16.6 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 100 | 97.50 | 0.181 | -90.9 | -89.0 | 0.00341 | 16.5 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 200 | 194.99 | 0.183 | -78.8 | -76.9 | 0.0272 | 16.5 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 400 | 389.98 | 0.183 | -63.5 | -68.2 | 0.265 | 15.0 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 50 | 48.70 | 0.295 | -102.9 | -101.2 | 0.000414 | 16.7 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 100 | 97.39 | 0.295 | -90.9 | -89.5 | 0.00321 | 17.0 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 200 | 194.79 | 0.297 | -79.0 | -77.6 | 0.0253 | 17.1 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 400 | 389.57 | 0.296 | -64.4 | -64.9 | 0.239 | 15.7 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Compression at +2 MHz
 
@@ -66,14 +66,14 @@ input pin to within about 40 mV of vss at 1.8 V, so no larger level is run.
 
 | Level set (mV) | Input level (mV) | Gain (dB) | Compression (dB) | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| 50 | 48.7 | 0.177 | 0.000 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 200 | 195.0 | 0.178 | -0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 400 | 390.0 | 0.180 | -0.002 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 600 | 585.0 | 0.182 | -0.004 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 800 | 780.0 | 0.177 | -0.000 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1000 | 975.0 | 0.174 | 0.004 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1200 | 1169.9 | 0.190 | -0.012 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1400 | 1367.0 | 0.884 | -0.706 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 50 | 48.7 | 0.292 | 0.000 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 200 | 194.8 | 0.293 | -0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 400 | 389.6 | 0.295 | -0.003 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 600 | 584.4 | 0.297 | -0.005 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 800 | 779.1 | 0.293 | -0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1000 | 973.9 | 0.291 | 0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1200 | 1168.7 | 0.306 | -0.014 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1400 | 1367.3 | 0.942 | -0.650 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Clock tolerance and input impedance
 
@@ -83,15 +83,15 @@ its differential current, the lower of I and Q (bench clock_tolerance).
 
 | Corner | Clock error (%) | Clock (MHz) | Code found | fc after trim (MHz) | Bandwidth (MHz) | Image rejection (dB) | Input impedance at 2 MHz (kohm) | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -2 | 15.68 | 16 | 1.942 | 1.899 | 49.1 | 38.9 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| tt | +0 | 16.00 | 15 | 2.008 | 1.968 | 48.5 | 38.9 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| tt | +2 | 16.32 | 14 | 2.074 | 2.008 | 48.1 | 39.0 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | -2 | 15.68 | 9 | 1.983 | 1.904 | 48.8 | 42.7 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | +0 | 16.00 | 9 | 1.983 | 1.904 | 48.8 | 42.7 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | +2 | 16.32 | 8 | 2.067 | 1.969 | 48.1 | 42.8 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| fast | -2 | 15.68 | 25 | 1.957 | 1.919 | 48.9 | 34.5 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| fast | +0 | 16.00 | 24 | 2.006 | 1.961 | 48.5 | 34.6 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| fast | +2 | 16.32 | 23 | 2.058 | 1.987 | 48.2 | 34.6 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| tt | -2 | 15.68 | 16 | 1.940 | 1.968 | 47.9 | 37.3 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| tt | +0 | 16.00 | 15 | 2.007 | 2.038 | 47.3 | 37.4 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| tt | +2 | 16.32 | 14 | 2.074 | 2.079 | 46.9 | 37.4 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | -2 | 15.68 | 9 | 1.986 | 1.974 | 47.6 | 41.0 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | +0 | 16.00 | 9 | 1.986 | 1.974 | 47.6 | 41.0 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | +2 | 16.32 | 8 | 2.072 | 2.040 | 47.0 | 41.1 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| fast | -2 | 15.68 | 25 | 1.952 | 1.994 | 47.7 | 33.2 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| fast | +0 | 16.00 | 24 | 2.002 | 2.037 | 47.3 | 33.2 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| fast | +2 | 16.32 | 24 | 2.002 | 2.037 | 47.3 | 33.2 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Trim pin loads
 
@@ -101,10 +101,10 @@ its step over the pin's swing (bench trim_pins).
 
 | Corner | trim0 (pF) | trim1 (pF) | trim2 (pF) | trim3 (pF) | trim4 (pF) | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| tt | 0.184 | 0.208 | 0.235 | 0.292 | 0.393 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | 0.183 | 0.206 | 0.230 | 0.281 | 0.371 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| fast | 0.185 | 0.211 | 0.241 | 0.302 | 0.413 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| tt | 0.186 | 0.210 | 0.237 | 0.294 | 0.396 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | 0.184 | 0.208 | 0.232 | 0.283 | 0.373 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| fast | 0.187 | 0.213 | 0.243 | 0.305 | 0.415 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Runs
 
-24 runs of which 0 failed, 2 at once, in 12.1 minutes of wall time.
+24 runs of which 0 failed, 2 at once, in 15.9 minutes of wall time.
