@@ -716,33 +716,31 @@ proc opamp_layout::build {schematic} {
     set y [expr {$tail_well_bottom - 1.2 - 2.52 - $w / 2.0}]
     set second_outp {}
     set second_outn {}
-    foreach r {0 1} {
+    # Put the upper half's output and the lower half's gate on one side
+    # Row 0 has outp above and outn below, row 1 the reverse, and each row's
+    # gate bus levels are kept by net as gate(ROW,NET).
+    foreach r {0 1} upper {p n} lower {n p} {
         set name SECOND_$r
         mos $name [type XM6] $w $l $n1_nf 0 $y
         set y_vss [dict get $dev($name) y]
-        if {$r == 0} {
-            interleave $name $n1_nf $y_vss vss [expr {$y_vss + 1.3}] outp firstn [expr {$y_vss - 1.3}] outn firstp
-            lappend second_outp [expr {$y_vss + 1.3}]
-            lappend second_outn [expr {$y_vss - 1.3}]
-            set n1_firstn [expr {[gate_y $name top] + 0.06}]
-            set n1_firstp [expr {[gate_y $name bottom] - 0.06}]
-            set gates [list firstn $n1_firstn firstp $n1_firstp]
-        } else {
-            interleave $name $n1_nf $y_vss vss [expr {$y_vss + 1.3}] outn firstp [expr {$y_vss - 1.3}] outp firstn
-            lappend second_outn [expr {$y_vss + 1.3}]
-            lappend second_outp [expr {$y_vss - 1.3}]
-            set n1_firstp_b [expr {[gate_y $name top] + 0.06}]
-            set n1_firstn_b [expr {[gate_y $name bottom] - 0.06}]
-            set gates [list firstp $n1_firstp_b firstn $n1_firstn_b]
-        }
-        foreach {net yg} $gates {
-            bus $net $yg [expr {[fx $name 0] + 0.5}] [expr {[fx $name $last] - 0.5}]
+        interleave $name $n1_nf $y_vss vss [expr {$y_vss + 1.3}] out$upper first$lower \
+            [expr {$y_vss - 1.3}] out$lower first$upper
+        lappend second_out$upper [expr {$y_vss + 1.3}]
+        lappend second_out$lower [expr {$y_vss - 1.3}]
+        set gate($r,first$lower) [expr {[gate_y $name top] + 0.06}]
+        set gate($r,first$upper) [expr {[gate_y $name bottom] - 0.06}]
+        foreach net [list first$lower first$upper] {
+            bus $net $gate($r,$net) [expr {[fx $name 0] + 0.5}] [expr {[fx $name $last] - 0.5}]
         }
         bus vss $y_vss [expr {$left - 0.3}] [expr {$right + 0.3}]
         via1 $left $y_vss vss
         via1 $right $y_vss vss
         set y [expr {$y_vss - $w - 1.4}]
     }
+    set n1_firstn $gate(0,firstn)
+    set n1_firstp $gate(0,firstp)
+    set n1_firstn_b $gate(1,firstn)
+    set n1_firstp_b $gate(1,firstp)
     # Join the facing firstp buses into one
     wire metal2 firstp [expr {[fx SECOND_0 0] + 0.5}] [expr {$n1_firstp_b - 0.2}] \
         [expr {[fx SECOND_0 $last] - 0.5}] [expr {$n1_firstp + 0.2}]
