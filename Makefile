@@ -51,8 +51,8 @@ build/extracted/section_a2.merged.spice: build/layout/section_a2.mag layout/merg
 		{ tail -n 20 build/layout/section_a2.extract.log; exit 1; }
 	@$(PYTHON) layout/merge_fingers.py build/extracted/section_a2.spice $@
 
-# Run the logic bench and the measurement tests
-test: all rtl-test
+# Run the logic bench, the drawn section's checks and the measurement tests
+test: all rtl-test plates section-check
 	$(PYTHON) -m pytest -v tests
 
 # Run every sign-off check of every configuration

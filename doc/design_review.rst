@@ -300,15 +300,59 @@ column that the last sign-off run or a record gives is quoted by
        true, and the kit's mixed res and cap corners run in
        ``make crossings``.
      - trim_ac at the crossings (``doc/crossings.md``).
-   * - 31 to 35
-     - The records: the compression point counts only falls of gain, the
-       stability figures do not name their netlist, the input-impedance
-       measurement lacks a known-answer test, the plate and pole checks
-       run in no CI target, and the datasheet lacks several rows that a
-       receiver designer needs.
-     - serious and minor
-     - Not done yet.
-     - ``signoff/pending`` (records_review).
+   * - 31
+     - The linearity record's compression point counted only falls of
+       gain. The gain rose by 0.884 dB at 1.4 V peak differential, yet the
+       datasheet said that it fell by less than 1 dB.
+     - serious
+     - The record takes the change of gain either way from the smallest
+       level's, gives the largest input within 0.1 dB and the level of a
+       1 dB change, and says whether the gain expands or compresses there.
+     - ``tests/test_linearity.py`` (a cubic that expands, and a gain that
+       dips before it rises), and the compression runs of ``make
+       linearity`` (``doc/linearity.md``).
+   * - 32
+     - The datasheet gave the stability rows as met without saying that
+       they came from the schematic op-amp.
+     - minor
+     - The op-amp is drawn, and the loop, replica_loop and opamp_ac
+       benches run its extraction. Every row of the datasheet and the
+       README names the netlist that its run simulated, read from the
+       run's own cells, and the datasheet lists which op-amps run on
+       their schematic.
+     - ``tests/test_datasheet.py``, and the netlist column of the
+       datasheet's results.
+   * - 33
+     - Removing the factor of 2 from the input-impedance measurement left
+       every test passing, and a datasheet test read the committed trim
+       record.
+     - minor
+     - A deck of resistive pins with a known differential impedance runs
+       the measurement's own AC control, and a test applies a deliberate
+       bug without the factor to a copy of the package and checks that
+       the known answer then fails. The datasheet tests read their trim
+       record from ``tests/cases``.
+     - ``tests/test_linearity.py`` with ``tests/cases/zin_resistive.cir``
+       and ``tests/cases/zin_missing_half.patch``.
+   * - 34
+     - The plate check ran in no CI target, so a return to the generator's
+       full landing would have passed CI. The op-amp's own MIM capacitors
+       kept the full landing.
+     - minor
+     - Every MIM capacitor lands on a 2 by 2 via3 array. ``make test``
+       runs ``make plates`` with its 1 % limit and ``make section-check``,
+       which fails when section A2's extracted pole lies more than 0.5 %
+       off its fit.
+     - CI (``make check`` runs ``make test``), and
+       ``tests/test_section_fit.py`` for the check's limit.
+   * - 35
+     - A receiver designer missed the largest input within 0.1 dB, a
+       resistive output load, the vcm pin's drive, the iref pin's
+       compliance, the logic pins' thresholds and out-of-band linearity.
+     - minor
+     - The datasheet gives each of them with its run.
+     - ``make linearity`` (``doc/linearity.md``) and ``make pins``
+       (``doc/pins.md``), quoted by ``make datasheet``.
    * - 36
      - The budget of 200 MHz at slow sat where the op-amp is fastest. The
        first op-amp read 44 to 114 MHz over the corners and crossings.

@@ -16,8 +16,10 @@ $(MODEL_OSDI): model/robiq_filter.va
 # Sweep the model fitted at each corner, outside CI
 .PHONY: model-sweep
 model-sweep: all
-	@for corner in $(MODEL_CORNERS); do \
+	@started=$$(date +%s); \
+	for corner in $(MODEL_CORNERS); do \
 		echo "model bench at $$corner"; \
 		signoff sim $(CONFIG) model --corner $$corner --out build/model/sweep/$$corner || exit 1; \
-	done
-	$(PYTHON) -m robiq.model sweep build/model/sweep doc/model_sweep.png doc/model_sweep.md
+	done; \
+	$(PYTHON) -m robiq.model sweep build/model/sweep doc/model_sweep.png doc/model_sweep.md \
+		--seconds $$(( $$(date +%s) - started ))

@@ -1,6 +1,6 @@
 # Section A2's plates and pole
 
-.PHONY: plates section-pole section-fit
+.PHONY: plates section-pole section-check section-fit
 
 # Redraw the section when its resistor lengths change
 build/layout/section_a2.mag: cells/section_a2.spice
@@ -12,6 +12,10 @@ plates: layout
 # Print section A2's extracted pole at code 10000, tt and 27 C
 section-pole:
 	$(PYTHON) -m robiq.section_fit --measure
+
+# Fail when the extracted pole has left its fit
+section-check: layout
+	$(PYTHON) -m robiq.section_fit --check
 
 # Refit R_B and R_IF of section A2 to its extracted pole, outside CI
 # It rewrites their segment lengths in cells/section_a2.spice.

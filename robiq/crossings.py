@@ -1,6 +1,7 @@
 """Block benches at the crossings of process, supply, temperature and passives"""
 
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import recorded
@@ -70,7 +71,7 @@ def run(bench, crossing):
     return bench, crossing, result.netlist(), rows
 
 
-def write_report(results):
+def write_report(results, minutes):
     lines = [
         "# Crossings",
         "",
@@ -93,16 +94,23 @@ def write_report(results):
     for bench, crossing, netlist, rows in results:
         for about, limit, figure, status in rows:
             lines.append("| %s | %s | %s | %s | %s | %s | %s |" % (bench, crossing, netlist, about, limit, figure, status))
+    lines += [
+        "",
+        "## Runs",
+        "",
+        "%d runs, %d at once, in %.1f minutes of wall time." % (len(results), WORKERS, minutes),
+    ]
     REPORT.write_text("\n".join(lines) + "\n")
     print("wrote %s" % REPORT.relative_to(ROOT), flush=True)
 
 
 def main():
+    started = time.monotonic()
     write_config()
     jobs = [(bench, crossing[0]) for bench in BENCHES for crossing in CROSSINGS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
-    write_report(results)
+    write_report(results, (time.monotonic() - started) / 60)
     failed = [row for _, _, _, rows in results for row in rows if row[3] != "printed" and not row[3].startswith("met")]
     print("%d rows or runs not met at the crossings" % len(failed), flush=True)
     return 0

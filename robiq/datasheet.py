@@ -20,6 +20,9 @@ MACRO_CONFIG = ROOT / "signoff" / "robiq.toml"
 SECTION_CONFIG = ROOT / "signoff" / "section_a2.toml"
 CROSSINGS_RECORD = ROOT / "doc" / "crossings.md"
 LINEARITY_RECORD = ROOT / "doc" / "linearity.md"
+PINS_RECORD = ROOT / "doc" / "pins.md"
+MODEL_SWEEP_RECORD = ROOT / "doc" / "model_sweep.md"
+GATES_RECORD = ROOT / "doc" / "system_gates.md"
 DUT = ROOT / "benches" / "dut.sp"
 README = ROOT / "README.md"
 REVIEW = ROOT / "doc" / "design_review.rst"
@@ -478,6 +481,40 @@ class Linearity(Record):
         return "%s in `%s`" % (self.entry(key)["Run"], self.name())
 
 
+class Pins(Record):
+    """The runs of make pins: vcm, iref, the logic pins and a resistive output load at the corners and crossings."""
+
+    def __init__(self, path=PINS_RECORD):
+        super().__init__(path, "pins")
+        self.summary = {row["Key"]: row for row in self.table("Key")}
+        self.corners = [key[len("vcm_v_"):] for key in self.summary if key.startswith("vcm_v_")]
+        missing = [corner for corner in CORNERS if corner not in self.corners]
+        if missing:
+            raise MeasurementError("%s holds no run at %s (run make pins)" % (self.name(), ", ".join(missing)))
+
+    def values(self, family):
+        """Return each corner's and crossing's value of a key family, such as vcm_rout_kohm."""
+        entries = []
+        for corner in self.corners:
+            key = "%s_%s" % (family, corner)
+            if key not in self.summary:
+                raise MeasurementError("%s has no summary row %s (run make pins)" % (self.name(), key))
+            try:
+                entries.append((corner, float(self.summary[key]["Value"])))
+            except ValueError:
+                raise MeasurementError("%s: %s is %r, not a figure" % (self.name(), key, self.summary[key]["Value"])) from None
+        return entries
+
+    def run(self, family):
+        """Name the bench and netlist of a key family, with the corners and crossings it covers."""
+        runs = {self.summary["%s_%s" % (family, corner)]["Run"].split(" at ")[0] for corner in self.corners}
+        netlists = {self.summary["%s_%s" % (family, corner)]["Run"].split(", ", 1)[-1] for corner in self.corners}
+        if len(runs) != 1 or len(netlists) != 1:
+            raise MeasurementError("%s: %s comes from more than one bench or netlist" % (self.name(), family))
+        return "%s at %s and %d crossings, %s in `%s`" % (runs.pop(), NOMINAL, len(self.corners) - len(CORNERS), netlists.pop(),
+                                                         self.name())
+
+
 def nominal_values(run, name):
     """Return each corner's value of a row without mismatch samples."""
     entries = [(where, value) for where, value in run.values.get(name, []) if " sample " not in " %s " % where]
@@ -549,7 +586,7 @@ def corners_and_crossings(run, name, crossings, bench=None):
     return entries + at_crossings, where
 
 
-def characteristic_lines(macro, section, crossings, linearity, dut_text):
+def characteristic_lines(macro, section, crossings, linearity, pins, dut_text):
     """Return the lines of the electrical characteristics."""
     lines = []
 
@@ -605,6 +642,7 @@ def characteristic_lines(macro, section, crossings, linearity, dut_text):
     loads = [(node, spice_number(value)) for _, node, value in model_load_lines(dut_text)]
     lines.append(Line("Output load, each output pin to ground", "every filter bench runs with it", "pF", "%g",
                       "`benches/dut.sp`, the bench of every filter run", high=max(value for _, value in loads) * 1e12))
+    lines += pin_lines(pins)
     for bit in range(5):
         entries = [(corner, linearity.number("trim%d_pf_%s" % (bit, corner))) for corner in CORNERS]
         lines.append(Line("Load of trim%d" % bit, "rising from 0 to vdd through 1 kohm, the other pins held", "pF", "%.3f",
@@ -620,15 +658,10 @@ def characteristic_lines(macro, section, crossings, linearity, dut_text):
     iip3 = linearity.entry("iip3_v")
     lines.append(Line("In-band IIP3, input-referred, per tone", "tones at +1.9 and +2.1 MHz, tt", "V peak differential", "%s",
                       linearity.run("iip3_v"), typical=iip3["Value"]))
-    compression = linearity.entry("p1db_mv")
-    value = compression["Value"]
-    if value.startswith("above "):
-        lines.append(Line("Input level for 1 dB compression", "tone at +2 MHz, tt, the gain falls by less than 1 dB up to the"
-                          " largest level run", "mV peak differential", "%s", linearity.run("p1db_mv"), low=value.split()[1]))
-    else:
-        lines.append(Line("Input level for 1 dB compression", "tone at +2 MHz, tt", "mV peak differential", "%s",
-                          linearity.run("p1db_mv"), typical=value))
-
+    iip3 = linearity.entry("iip3_out_of_band_v")
+    lines.append(Line("Out-of-band IIP3, input-referred, per tone", "tones at +4 and +6 MHz, product at +2 MHz, tt",
+                      "V peak differential", "%s", linearity.run("iip3_out_of_band_v"), typical=iip3["Value"]))
+    lines += range_lines(linearity)
     # area
     if section is None:
         lines.append(Line("Area of section A2", "drawn", "um^2", "%s", "not given, as the section has no sign-off report"))
@@ -640,6 +673,57 @@ def characteristic_lines(macro, section, crossings, linearity, dut_text):
     return lines
 
 
+def range_lines(linearity):
+    """Return the lines of the input range, saying where the gain expands."""
+    lines = []
+    value = linearity.entry("range_mv")["Value"]
+    bound = value.split()[1] if value.startswith("above ") else value
+    lines.append(Line("Largest input within 0.1 dB of the small-signal gain", "tone at +2 MHz, tt%s" % (
+        ", no level run moves the gain by 0.1 dB" if value.startswith("above ") else ""), "mV peak differential", "%s",
+        linearity.run("range_mv"), low=bound))
+    change = linearity.number("change_largest_db")
+    run = linearity.run("change_largest_db")
+    lines.append(Line("Largest change of gain", "tone at +2 MHz up to the largest level run, tt, %s" % (
+        "the gain expands" if change > 0 else "the gain compresses"), "dB", "%+.3f", run, typical=change))
+    value = linearity.entry("change_1db_mv")["Value"]
+    if value.startswith("above "):
+        lines.append(Line("Input level for a 1 dB change of gain", "tone at +2 MHz, tt, the gain moves by less than 1 dB up to "
+                          "the largest level run", "mV peak differential", "%s", linearity.run("change_1db_mv"),
+                          low=value.split()[1]))
+    else:
+        lines.append(Line("Input level for a 1 dB change of gain", "tone at +2 MHz, tt", "mV peak differential", "%s",
+                          linearity.run("change_1db_mv"), typical=value))
+    return lines
+
+
+PIN_LINES = (
+    ("vcm_error_mv", "vcm output, less 0.4 vdd", "no load", "mV", "%+.2f"),
+    ("vcm_rout_kohm", "vcm output resistance", "DC, +-2 uA into the pin", "kohm", "%.2f"),
+    ("vcm_move_ua", "Current into or out of vcm that moves it by 1 %", "DC", "uA", "%.2f"),
+    ("out_cm_move_mv", "Output common-mode move at that current", "DC", "mV", "%.1f"),
+    ("iref_v", "iref pin voltage", "10 uA into the pin", "V", "%.3f"),
+    ("mirror_error_pct", "Op-amp bias current less iref", "worst of the filter's eight outputs", "%", "%+.2f"),
+    ("trim4_off_v", "Highest trim4 level that reads as 0", "fc, bandwidth and gain as with the pin at 0 V", "V", "%.3f"),
+    ("trim4_on_v", "Lowest trim4 level that reads as 1", "fc, bandwidth and gain as with the pin at vdd", "V", "%.3f"),
+    ("trim0_off_v", "Highest trim0 level that reads as 0", "fc, bandwidth and gain as with the pin at 0 V", "V", "%.3f"),
+    ("trim0_on_v", "Lowest trim0 level that reads as 1", "fc, bandwidth and gain as with the pin at vdd", "V", "%.3f"),
+    ("clk_vil_v", "clk, VIL", "input cell of the routed logic", "V", "%.3f"),
+    ("clk_vih_v", "clk, VIH", "input cell of the routed logic", "V", "%.3f"),
+    ("rst_n_vil_v", "rst_n, VIL", "input cell of the routed logic", "V", "%.3f"),
+    ("rst_n_vih_v", "rst_n, VIH", "input cell of the routed logic", "V", "%.3f"),
+    ("test_vil_v", "test, VIL", "input cell of the routed logic", "V", "%.3f"),
+    ("test_vih_v", "test, VIH", "input cell of the routed logic", "V", "%.3f"),
+    ("load_least_kohm", "Least resistor across each output pair", "AC figures and a 1 V tone held, see `doc/pins.md`", "kohm",
+     "%g"),
+)
+
+
+def pin_lines(pins):
+    """Return the lines of the pins record, over the corners and the crossings."""
+    return [Line(label, conditions, unit, form, pins.run(family), pins.values(family))
+            for family, label, conditions, unit, form in PIN_LINES]
+
+
 def model_load_lines(dut_text):
     from .model import LOAD_LINE
 
@@ -649,16 +733,16 @@ def model_load_lines(dut_text):
     return loads
 
 
-def characteristics_table(macro, section, crossings, linearity, dut_text):
+def characteristics_table(macro, section, crossings, linearity, pins, dut_text):
     lines = [
-        "Generated by `make datasheet` (robiq/datasheet.py) from `%s/report.json` (signoff %s, verdict %s), `%s` and `%s`."
-        % (macro.name(), macro.version, macro.verdict, crossings.name(), linearity.name()),
+        "Generated by `make datasheet` (robiq/datasheet.py) from `%s/report.json` (signoff %s, verdict %s), `%s`, `%s` and `%s`."
+        % (macro.name(), macro.version, macro.verdict, crossings.name(), linearity.name(), pins.name()),
         "Do not edit it by hand.",
         "",
         "| Parameter | Conditions | Min | Typ | Max | Unit | Run |",
         "|---|---|---|---|---|---|---|",
     ]
-    lines += [line.text() for line in characteristic_lines(macro, section, crossings, linearity, dut_text)]
+    lines += [line.text() for line in characteristic_lines(macro, section, crossings, linearity, pins, dut_text)]
     return "\n".join(lines)
 
 
@@ -705,6 +789,67 @@ def summary_table(macro, section, crossings):
         "|---|---|---|---|",
     ]
     lines += ["| %s |" % " | ".join(row) for row in rows]
+    return "\n".join(lines)
+
+
+# make targets of the README, each with the wall time of its last run
+
+TARGETS = (
+    ("crossings", "Each block's shortest bench at the crossings of the specification's ranges that the three corners leave out",
+     ("doc/crossings.md",), "CROSSINGS_RECORD"),
+    ("trim", "Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs", ("doc/trim.md",),
+     "TRIM_RECORD"),
+    ("model-sweep", "The model bench at each corner, then the model from -6 to +6 MHz",
+     ("doc/model_sweep.md", "doc/model_sweep.png"), "MODEL_SWEEP_RECORD"),
+    ("linearity", "Tones in and beyond the band and the input range at tt, the search with the bench clock 2 % off at each "
+     "corner, the input impedance and a step on each trim pin", ("doc/linearity.md",), "LINEARITY_RECORD"),
+    ("pins", "The vcm and iref pins, the logic pins' thresholds and a resistive output load at the corners and crossings",
+     ("doc/pins.md",), "PINS_RECORD"),
+    ("system-gates", "The system bench at each corner with the logic as kit cells on transistors", ("doc/system_gates.md",),
+     "GATES_RECORD"),
+    ("plots", "trim_ac at tt, and the noise bench at tt and 85 C", ("doc/response_tt.png", "doc/noise_tt.png"), None),
+    ("datasheet", "The tables of the last sign-off run, with the records",
+     ("doc/datasheet.md", "the tables of this README"), None),
+)
+WALL_LINE = re.compile(r"^([^|\n]*in [0-9.]+ minutes of wall time)\.\s*$", re.MULTILINE)
+NGSPICE_MINUTES = "ngspice wall time (min)"
+
+
+def wall_time(path):
+    """Return the wall time that a record gives for its last run, or say that it gives none."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError("%s is missing" % path)
+    name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    text = path.read_text()
+    lines = WALL_LINE.findall(text)
+    if len(lines) > 1:
+        raise MeasurementError("%s gives %d wall times" % (name, len(lines)))
+    if lines:
+        return "%s (`%s`)" % (lines[0].strip(), name)
+    for header, rows in markdown_tables(text):
+        if NGSPICE_MINUTES in header:
+            try:
+                longest = max(float(row[NGSPICE_MINUTES]) for row in rows)
+            except ValueError:
+                raise MeasurementError("%s: a corner has no wall time" % name) from None
+            return "%d runs at once, the longest %.0f minutes of ngspice (`%s`)" % (len(rows), longest, name)
+    return "not recorded in `%s`" % name
+
+
+def targets_table():
+    """Return the README's table of make targets, each with its record's wall time."""
+    lines = [
+        "Generated by `make datasheet` (robiq/datasheet.py) from each record's own account of its last run.",
+        "Do not edit it by hand.",
+        "",
+        "| Target | What it runs | Writes | Last run |",
+        "|---|---|---|---|",
+    ]
+    for target, what, writes, record in TARGETS:
+        last = wall_time(globals()[record]) if record else "not timed"
+        lines.append("| `make %s` | %s | %s | %s |" % (target, what, ", ".join(
+            "`%s`" % name if "/" in name else name for name in writes), last))
     return "\n".join(lines)
 
 
@@ -817,21 +962,23 @@ def main(arguments):
         print("reading %s and %s" % (MACRO_RUN, SECTION_RUN), flush=True)
         macro = SignoffRun(MACRO_RUN, MACRO_CONFIG)
         section = SignoffRun(SECTION_RUN, SECTION_CONFIG) if SECTION_RUN.is_dir() else None
-        print("reading %s and %s" % (CROSSINGS_RECORD, LINEARITY_RECORD), flush=True)
+        print("reading %s, %s and %s" % (CROSSINGS_RECORD, LINEARITY_RECORD, PINS_RECORD), flush=True)
         crossings = Crossings(CROSSINGS_RECORD)
         linearity = Linearity(LINEARITY_RECORD)
+        pins = Pins(PINS_RECORD)
 
         # fill the datasheet
         text = replace_between(document.read_text(), "results",
                                results_table(MACRO_RUN, SECTION_RUN, ROWS, MACRO_CONFIG, SECTION_CONFIG))
         text = replace_between(text, "characteristics",
-                               characteristics_table(macro, section, crossings, linearity, DUT.read_text()))
+                               characteristics_table(macro, section, crossings, linearity, pins, DUT.read_text()))
         print("reading %s" % TRIM_RECORD, flush=True)
         for name in QUOTES:
             text = replace_between(text, name, quoted_table(name, TRIM_RECORD))
 
         # fill the README and the figures that other documents quote
         readme = replace_between(README.read_text(), "summary", summary_table(macro, section, crossings))
+        readme = replace_between(readme, "targets", targets_table())
         figures = quoted_figures(macro, crossings, TRIM_RECORD)
         review = fill_substitutions(REVIEW.read_text(), figures, REVIEW.name)
         failures = fill_spans(FAILURES.read_text(), figures, FAILURES.name)

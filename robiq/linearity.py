@@ -20,11 +20,18 @@ PRODUCTS = (1.7e6, 2.3e6)
 TWO_TONE_MV = (50, 100, 200, 400)
 TWO_TONE_WINDOW = 10e-6
 
-# Single tone for compression
+# Two tones beyond the band whose lower product lands at +2 MHz
+OUT_OF_BAND_TONES = (4e6, 6e6)
+OUT_OF_BAND_PRODUCT = 2e6
+OUT_OF_BAND_MV = (100, 200, 400, 600)
+OUT_OF_BAND_WINDOW = 4e-6
+
+# Single tone for the input range
 COMPRESSION_TONE = 2e6
-COMPRESSION_MV = (50, 200, 400, 600, 800, 1000, 1200, 1400)
+COMPRESSION_MV = (50, 200, 400, 600, 800, 1000, 1200, 1250, 1300, 1400)
 COMPRESSION_WINDOW = 4e-6
-COMPRESSION_DB = 1.0
+RANGE_DB = 0.1
+CHANGE_DB = 1.0
 
 # Transient settings
 # The slowest pole decays with a time constant of about 0.42 us, so 6 us
@@ -87,15 +94,21 @@ def input_tones(time_points, x, frequencies, start, stop):
     return plus
 
 
-def two_tone_figures(time_points, x, y, gain_at, start, stop, tones_hz=TWO_TONES, products_hz=PRODUCTS):
-    """Return the input tones, the IM3 products and the input-referred IIP3 of a two-tone run.
+def third_order_products(tones_hz):
+    """Return the two third-order products of two tones, 2 f1 - f2 and 2 f2 - f1."""
+    low, high = tones_hz
+    return (2 * low - high, 2 * high - low)
+
+
+def referred_products(time_points, x, y, gain_at, start, stop, tones_hz, products_hz):
+    """Return the input level, the output tones, the products and each product referred to the input.
 
     gain_at returns the small-signal gain magnitude at a frequency, which refers
     each product to the input.
     """
-    low, high = tones_hz
-    if not np.allclose(sorted(products_hz), sorted((2 * low - high, 2 * high - low))):
-        raise MeasurementError("the products %s are not the third-order products of %s" % (products_hz, tones_hz))
+    wanted = third_order_products(tones_hz)
+    if not all(np.isclose(wanted, product).any() for product in products_hz):
+        raise MeasurementError("the products %s are not third-order products of %s" % (products_hz, tones_hz))
     inputs = input_tones(time_points, x, tones_hz, start, stop)
     outputs = spectral_lines(time_points, y, tones_hz, start, stop)
     products = spectral_lines(time_points, y, products_hz, start, stop)
@@ -103,9 +116,17 @@ def two_tone_figures(time_points, x, y, gain_at, start, stop, tones_hz=TWO_TONES
     # refer each product to the input through the gain at its own frequency
     level = float(np.mean(np.abs(inputs)))
     referred = [abs(product) / gain_at(frequency) for product, frequency in zip(products, products_hz)]
-    worst = max(referred)
-    if worst <= 0:
+    if max(referred) <= 0:
         raise MeasurementError("the output holds no third-order product")
+    return level, outputs, products, referred
+
+
+def two_tone_figures(time_points, x, y, gain_at, start, stop, tones_hz=TWO_TONES, products_hz=PRODUCTS):
+    """Return the input tones, the IM3 products and the input-referred IIP3 of an in-band two-tone run."""
+    level, outputs, products, referred = referred_products(time_points, x, y, gain_at, start, stop, tones_hz, products_hz)
+    if len(products) != 2:
+        raise MeasurementError("an in-band run measures both products")
+    worst = max(referred)
     return {
         "input_mv": level * 1e3,
         "gain_db": float(20 * np.log10(np.mean(np.abs(outputs)) / level)),
@@ -113,6 +134,18 @@ def two_tone_figures(time_points, x, y, gain_at, start, stop, tones_hz=TWO_TONES
         "im3_high_dbc": float(20 * np.log10(abs(products[1]) / np.mean(np.abs(outputs)))),
         "im3_in_mv": worst * 1e3,
         "iip3_mv": float(level * np.sqrt(level / worst)) * 1e3,
+    }
+
+
+def out_of_band_figures(time_points, x, y, gain_at, start, stop, tones_hz=OUT_OF_BAND_TONES, product_hz=OUT_OF_BAND_PRODUCT):
+    """Return the input tones, the in-band product and the input-referred IIP3 of two tones beyond the band."""
+    level, outputs, products, referred = referred_products(time_points, x, y, gain_at, start, stop, tones_hz, [product_hz])
+    return {
+        "input_mv": level * 1e3,
+        "tone_gain_db": float(20 * np.log10(np.mean(np.abs(outputs)) / level)),
+        "im3_out_uv": abs(products[0]) * 1e6,
+        "im3_in_mv": referred[0] * 1e3,
+        "iip3_mv": float(level * np.sqrt(level / referred[0])) * 1e3,
     }
 
 
@@ -125,28 +158,43 @@ def single_tone_figures(time_points, x, y, start, stop, tone_hz=COMPRESSION_TONE
     return {"input_mv": level * 1e3, "gain_db": float(20 * np.log10(output / level))}
 
 
-def compression_point(levels_mv, gains_db, compression_db=COMPRESSION_DB):
-    """Return the input level where the gain has fallen by compression_db from the smallest level's.
-
-    Returns None when no level reaches it.
-    """
+def gain_changes(levels_mv, gains_db):
+    """Return the levels in rising order and each level's change of gain from the smallest level's, in dB."""
     if len(levels_mv) != len(gains_db) or len(levels_mv) < 2:
-        raise MeasurementError("compression needs at least two levels with a gain each")
+        raise MeasurementError("the input range needs at least two levels with a gain each")
     order = np.argsort(levels_mv)
     levels = np.asarray(levels_mv, dtype=float)[order]
-    drop = np.asarray(gains_db, dtype=float)[order[0]] - np.asarray(gains_db, dtype=float)[order]
+    gains = np.asarray(gains_db, dtype=float)[order]
     if np.any(np.diff(levels) <= 0):
         raise MeasurementError("two runs share the input level %s" % levels)
-    beyond = np.nonzero(drop >= compression_db)[0]
-    if beyond.size == 0:
-        return None
+    return levels, gains - gains[0]
 
-    # interpolate against the level in dB
+
+def change_point(levels_mv, gains_db, limit_db):
+    """Return the input level where the gain first moves by limit_db either way, and the move's sign.
+
+    The sign is +1 where the gain expands and -1 where it compresses. Returns
+    (None, 0) when no level reaches the limit.
+    """
+    levels, change = gain_changes(levels_mv, gains_db)
+    beyond = np.nonzero(np.abs(change) >= limit_db)[0]
+    if beyond.size == 0:
+        return None, 0
+
+    # interpolate the signed change against the level in dB
     above = beyond[0]
     below = above - 1
-    fraction = (compression_db - drop[below]) / (drop[above] - drop[below])
+    sign = 1 if change[above] > 0 else -1
+    fraction = (sign * limit_db - change[below]) / (change[above] - change[below])
     decibels = 20 * np.log10(levels[below]) + fraction * 20 * np.log10(levels[above] / levels[below])
-    return float(10 ** (decibels / 20))
+    return float(10 ** (decibels / 20)), sign
+
+
+def largest_change(levels_mv, gains_db):
+    """Return the largest change of gain either way over the levels, and its level."""
+    levels, change = gain_changes(levels_mv, gains_db)
+    index = int(np.argmax(np.abs(change)))
+    return float(change[index]), float(levels[index])
 
 
 def chosen_iip3(runs):
@@ -241,9 +289,13 @@ def read_tones(folder):
     return plot.real(plot.names[0]), x, y
 
 
-def ac_with_currents(folder, code, q_phase, name):
-    """Run one quadrature AC run at a code with the differential input currents."""
-    control = """
+def currents_control(sweep, name):
+    """Return the control lines of an AC run that writes each channel's differential voltage and current.
+
+    The current into a channel is half the difference of its two pins' source
+    currents, since the same current leaves by the other pin.
+    """
+    return """
 save {saved} i(vip) i(vin) i(vqp) i(vqn)
 ac {sweep}
 let xi = v(inip) - v(inin)
@@ -253,10 +305,18 @@ let yq = v(outqp) - v(outqn)
 let ii = (i(vin) - i(vip)) / 2
 let iq = (i(vqn) - i(vqp)) / 2
 write {name}.raw xi xq yi yq ii iq
-""".format(saved=" ".join("v(%s)" % node for node in PINS_IN + PINS_OUT), sweep=trim.SWEEP, name=name)
+""".format(saved=" ".join("v(%s)" % node for node in PINS_IN + PINS_OUT), sweep=sweep, name=name)
+
+
+def read_currents(folder, name):
+    return post.read_plot(folder, "%s.raw" % name, "xi", "xq", "yi", "yq", "ii", "iq")
+
+
+def ac_with_currents(folder, code, q_phase, name):
+    """Run one quadrature AC run at a code with the differential input currents."""
     body = "\n\n".join((trim.supply_and_inputs(q_phase), trim.tester(code)))
-    trim.run_deck(folder, name, trim.deck("robiq quadrature AC with input currents", body, control))
-    plot = post.read_plot(folder, "%s.raw" % name, "xi", "xq", "yi", "yq", "ii", "iq")
+    trim.run_deck(folder, name, trim.deck("robiq quadrature AC with input currents", body, currents_control(trim.SWEEP, name)))
+    plot = read_currents(folder, name)
     return response.QuadratureRun.from_plot(plot, name), plot
 
 
@@ -293,6 +353,16 @@ def two_tones(folder):
     gain_at = small_signal_gain(folder, code)
     time_points, x, y = run_tones(folder, code, TWO_TONES, level_mv, SETTLE + TWO_TONE_WINDOW + 0.1e-6)
     figures = two_tone_figures(time_points, x, y, gain_at, SETTLE, SETTLE + TWO_TONE_WINDOW)
+    figures["code"] = code
+    return figures
+
+
+def out_of_band(folder):
+    code = code_parameter()
+    level_mv = parameter("tone_mv")
+    gain_at = small_signal_gain(folder, code)
+    time_points, x, y = run_tones(folder, code, OUT_OF_BAND_TONES, level_mv, SETTLE + OUT_OF_BAND_WINDOW + 0.1e-6)
+    figures = out_of_band_figures(time_points, x, y, gain_at, SETTLE, SETTLE + OUT_OF_BAND_WINDOW)
     figures["code"] = code
     return figures
 
@@ -353,7 +423,7 @@ write pins.raw {saved}
     return figures
 
 
-BENCHES = {"two_tones": two_tones, "compression": compression, "clock_tolerance": clock_tolerance, "trim_pins": trim_pins}
+BENCHES = {"two_tones": two_tones, "out_of_band": out_of_band, "compression": compression, "clock_tolerance": clock_tolerance, "trim_pins": trim_pins}
 
 
 # record
@@ -428,31 +498,54 @@ def outcome(job):
     return job.failure or "measured"
 
 
-def summary(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs):
+def iip3_row(key, label, bench, jobs):
+    """Return the summary row of the IIP3 taken where the products rise at 3 dB per dB."""
+    measured = [(job.settings["tone_mv"], job.figures["im3_in_mv"], job.figures["iip3_mv"]) for job in jobs if not job.failure]
+    iip3, level = chosen_iip3(measured)
+    netlist = next((job.netlist for job in jobs if job.netlist), "not stated")
+    if iip3:
+        return (key, label, "%.1f" % (iip3 / 1e3), "V peak differential",
+                "%s at %s, %s, from the %g mV level" % (bench, LINEARITY_CORNER, netlist, level))
+    return (key, label, "not found", "V peak differential",
+            "%s at %s, no two levels with an IM3 slope of 3 +/- %g" % (bench, LINEARITY_CORNER, SLOPE_TOLERANCE))
+
+
+def range_rows(jobs):
+    """Return the summary rows of the input range from the single-tone runs."""
+    levels = [job.figures["input_mv"] for job in jobs if not job.failure]
+    gains = [job.figures["gain_db"] for job in jobs if not job.failure]
+    if len(levels) < 2:
+        reason = "compression at %s, fewer than two runs measured" % LINEARITY_CORNER
+        return [(key, label, "not measured", "", reason) for key, label in (
+            ("range_mv", "Largest input within %g dB of the small-signal gain at +2 MHz" % RANGE_DB),
+            ("change_largest_db", "Largest change of gain at +2 MHz over the levels run"),
+            ("change_1db_mv", "Input level for a %g dB change of gain at +2 MHz" % CHANGE_DB))]
+    netlist = next(job.netlist for job in jobs if job.netlist)
+    run = "compression at %s, %s" % (LINEARITY_CORNER, netlist)
+    rows = []
+    point, sign = change_point(levels, gains, RANGE_DB)
+    rows.append(("range_mv", "Largest input within %g dB of the small-signal gain at +2 MHz" % RANGE_DB,
+                 "%.0f" % point if point else "above %.0f" % max(levels), "mV peak differential",
+                 "%s, where the gain %s" % (run, "expands" if sign > 0 else "compresses") if point else run))
+    change, level = largest_change(levels, gains)
+    rows.append(("change_largest_db", "Largest change of gain at +2 MHz over the levels run", "%+.3f" % change, "dB",
+                 "%s, at %.0f mV, where the gain %s" % (run, level, "expands" if change > 0 else "compresses")))
+    point, sign = change_point(levels, gains, CHANGE_DB)
+    rows.append(("change_1db_mv", "Input level for a %g dB change of gain at +2 MHz" % CHANGE_DB,
+                 "%.0f" % point if point else "above %.0f" % max(levels), "mV peak differential",
+                 "%s, where the gain %s" % (run, "expands" if sign > 0 else "compresses") if point else run))
+    return rows
+
+
+def summary(jobs):
     """Return the summary rows as (key, figure, value, unit, run)."""
     rows = []
+    clock_jobs, pin_jobs = jobs["clock_tolerance"], jobs["trim_pins"]
 
     # linearity at tt
-    measured = [(job.settings["tone_mv"], job.figures["im3_in_mv"], job.figures["iip3_mv"]) for job in two_tone_jobs
-                if not job.failure]
-    iip3, level = chosen_iip3(measured)
-    netlist = next((job.netlist for job in two_tone_jobs if job.netlist), "not stated")
-    rows.append(("iip3_v", "In-band IIP3, input-referred, per tone", "%.1f" % (iip3 / 1e3) if iip3 else "not found", "V peak differential",
-                 "two_tones at %s, %s, from the %g mV level" % (LINEARITY_CORNER, netlist, level) if iip3 else
-                 "two_tones at %s, no two levels with an IM3 slope of 3 +/- %g" % (LINEARITY_CORNER, SLOPE_TOLERANCE)))
-    levels = [job.figures["input_mv"] for job in compression_jobs if not job.failure]
-    gains = [job.figures["gain_db"] for job in compression_jobs if not job.failure]
-    point = compression_point(levels, gains) if len(levels) >= 2 else None
-    netlist = next((job.netlist for job in compression_jobs if job.netlist), "not stated")
-    if point:
-        value = "%.0f" % point
-    elif levels:
-        value = "above %.0f" % max(levels)
-    else:
-        value = "not measured"
-    rows.append(("p1db_mv", "Input level for 1 dB compression at +2 MHz", value, "mV peak differential",
-                 "compression at %s, %s" % (LINEARITY_CORNER, netlist) if point or levels else
-                 "compression at %s, no run measured" % LINEARITY_CORNER))
+    rows.append(iip3_row("iip3_v", "In-band IIP3, input-referred, per tone", "two_tones", jobs["two_tones"]))
+    rows.append(iip3_row("iip3_out_of_band_v", "Out-of-band IIP3, input-referred, per tone", "out_of_band", jobs["out_of_band"]))
+    rows += range_rows(jobs["compression"])
 
     # clock, input impedance and trim pins at each corner
     for corner in CORNERS:
@@ -479,7 +572,9 @@ def summary(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs):
     return rows
 
 
-def write_report(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs, minutes):
+def write_report(jobs, minutes):
+    two_tone_jobs, out_of_band_jobs, compression_jobs = jobs["two_tones"], jobs["out_of_band"], jobs["compression"]
+    clock_jobs, pin_jobs = jobs["clock_tolerance"], jobs["trim_pins"]
     lines = [
         "# Linearity, clock tolerance and pin loads",
         "",
@@ -499,7 +594,7 @@ def write_report(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs, minutes)
         "| Key | Figure | Value | Unit | Run |",
         "|---|---|---|---|---|",
     ]
-    for row in summary(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs):
+    for row in summary(jobs):
         lines.append("| %s |" % " | ".join(row))
     lines += [
         "",
@@ -522,23 +617,43 @@ def write_report(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs, minutes)
             "%.1f" % (job.figures["iip3_mv"] / 1e3) if not job.failure else "", job.corner, job.netlist, outcome(job)))
     lines += [
         "",
-        "## Compression at +2 MHz",
+        "## Two tones beyond the band",
         "",
-        "One quadrature tone at +%g MHz. The compression is the gain's fall from that of the smallest level, and the"
+        "Two quadrature tones at +%g and +%g MHz of equal level, beyond the band, whose third-order product 2 f1 - f2 lands"
+        % (OUT_OF_BAND_TONES[0] / 1e6, OUT_OF_BAND_TONES[1] / 1e6),
+        "at +%g MHz in it. The product is referred to the input through the small-signal gain at +%g MHz of a quadrature"
+        % (OUT_OF_BAND_PRODUCT / 1e6, OUT_OF_BAND_PRODUCT / 1e6),
+        "AC run at the same code, and IIP3 is taken as for the tones in the band (bench out_of_band). The gain at the",
+        "tones is the filter's rejection of them.",
+        "",
+        "| Level set (mV) | Input level (mV) | Gain at the tones (dB) | Product at the output (uV) | Product at the input (mV) | IIP3 (V) | Corner | Netlist | Status |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for job in out_of_band_jobs:
+        lines.append("| %g | %s | %s | %s | %s | %s | %s | %s | %s |" % (
+            job.settings["tone_mv"], cell(job, "input_mv", "%.2f"), cell(job, "tone_gain_db", "%.1f"),
+            cell(job, "im3_out_uv", "%.3g"), cell(job, "im3_in_mv", "%.3g"),
+            "%.1f" % (job.figures["iip3_mv"] / 1e3) if not job.failure else "", job.corner, job.netlist, outcome(job)))
+    lines += [
+        "",
+        "## Input range at +2 MHz",
+        "",
+        "One quadrature tone at +%g MHz. The change of gain is taken from the smallest level's, either way, so a gain"
         % (COMPRESSION_TONE / 1e6),
-        "%g dB point is interpolated against the input level in dB (bench compression). The largest level takes each"
-        % COMPRESSION_DB,
-        "input pin to within about 40 mV of vss at 1.8 V, so no larger level is run.",
+        "that rises counts as a gain that falls. The %g dB and %g dB points are interpolated against the input level in"
+        % (RANGE_DB, CHANGE_DB),
+        "dB on the side where the gain first moves that far (bench compression). A positive change is an expansion. The",
+        "largest level takes each input pin to within about 40 mV of vss at 1.8 V, so no larger level is run.",
         "",
-        "| Level set (mV) | Input level (mV) | Gain (dB) | Compression (dB) | Corner | Netlist | Status |",
+        "| Level set (mV) | Input level (mV) | Gain (dB) | Change of gain (dB) | Corner | Netlist | Status |",
         "|---|---|---|---|---|---|---|",
     ]
     reference = next((job.figures["gain_db"] for job in sorted(compression_jobs, key=lambda job: job.settings["tone_mv"])
                       if not job.failure), None)
     for job in compression_jobs:
-        drop = "%.3f" % (reference - job.figures["gain_db"]) if not job.failure and reference is not None else ""
+        change = "%+.3f" % (job.figures["gain_db"] - reference) if not job.failure and reference is not None else ""
         lines.append("| %g | %s | %s | %s | %s | %s | %s |" % (
-            job.settings["tone_mv"], cell(job, "input_mv", "%.1f"), cell(job, "gain_db", "%.3f"), drop, job.corner,
+            job.settings["tone_mv"], cell(job, "input_mv", "%.1f"), cell(job, "gain_db", "%.3f"), change, job.corner,
             job.netlist, outcome(job)))
     lines += [
         "",
@@ -573,13 +688,13 @@ def write_report(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs, minutes)
     for job in pin_jobs:
         lines.append("| %s | %s | %s | %s |" % (job.corner, " | ".join(cell(job, "trim%d_pf" % bit, "%.3f") for bit in range(5)),
                                               job.netlist, outcome(job)))
-    jobs = two_tone_jobs + compression_jobs + clock_jobs + pin_jobs
-    failed = sum(1 for job in jobs if job.failure)
+    every = [job for group in jobs.values() for job in group]
+    failed = sum(1 for job in every if job.failure)
     lines += [
         "",
         "## Runs",
         "",
-        "%d runs of which %d failed, %d at once, in %.1f minutes of wall time." % (len(jobs), failed, WORKERS, minutes),
+        "%d runs of which %d failed, %d at once, in %.1f minutes of wall time." % (len(every), failed, WORKERS, minutes),
     ]
     REPORT.write_text("\n".join(lines) + "\n")
     print("wrote %s" % REPORT.relative_to(ROOT), flush=True)
@@ -591,24 +706,27 @@ def record():
     write_config()
 
     # search with the clock off, and step the trim pins, at every corner
-    clock_jobs = [Job("clock_tolerance", corner, clock_error_pct=error) for corner in CORNERS for error in CLOCK_ERRORS_PCT]
-    pin_jobs = [Job("trim_pins", corner) for corner in CORNERS]
-    run_all(clock_jobs + pin_jobs)
+    jobs = {
+        "clock_tolerance": [Job("clock_tolerance", corner, clock_error_pct=error) for corner in CORNERS for error in CLOCK_ERRORS_PCT],
+        "trim_pins": [Job("trim_pins", corner) for corner in CORNERS],
+    }
+    run_all(jobs["clock_tolerance"] + jobs["trim_pins"])
 
     # run the tones at the code found with the bench clock
-    found = next(job for job in clock_jobs if job.corner == LINEARITY_CORNER and job.settings["clock_error_pct"] == 0)
+    tones = (("two_tones", TWO_TONE_MV), ("out_of_band", OUT_OF_BAND_MV), ("compression", COMPRESSION_MV))
+    found = next(job for job in jobs["clock_tolerance"] if job.corner == LINEARITY_CORNER and job.settings["clock_error_pct"] == 0)
     if found.failure:
         reason = "not run, as the search at %s failed" % LINEARITY_CORNER
-        two_tone_jobs = [NotRun("two_tones", LINEARITY_CORNER, reason, tone_mv=level) for level in TWO_TONE_MV]
-        compression_jobs = [NotRun("compression", LINEARITY_CORNER, reason, tone_mv=level) for level in COMPRESSION_MV]
+        for bench, levels in tones:
+            jobs[bench] = [NotRun(bench, LINEARITY_CORNER, reason, tone_mv=level) for level in levels]
     else:
         code = int(found.figures["code"])
-        two_tone_jobs = [Job("two_tones", LINEARITY_CORNER, forced_code=code, tone_mv=level) for level in TWO_TONE_MV]
-        compression_jobs = [Job("compression", LINEARITY_CORNER, forced_code=code, tone_mv=level) for level in COMPRESSION_MV]
-        run_all(two_tone_jobs + compression_jobs)
+        for bench, levels in tones:
+            jobs[bench] = [Job(bench, LINEARITY_CORNER, forced_code=code, tone_mv=level) for level in levels]
+        run_all([job for bench, _ in tones for job in jobs[bench]])
 
     minutes = (time.monotonic() - started) / 60
-    failed = write_report(two_tone_jobs, compression_jobs, clock_jobs, pin_jobs, minutes)
+    failed = write_report(jobs, minutes)
     print("%d runs failed, %.1f minutes of wall time" % (failed, minutes), flush=True)
     return 1 if failed else 0
 

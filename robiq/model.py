@@ -428,10 +428,11 @@ def sweep_table(records):
 
 
 def sweep(arguments):
-    if len(arguments) != 3:
-        print("usage: python3 -m robiq.model sweep RUNS OUTPUT.png OUTPUT.md", file=sys.stderr)
+    if len(arguments) != 5 or arguments[3] != "--seconds" or not arguments[4].isdigit():
+        print("usage: python3 -m robiq.model sweep RUNS OUTPUT.png OUTPUT.md --seconds WALL", file=sys.stderr)
         return 2
-    root, picture, document = arguments
+    root, picture, document = arguments[:3]
+    minutes = int(arguments[4]) / 60
 
     # read each corner's fit and model runs
     records, curves = {}, {}
@@ -494,6 +495,10 @@ def sweep(arguments):
         sweep_table(records),
         "",
         "![Model sweep](model_sweep.png)",
+        "",
+        "## Runs",
+        "",
+        "%d model bench runs, one at a time, in %.1f minutes of wall time." % (len(SWEEP_CORNERS), minutes),
         "",
     ))
     Path(document).write_text(text)

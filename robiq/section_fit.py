@@ -154,8 +154,8 @@ def refit(lengths, pole, resistor):
     return {"r_b": resistor.segment(r_b), "r_if": resistor.segment(r_if)}
 
 
-def within(pole):
-    return abs(pole["shift"] / TARGET_SHIFT - 1) <= TOLERANCE and abs(pole["sigma"] / TARGET_SIGMA - 1) <= TOLERANCE
+def within(pole, tolerance=TOLERANCE):
+    return abs(pole["shift"] / TARGET_SHIFT - 1) <= tolerance and abs(pole["sigma"] / TARGET_SIGMA - 1) <= tolerance
 
 
 def build_layout():
@@ -231,6 +231,8 @@ def main(arguments):
                                      description="Fit section A2's R_B and R_IF so that its extracted pole sits at "
                                                  "%.2f + j%.2f MHz at code 10000, tt and 27 C." % (TARGET_SHIFT / 1e6, TARGET_SIGMA / 1e6))
     parser.add_argument("--measure", action="store_true", help="only build, run and print the pole")
+    parser.add_argument("--check", action="store_true",
+                        help="build, run and fail when the pole lies more than %.1f %% off its target" % (100 * TOLERANCE))
     parser.add_argument("--out", default=str(BUILD), help="folder of the runs, inside the project (default: %(default)s)")
     options = parser.parse_args(arguments)
     build = Path(options.out).resolve()
@@ -240,7 +242,13 @@ def main(arguments):
         print("section_fit: %s is outside the project" % build, file=sys.stderr)
         return 2
     try:
-        if options.measure:
+        if options.check:
+            pole = measure(build / "check")
+            if not within(pole):
+                raise MeasurementError("the pole lies more than %.1f %% off %.3f + j%.3f MHz" % (
+                    100 * TOLERANCE, TARGET_SHIFT / 1e6, TARGET_SIGMA / 1e6))
+            print("pole within %.1f %% of its target" % (100 * TOLERANCE), flush=True)
+        elif options.measure:
             measure(build / "measure")
         else:
             fit(build)

@@ -37,10 +37,11 @@ def test_report_lists_each_crossing_and_run(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "REPORT", tmp_path / "crossings.md")
     rows = [("least differential gain", "at least 60", "65.2 dB", "met on the schematic")]
     results = [("opamp_ac", crossing[0], "Schematic of bias, opamp, cap_bank", rows) for crossing in crossings.CROSSINGS]
-    crossings.write_report(results)
+    crossings.write_report(results, 12.34)
     text = (tmp_path / "crossings.md").read_text()
     print(text)
     assert "| ss_hot_low_res_high_cap | ss | 1.62 | 85 | low | high |" in text
+    assert "%d runs, 2 at once, in 12.3 minutes of wall time." % len(crossings.CROSSINGS) in text
 
     # the datasheet reads the same names back
     record = datasheet.Crossings(tmp_path / "crossings.md")

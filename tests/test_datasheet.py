@@ -224,6 +224,7 @@ def test_case_values_are_unequal():
 
 CROSSINGS = os.path.join(CASES, "datasheet_crossings.md")
 LINEARITY = os.path.join(CASES, "datasheet_linearity.md")
+PINS = os.path.join(CASES, "datasheet_pins.md")
 SECTION_REPORT = {"version": "1.6c", "verdict": "PASS", "figures": {"section_a2.area_um2": 286420.7},
                   "checks": {"spec": {"items": [{"name": "section_noise", "status": "pass"}]}}}
 
@@ -264,10 +265,10 @@ def make_full_run(folder):
     return (datasheet.SignoffRun(macro, macro / "config.toml"), datasheet.SignoffRun(section, datasheet.SECTION_CONFIG))
 
 
-def characteristics(tmp_path, crossings=CROSSINGS, linearity=LINEARITY):
+def characteristics(tmp_path, crossings=CROSSINGS, linearity=LINEARITY, pins=PINS):
     macro, section = make_full_run(tmp_path / "runs")
     text = datasheet.characteristics_table(macro, section, datasheet.Crossings(crossings), datasheet.Linearity(linearity),
-                                           datasheet.DUT.read_text())
+                                           datasheet.Pins(pins), datasheet.DUT.read_text())
     return {line.split(" | ")[0][2:] + " / " + line.split(" | ")[1]: line for line in text.splitlines() if line.startswith("| ")}
 
 
@@ -292,8 +293,12 @@ def test_characteristics_cover_corners_and_crossings(tmp_path):
     assert "| 0.371 | 0.393 | 0.413 | pF |" in lines["Load of trim4 / rising from 0 to vdd through 1 kohm, the other pins held"]
     assert "| -3.3 | -3.3 | +0.0 | % |" in lines["Move of the centre frequency after trim / bench clock -2 % off 16 MHz"]
     assert "|  | 17.6 |  | V peak differential |" in lines["In-band IIP3, input-referred, per tone / tones at +1.9 and +2.1 MHz, tt"]
-    compression = [line for key, line in lines.items() if key.startswith("Input level for 1 dB compression")][0]
-    assert "| 1365 |  |  | mV peak differential |" in compression
+    assert "|  | 9.4 |  | V peak differential |" in lines[
+        "Out-of-band IIP3, input-referred, per tone / tones at +4 and +6 MHz, product at +2 MHz, tt"]
+    assert "| 1214 |  |  | mV peak differential |" in lines["Largest input within 0.1 dB of the small-signal gain / tone at +2 MHz, tt"]
+    assert "|  | +0.884 |  | dB |" in lines["Largest change of gain / tone at +2 MHz up to the largest level run, tt, the gain expands"]
+    change = [line for key, line in lines.items() if key.startswith("Input level for a 1 dB change of gain")][0]
+    assert "| 1365 |  |  | mV peak differential |" in change and "less than 1 dB" in change
     assert "|  | 0.286 |  | mm^2 |" in [line for key, line in lines.items() if key.startswith("Area of section A2")][0]
 
 
@@ -330,6 +335,8 @@ def test_missing_records_fail(tmp_path):
         datasheet.Crossings(tmp_path / "crossings.md")
     with pytest.raises(MeasurementError, match="make linearity"):
         datasheet.Linearity(tmp_path / "linearity.md")
+    with pytest.raises(MeasurementError, match="make pins"):
+        datasheet.Pins(tmp_path / "pins.md")
 
 
 def test_missing_or_garbled_linearity_figure_fails(tmp_path):
@@ -350,7 +357,7 @@ def test_missing_test_mode_current_fails(tmp_path):
     log.write_text(log.read_text().replace("idd_test_ma", "idd_other"))
     with pytest.raises(MeasurementError, match="prints idd_test_ma"):
         datasheet.characteristics_table(macro, section, datasheet.Crossings(CROSSINGS), datasheet.Linearity(LINEARITY),
-                                        datasheet.DUT.read_text())
+                                        datasheet.Pins(PINS), datasheet.DUT.read_text())
 
 
 def test_missing_area_fails(tmp_path):
@@ -436,8 +443,7 @@ def test_main_fills_every_document(tmp_path, monkeypatch):
     documents.mkdir()
     for name in ("doc/datasheet.md", "README.md", "doc/design_review.rst", "doc/failures.md"):
         (documents / os.path.basename(name)).write_text((datasheet.ROOT / name).read_text())
-    record = tmp_path / "trim.md"
-    record.write_text((datasheet.ROOT / "doc" / "trim.md").read_text())
+    record = datasheet.Path(CASES) / "datasheet_trim.md"
     for picture in ("section_a2_layout.png", "response_tt.png", "model_sweep.png", "noise_tt.png"):
         (documents / picture).write_bytes(b"png")
     (documents / "doc").mkdir()
@@ -445,7 +451,9 @@ def test_main_fills_every_document(tmp_path, monkeypatch):
     settings = {"MACRO_RUN": macro.folder, "SECTION_RUN": section.folder, "MACRO_CONFIG": macro.folder / "config.toml",
                 "README": documents / "README.md", "REVIEW": documents / "design_review.rst",
                 "FAILURES": documents / "failures.md", "TRIM_RECORD": record, "CROSSINGS_RECORD": datasheet.Path(CROSSINGS),
-                "LINEARITY_RECORD": datasheet.Path(LINEARITY), "ROWS": ROWS[1:3]}
+                "LINEARITY_RECORD": datasheet.Path(LINEARITY), "MODEL_SWEEP_RECORD": datasheet.Path(CASES) / "datasheet_model_sweep.md",
+                "GATES_RECORD": datasheet.Path(CASES) / "datasheet_system_gates.md", "PINS_RECORD": datasheet.Path(PINS),
+                "ROWS": ROWS[1:3]}
     for name, value in settings.items():
         monkeypatch.setattr(datasheet, name, value)
     assert datasheet.main([str(documents / "datasheet.md")]) == 0
@@ -459,6 +467,8 @@ def test_main_fills_every_document(tmp_path, monkeypatch):
     review = (documents / "design_review.rst").read_text()
     assert ".. |fc_mismatch| replace:: 1.943 to 2.017 MHz over 2 samples" in review
     assert ".. |drift| replace:: -3.1 to +2.7 %" in review
+    assert "| `make model-sweep` |" in readme and "in 6.2 minutes of wall time (`" in readme
+    assert "3 runs at once, the longest 106 minutes of ngspice" in readme
     failures = (documents / "failures.md").read_text()
     assert "<!-- figure noise_code_slow -->7 (noise at slow and 85 C" in failures
     assert "<!-- figure cm_loop_gain_least -->35.9 dB" in failures
@@ -467,3 +477,24 @@ def test_main_fills_every_document(tmp_path, monkeypatch):
 def test_main_fails_without_a_sign_off_run(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "MACRO_RUN", tmp_path / "robiq")
     assert datasheet.main([str(datasheet.DOCUMENT)]) == 1
+
+
+def test_wall_time_read_from_each_kind_of_record(tmp_path):
+    record = tmp_path / "record.md"
+    record.write_text("# Record\n\n## Runs\n\n12 runs, 2 at once, in 20.4 minutes of wall time.\n")
+    print(datasheet.wall_time(record))
+    assert datasheet.wall_time(record).startswith("12 runs, 2 at once, in 20.4 minutes of wall time (`")
+    assert datasheet.wall_time(datasheet.Path(CASES) / "datasheet_system_gates.md").startswith(
+        "3 runs at once, the longest 106 minutes of ngspice")
+    record.write_text("# Record\n\nNo account of the runs.\n")
+    assert datasheet.wall_time(record).startswith("not recorded in `")
+
+    # two accounts, a garbled table or no record fail
+    record.write_text("a in 1.0 minutes of wall time.\nb in 2.0 minutes of wall time.\n")
+    with pytest.raises(MeasurementError, match="2 wall times"):
+        datasheet.wall_time(record)
+    record.write_text("| Corner | ngspice wall time (min) |\n|---|---|\n| tt | |\n")
+    with pytest.raises(MeasurementError, match="no wall time"):
+        datasheet.wall_time(record)
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.wall_time(tmp_path / "gone.md")

@@ -2,6 +2,8 @@
 
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +11,7 @@ import pytest
 from robiq import linearity
 from robiq.errors import MeasurementError
 from robiq.rawfile import write_raw
+from conftest import CASES
 from test_tones import uneven_time
 
 LOW, HIGH = linearity.TWO_TONES
@@ -70,30 +73,99 @@ def test_window_of_broken_periods_fails():
         linearity.two_tone_figures(time, x, x, lambda frequency: 1.0, START, STOP - 1e-6 / 3)
 
 
-def test_known_compression_point_in_both_orders():
+def single_tone_sweep(gain, coefficient, top):
+    """Return the input levels and gains of one tone through a cubic filter, up to top volts."""
     time = uneven_time(stop=11e-6)
-    gain, coefficient = 1.0, -0.1
-    expected = np.sqrt(gain * (1 - 10 ** (-1 / 20)) / abs(coefficient))
     levels, gains = [], []
-    for level in np.geomspace(0.05, 2 * expected, 25):
+    for level in np.geomspace(0.05, top, 25):
         x = level * np.exp(2j * np.pi * linearity.COMPRESSION_TONE * time)
         figures = linearity.single_tone_figures(time, x, cubic(x, gain, coefficient), 6e-6, 10e-6)
         levels.append(figures["input_mv"])
         gains.append(figures["gain_db"])
-    point = linearity.compression_point(levels, gains)
+    return levels, gains
+
+
+def test_known_compression_point_in_both_orders():
+    gain, coefficient = 1.0, -0.1
+    expected = np.sqrt(gain * (1 - 10 ** (-1 / 20)) / abs(coefficient))
+    levels, gains = single_tone_sweep(gain, coefficient, 2 * expected)
+    point, sign = linearity.change_point(levels, gains, 1.0)
     print("1 dB compression at %.2f mV, expected %.2f mV" % (point, expected * 1e3))
+    assert sign == -1
     assert point == pytest.approx(expected * 1e3, rel=0.01)
-    assert linearity.compression_point(levels[::-1], gains[::-1]) == pytest.approx(point, rel=1e-12)
+    assert linearity.change_point(levels[::-1], gains[::-1], 1.0) == (pytest.approx(point, rel=1e-12), -1)
 
     # a sweep that stops short gives no point
-    assert linearity.compression_point(levels[:5], gains[:5]) is None
+    assert linearity.change_point(levels[:5], gains[:5], 1.0) == (None, 0)
 
 
-def test_compression_needs_distinct_levels():
+def test_expanding_gain_is_flagged():
+    """A gain that rises counts as a change, and its sign says that it expands."""
+    gain, coefficient = 1.0, 0.1
+    expected = {limit: np.sqrt(gain * (10 ** (limit / 20) - 1) / coefficient) for limit in (0.1, 1.0)}
+    levels, gains = single_tone_sweep(gain, coefficient, 2 * expected[1.0])
+    for limit in (0.1, 1.0):
+        point, sign = linearity.change_point(levels, gains, limit)
+        print("%g dB expansion at %.2f mV, expected %.2f mV" % (limit, point, expected[limit] * 1e3))
+        assert sign == +1
+        assert point == pytest.approx(expected[limit] * 1e3, rel=0.01)
+    change, level = linearity.largest_change(levels, gains)
+    print("largest change %+.3f dB at %.1f mV" % (change, level))
+    assert change > 1.0 and level == pytest.approx(max(levels))
+
+
+def test_input_range_takes_the_side_that_crosses_first():
+    # the gain dips by 0.05 dB, then rises past 0.1 dB between 400 and 800 mV
+    levels = [50, 200, 400, 800, 1600]
+    gains = [0.30, 0.25, 0.35, 0.60, 1.50]
+    point, sign = linearity.change_point(levels, gains, 0.1)
+    expected = 10 ** ((20 * np.log10(400) + (0.1 - 0.05) / (0.30 - 0.05) * 20 * np.log10(2)) / 20)
+    print("0.1 dB point %.1f mV, expected %.1f mV" % (point, expected))
+    assert sign == +1
+    assert point == pytest.approx(expected, rel=1e-9)
+    assert linearity.largest_change(levels, gains) == (pytest.approx(1.2), 1600.0)
+
+    # a fall that crosses first is a compression
+    assert linearity.change_point(levels, [0.3, 0.3, 0.15, 0.6, 1.5], 0.1)[1] == -1
+
+
+def test_input_range_needs_distinct_levels():
     with pytest.raises(MeasurementError):
-        linearity.compression_point([100], [0.0])
+        linearity.change_point([100], [0.0], 0.1)
     with pytest.raises(MeasurementError, match="share"):
-        linearity.compression_point([100, 100, 200], [0.0, 0.0, -2.0])
+        linearity.change_point([100, 100, 200], [0.0, 0.0, -2.0], 0.1)
+
+
+def out_of_band_input(time, level):
+    low, high = linearity.OUT_OF_BAND_TONES
+    return level * (np.exp(2j * np.pi * low * time) + np.exp(2j * np.pi * high * time + 0.4j))
+
+
+def test_known_out_of_band_iip3():
+    """Tones beyond the band are rejected, and their product is referred through the gain in the band."""
+    time = uneven_time(stop=11e-6)
+    rejection, coefficient, band_gain = 0.05, -0.02, 0.8
+    for level in (0.1, 0.4):
+        x = out_of_band_input(time, level)
+
+        # compress before a filter that passes +2 MHz and rejects the tones
+        distorted = cubic(x, 1.0, coefficient)
+        product = linearity.spectral_lines(time, distorted, [linearity.OUT_OF_BAND_PRODUCT], 6e-6, 10e-6)[0]
+        y = rejection * distorted + (band_gain - rejection) * product * np.exp(2j * np.pi * linearity.OUT_OF_BAND_PRODUCT * time)
+        figures = linearity.out_of_band_figures(time, x, y, lambda frequency: band_gain, 6e-6, 10e-6)
+        print("level %g V: %s" % (level, figures))
+        assert figures["input_mv"] == pytest.approx(level * 1e3, rel=1e-6)
+        # each tone compresses itself and the other, by 3 c a^2 in all
+        assert figures["tone_gain_db"] == pytest.approx(20 * np.log10(rejection * (1 + 3 * coefficient * level ** 2)), abs=1e-3)
+        assert figures["im3_in_mv"] == pytest.approx(abs(coefficient) * level ** 3 * 1e3, rel=1e-3)
+        assert figures["iip3_mv"] == pytest.approx(1e3 / np.sqrt(abs(coefficient)), rel=1e-3)
+
+
+def test_out_of_band_product_must_be_third_order():
+    time = uneven_time(stop=11e-6)
+    x = out_of_band_input(time, 0.1)
+    with pytest.raises(MeasurementError, match="third-order"):
+        linearity.out_of_band_figures(time, x, x, lambda frequency: 1.0, 6e-6, 10e-6, product_hz=3e6)
 
 
 def test_iip3_taken_where_the_slope_is_three():
@@ -177,3 +249,55 @@ def test_clock_source_keeps_the_bench_clock():
     fast = trim.clock_source(trim.CLOCK_HZ * 1.02)
     print(fast)
     assert "61.2745n)" in fast and " 30.6373n " in fast
+
+
+# input impedance against a deck of known resistive pins
+
+def known_impedance(module, folder):
+    """Run the resistive case deck with a module's AC control and return its input impedance."""
+    from robiq import trim
+
+    circuit = (Path(CASES) / "zin_resistive.cir").read_text()
+    deck = "\n".join((circuit, ".control", module.currents_control(trim.SWEEP, "zin").strip(), ".endc", ".end", ""))
+    (folder / "zin.sp").write_text(deck)
+    print("running ngspice on the resistive pins in %s" % folder)
+    result = subprocess.run(["ngspice", "-b", "zin.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return module.input_impedance(module.read_currents(str(folder), "zin"))
+
+
+def test_input_impedance_of_resistive_pins(tmp_path):
+    """Channel I has 20 kohm on each pin and Q 15 kohm, so the lower differential impedance is 30 kohm."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the case deck can't be simulated")
+    figures = known_impedance(linearity, tmp_path)
+    print("input impedance %s" % figures)
+    assert figures["zin_kohm"] == pytest.approx(30.0, rel=1e-4)
+    assert figures["zin_band_kohm"] == pytest.approx(30.0, rel=1e-4)
+
+
+def test_missing_factor_of_two_fails_the_known_answer(tmp_path):
+    """Apply a deliberate bug to a copy of the package and check that the known answer no longer holds."""
+    if shutil.which("patch") is None or shutil.which("ngspice") is None:
+        pytest.fail("patch or ngspice is not on PATH, so the planted case can't run")
+    copy = tmp_path / "copy"
+    shutil.copytree(Path(linearity.__file__).parent, copy / "robiq")
+    print("applying zin_missing_half.patch to a copy in %s" % copy)
+    result = subprocess.run(["patch", "-p1", "-i", str(Path(CASES) / "zin_missing_half.patch")], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    script = "\n".join((
+        "import sys",
+        "sys.path.insert(0, %r)" % str(copy),
+        "sys.path.insert(1, %r)" % str(Path(__file__).parent),
+        "from pathlib import Path",
+        "from robiq import linearity",
+        "from test_linearity import known_impedance",
+        "print(known_impedance(linearity, Path(%r))['zin_kohm'])" % str(tmp_path),
+    ))
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    value = float(result.stdout.strip().splitlines()[-1])
+    print("the copy without the factor of 2 reads %.2f kohm" % value)
+    assert value == pytest.approx(15.0, rel=1e-4)
+    assert value != pytest.approx(30.0, rel=0.01)

@@ -304,5 +304,6 @@ def test_group_delay_of_a_known_pole():
 
 def test_sweep_without_a_corner_fails(tmp_path):
     print("sweeping an empty run folder")
-    assert model.main(["sweep", str(tmp_path), str(tmp_path / "sweep.png"), str(tmp_path / "sweep.md")]) == 1
+    assert model.main(["sweep", str(tmp_path), str(tmp_path / "sweep.png"), str(tmp_path / "sweep.md"), "--seconds", "60"]) == 1
     assert not (tmp_path / "sweep.png").exists()
+    assert model.main(["sweep", str(tmp_path), str(tmp_path / "sweep.png"), str(tmp_path / "sweep.md")]) == 2

@@ -86,3 +86,18 @@ def test_kit_resistor_read_from_the_kit():
     resistor = section_fit.read_resistor()
     assert resistor.contact == pytest.approx(254.77)
     assert resistor.sheet == pytest.approx(230.05)
+
+
+def test_check_fails_a_pole_off_its_fit(monkeypatch, capsys):
+    """The check passes a pole inside the tolerance and fails one outside it, on either value."""
+    poles = {
+        "inside": {"shift": section_fit.TARGET_SHIFT * 1.004, "sigma": section_fit.TARGET_SIGMA * 0.996, "misfit": 0.0},
+        "shift": {"shift": section_fit.TARGET_SHIFT * 1.006, "sigma": section_fit.TARGET_SIGMA, "misfit": 0.0},
+        "sigma": {"shift": section_fit.TARGET_SHIFT, "sigma": section_fit.TARGET_SIGMA * 0.994, "misfit": 0.0},
+    }
+    for name, pole in poles.items():
+        monkeypatch.setattr(section_fit, "measure", lambda folder, pole=pole: pole)
+        status = section_fit.main(["--check"])
+        print("%s: exit %d" % (name, status))
+        assert status == (0 if name == "inside" else 1)
+    assert "more than 0.5 % off" in capsys.readouterr().err

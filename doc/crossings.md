@@ -137,3 +137,7 @@ and it names the netlist. A bench that no row judges shows the figures that it p
 | trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9569 MHz | met on the schematic |
 | trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8825 MHz | met on the schematic |
 | trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.551 dB | met on the schematic (stretch) |
+
+## Runs
+
+63 runs, 2 at once, in 8.3 minutes of wall time.

@@ -93,7 +93,7 @@ Do not edit it by hand.
 | Area of section A2 | drawn, the only drawn part of the filter |  | 0.294 |  | mm^2 | lvs of `signoff/section_a2.toml`, `build/signoff/section_a2/report.json` |
 <!-- characteristics end -->
 
-The clock rows show that fc follows the bench clock through the replica. Each code step adds one unit to 16 fixed units plus the code, 2 to 4 % of the RC product over the codes found, so a clock error moves fc by a whole step or not at all, depending on where the error puts the search's threshold against its rounding. The IIP3 is extrapolated from the levels where the third-order products rise 3 dB for each dB of input, so it can lie above the supply. Where the gain never falls by 1 dB, the compression row gives the largest input level run, which takes the input pins close to vss.
+The clock rows show that fc follows the bench clock through the replica. Each code step adds one unit to 16 fixed units plus the code, 2 to 4 % of the RC product over the codes found, so a clock error moves fc by a whole step or not at all, depending on where the error puts the search's threshold against its rounding. The IIP3 is extrapolated from the levels where the third-order products rise 3 dB for each dB of input, so it can lie above the supply. The input range rows take the change of gain either way from that of the smallest level. Near the top of the range each op-amp output swings by more than 0.6 V a side and meets the supply rails, and the clipped waveform holds a larger fundamental than the sine, so the gain rises instead of falling. At the 1400 mV level of the linearity record every section's outputs span about 5 mV to 1.6 V at 1.8 V (one rerun of that run's deck with the section outputs saved). Where the gain never moves by 1 dB, the last row gives the largest level run, which takes the input pins close to vss.
 
 ## Normal operation
 
@@ -214,7 +214,8 @@ Do not edit it by hand.
 - The model curve is the Verilog-A model's. The model is held to the transistors on image rejection at tt only.
 - In the benches above the search logic is the flow's routed netlist on the kit's functional cell models, run in Icarus through d_cosim. Its timing comes from the flow's static timing at the slow and fast Liberty corners. The logic runs on transistors only in the system bench of `make system-gates` (`doc/system_gates.md`).
 - Noise is an estimate from .noise, because ngspice has no periodic noise analysis.
-- Only section A2 is drawn. Its extraction holds capacitance only, and the other blocks run on their schematics with estimated wire loads.
+- The op-amp and section A2 are drawn, and their extractions hold capacitance only. Every bench that simulates the filter runs section A2 extracted, with its two op-amps as drawn. The loop, replica_loop and opamp_ac benches run the op-amp's own extraction, and so do the system, offset and startup benches for every op-amp of the macro. In the trim_ac, noise and model benches and in the records, the op-amps of sections A1, B2 and B1 and of the replica run on their schematic, which writes every resistor as its drawn segments but holds no wiring.
+- The banks outside section A2, the replica, the comparator and the bias are not drawn. They run on their schematics with estimated wire loads.
 - The mismatch rows draw 20 samples at each corner. The temperature and offset runs of the trim record use no mismatch.
 - The runs at the crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
 - Linearity is run at tt only, on one code, with input levels up to the one that takes the input pins to vss. Outputs are verified with 1 pF to ground on each pin and no resistive load.

@@ -54,7 +54,7 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | The whole sign-off took 28 minutes with section A2 extracted. | The extraction holds 1,138 transistors, one per finger, against 78 in the schematic section, so every run of the macro became several times slower. The offset bench ran 4 us of transient in each of 60 samples, and the system bench kept the clock running through its tones. | The offset is read from the operating point, since no latch drives the filter, and the system bench's tester stops the clock once the code is read. |
 | Every search in a clone under a path with capital letters found no logic, and ngspice went on with a warning. | ngspice lowercases d_cosim's sim_args, so the absolute path of the logic's image named a folder that does not exist. | The image is named relative to the run folder. Every deck copies it there before its first analysis, and the trim procedure copies it beside each of its decks. A missing image voids the run through the mismatched port counts. |
 | The CI run stopped in pytest on a new machine. | The model sweep's test imported matplotlib, which `requirements.txt` did not list, and packages installed on the development machine hid it. | Every imported package is listed, and the sweep checks its runs before it loads pyplot. CI is proven in a fresh Python environment. |
-| Each filter run spent most of its time in section A2's transistors. | Magic extracts every finger as a device, 1,138 in the section against 83 devices with nf. | `layout/merge_fingers.py` merges the parallel fingers of each transistor in Magic's extraction, and signoff simulates that netlist. section_noise read 70.14 against 70.13 uVrms before the merge (tt, 85 C), and the whole sign-off of `signoff/robiq.toml` takes about 10 minutes on 4 cores. |
+| Each filter run spent most of its time in section A2's transistors. | Magic extracts every finger as a device, 1,138 in the section against 83 devices with nf. | `layout/merge_fingers.py` merges the parallel fingers of each transistor in Magic's extraction, and signoff simulates that netlist. section_noise read 70.14 against 70.13 uVrms before the merge (tt, 85 C, one run each). CI's wall time since then is in the README. |
 | Section A2's schematic simulated each resistor about 255 ohm below its drawn value. | The layout draws every resistor as two segments in series, each with its own contacts, while `cells/section_a2.spice` wrote it as one device. LVS sums the lengths and does not see the contacts. | The schematic writes each resistor as its two segments (NAME_0 and NAME_1), and `layout/section_a2.tcl` reads their lengths from it. R_A's segments are 42.05 um, which keeps 19.9 kohm with the contacts. |
 | With the true bank unit, A2's pole read 2.925 + j0.346 MHz against 2.80 + j0.34 (section_noise deck at tt and 27 C, code 10000, section A2 extracted). | R_B and R_IF had been fitted to an extraction that held the false plate coupling of the kit's unit. | `robiq/section_fit.py` (`make section-fit`) refits both to the op-amps' lag alone. Segments of 88.65 um (R_B) and 13.34 um (R_IF) put the pole at 2.799 + j0.341 MHz. |
 | With the first op-amp, the trimmed bandwidth read 1.786 MHz at ff, 1.62 V, 85 C with res low and cap high, below the specification's 1.8 MHz, and fc 1.924 MHz (trim_ac, code 16, section A2 extracted). At slow it read 3.3 % below tt. | The loss was split by runs of trim_ac at each corner's own code, with one cause changed at a time in scratch copies: ideal op-amps (a VCVS of 1e5), a VCVS with the op-amp's loaded gain alone, a VCVS with its unity-gain frequency alone, the code one step either way, and A2 on its schematic against its extraction. Against tt, at the mixed corner the code and the passives took 4.2 points of bandwidth (the search landed one code high, and at code 15 the same filter read 1.841 MHz), the lag 3.4 points, the gain of 46.8 dB 1.2 points, and A2's extraction 1.3 points. At slow, A2's extraction took 2.6 of the 3.3 points, and the lag and the gain almost nothing. Raising the cascode's gate did not restore the gain, because the first stage had only 0.25 V from tail to output at the mixed corner. | The op-amp redesign above: 62 dB or more of loaded gain at the three corners, a narrower spread of its unity-gain frequency, and MIM capacitors that extract true. The mixed res and cap corners run in `make crossings`. |

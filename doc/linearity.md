@@ -15,7 +15,10 @@ level set is the source's, and the input level is the one measured at the pins b
 | Key | Figure | Value | Unit | Run |
 |---|---|---|---|---|
 | iip3_v | In-band IIP3, input-referred, per tone | 16.7 | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level |
-| p1db_mv | Input level for 1 dB compression at +2 MHz | above 1367 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| iip3_out_of_band_v | Out-of-band IIP3, input-referred, per tone | 15.5 | V peak differential | out_of_band at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 100 mV level |
+| range_mv | Largest input within 0.1 dB of the small-signal gain at +2 MHz | 1275 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, where the gain expands |
+| change_largest_db | Largest change of gain at +2 MHz over the levels run | +0.650 | dB | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, at 1367 mV, where the gain expands |
+| change_1db_mv | Input level for a 1 dB change of gain at +2 MHz | above 1367 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | fc_clock_tt_-2 | fc move with the clock -2 %, tt | -3.37 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | fc_clock_tt_+2 | fc move with the clock +2 %, tt | +3.31 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | zin_kohm_tt | Input impedance at 2 MHz, tt | 37.4 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
@@ -58,22 +61,39 @@ product rises 3 +/- 0.5 dB for each dB of input to the next level (bench two_ton
 | 200 | 194.79 | 0.297 | -79.0 | -77.6 | 0.0253 | 17.1 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | 400 | 389.57 | 0.296 | -64.4 | -64.9 | 0.239 | 15.7 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
-## Compression at +2 MHz
+## Two tones beyond the band
 
-One quadrature tone at +2 MHz. The compression is the gain's fall from that of the smallest level, and the
-1 dB point is interpolated against the input level in dB (bench compression). The largest level takes each
-input pin to within about 40 mV of vss at 1.8 V, so no larger level is run.
+Two quadrature tones at +4 and +6 MHz of equal level, beyond the band, whose third-order product 2 f1 - f2 lands
+at +2 MHz in it. The product is referred to the input through the small-signal gain at +2 MHz of a quadrature
+AC run at the same code, and IIP3 is taken as for the tones in the band (bench out_of_band). The gain at the
+tones is the filter's rejection of them.
 
-| Level set (mV) | Input level (mV) | Gain (dB) | Compression (dB) | Corner | Netlist | Status |
+| Level set (mV) | Input level (mV) | Gain at the tones (dB) | Product at the output (uV) | Product at the input (mV) | IIP3 (V) | Corner | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| 100 | 97.55 | -28.7 | 4.01 | 0.00388 | 15.5 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 200 | 195.10 | -28.7 | 30.9 | 0.0299 | 15.8 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 400 | 390.20 | -28.7 | 237 | 0.229 | 16.1 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 600 | 585.31 | -28.7 | 807 | 0.78 | 16.0 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+
+## Input range at +2 MHz
+
+One quadrature tone at +2 MHz. The change of gain is taken from the smallest level's, either way, so a gain
+that rises counts as a gain that falls. The 0.1 dB and 1 dB points are interpolated against the input level in
+dB on the side where the gain first moves that far (bench compression). A positive change is an expansion. The
+largest level takes each input pin to within about 40 mV of vss at 1.8 V, so no larger level is run.
+
+| Level set (mV) | Input level (mV) | Gain (dB) | Change of gain (dB) | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|
-| 50 | 48.7 | 0.292 | 0.000 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 200 | 194.8 | 0.293 | -0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 400 | 389.6 | 0.295 | -0.003 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 600 | 584.4 | 0.297 | -0.005 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 800 | 779.1 | 0.293 | -0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1000 | 973.9 | 0.291 | 0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1200 | 1168.7 | 0.306 | -0.014 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1400 | 1367.3 | 0.942 | -0.650 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 50 | 48.7 | 0.292 | +0.000 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 200 | 194.8 | 0.293 | +0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 400 | 389.6 | 0.295 | +0.003 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 600 | 584.4 | 0.297 | +0.005 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 800 | 779.1 | 0.293 | +0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1000 | 973.9 | 0.291 | -0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1200 | 1168.7 | 0.306 | +0.014 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1250 | 1217.4 | 0.318 | +0.026 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1300 | 1266.1 | 0.338 | +0.046 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1400 | 1367.3 | 0.942 | +0.650 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Clock tolerance and input impedance
 
@@ -107,4 +127,4 @@ its step over the pin's swing (bench trim_pins).
 
 ## Runs
 
-24 runs of which 0 failed, 2 at once, in 15.9 minutes of wall time.
+30 runs of which 0 failed, 2 at once, in 17.2 minutes of wall time.

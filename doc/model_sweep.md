@@ -29,3 +29,7 @@ The errors are relative to the Butterworth poles shifted to 2 MHz. The gain is t
 | Group delay of the model at 2 MHz (us) | 0.403 | 0.410 | 0.403 |
 
 ![Model sweep](model_sweep.png)
+
+## Runs
+
+3 model bench runs, one at a time, in 2.2 minutes of wall time.

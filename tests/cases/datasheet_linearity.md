@@ -7,7 +7,10 @@ A small record in the form that `make linearity` writes, for the datasheet tests
 | Key | Figure | Value | Unit | Run |
 |---|---|---|---|---|
 | iip3_v | In-band IIP3, input-referred, per tone | 17.6 | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level |
-| p1db_mv | Input level for 1 dB compression at +2 MHz | above 1365 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| iip3_out_of_band_v | Out-of-band IIP3, input-referred, per tone | 9.4 | V peak differential | out_of_band at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 100 mV level |
+| range_mv | Largest input within 0.1 dB of the small-signal gain at +2 MHz | 1214 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, where the gain expands |
+| change_largest_db | Largest change of gain at +2 MHz over the levels run | +0.884 | dB | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, at 1365 mV, where the gain expands |
+| change_1db_mv | Input level for a 1 dB change of gain at +2 MHz | above 1365 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | fc_clock_tt_-2 | fc move with the clock -2 %, tt | -3.31 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | fc_clock_tt_+2 | fc move with the clock +2 %, tt | +3.28 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | zin_kohm_tt | Input impedance at 2 MHz, tt | 39.5 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
