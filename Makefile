@@ -17,6 +17,7 @@ include mk/model.mk
 include mk/trim.mk
 include mk/section.mk
 include mk/linearity.mk
+include mk/pins.mk
 
 # Draw the op-amp and section A2
 layout: build/layout/opamp.mag build/extracted/opamp.merged.spice \
