@@ -507,6 +507,7 @@ class Pins(Record):
 
     def run(self, family):
         """Name the bench and netlist of a key family, with the corners and crossings it covers."""
+        self.values(family)
         runs = {self.summary["%s_%s" % (family, corner)]["Run"].split(" at ")[0] for corner in self.corners}
         netlists = {self.summary["%s_%s" % (family, corner)]["Run"].split(", ", 1)[-1] for corner in self.corners}
         if len(runs) != 1 or len(netlists) != 1:
@@ -707,14 +708,15 @@ PIN_LINES = (
     ("trim4_on_v", "Lowest trim4 level that reads as 1", "fc, bandwidth and gain as with the pin at vdd", "V", "%.3f"),
     ("trim0_off_v", "Highest trim0 level that reads as 0", "fc, bandwidth and gain as with the pin at 0 V", "V", "%.3f"),
     ("trim0_on_v", "Lowest trim0 level that reads as 1", "fc, bandwidth and gain as with the pin at vdd", "V", "%.3f"),
-    ("clk_vil_v", "clk, VIL", "input cell of the routed logic", "V", "%.3f"),
-    ("clk_vih_v", "clk, VIH", "input cell of the routed logic", "V", "%.3f"),
-    ("rst_n_vil_v", "rst_n, VIL", "input cell of the routed logic", "V", "%.3f"),
-    ("rst_n_vih_v", "rst_n, VIH", "input cell of the routed logic", "V", "%.3f"),
-    ("test_vil_v", "test, VIL", "input cell of the routed logic", "V", "%.3f"),
-    ("test_vih_v", "test, VIH", "input cell of the routed logic", "V", "%.3f"),
-    ("load_least_kohm", "Least resistor across each output pair", "AC figures and a 1 V tone held, see `doc/pins.md`", "kohm",
-     "%g"),
+    ("clk_vil_v", "clk, VIL", "the routed logic's input cell, kit cells on transistors", "V", "%.3f"),
+    ("clk_vih_v", "clk, VIH", "the routed logic's input cell, kit cells on transistors", "V", "%.3f"),
+    ("rst_n_vil_v", "rst_n, VIL", "the routed logic's input cell, kit cells on transistors", "V", "%.3f"),
+    ("rst_n_vih_v", "rst_n, VIH", "the routed logic's input cell, kit cells on transistors", "V", "%.3f"),
+    ("test_vil_v", "test, VIL", "the routed logic's input cell, kit cells on transistors", "V", "%.3f"),
+    ("test_vih_v", "test, VIH", "the routed logic's input cell, kit cells on transistors", "V", "%.3f"),
+    ("load_least_kohm", "Least resistor across each output pair",
+     "gain within 0.1 dB, image rejection within 0.5 dB, fc within 0.5 % and bandwidth within 1 % of the unloaded AC run, "
+     "and a 1 V tone's gain within 0.1 dB of the loaded AC gain", "kohm", "%g"),
 )
 
 

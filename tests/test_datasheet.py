@@ -300,6 +300,11 @@ def test_characteristics_cover_corners_and_crossings(tmp_path):
     change = [line for key, line in lines.items() if key.startswith("Input level for a 1 dB change of gain")][0]
     assert "| 1365 |  |  | mV peak differential |" in change and "less than 1 dB" in change
     assert "|  | 0.286 |  | mm^2 |" in [line for key, line in lines.items() if key.startswith("Area of section A2")][0]
+    rout = lines["vcm output resistance / DC, +-2 uA into the pin"]
+    assert "| 3.69 | 4.46 | 5.26 | kohm |" in rout and "least at ss_cold_low_rc, greatest at ff_hot_high_rc" in rout
+    assert "static_pins at the three corners and 9 crossings" in rout
+    load = [line for key, line in lines.items() if key.startswith("Least resistor across each output pair")][0]
+    assert "| 2 | 2 | 5 | kohm |" in load
 
 
 def test_crossings_in_either_order_give_the_same_line(tmp_path):
@@ -498,3 +503,19 @@ def test_wall_time_read_from_each_kind_of_record(tmp_path):
         datasheet.wall_time(record)
     with pytest.raises(MeasurementError, match="missing"):
         datasheet.wall_time(tmp_path / "gone.md")
+
+
+def test_pins_record_needs_every_corner_and_figure(tmp_path):
+    text = open(PINS).read()
+    no_slow = tmp_path / "no_slow.md"
+    no_slow.write_text("\n".join(line for line in text.splitlines() if not line.startswith("| vcm_v_slow ")) + "\n")
+    with pytest.raises(MeasurementError, match="no run at slow"):
+        datasheet.Pins(no_slow)
+    short = tmp_path / "short.md"
+    short.write_text("\n".join(line for line in text.splitlines() if not line.startswith("| iref_v_ss_hot_high_rc ")) + "\n")
+    with pytest.raises(MeasurementError, match="iref_v_ss_hot_high_rc"):
+        characteristics(tmp_path / "short", pins=short)
+    garbled = tmp_path / "garbled.md"
+    garbled.write_text(text.replace("| 4.459 |", "| 4.4x59 |"))
+    with pytest.raises(MeasurementError, match="not a figure"):
+        characteristics(tmp_path / "garbled", pins=garbled)
