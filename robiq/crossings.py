@@ -36,20 +36,23 @@ BENCHES = ("loop", "replica_loop", "opamp_ac", "replica", "comparator", "startup
 WORKERS = 2
 
 
+def corner_blocks():
+    """Return the [[corner]] block of each crossing."""
+    return [[
+        "[[corner]]",
+        'name = "%s"' % name,
+        'process = "%s"' % process,
+        "vdd = %g" % vdd,
+        "temp = %d" % temp,
+        'res = "%s"' % res,
+        'cap = "%s"' % cap,
+    ] for name, process, vdd, temp, res, cap in CROSSINGS]
+
+
 def write_config():
     """Write the configuration that adds the crossings to the sign-off corners."""
-    blocks = []
-    for name, process, vdd, temp, res, cap in CROSSINGS:
-        blocks.append([
-            "[[corner]]",
-            'name = "%s"' % name,
-            'process = "%s"' % process,
-            "vdd = %g" % vdd,
-            "temp = %d" % temp,
-            'res = "%s"' % res,
-            'cap = "%s"' % cap,
-        ])
-    recorded.write_config(CONFIG, "robiq/crossings.py: the sign-off configuration with the crossing corners added.", blocks)
+    recorded.write_config(CONFIG, "robiq/crossings.py: the sign-off configuration with the crossing corners added.",
+                          corner_blocks())
 
 
 def run(bench, crossing):

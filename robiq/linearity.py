@@ -2,12 +2,12 @@
 
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import post, recorded, response, tones, trim, trim_target
 from .errors import MeasurementError
+from .recorded import cell, outcome
 
 ROOT = recorded.ROOT
 BUILD = ROOT / "build" / "linearity"
@@ -428,35 +428,6 @@ BENCHES = {"two_tones": two_tones, "out_of_band": out_of_band, "compression": co
 
 # record
 
-class Job:
-    """One bench at one corner with its --at settings, and its outcome."""
-
-    def __init__(self, bench, corner, **settings):
-        self.bench = bench
-        self.corner = corner
-        self.settings = settings
-        self.figures = {}
-        self.netlist = ""
-        self.failure = None
-
-    def name(self):
-        parts = [self.bench, self.corner] + ["%s_%g" % item for item in sorted(self.settings.items())]
-        return "_".join(parts).replace("-", "m").replace(".", "p")
-
-    def run(self):
-        folder = BUILD / "runs" / self.name()
-        print("running %s" % self.name(), flush=True)
-        result = recorded.simulate(CONFIG, self.bench, self.corner, folder, BUILD / "runs" / ("%s.log" % self.name()),
-                                   sorted(self.settings.items()))
-        self.netlist = result.netlist()
-        self.figures = result.figures()
-        if result.returncode != 0 or not self.figures:
-            self.failure = "run failed, exit %d: %s" % (result.returncode, result.last_line())
-            self.figures = {}
-        print("finished %s: %s" % (self.name(), self.failure or "done"), flush=True)
-        return self
-
-
 class NotRun:
     """A run that could not start, because the search it needs failed."""
 
@@ -467,11 +438,6 @@ class NotRun:
         self.figures = {}
         self.netlist = ""
         self.failure = reason
-
-
-def run_all(jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(Job.run, jobs))
 
 
 def write_config():
@@ -486,16 +452,6 @@ def write_config():
         ])
     recorded.write_config(CONFIG, "robiq/linearity.py: the sign-off configuration with the linearity record's benches added.",
                           blocks)
-
-
-def cell(job, name, form):
-    if job.failure or name not in job.figures:
-        return ""
-    return form % job.figures[name]
-
-
-def outcome(job):
-    return job.failure or "measured"
 
 
 def iip3_row(key, label, bench, jobs):
@@ -707,10 +663,10 @@ def record():
 
     # search with the clock off, and step the trim pins, at every corner
     jobs = {
-        "clock_tolerance": [Job("clock_tolerance", corner, clock_error_pct=error) for corner in CORNERS for error in CLOCK_ERRORS_PCT],
-        "trim_pins": [Job("trim_pins", corner) for corner in CORNERS],
+        "clock_tolerance": [recorded.Job(CONFIG, BUILD, "clock_tolerance", corner, clock_error_pct=error) for corner in CORNERS for error in CLOCK_ERRORS_PCT],
+        "trim_pins": [recorded.Job(CONFIG, BUILD, "trim_pins", corner) for corner in CORNERS],
     }
-    run_all(jobs["clock_tolerance"] + jobs["trim_pins"])
+    recorded.run_all(jobs["clock_tolerance"] + jobs["trim_pins"], WORKERS)
 
     # run the tones at the code found with the bench clock
     tones = (("two_tones", TWO_TONE_MV), ("out_of_band", OUT_OF_BAND_MV), ("compression", COMPRESSION_MV))
@@ -722,8 +678,8 @@ def record():
     else:
         code = int(found.figures["code"])
         for bench, levels in tones:
-            jobs[bench] = [Job(bench, LINEARITY_CORNER, forced_code=code, tone_mv=level) for level in levels]
-        run_all([job for bench, _ in tones for job in jobs[bench]])
+            jobs[bench] = [recorded.Job(CONFIG, BUILD, bench, LINEARITY_CORNER, forced_code=code, tone_mv=level) for level in levels]
+        recorded.run_all([job for bench, _ in tones for job in jobs[bench]], WORKERS)
 
     minutes = (time.monotonic() - started) / 60
     failed = write_report(jobs, minutes)

@@ -4,7 +4,6 @@ import re
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -12,6 +11,7 @@ from flow import gates
 
 from . import crossings, linearity, post, recorded, response, trim, trim_target
 from .errors import MeasurementError
+from .recorded import cell, outcome
 
 ROOT = recorded.ROOT
 BUILD = ROOT / "build" / "pins"
@@ -330,17 +330,8 @@ def output_load(resistance):
 
 def quadrature_ac(folder, sources, q_phase, name):
     """Run one quadrature AC run with the given tester and load lines."""
-    control = """
-save v(inip) v(inin) v(inqp) v(inqn) v(outip) v(outin) v(outqp) v(outqn)
-ac {sweep}
-let xi = v(inip) - v(inin)
-let xq = v(inqp) - v(inqn)
-let yi = v(outip) - v(outin)
-let yq = v(outqp) - v(outqn)
-write {name}.raw xi xq yi yq
-""".format(sweep=trim.SWEEP, name=name)
     body = "\n\n".join((trim.supply_and_inputs(q_phase), sources))
-    trim.run_deck(folder, name, trim.deck("robiq quadrature AC", body, control))
+    trim.run_deck(folder, name, trim.deck("robiq quadrature AC", body, trim.quadrature_control(trim.SWEEP, "%s.raw" % name)))
 
 
 def response_with(folder, sources, prefix):
@@ -625,51 +616,10 @@ BENCHES = {"static_pins": static_pins, "logic_pins": logic_pins, "output_loads":
 
 # record
 
-class Job:
-    """One bench at one corner, and its outcome."""
-
-    def __init__(self, bench, corner):
-        self.bench = bench
-        self.corner = corner
-        self.figures = {}
-        self.netlist = ""
-        self.failure = None
-
-    def name(self):
-        return "%s_%s" % (self.bench, self.corner)
-
-    def run(self):
-        folder = BUILD / "runs" / self.name()
-        print("running %s" % self.name(), flush=True)
-        result = recorded.simulate(CONFIG, self.bench, self.corner, folder, BUILD / "runs" / ("%s.log" % self.name()))
-        self.netlist = result.netlist()
-        self.figures = result.figures()
-        if result.returncode != 0 or not self.figures:
-            self.failure = "run failed, exit %d: %s" % (result.returncode, result.last_line())
-            self.figures = {}
-        print("finished %s: %s" % (self.name(), self.failure or "done"), flush=True)
-        return self
-
-
-def run_all(jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(Job.run, jobs))
-
-
 def write_config():
     """Write the sign-off configuration with the crossings and the record's benches added."""
     cells = ", ".join('"%s"' % cell for cell in trim_target.trim_cells())
-    blocks = []
-    for name, process, vdd, temp, res, cap in crossings.CROSSINGS:
-        blocks.append([
-            "[[corner]]",
-            'name = "%s"' % name,
-            'process = "%s"' % process,
-            "vdd = %g" % vdd,
-            "temp = %d" % temp,
-            'res = "%s"' % res,
-            'cap = "%s"' % cap,
-        ])
+    blocks = crossings.corner_blocks()
     for name in BENCHES:
         block = [
             "[[bench]]",
@@ -696,16 +646,6 @@ def corner_table():
         row = found[0]
         rows.append((name, row["process"], row["vdd"], row["temp"], row.get("res", "typical"), row.get("cap", "typical")))
     return rows + list(crossings.CROSSINGS)
-
-
-def cell(job, name, form):
-    if job.failure or name not in job.figures:
-        return ""
-    return form % job.figures[name]
-
-
-def outcome(job):
-    return job.failure or "measured"
 
 
 def run_cell(job):
@@ -977,8 +917,9 @@ def record():
     write_config()
 
     # run the longest benches first
-    order = [Job(bench, corner) for bench in ("static_pins", "output_loads", "logic_pins") for corner in CORNERS]
-    run_all(order)
+    order = [recorded.Job(CONFIG, BUILD, bench, corner) for bench in ("static_pins", "output_loads", "logic_pins")
+             for corner in CORNERS]
+    recorded.run_all(order, WORKERS)
     jobs = {(job.bench, job.corner): job for job in order}
 
     minutes = (time.monotonic() - started) / 60

@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -98,3 +99,51 @@ def simulate(config, bench, corner, folder, log, at=(), samples=0):
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(result.stdout + result.stderr)
     return Run(bench, corner, folder, result.returncode, result.stdout, result.stderr)
+
+
+class Job:
+    """One bench at one corner of a record's configuration, with its --at settings, and its outcome."""
+
+    def __init__(self, config, build, bench, corner, **settings):
+        self.config = config
+        self.build = build
+        self.bench = bench
+        self.corner = corner
+        self.settings = settings
+        self.figures = {}
+        self.netlist = ""
+        self.failure = None
+
+    def name(self):
+        parts = [self.bench, self.corner] + ["%s_%g" % item for item in sorted(self.settings.items())]
+        return "_".join(parts).replace("-", "m").replace(".", "p")
+
+    def run(self):
+        folder = self.build / "runs" / self.name()
+        print("running %s" % self.name(), flush=True)
+        result = simulate(self.config, self.bench, self.corner, folder, self.build / "runs" / ("%s.log" % self.name()),
+                          sorted(self.settings.items()))
+        self.netlist = result.netlist()
+        self.figures = result.figures()
+        if result.returncode != 0 or not self.figures:
+            self.failure = "run failed, exit %d: %s" % (result.returncode, result.last_line())
+            self.figures = {}
+        print("finished %s: %s" % (self.name(), self.failure or "done"), flush=True)
+        return self
+
+
+def run_all(jobs, workers):
+    """Run jobs, a given number at once, each one ngspice thread."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(Job.run, jobs))
+
+
+def cell(job, name, form):
+    """Return a job's figure as a table cell, empty where the run failed."""
+    if job.failure or name not in job.figures:
+        return ""
+    return form % job.figures[name]
+
+
+def outcome(job):
+    return job.failure or "measured"

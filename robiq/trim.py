@@ -201,9 +201,9 @@ echo "code = $&code"
     return int(code)
 
 
-def quadrature_ac(folder, code, q_phase, raw_name, sweep=SWEEP):
-    """Run one AC analysis at a code with Q at q_phase and write its phasors."""
-    control = """
+def quadrature_control(sweep, raw_name):
+    """Return the control lines of an AC run that writes each channel's differential input and output."""
+    return """
 save v(inip) v(inin) v(inqp) v(inqn) v(outip) v(outin) v(outqp) v(outqn)
 ac {sweep}
 let xi = v(inip) - v(inin)
@@ -212,8 +212,12 @@ let yi = v(outip) - v(outin)
 let yq = v(outqp) - v(outqn)
 write {raw} xi xq yi yq
 """.format(sweep=sweep, raw=raw_name)
+
+
+def quadrature_ac(folder, code, q_phase, raw_name, sweep=SWEEP):
+    """Run one AC analysis at a code with Q at q_phase and write its phasors."""
     body = "\n\n".join((supply_and_inputs(q_phase), tester(code)))
-    run_deck(folder, raw_name.split(".")[0], deck("robiq quadrature AC", body, control))
+    run_deck(folder, raw_name.split(".")[0], deck("robiq quadrature AC", body, quadrature_control(sweep, raw_name)))
 
 
 def output_noise(folder, code):

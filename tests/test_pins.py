@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import run_case
-from robiq import pins, post, response, trim
+from robiq import pins, post, recorded, response, trim
 from robiq.errors import MeasurementError
 
 SUPPLY = 1.8
@@ -277,7 +277,7 @@ def fake_jobs(failed=()):
     jobs = {}
     for bench, values in figures.items():
         for corner in pins.CORNERS:
-            job = pins.Job(bench, corner)
+            job = recorded.Job(pins.CONFIG, pins.BUILD, bench, corner)
             job.netlist = "Schematic of bias"
             if (bench, corner) in failed:
                 job.failure = "run failed, exit 1: stopped"
