@@ -16,10 +16,11 @@ RT1 st1 trim1 1k
 RT2 st2 trim2 1k
 RT3 st3 trim3 1k
 RT4 st4 trim4 1k
+RNARROW snarrow narrow 1k
 
 * device under test
 XDUT inip inin inqp inqn outip outin outqp outqn trim0 trim1 trim2 trim3 trim4
-+ test clk rst_n sdo done iref vcm vdd vss robiq
++ narrow test clk rst_n sdo done iref vcm vdd vss robiq
 VSS vss 0 0
 
 * next-stage load

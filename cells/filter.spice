@@ -1,7 +1,7 @@
 * robiq filter
 .include "$ROOT/cells/section.spice"
 
-.subckt filter ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm
+.subckt filter ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 narrow vcm
 + ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 vdd vss
 
 * sections in cascade order
@@ -15,11 +15,11 @@
 * inside the specification's range at every corner and crossing.
 * A2 is the drawn section, a cell of its own that this file does not include,
 * with its resistors fitted to its extraction.
-XA2 ip  in  qp  qn  a2ip a2in a2qp a2qn t0 t1 t2 t3 t4 vcm ibias1 ibias2 vdd vss section_a2
-XA1 a2ip a2in a2qp a2qn a1ip a1in a1qp a1qn t0 t1 t2 t3 t4 vcm ibias3 ibias4 vdd vss section
-+ l_a=81.9 l_b=212.2 l_if=83.57
-XB2 a1ip a1in a1qp a1qn b2ip b2in b2qp b2qn t0 t1 t2 t3 t4 vcm ibias5 ibias6 vdd vss section
-+ l_a=81.9 l_b=83.08 l_if=35.08
-XB1 b2ip b2in b2qp b2qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm ibias7 ibias8 vdd vss section
-+ l_a=81.9 l_b=86.25 l_if=53.8
+XA2 ip  in  qp  qn  a2ip a2in a2qp a2qn t0 t1 t2 t3 t4 narrow vcm ibias1 ibias2 vdd vss section_a2
+XA1 a2ip a2in a2qp a2qn a1ip a1in a1qp a1qn t0 t1 t2 t3 t4 narrow vcm ibias3 ibias4 vdd vss section_low
++ l_a=164.9 l_b=425.5 l_if=83.57 l_as=164.3 l_bs=424.9 l_ifs=193.0
+XB2 a1ip a1in a1qp a1qn b2ip b2in b2qp b2qn t0 t1 t2 t3 t4 narrow vcm ibias5 ibias6 vdd vss section_high
++ l_a=164.9 l_b=167.3 l_if=38.23 l_as=164.3 l_bs=166.6 l_ifs=450.6
+XB1 b2ip b2in b2qp b2qn oip oin oqp oqn t0 t1 t2 t3 t4 narrow vcm ibias7 ibias8 vdd vss section_low
++ l_a=330.9 l_b=173.6 l_if=53.8 l_as=108.9 l_bs=172.9 l_ifs=461.1
 .ends filter

@@ -3,13 +3,13 @@
 .include "$ROOT/cells/trim_logic.spice"
 
 .subckt robiq inip inin inqp inqn outip outin outqp outqn trim0 trim1 trim2 trim3 trim4
-+ test clk rst_n sdo done iref vcm vdd vss
++ narrow test clk rst_n sdo done iref vcm vdd vss
 
 * bias, references and search
 XLOOP clk rst_n test sdo done iref vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss trim_loop
 
 * filter on the static trim pins
-XFILTER inip inin inqp inqn outip outin outqp outqn trim0 trim1 trim2 trim3 trim4 vcm
+XFILTER inip inin inqp inqn outip outin outqp outqn trim0 trim1 trim2 trim3 trim4 narrow vcm
 + ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss filter
 
 * trim wires
@@ -19,6 +19,10 @@ CWT1 trim1 vss 100f
 CWT2 trim2 vss 100f
 CWT3 trim3 vss 100f
 CWT4 trim4 vss 100f
+
+* mode wire
+* narrow runs to the inverter of each of the four sections.
+CWNARROW narrow vss 100f
 .ends robiq
 
 * trim loop

@@ -1,5 +1,11 @@
 * robiq section A2
-.subckt section_a2 ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm ibias_i ibias_q vdd vss
+.subckt section_a2 ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 narrow vcm ibias_i ibias_q vdd vss
+
+* mode
+* narrow selects the 1 MHz bandwidth. Both of A2's switched branches are
+* connected in the wide mode, so their switches take its complement, wide.
+XMWP wide narrow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWN wide narrow vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * I integrator
 * outp feeds back to the inverting summing node sni
@@ -16,10 +22,10 @@ XBIP spi oin t0 t1 t2 t3 t4 vss cap_bank
 * robiq/section_fit.py (make section-fit) sets their segments so that the
 * extracted section's pole sits at the schematic section's 2.80 + j0.34 MHz
 * at code 10000, tt and 27 C.
-XRBIN_0 oip rbin_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
-XRBIN_1 rbin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=81.51
-XRBIP_0 oin rbip_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
-XRBIP_1 rbip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=81.51
+XRBIN_0 oip rbin_middle vss sky130_fd_pr__res_high_po_1p41 l=164.13
+XRBIN_1 rbin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=164.13
+XRBIP_0 oin rbip_middle vss sky130_fd_pr__res_high_po_1p41 l=164.13
+XRBIP_1 rbip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=164.13
 XRAIN_0 ip rain_middle vss sky130_fd_pr__res_high_po_1p41 l=40.4
 XRAIN_1 rain_middle sni vss sky130_fd_pr__res_high_po_1p41 l=40.4
 XRAIP_0 in raip_middle vss sky130_fd_pr__res_high_po_1p41 l=40.4
@@ -31,10 +37,10 @@ XBQN snq oqp t0 t1 t2 t3 t4 vss cap_bank
 XBQP spq oqn t0 t1 t2 t3 t4 vss cap_bank
 
 * Q resistors
-XRBQN_0 oqp rbqn_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
-XRBQN_1 rbqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=81.51
-XRBQP_0 oqn rbqp_middle vss sky130_fd_pr__res_high_po_1p41 l=81.51
-XRBQP_1 rbqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=81.51
+XRBQN_0 oqp rbqn_middle vss sky130_fd_pr__res_high_po_1p41 l=164.13
+XRBQN_1 rbqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=164.13
+XRBQP_0 oqn rbqp_middle vss sky130_fd_pr__res_high_po_1p41 l=164.13
+XRBQP_1 rbqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=164.13
 XRAQN_0 qp raqn_middle vss sky130_fd_pr__res_high_po_1p41 l=40.4
 XRAQN_1 raqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=40.4
 XRAQP_0 qn raqp_middle vss sky130_fd_pr__res_high_po_1p41 l=40.4
@@ -44,12 +50,42 @@ XRAQP_1 raqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=40.4
 * R_IF sets the 2.924 MHz shift. Q drives I in phase and I drives Q
 * inverted, which puts the pole at +1 / (R_IF C_P) for an input whose Q lags
 * I by 90 degrees.
-XRFIN_0 oqp rfin_middle vss sky130_fd_pr__res_high_po_1p41 l=13.14
-XRFIN_1 rfin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=13.14
-XRFIP_0 oqn rfip_middle vss sky130_fd_pr__res_high_po_1p41 l=13.14
-XRFIP_1 rfip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=13.14
-XRFQN_0 oin rfqn_middle vss sky130_fd_pr__res_high_po_1p41 l=13.14
-XRFQN_1 rfqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=13.14
-XRFQP_0 oip rfqp_middle vss sky130_fd_pr__res_high_po_1p41 l=13.14
-XRFQP_1 rfqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=13.14
+XRFIN_0 oqp rfin_middle vss sky130_fd_pr__res_high_po_1p41 l=15.82
+XRFIN_1 rfin_middle sni vss sky130_fd_pr__res_high_po_1p41 l=15.82
+XRFIP_0 oqn rfip_middle vss sky130_fd_pr__res_high_po_1p41 l=15.82
+XRFIP_1 rfip_middle spi vss sky130_fd_pr__res_high_po_1p41 l=15.82
+XRFQN_0 oin rfqn_middle vss sky130_fd_pr__res_high_po_1p41 l=15.82
+XRFQN_1 rfqn_middle snq vss sky130_fd_pr__res_high_po_1p41 l=15.82
+XRFQP_0 oip rfqp_middle vss sky130_fd_pr__res_high_po_1p41 l=15.82
+XRFQP_1 rfqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=15.82
+* switched branches
+* In the wide mode each switch adds a branch in parallel with the fixed R_B
+* and R_IF above, which alone set the narrow poles. Each switch sits at its
+* summing node, at vcm, with its two-finger drain there. W = 20 keeps its
+* on-resistance near 100 ohm at tt, and its move over the corners under
+* 0.2 % of the section's damping and shift.
+XRBSIN_0 oip rbsin_middle vss sky130_fd_pr__res_high_po_1p41 l=163.8
+XRBSIN_1 rbsin_middle rbsin_switch vss sky130_fd_pr__res_high_po_1p41 l=163.8
+XSBIN sni wide rbsin_switch vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRBSIP_0 oin rbsip_middle vss sky130_fd_pr__res_high_po_1p41 l=163.8
+XRBSIP_1 rbsip_middle rbsip_switch vss sky130_fd_pr__res_high_po_1p41 l=163.8
+XSBIP spi wide rbsip_switch vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRBSQN_0 oqp rbsqn_middle vss sky130_fd_pr__res_high_po_1p41 l=163.8
+XRBSQN_1 rbsqn_middle rbsqn_switch vss sky130_fd_pr__res_high_po_1p41 l=163.8
+XSBQN snq wide rbsqn_switch vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRBSQP_0 oqn rbsqp_middle vss sky130_fd_pr__res_high_po_1p41 l=163.8
+XRBSQP_1 rbsqp_middle rbsqp_switch vss sky130_fd_pr__res_high_po_1p41 l=163.8
+XSBQP spq wide rbsqp_switch vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRFSIN_0 oqp rfsin_middle vss sky130_fd_pr__res_high_po_1p41 l=88.6
+XRFSIN_1 rfsin_middle rfsin_switch vss sky130_fd_pr__res_high_po_1p41 l=88.6
+XSFIN sni wide rfsin_switch vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRFSIP_0 oqn rfsip_middle vss sky130_fd_pr__res_high_po_1p41 l=88.6
+XRFSIP_1 rfsip_middle rfsip_switch vss sky130_fd_pr__res_high_po_1p41 l=88.6
+XSFIP spi wide rfsip_switch vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRFSQN_0 oin rfsqn_middle vss sky130_fd_pr__res_high_po_1p41 l=88.6
+XRFSQN_1 rfsqn_middle rfsqn_switch vss sky130_fd_pr__res_high_po_1p41 l=88.6
+XSFQN snq wide rfsqn_switch vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRFSQP_0 oip rfsqp_middle vss sky130_fd_pr__res_high_po_1p41 l=88.6
+XRFSQP_1 rfsqp_middle rfsqp_switch vss sky130_fd_pr__res_high_po_1p41 l=88.6
+XSFQP spq wide rfsqp_switch vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends section_a2
