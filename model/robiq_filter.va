@@ -10,7 +10,8 @@
 // so that y = y_i + j y_q follows tau dy/dt = (-sigma + j shift) y - a x.
 // sigma and shift are the nominal pole in units of f_if times (1 + error),
 // and a sets the section's gain at +f_if. The minus on a is the inversion of
-// the integrators.
+// the integrators. The narrow mode halves each pole's damping and its shift
+// from f_if, which halves the bandwidth at the same centre.
 
 module robiq_filter(inip, inin, inqp, inqn, outip, outin, outqp, outqn);
     inout inip, inin, inqp, inqn, outip, outin, outqp, outqn;
@@ -29,6 +30,15 @@ module robiq_filter(inip, inin, inqp, inqn, outip, outin, outqp, outqn);
     parameter real shift_b2 = 1.19134;
     parameter real shift_b1 = 0.80866;
 
+    // the same poles in the narrow mode
+    parameter real narrow = 0 from [0:1];
+    parameter real sigma_a_narrow = 0.095671 from (0:inf);
+    parameter real sigma_b_narrow = 0.23097 from (0:inf);
+    parameter real shift_a2_narrow = 1.23097;
+    parameter real shift_a1_narrow = 0.76903;
+    parameter real shift_b2_narrow = 1.09567;
+    parameter real shift_b1_narrow = 0.90433;
+
     // fitted errors and gains at +f_if
     parameter real a2_sigma_error = 0 from (-1:inf);
     parameter real a2_shift_error = 0;
@@ -44,6 +54,7 @@ module robiq_filter(inip, inin, inqp, inqn, outip, outin, outqp, outqn);
     parameter real b1_gain = 1;
 
     real tau;
+    real sigma_a_mode, sigma_b_mode, shift_a2_mode, shift_a1_mode, shift_b2_mode, shift_b1_mode;
     real a2_sigma, a2_shift, a2_input;
     real a1_sigma, a1_shift, a1_input;
     real b2_sigma, b2_shift, b2_input;
@@ -53,15 +64,32 @@ module robiq_filter(inip, inin, inqp, inqn, outip, outin, outqp, outqn);
     analog begin
         tau = 1 / (2 * `M_PI * f_if);
 
+        // nominal poles of the mode
+        if (narrow > 0.5) begin
+            sigma_a_mode = sigma_a_narrow;
+            sigma_b_mode = sigma_b_narrow;
+            shift_a2_mode = shift_a2_narrow;
+            shift_a1_mode = shift_a1_narrow;
+            shift_b2_mode = shift_b2_narrow;
+            shift_b1_mode = shift_b1_narrow;
+        end else begin
+            sigma_a_mode = sigma_a;
+            sigma_b_mode = sigma_b;
+            shift_a2_mode = shift_a2;
+            shift_a1_mode = shift_a1;
+            shift_b2_mode = shift_b2;
+            shift_b1_mode = shift_b1;
+        end
+
         // fitted poles
-        a2_sigma = sigma_a * (1 + a2_sigma_error);
-        a2_shift = shift_a2 * (1 + a2_shift_error);
-        a1_sigma = sigma_a * (1 + a1_sigma_error);
-        a1_shift = shift_a1 * (1 + a1_shift_error);
-        b2_sigma = sigma_b * (1 + b2_sigma_error);
-        b2_shift = shift_b2 * (1 + b2_shift_error);
-        b1_sigma = sigma_b * (1 + b1_sigma_error);
-        b1_shift = shift_b1 * (1 + b1_shift_error);
+        a2_sigma = sigma_a_mode * (1 + a2_sigma_error);
+        a2_shift = shift_a2_mode * (1 + a2_shift_error);
+        a1_sigma = sigma_a_mode * (1 + a1_sigma_error);
+        a1_shift = shift_a1_mode * (1 + a1_shift_error);
+        b2_sigma = sigma_b_mode * (1 + b2_sigma_error);
+        b2_shift = shift_b2_mode * (1 + b2_shift_error);
+        b1_sigma = sigma_b_mode * (1 + b1_sigma_error);
+        b1_shift = shift_b1_mode * (1 + b1_shift_error);
 
         // input gains from the gains at +f_if
         a2_input = a2_gain * sqrt(a2_sigma * a2_sigma + (1 - a2_shift) * (1 - a2_shift));

@@ -82,13 +82,22 @@ def assignments(tokens, where):
     return parameters
 
 
+# Section subcircuits with lengths, and the drawn one without
+SECTION_SUBCKTS = ("section_low", "section_high")
+MODES = ("wide", "narrow")
+
+
 def section_defaults(section_text):
-    """Return the default lengths of the section subcircuit."""
+    """Return the default lengths of each section subcircuit."""
+    defaults = {}
     for line in logical_lines(section_text):
         tokens = line.split()
-        if tokens[:2] == [".subckt", "section"]:
-            return assignments([token for token in tokens if "=" in token], "section.spice")
-    raise MeasurementError("section.spice holds no .subckt section")
+        if len(tokens) > 1 and tokens[0] == ".subckt" and tokens[1] in SECTION_SUBCKTS:
+            defaults[tokens[1]] = assignments([token for token in tokens if "=" in token], "section.spice")
+    missing = [name for name in SECTION_SUBCKTS if name not in defaults]
+    if missing:
+        raise MeasurementError("section.spice holds no .subckt %s" % ", ".join(missing))
+    return defaults
 
 
 def read_cascade(filter_text, section_text):
@@ -110,13 +119,13 @@ def read_cascade(filter_text, section_text):
         # split nodes, subcircuit and parameters
         plain = [token for token in tokens[1:] if "=" not in token]
         given = assignments([token for token in tokens[1:] if "=" in token], tokens[0])
-        if len(plain) != 19:
-            raise MeasurementError("%s has %d nodes, not the section's 18" % (tokens[0], len(plain) - 1))
+        if len(plain) != 20:
+            raise MeasurementError("%s has %d nodes, not the section's 19" % (tokens[0], len(plain) - 1))
         subckt = plain[-1]
         parameters = {}
-        if subckt == "section":
-            parameters = dict(defaults)
-            unknown = set(given) - set(defaults)
+        if subckt in defaults:
+            parameters = dict(defaults[subckt])
+            unknown = set(given) - set(defaults[subckt])
             if unknown:
                 raise MeasurementError("%s sets %s, which the section does not have" % (tokens[0], ", ".join(sorted(unknown))))
             parameters.update(given)
@@ -136,17 +145,18 @@ def read_cascade(filter_text, section_text):
         if first.outputs() != second.inputs():
             raise MeasurementError("%s does not drive %s" % (first.name, second.name))
     for stage in stages[1:]:
-        if stage.subckt != "section" or "l_a" not in stage.parameters:
+        if stage.subckt not in SECTION_SUBCKTS or "l_a" not in stage.parameters:
             raise MeasurementError("%s is not a section with an input length" % stage.name)
     return stages
 
 
-def nominal_poles(model_text):
-    """Return the nominal damping and shift of each section, read from the model."""
+def nominal_poles(model_text, mode="wide"):
+    """Return the nominal damping and shift of each section in a mode, read from the model."""
     defaults = {name: float(value) for name, value in PARAMETER.findall(model_text)}
+    suffix = "_narrow" if mode == "narrow" else ""
     poles = {}
     for section in CASCADE:
-        sigma_name, shift_name = "sigma_%s" % section[0], "shift_%s" % section
+        sigma_name, shift_name = "sigma_%s%s" % (section[0], suffix), "shift_%s%s" % (section, suffix)
         if sigma_name not in defaults or shift_name not in defaults or "f_if" not in defaults:
             raise MeasurementError("the model has no nominal pole for section %s" % section)
         poles[section] = (defaults[sigma_name], defaults[shift_name])
@@ -161,25 +171,34 @@ def output_load(dut_text):
     return lines
 
 
-def section_body(stage, code, load):
-    """Return the sources, the section and its load for one section alone."""
+def section_body(stage, code, load, mode="wide"):
+    """Return the sources, the section and its load for one section alone in a mode."""
     # drive the section from the first op-amp bias pair
-    nodes = PORTS_IN + PORTS_OUT + ["t0", "t1", "t2", "t3", "t4", "vcm", "ib1", "ib2", "vdd", "vss"]
+    nodes = PORTS_IN + PORTS_OUT + ["t0", "t1", "t2", "t3", "t4", "mode", "vcm", "ib1", "ib2", "vdd", "vss"]
     instance = " ".join(["XSECTION"] + nodes + [stage.subckt])
     if stage.parameters:
         instance += "\n+ " + " ".join("%s=%s" % item for item in stage.parameters.items())
     return "\n\n".join((
         trim.supply_and_inputs(-90),
         trim.tester(code),
+        "* mode pin through the tester's 1 kohm\nVMODE smode 0 %s\nRMODE smode mode 1k" % ("{vdd}" if mode == "narrow" else "0"),
         "* section under test, as %s of the filter\n%s" % (stage.name, instance),
         "* load of the next stage\n" + "\n".join(load),
     ))
 
 
-def next_stage_load(next_stage):
-    """Return the next section's input resistors, each to its virtual ground."""
-    return ["XL%s %s ground vss sky130_fd_pr__res_high_po_1p41 l=%s" % (node.upper(), node, next_stage.parameters["l_a"])
-            for node in PORTS_OUT]
+def next_stage_load(next_stage, mode="wide"):
+    """Return the next section's input resistors in a mode, each to its virtual ground.
+
+    The switched R_A branch joins in the wide mode. Its switch, about 100 ohm
+    against tens of kohm, is left out of this load.
+    """
+    lines = ["XL%s %s ground vss sky130_fd_pr__res_high_po_1p41 l=%s" % (node.upper(), node, next_stage.parameters["l_a"])
+             for node in PORTS_OUT]
+    if mode == "wide":
+        lines += ["XLS%s %s ground vss sky130_fd_pr__res_high_po_1p41 l=%s" % (node.upper(), node, next_stage.parameters["l_as"])
+                  for node in PORTS_OUT]
+    return lines
 
 
 def quadrature_control(sweep, prefix, nodes_in, nodes_out):
@@ -200,13 +219,14 @@ write {prefix}_plus90.raw xi xq yi yq
 """.format(saved=" ".join("v(%s)" % node for node in nodes_in + nodes_out), sweep=sweep, vectors=vectors, prefix=prefix)
 
 
-def run_section(folder, code, stage, load):
-    """Run one section alone at a code with Q at -90 and at +90 degrees."""
-    body = section_body(stage, code, load)
-    control = quadrature_control(trim.SWEEP, stage.section, PORTS_IN, PORTS_OUT)
-    text = trim.deck("robiq section %s alone" % stage.section.upper(), body, control, "../model/section_alone.sp")
-    trim.run_deck(folder, "section_%s" % stage.section, text)
-    return post.read_runs(folder, stage.section)
+def run_section(folder, code, stage, load, mode="wide"):
+    """Run one section alone at a code in a mode with Q at -90 and at +90 degrees."""
+    body = section_body(stage, code, load, mode)
+    prefix = "%s_%s" % (stage.section, mode)
+    control = quadrature_control(trim.SWEEP, prefix, PORTS_IN, PORTS_OUT)
+    text = trim.deck("robiq section %s alone, %s mode" % (stage.section.upper(), mode), body, control, "../model/section_alone.sp")
+    trim.run_deck(folder, "section_%s" % prefix, text)
+    return post.read_runs(folder, prefix)
 
 
 def pole_response(normalised, sigma, shift, input_gain):
@@ -262,9 +282,9 @@ def fit_section(minus90, plus90, f_if, nominal, band=FIT_BAND):
     }
 
 
-def model_card(fits):
-    """Return the .model line of the filter with each section's fitted values."""
-    values = []
+def model_card(fits, mode="wide"):
+    """Return the .model line of the filter in a mode with each section's fitted values."""
+    values = ["narrow=%d" % (mode == "narrow")]
     for section in CASCADE:
         for key in ("sigma_error", "shift_error", "gain"):
             values.append("%s_%s=%.9g" % (section, key, fits[section][key]))
@@ -279,11 +299,12 @@ def check_osdi():
     return MODEL_OSDI
 
 
-def run_model(folder, fits, header=None):
-    """Run the model in its bench with Q at -90 and +90 degrees and return both runs."""
+def run_model(folder, fits, header=None, mode="wide"):
+    """Run the model in a mode in its bench with Q at -90 and +90 degrees and return both runs."""
     osdi = check_osdi()
     header = header or trim.environment_file("SIGNOFF_HEADER")
-    control = "pre_osdi %s\n%s" % (osdi, quadrature_control(MODEL_SWEEP, "model", ["inip", "inin", "inqp", "inqn"],
+    prefix = "model" if mode == "wide" else "model_%s" % mode
+    control = "pre_osdi %s\n%s" % (osdi, quadrature_control(MODEL_SWEEP, prefix, ["inip", "inin", "inqp", "inqn"],
                                                              ["outip", "outin", "outqp", "outqn"]))
     text = "\n".join((
         "robiq filter model",
@@ -291,29 +312,29 @@ def run_model(folder, fits, header=None):
         trim.project_text(ROOT / "model" / "filter_model.sp"),
         "",
         "* fitted sections",
-        model_card(fits),
+        model_card(fits, mode),
         ".control",
         control.strip(),
         ".endc",
         ".end",
         "",
     ))
-    trim.run_deck(folder, "model", text)
-    return post.read_runs(folder, "model")
+    trim.run_deck(folder, prefix, text)
+    return post.read_runs(folder, prefix)
 
 
-def fit_cascade(folder, code):
-    """Run every section alone at a code and fit its pole."""
+def fit_cascade(folder, code, mode="wide"):
+    """Run every section alone at a code in a mode and fit its pole."""
     stages = read_cascade(FILTER.read_text(), SECTION.read_text())
-    f_if, poles = nominal_poles(MODEL_SOURCE.read_text())
+    f_if, poles = nominal_poles(MODEL_SOURCE.read_text(), mode)
     final_load = output_load(DUT.read_text())
     fits = {}
     for index, stage in enumerate(stages):
-        load = next_stage_load(stages[index + 1]) if index + 1 < len(stages) else final_load
-        minus90, plus90 = run_section(folder, code, stage, load)
+        load = next_stage_load(stages[index + 1], mode) if index + 1 < len(stages) else final_load
+        minus90, plus90 = run_section(folder, code, stage, load, mode)
         fits[stage.section] = fit_section(minus90, plus90, f_if, poles[stage.section])
-        print("section %s: sigma error %+.4f, shift error %+.4f, gain %.4f, misfit %.4f"
-              % ((stage.section.upper(),) + tuple(fits[stage.section][key] for key in ("sigma_error", "shift_error", "gain", "misfit"))),
+        print("%s mode, section %s: sigma error %+.4f, shift error %+.4f, gain %.4f, misfit %.4f"
+              % ((mode, stage.section.upper()) + tuple(fits[stage.section][key] for key in ("sigma_error", "shift_error", "gain", "misfit"))),
               flush=True)
     return fits
 
@@ -342,13 +363,19 @@ def model_bench(folder):
     print("model: irr %.2f dB, gain %.2f dB at 2 MHz, fc %.4f MHz, bandwidth %.4f MHz"
           % (model["irr_db"], model["gain_db"], model["fc_mhz"], model["bw_mhz"]), flush=True)
 
+    # fit and run the narrow mode at the same code
+    narrow_fits = fit_cascade(folder, code, "narrow")
+    narrow = model_figures(*run_model(folder, narrow_fits, mode="narrow"))
+    print("model, narrow mode: irr %.2f dB, gain %.2f dB at 2 MHz, fc %.4f MHz, bandwidth %.4f MHz"
+          % (narrow["irr_db"], narrow["gain_db"], narrow["fc_mhz"], narrow["bw_mhz"]), flush=True)
+
     # run the transistor filter as trim_ac does
     transistors = quadrature_figures(*trim.quadrature_runs(folder, code))
     print("transistors: irr %.2f dB, gain %.2f dB at 2 MHz" % (transistors["irr_db"], transistors["gain_db"]), flush=True)
 
     # record the fit for the sweep
     record = {"code": code, "corner": os.environ.get("SIGNOFF_CORNER", ""), "sections": fits,
-              "model": model, "transistors": transistors}
+              "model": model, "transistors": transistors, "narrow_sections": narrow_fits, "model_narrow": narrow}
     Path(folder, "fit.json").write_text(json.dumps(record, indent=2) + "\n")
 
     figures = {
@@ -357,11 +384,15 @@ def model_bench(folder):
         "transistor_irr_db": transistors["irr_db"],
         "fc_mhz": model["fc_mhz"],
         "bw_mhz": model["bw_mhz"],
+        "irr_narrow_db": narrow["irr_db"],
+        "fc_narrow_mhz": narrow["fc_mhz"],
+        "bw_narrow_mhz": narrow["bw_mhz"],
         "code": code,
     }
     for section in CASCADE:
         for key in ("sigma_error", "shift_error", "gain"):
             figures["%s_%s" % (section, key)] = fits[section][key]
+            figures["%s_narrow_%s" % (section, key)] = narrow_fits[section][key]
     return figures
 
 
@@ -396,14 +427,14 @@ def read_corner(root, corner):
         raise MeasurementError("%s is missing (run the model bench at %s)" % (path, corner))
     try:
         record = json.loads(path.read_text())
-        sections = record["sections"]
-        for section in CASCADE:
-            for key, _, _ in SECTION_ROWS:
-                float(sections[section][key])
-        float(record["model"]["irr_db"]), float(record["transistors"]["irr_db"])
+        for name in ("sections", "narrow_sections"):
+            for section in CASCADE:
+                for key, _, _ in SECTION_ROWS:
+                    float(record[name][section][key])
+        float(record["model"]["irr_db"]), float(record["model_narrow"]["irr_db"]), float(record["transistors"]["irr_db"])
     except (ValueError, KeyError, TypeError) as error:
         raise MeasurementError("%s can't be read: %s" % (path, error))
-    return record, post.read_runs(str(folder), "model")
+    return record, {mode: post.read_runs(str(folder), "model" if mode == "wide" else "model_%s" % mode) for mode in MODES}
 
 
 def sweep_table(records):
@@ -414,12 +445,14 @@ def sweep_table(records):
         rows.append("| %s | %s |" % (label, " | ".join(values)))
 
     row("Code found by the search", ["%d" % records[corner]["code"] for corner in SWEEP_CORNERS])
-    for section in CASCADE:
-        for key, label, scale in SECTION_ROWS:
-            row(label % section.upper(), ["%.2f" % (records[corner]["sections"][section][key] * scale) for corner in SWEEP_CORNERS])
-    row("Centre frequency of the model (MHz)", ["%.3f" % records[corner]["model"]["fc_mhz"] for corner in SWEEP_CORNERS])
-    row("Bandwidth of the model (MHz)", ["%.3f" % records[corner]["model"]["bw_mhz"] for corner in SWEEP_CORNERS])
-    row("Image rejection of the model (dB)", ["%.2f" % records[corner]["model"]["irr_db"] for corner in SWEEP_CORNERS])
+    for mode, name, model in (("wide", "sections", "model"), ("narrow", "narrow_sections", "model_narrow")):
+        for section in CASCADE:
+            for key, label, scale in SECTION_ROWS:
+                row("%s, %s mode" % (label % section.upper(), mode),
+                    ["%.2f" % (records[corner][name][section][key] * scale) for corner in SWEEP_CORNERS])
+        row("Centre frequency of the model, %s mode (MHz)" % mode, ["%.3f" % records[corner][model]["fc_mhz"] for corner in SWEEP_CORNERS])
+        row("Bandwidth of the model, %s mode (MHz)" % mode, ["%.3f" % records[corner][model]["bw_mhz"] for corner in SWEEP_CORNERS])
+        row("Image rejection of the model, %s mode (dB)" % mode, ["%.2f" % records[corner][model]["irr_db"] for corner in SWEEP_CORNERS])
     row("Image rejection of the transistors (dB)", ["%.2f" % records[corner]["transistors"]["irr_db"] for corner in SWEEP_CORNERS])
     row("Model error (dB)", ["%.3f" % irr_error_db(records[corner]["model"]["irr_db"], records[corner]["transistors"]["irr_db"])
                              for corner in SWEEP_CORNERS])
@@ -439,9 +472,11 @@ def sweep(arguments):
     try:
         for corner in SWEEP_CORNERS:
             records[corner], model_runs = read_corner(root, corner)
-            records[corner]["model"].update(response.trim_ac_figures(*model_runs))
-            curves[corner] = signed_response(*model_runs)
-            frequency, _, delay = curves[corner]
+            records[corner]["model"].update(response.trim_ac_figures(*model_runs["wide"]))
+            records[corner]["model_narrow"].update(response.trim_ac_figures(*model_runs["narrow"]))
+            for mode in MODES:
+                curves[corner, mode] = signed_response(*model_runs[mode])
+            frequency, _, delay = curves[corner, "wide"]
             records[corner]["delay_us"] = float(np.interp(2e6, frequency, delay) * 1e6)
     except MeasurementError as error:
         print("robiq.model sweep failed: %s" % error, file=sys.stderr)
@@ -450,20 +485,21 @@ def sweep(arguments):
     # plot gain, image rejection and group delay
     plot = plots.pyplot()
     figure, axes = plot.subplots(3, 1, figsize=(6, 6.6), dpi=100, sharex=False)
-    for corner in SWEEP_CORNERS:
-        frequency, values, delay = curves[corner]
+    for (corner, mode), (frequency, values, delay) in curves.items():
         megahertz = frequency / 1e6
         gain = 20 * np.log10(np.abs(values))
         positive = frequency > 0
         image = np.interp(-frequency[positive], frequency, gain)
-        axes[0].plot(megahertz, gain, label=corner)
-        axes[1].plot(megahertz[positive], gain[positive] - image, label=corner)
-        axes[2].plot(megahertz, delay * 1e6, label=corner)
+        style = "-" if mode == "wide" else "--"
+        label = "%s, %s" % (corner, mode)
+        axes[0].plot(megahertz, gain, style, label=label)
+        axes[1].plot(megahertz[positive], gain[positive] - image, style, label=label)
+        axes[2].plot(megahertz, delay * 1e6, style, label=label)
     axes[0].set_ylim(-80, 5)
     axes[0].set_ylabel("gain (dB)")
     axes[1].set_ylim(0, 80)
     axes[1].set_ylabel("image rejection (dB)")
-    axes[2].set_ylim(0, 1.5)
+    axes[2].set_ylim(0, 3)
     axes[2].set_ylabel("group delay (us)")
     for axis, low in zip(axes, (-6, 0, -6)):
         axis.set_xlim(low, 6)
@@ -485,12 +521,14 @@ def sweep(arguments):
         "pole. At each corner the model bench runs the search, simulates each section alone on transistors at the "
         "code found (section A2 extracted, the other sections on their schematic), and fits each pole's damping, "
         "shift and gain to the two quadrature AC runs of that section. It then runs the model in ngspice through "
-        "OSDI and the transistor filter at the same code, as trim_ac does.",
+        "OSDI and the transistor filter at the same code, as trim_ac does. It fits and runs the narrow mode the same "
+        "way at the same code, against the poles of the narrow mode (each damping and each shift from 2 MHz halved).",
         "",
-        "The errors are relative to the Butterworth poles shifted to 2 MHz. The gain is the section's gain at "
-        "+2 MHz. The plot shows the model from -6 to +6 MHz at each corner, where image rejection at f is the "
+        "The errors are relative to the Butterworth poles shifted to 2 MHz in each mode. The gain is the section's gain at "
+        "+2 MHz. The plot shows the model from -6 to +6 MHz at each corner, the wide mode in full lines and the narrow "
+        "mode dashed, where image rejection at f is the "
         "gain at +f over the gain at -f. The group delay is the model's own. It leaves out the op-amps' phase lag, "
-        "because the fit matches each section's gain alone.",
+        "because the fit matches each section's gain alone. The group delay in the table is the wide mode's.",
         "",
         sweep_table(records),
         "",

@@ -168,7 +168,7 @@ def test_cascade_follows_the_filter_netlist():
     print("cascade %s" % names)
     assert names == ["XA2", "XA1", "XB2", "XB1"]
     assert stages[0].subckt == "section_a2" and not stages[0].parameters
-    assert all(stage.subckt == "section" for stage in stages[1:])
+    assert [stage.subckt for stage in stages[1:]] == ["section_low", "section_high", "section_low"]
 
 
 def test_slip_in_the_filter_moves_the_section_bench():
@@ -184,10 +184,18 @@ def test_slip_in_the_filter_moves_the_section_bench():
 
 
 def test_default_length_comes_from_the_section():
-    section_text = ".subckt section ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm ibias_i ibias_q vdd vss\n+ l_a=11 l_b=22 l_if=33\n.ends\n"
-    text = model.FILTER.read_text().replace("+ l_a=81.9 l_b=86.25 l_if=53.8", "+ l_b=86.25")
-    stages = model.read_cascade(text, section_text)
-    assert stages[3].parameters == {"l_a": "11", "l_b": "86.25", "l_if": "33"}
+    ports = "ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 narrow vcm ibias_i ibias_q vdd vss"
+    section_text = "".join(".subckt %s %s\n+ l_a=%d l_b=22 l_if=33 l_as=44 l_bs=55 l_ifs=66\n.ends\n" % (name, ports, number)
+                           for name, number in (("section_low", 11), ("section_high", 12)))
+
+    # drop every length of B1 but l_b
+    lines = model.FILTER.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("XB1 "))
+    given = dict(token.split("=") for token in lines[index + 1].lstrip("+").split())
+    lines[index + 1] = "+ l_b=%s" % given["l_b"]
+    stages = model.read_cascade("\n".join(lines), section_text)
+    print(stages[3].parameters)
+    assert stages[3].parameters == {"l_a": "11", "l_b": given["l_b"], "l_if": "33", "l_as": "44", "l_bs": "55", "l_ifs": "66"}
 
 
 def test_broken_cascade_fails():
@@ -307,3 +315,25 @@ def test_sweep_without_a_corner_fails(tmp_path):
     assert model.main(["sweep", str(tmp_path), str(tmp_path / "sweep.png"), str(tmp_path / "sweep.md"), "--seconds", "60"]) == 1
     assert not (tmp_path / "sweep.png").exists()
     assert model.main(["sweep", str(tmp_path), str(tmp_path / "sweep.png"), str(tmp_path / "sweep.md")]) == 2
+
+
+def test_narrow_mode_halves_each_pole_about_the_centre():
+    f_if, wide = model.nominal_poles(model.MODEL_SOURCE.read_text())
+    _, narrow = model.nominal_poles(model.MODEL_SOURCE.read_text(), "narrow")
+    for section in model.CASCADE:
+        print("%s: wide %s, narrow %s" % (section, wide[section], narrow[section]))
+        assert narrow[section][0] == pytest.approx(wide[section][0] / 2, rel=1e-4)
+        assert narrow[section][1] - 1 == pytest.approx((wide[section][1] - 1) / 2, rel=1e-4)
+
+
+def test_next_stage_load_follows_the_mode():
+    stages = model.read_cascade(model.FILTER.read_text(), model.SECTION.read_text())
+    wide = model.next_stage_load(stages[1], "wide")
+    narrow = model.next_stage_load(stages[1], "narrow")
+    print(wide)
+    assert len(wide) == 8 and len(narrow) == 4
+    assert all("l=%s" % stages[1].parameters["l_as"] in line for line in wide[4:])
+    assert "narrow=1" in model.model_card({section: {"sigma_error": 0, "shift_error": 0, "gain": 1} for section in model.CASCADE},
+                                          "narrow")
+    body = model.section_body(stages[1], 15, narrow, "narrow")
+    assert "VMODE smode 0 {vdd}" in body and " mode vcm " in body
