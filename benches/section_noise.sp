@@ -19,6 +19,10 @@ RT2 st0 t2 1k
 RT1 st0 t1 1k
 RT0 st0 t0 1k
 
+* mode pin, held low for the 2 MHz bandwidth
+VNARROW snarrow 0 0
+RNARROW snarrow narrow 1k
+
 * mixer outputs in quadrature, 500 ohm per side
 VCMB cmb 0 {0.4*vdd}
 VIP srcip cmb dc 0 ac 0.025 0
@@ -31,7 +35,7 @@ RSQP srcqp qp 500
 RSQN srcqn qn 500
 
 * section under test
-XA2 ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm ib1 ib2 vdd vss section_a2
+XA2 ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 narrow vcm ib1 ib2 vdd vss section_a2
 
 * next section's input resistors
 * A1's summing nodes are virtual grounds, held here at vcm by the bench.

@@ -8,8 +8,15 @@ cd $out_dir
 
 # Resistor segments, each value drawn as two equal segments in series
 # Their lengths come from cells/section_a2.spice, so the two never disagree.
-set res_prefix [dict create rb XRB ra XRA rif XRF]
+set res_prefix [dict create rb XRB ra XRA rif XRF rbs XRBS rfs XRFS]
 set res_names {IN IP QN QP}
+
+# Mode devices, read from the schematic in the same way
+# Each group must hold devices of one size and kind.
+set mos_groups [dict create \
+    mode_switch {XSBIN XSBIP XSBQN XSBQP XSFIN XSFIP XSFQN XSFQP} \
+    mode_p {XMWP} \
+    mode_n {XMWN}]
 
 # Array geometry
 # Column pitch holds six top-plate tracks, a vss shield and one bottom-plate track
@@ -69,13 +76,49 @@ proc schematic_segments {path prefixes names} {
     }
     return $result
 }
+# Read each MOS group's kind and size from the schematic
+# A group's size is {device finger_width length fingers}.
+proc schematic_mos {path groups} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set sizes [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^(X\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$} \
+                $line -> name device params]} continue
+        set p [dict create]
+        foreach {- k v} [regexp -all -inline {(\w+)=([0-9.]+)} $params] {
+            dict set p [string tolower $k] $v
+        }
+        foreach k {w l nf} {
+            if {![dict exists $p $k]} { error "$path gives $name no $k" }
+        }
+        dict set sizes [string toupper $name] [list [string tolower $device] \
+            [expr {[dict get $p w] / double([dict get $p nf])}] [dict get $p l] [dict get $p nf]]
+    }
+    set result [dict create]
+    dict for {key names} $groups {
+        set seen {}
+        foreach name $names {
+            if {![dict exists $sizes $name]} { error "$path has no device $name" }
+            lappend seen [dict get $sizes $name]
+        }
+        if {[llength [lsort -unique $seen]] != 1} {
+            error "$path gives the devices of $key unequal sizes: $seen"
+        }
+        dict set result $key [lindex $seen 0]
+    }
+    return $result
+}
 if {[catch {
     set res_length [schematic_segments [file join $root cells section_a2.spice] $res_prefix $res_names]
+    set mos_size [schematic_mos [file join $root cells section_a2.spice] $mos_groups]
 } err]} {
     puts "section_a2: $err"
     exit 1
 }
 puts "section_a2: segments $res_length"
+puts "section_a2: mode devices $mos_size"
 
 # ---------------------------------------------------------------- helpers
 
@@ -264,15 +307,18 @@ foreach {name length} $res_length {
         [list l [g $length] guard 1]
 }
 
-# Draw the switches, W = 1 2 4 8 16 um as in cells/cap_bank.spice
-set switch_size {0 {1 1} 1 {2 1} 2 {2 2} 3 {2 4} 4 {2 8}}
-foreach {bit size} $switch_size {
-    lassign $size w nf
-    set name switch_$bit
-    device_cell $name sky130_fd_pr__nfet_01v8_lvt [list w $w l 0.15 nf $nf]
-    set strips [lsort -real -index 0 [cell_rects $name ndiffc]]
+# Draw a MOS cell with its strips joined on metal2 and its gates on metal1
+# Even strips join above the centre out to the left at xl, odd strips below
+# out to the right at xr. The gates come out on metal1 at gx, down to gy
+# below the ring. The ring ties up to metal2 at the centre of its top side.
+proc mos_cell {name device w l nf} {
+    set kind [expr {[string match *pfet* $device] ? "p" : "n"}]
+    set diffc [expr {$kind eq "p" ? "pdiffc" : "ndiffc"}]
+    set tapc [expr {$kind eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
+    device_cell $name $device [list w $w l $l nf $nf]
+    set strips [lsort -real -index 0 [cell_rects $name $diffc]]
     set gates [cell_rects $name polycont]
-    set taps [cell_rects $name psubdiffcont]
+    set taps [cell_rects $name $tapc]
     load $name -silent
     # Join even strips above the centre and odd strips below on metal2
     set yv [expr {$w / 4.0}]
@@ -317,8 +363,21 @@ foreach {bit size} $switch_size {
     mcon 0 $yt
     via1 0 $yt
     save $name
-    dict set switch_info $bit [dict create xl $xl xr $xr yv $yv gx $gx \
+    return [dict create xl $xl xr $xr yv $yv gx $gx gt [expr {$ytop + 0.115}] \
         gy [expr {$ring_bottom - 0.8}] ty $yt top $ring_top bottom $ring_bottom]
+}
+
+# Draw the switches, W = 1 2 4 8 16 um as in cells/cap_bank.spice
+set switch_size {0 {1 1} 1 {2 1} 2 {2 2} 3 {2 4} 4 {2 8}}
+foreach {bit size} $switch_size {
+    lassign $size w nf
+    dict set switch_info $bit [mos_cell switch_$bit sky130_fd_pr__nfet_01v8_lvt $w 0.15 $nf]
+}
+
+# Draw the mode switches and the mode inverter's devices
+foreach key {mode_switch mode_p mode_n} {
+    lassign [dict get $mos_size $key] device w l nf
+    dict set mode_info $key [mos_cell $key $device [g $w] $l $nf]
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -352,7 +411,8 @@ set array_top [expr {[cy 13] + 5.715}]
 set y_upper0 [expr {$array_top + 1.5}]
 
 # Upper buses from the bottom up
-set upper_nets {vss sni spi snq spq oip oin oqp oqn ip in qp qn}
+# The summing nodes run on top, next to the resistors and mode switches.
+set upper_nets {vss oip oin oqp oqn ip in qp qn sni spi snq spq}
 set i 0
 foreach net $upper_nets {
     dict set y_upper $net [expr {$y_upper0 + $i * $upper_pitch}]
@@ -360,9 +420,11 @@ foreach net $upper_nets {
 }
 set upper_top [expr {$y_upper0 + ([llength $upper_nets] - 1) * $upper_pitch}]
 set upper_shields {}
-for {set k 0} {$k < [llength $upper_nets] - 1} {incr k} {
+# One more shield above the top bus, under the mode switches
+for {set k 0} {$k < [llength $upper_nets]} {incr k} {
     lappend upper_shields [expr {$y_upper0 + ($k + 0.5) * $upper_pitch}]
 }
+set y_top_shield [lindex $upper_shields end]
 
 # Lower buses: one per bank and group, f being the summing node
 set i 0
@@ -459,7 +521,7 @@ foreach c {0 17} {
         [expr {[cx $c] + 6.445}] [expr {[cy 13] + 5.715}]
     # Tie the ring to the upper vss bus and shields
     rect metal3 [expr {[cx $c] - 2.0}] [cy 13] [expr {[cx $c] + 2.0}] \
-        [expr {$upper_top + 0.3}]
+        [expr {$y_top_shield + 0.3}]
     foreach y [concat [dict get $y_upper vss] $upper_shields] {
         foreach dx {-1.0 0.0 1.0} {
             via2 [expr {[cx $c] + $dx}] $y
@@ -565,16 +627,50 @@ set res_nets [dict create \
 
 set res_pitch 2.54
 set y_res_base [expr {$upper_top + 2.5}]
-set x_res [expr {$centre_x - 1.5 * 12 * $res_pitch}]
+
+# Switched branches, each ending on a mode switch at its summing node
+dict set res_nets rbs {{oip sni} {oqp snq} {oin spi} {oqn spq}}
+dict set res_nets rfs {{oqp sni} {oin snq} {oqn spi} {oip spq}}
+set switched {rbs rfs}
+
+# Mode row between the top bus and the resistors
+# The wide bus runs under the switches. Each switch's source rises to its
+# segment on a link level of its own, the farther switches higher.
+set sw [dict get $mode_info mode_switch]
+set y_wide $y_res_base
+set y_switch_row [expr {$y_wide - [dict get $sw gy]}]
+set link_pitch 0.8
+set y_link0 [expr {$y_switch_row + [dict get $sw top] + 1.0}]
+set y_array_base [expr {$y_link0 + 3 * $link_pitch + 1.0}]
+set switch_step [expr {[dict get $sw xr] - [dict get $sw xl] + 1.5}]
+# Gap from the last segment to the first switch's source
+set switch_offset [expr {1.27 + 1.5 - [dict get $sw xl]}]
+
+# Array origins from left to right, with R_A at the centre
+# A switched array is its segments and then its four switches.
+set res_order {rbs rb ra rif rfs}
+set fixed_span [expr {12 * $res_pitch}]
+set switched_span [expr {9 * $res_pitch + $switch_offset + 3 * $switch_step \
+    + [dict get $sw xr] + 3 * $res_pitch}]
+set x_ra [expr {$centre_x - 4.5 * $res_pitch}]
+dict set res_x rb [expr {$x_ra - $fixed_span}]
+dict set res_x rbs [expr {$x_ra - $fixed_span - $switched_span}]
+dict set res_x ra $x_ra
+dict set res_x rif [expr {$x_ra + $fixed_span}]
+dict set res_x rfs [expr {$x_ra + 2 * $fixed_span}]
+
 set res_top 0
-foreach name {rb ra rif} {
+set wide_right 0
+foreach name $res_order {
+    set x_res [dict get $res_x $name]
+    set is_switched [expr {[lsearch $switched $name] >= 0}]
     set ends [cell_rects res_$name xpolycontact]
     set taps [cell_rects res_$name psubdiffcont]
     set end_top [lindex [lsort -real -index 3 $ends] end]
     set half [expr {([lindex $end_top 1] + [lindex $end_top 3]) / 2.0}]
     set ring [lindex [lsort -real -index 3 $taps] end 3]
-    # Put the guard ring 3.5 um above the top bus
-    set yc [expr {$y_res_base + $ring + 1.0}]
+    # Put the guard ring 1 um above the top link level
+    set yc [expr {$y_array_base + $ring}]
     set order {d 0 1 2 3 3 2 1 0 d}
     set seen {}
     for {set p 0} {$p < 10} {incr p} {
@@ -592,13 +688,43 @@ foreach name {rb ra rif} {
             }
             continue
         }
-        # Bottom end down to its bus
         set first [expr {[lsearch $seen $k] < 0}]
         lappend seen $k
         set net [lindex [dict get $res_nets $name] $k [expr {$first ? 0 : 1}]]
-        set yn [dict get $y_upper $net]
-        vwire metal1 $x [expr {$yn - 0.2}] $yb 0.3
-        via1 $x $yn
+        if {$is_switched && !$first} {
+            # Draw the switch of this branch, in order of the segments
+            set i [expr {3 - $k}]
+            set xs [expr {$x_res + 9 * $res_pitch + $switch_offset + $i * $switch_step}]
+            place mode_switch $xs $y_switch_row
+            # Source up to the segment on its link level
+            set yl [expr {$y_link0 + $i * $link_pitch}]
+            vwire metal1 $x [expr {$yl - 0.2}] $yb 0.3
+            via1 $x $yl
+            set xl [expr {$xs + [dict get $sw xl]}]
+            hwire metal2 $x [expr {$xl + 0.15}] $yl 0.3
+            vwire metal2 $xl [expr {$y_switch_row + [dict get $sw yv] - 0.15}] [expr {$yl + 0.15}] 0.3
+            # Drain down to the summing node
+            set xd [expr {$xs + [dict get $sw xr]}]
+            set yd [expr {$y_switch_row - [dict get $sw yv]}]
+            set yn [dict get $y_upper $net]
+            via1 $xd $yd
+            vwire metal1 $xd [expr {$yn - 0.2}] [expr {$yd + 0.15}] 0.3
+            via1 $xd $yn
+            # Gate to the wide bus
+            set xg [expr {$xs + [dict get $sw gx]}]
+            via1 $xg $y_wide
+            set wide_right [expr {max($wide_right, $xg + 0.2)}]
+            # Guard ring down to the top vss shield
+            set yt_ring [expr {$y_switch_row + [dict get $sw ty]}]
+            via2 $xs $yt_ring
+            vwire metal3 $xs [expr {$y_top_shield - 0.25}] [expr {$yt_ring + 0.25}] 0.5
+            via2 $xs $y_top_shield
+        } else {
+            # Bottom end down to its bus
+            set yn [dict get $y_upper $net]
+            vwire metal1 $x [expr {$yn - 0.2}] $yb 0.3
+            via1 $x $yn
+        }
         # Join the top ends, outer pairs higher
         set level [expr {$yt + 1.0 + (3 - $k) * 0.6}]
         vwire metal1 $x $yt [expr {$level + 0.15}] 0.3
@@ -608,16 +734,62 @@ foreach name {rb ra rif} {
         }
         set res_top [expr {max($res_top, $level + 1.0)}]
     }
-    # Tie the guard ring down to the vss bus
+    # Tie the guard ring down to the top vss shield
     set yr [expr {$yc - $ring + 0.085}]
     foreach p {0 9} {
         set x [expr {$x_res + $p * $res_pitch + ($p == 0 ? -1.27 : 1.27)}]
         mcon $x $yr
-        vwire metal1 $x [expr {[dict get $y_upper vss] - 0.2}] $yr 0.3
-        via1 $x [dict get $y_upper vss]
+        vwire metal1 $x [expr {$y_top_shield - 0.2}] $yr 0.3
+        via1 $x $y_top_shield
     }
-    set x_res [expr {$x_res + 12 * $res_pitch}]
 }
+
+# ---------------------------------------------------------------- mode inverter
+
+puts "section_a2: mode inverter"
+
+# Stack the pfet over the nfet, left of the switched R_B
+# The nfet's gates end on the wide bus's level, where narrow leaves to the
+# left edge and wide to the right.
+set mn [dict get $mode_info mode_n]
+set mp [dict get $mode_info mode_p]
+set x_drain_rel [expr {max([dict get $mn xr], [dict get $mp xr])}]
+set x_inv [expr {[dict get $res_x rbs] - 1.27 - 3.0 - $x_drain_rel}]
+set x_drain [expr {$x_inv + $x_drain_rel}]
+set y_n [expr {$y_wide - [dict get $mn gy]}]
+set y_p [expr {$y_n + [dict get $mn top] + 2.0 - [dict get $mp gy]}]
+place mode_n $x_inv $y_n
+place mode_p $x_inv $y_p
+
+# Join the gates, and take narrow to the left edge
+set gxn [expr {$x_inv + [dict get $mn gx]}]
+set gxp [expr {$x_inv + [dict get $mp gx]}]
+set y_gate_join [expr {$y_n + [dict get $mn top] + 1.0}]
+vwire metal1 $gxn [expr {$y_n + [dict get $mn gt] - 0.15}] [expr {$y_gate_join + 0.15}] 0.3
+hwire metal1 $gxn $gxp $y_gate_join 0.3
+vwire metal1 $gxp [expr {$y_gate_join - 0.15}] [expr {$y_p + [dict get $mp gy] + 0.15}] 0.3
+via1 $gxn $y_wide
+hwire metal2 0 $gxn $y_wide 0.4
+port_label narrow metal2 0 [expr {$y_wide - 0.2}] 0.5 [expr {$y_wide + 0.2}]
+
+# Join the drains, and run the wide bus under the switches
+foreach {info y} [list $mn $y_n $mp $y_p] {
+    set yd [expr {$y - [dict get $info yv]}]
+    hwire metal2 [expr {$x_inv + [dict get $info xr] - 0.15}] $x_drain $yd 0.3
+}
+vwire metal2 $x_drain [expr {$y_wide - 0.2}] [expr {$y_p - [dict get $mp yv] + 0.15}] 0.3
+hwire metal2 [expr {$x_drain - 0.15}] $wide_right $y_wide 0.4
+
+# Take the nfet's source and ring down to the top vss shield
+foreach x [list [expr {$x_inv + [dict get $mn xl]}] $x_inv] \
+        y [list [expr {$y_n + [dict get $mn yv]}] [expr {$y_n + [dict get $mn ty]}]] {
+    via2 $x $y
+    vwire metal3 $x [expr {$y_top_shield - 0.25}] [expr {$y + 0.25}] 0.5
+    via2 $x $y_top_shield
+}
+# The pfet's source and ring rise to the vdd strap with the op-amps' rails
+set vdd_drops [list [expr {$x_inv + [dict get $mp xl]}] [expr {$y_p + [dict get $mp yv]}] \
+    $x_inv [expr {$y_p + [dict get $mp ty]}]]
 
 # ---------------------------------------------------------------- op-amps
 
@@ -706,6 +878,10 @@ foreach {ox orient} [list $opamp_i_x 1 $opamp_q_x -1] {
         if {$player ne "metal3"} { via2 $x $ry }
         vwire metal3 $x $ry $ystrap 3.0
     }
+}
+foreach {x y} $vdd_drops {
+    via2 $x $y
+    vwire metal3 $x [expr {$y - 0.25}] [expr {$y_vdd_strap + 0.5}] 0.5
 }
 
 # ---------------------------------------------------------------- buses and ports
