@@ -11,8 +11,7 @@ cd $out_dir
 set res_prefix [dict create rb XRB ra XRA rif XRF rbs XRBS rfs XRFS]
 set res_names {IN IP QN QP}
 
-# Mode devices, read from the schematic in the same way
-# Each group must hold devices of one size and kind.
+# Mode devices, one size and kind to a group
 set mos_groups [dict create \
     mode_switch {XSBIN XSBIP XSBQN XSBQP XSFIN XSFIP XSFQN XSFQP} \
     mode_p {XMWP} \
@@ -420,7 +419,7 @@ foreach net $upper_nets {
 }
 set upper_top [expr {$y_upper0 + ([llength $upper_nets] - 1) * $upper_pitch}]
 set upper_shields {}
-# One more shield above the top bus, under the mode switches
+# Add a shield above the top bus
 for {set k 0} {$k < [llength $upper_nets]} {incr k} {
     lappend upper_shields [expr {$y_upper0 + ($k + 0.5) * $upper_pitch}]
 }
@@ -628,12 +627,12 @@ set res_nets [dict create \
 set res_pitch 2.54
 set y_res_base [expr {$upper_top + 2.5}]
 
-# Switched branches, each ending on a mode switch at its summing node
+# Name the switched branches' nets
 dict set res_nets rbs {{oip sni} {oqp snq} {oin spi} {oqn spq}}
 dict set res_nets rfs {{oqp sni} {oin snq} {oqn spi} {oip spq}}
 set switched {rbs rfs}
 
-# Mode row between the top bus and the resistors
+# Lay out the mode row under the resistors
 # The wide bus runs under the switches. Each switch's source rises to its
 # segment on a link level of its own, the farther switches higher.
 set sw [dict get $mode_info mode_switch]
@@ -643,10 +642,10 @@ set link_pitch 0.8
 set y_link0 [expr {$y_switch_row + [dict get $sw top] + 1.0}]
 set y_array_base [expr {$y_link0 + 3 * $link_pitch + 1.0}]
 set switch_step [expr {[dict get $sw xr] - [dict get $sw xl] + 1.5}]
-# Gap from the last segment to the first switch's source
+# Leave room for the ring tie before the switches
 set switch_offset [expr {1.27 + 1.5 - [dict get $sw xl]}]
 
-# Array origins from left to right, with R_A at the centre
+# Place the arrays, R_A at the centre
 # A switched array is its segments and then its four switches.
 set res_order {rbs rb ra rif rfs}
 set fixed_span [expr {12 * $res_pitch}]
@@ -787,7 +786,7 @@ foreach x [list [expr {$x_inv + [dict get $mn xl]}] $x_inv] \
     vwire metal3 $x [expr {$y_top_shield - 0.25}] [expr {$y + 0.25}] 0.5
     via2 $x $y_top_shield
 }
-# The pfet's source and ring rise to the vdd strap with the op-amps' rails
+# Keep the pfet's source and ring for the vdd strap
 set vdd_drops [list [expr {$x_inv + [dict get $mp xl]}] [expr {$y_p + [dict get $mp yv]}] \
     $x_inv [expr {$y_p + [dict get $mp ty]}]]
 
