@@ -7,7 +7,7 @@
 * mode below it (section_low).
 
 .subckt section_high ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 narrow vcm ibias_i ibias_q vdd vss
-+ l_a=164.9 l_b=167.3 l_if=38.23 l_as=164.3 l_bs=166.6 l_ifs=450.6
++ l_a=166.43 l_b=160.43 l_if=38.52 l_as=163.32 l_bs=174.04 l_ifs=420.11
 
 * mode
 XMWP wide narrow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -18,7 +18,7 @@ XCORE ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 wide wide vcm ibias_i ibias_q v
 .ends section_high
 
 .subckt section_low ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 narrow vcm ibias_i ibias_q vdd vss
-+ l_a=164.9 l_b=425.5 l_if=83.57 l_as=164.3 l_bs=424.9 l_ifs=193.0
++ l_a=164.69 l_b=379.28 l_if=83.59 l_as=164.79 l_bs=483.99 l_ifs=180.24
 
 * mode
 XMWP wide narrow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,7 +31,7 @@ XCORE ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 wide narrow vcm ibias_i ibias_q
 * integrators, resistors and switches
 * wide drives the R_A and R_B switches, and shift the R_IF switches.
 .subckt section_core ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 wide shift vcm ibias_i ibias_q vdd vss
-+ l_a=164.9 l_b=167.3 l_if=38.23 l_as=164.3 l_bs=166.6 l_ifs=450.6
++ l_a=166.43 l_b=160.43 l_if=38.52 l_as=163.32 l_bs=174.04 l_ifs=420.11
 
 * I integrator
 * outp feeds back to the inverting summing node sn_i

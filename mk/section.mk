@@ -1,6 +1,6 @@
 # Section A2's plates and pole
 
-.PHONY: plates section-pole section-check section-fit
+.PHONY: plates section-pole section-check section-fit mode-fit mode-pole switches
 
 # Redraw the section when its resistor lengths change
 build/layout/section_a2.mag: cells/section_a2.spice
@@ -21,6 +21,21 @@ section-check: layout
 # It rewrites their segment lengths in cells/section_a2.spice.
 section-fit:
 	$(PYTHON) -m robiq.section_fit
+
+# Fit the fixed and the switched branches of every section in both modes, outside CI
+# It runs the sections on their schematics at code 10000, tt and 27 C, and
+# rewrites their lengths in cells/filter.spice, cells/section.spice and
+# cells/section_a2.spice.
+mode-fit:
+	$(PYTHON) -m robiq.mode_fit fit
+
+# Print every section's schematic pole in both modes
+mode-pole:
+	$(PYTHON) -m robiq.mode_fit measure
+
+# Write the record of the mode switches' on-resistance, outside CI
+switches:
+	$(PYTHON) -m robiq.mode_fit switches
 
 # Write section A2's resistors for the op-amp benches
 # The loop and opamp_ac benches include them, so they simulate the segments
