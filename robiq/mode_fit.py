@@ -517,17 +517,26 @@ def show_lengths(lengths, resistor):
                                                for value, modes in values.items())), flush=True)
 
 
+def a2_drawn():
+    """Return whether A2's extraction holds the mode pin, so that robiq/section_fit.py fits A2 on it."""
+    return EXTRACTED_A2.is_file() and "narrow" in subckt_ports(EXTRACTED_A2.read_text(), "section_a2")
+
+
 def fit(build, rounds=ROUNDS):
     """Refit every section's branches at tt until both modes are within tolerance."""
     resistor = section_fit.read_resistor()
     centre, goal = targets()
     print("f0 %.4f MHz" % (centre / 1e6), flush=True)
+    fitted = CASCADE
+    if a2_drawn():
+        fitted = CASCADE[1:]
+        print("A2's extraction holds the mode pin, so A2 keeps its lengths here (make section-fit fits it)", flush=True)
     lengths = read_lengths()
     for number in range(1, rounds + 1):
         print("round %d" % number, flush=True)
         show_lengths(lengths, resistor)
         poles = measure_round(build / ("round_%d" % number), lengths, centre, goal)
-        missed = [section for section in CASCADE
+        missed = [section for section in fitted
                   if not all(within(poles[section][mode], goal[section][mode]) for mode in MODES)]
         if not missed:
             print("every section within %.1f %% of its targets in both modes" % (100 * TOLERANCE), flush=True)

@@ -1,4 +1,4 @@
-"""Fit of section A2's R_B and R_IF to its extracted pole"""
+"""Fit of section A2's R_B and R_IF to its extracted pole in both bandwidth modes"""
 
 import argparse
 import os
@@ -10,19 +10,17 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import post, recorded, response
+from . import recorded
 from .errors import MeasurementError
 
 ROOT = recorded.ROOT
 SCHEMATIC = ROOT / "cells" / "section_a2.spice"
-CONFIG = ROOT / "signoff" / "section_a2.toml"
 BUILD = ROOT / "build" / "section_fit"
-BENCH = "section_noise"
 CORNER = "tt"
-TEMPERATURE = 27
 
-# The schematic section's pole at code 10000, tt and 27 C, with the
-# prototype widened by 4 % as in cells/filter.spice
+# The wide pole at code 10000, tt and 27 C, where the extraction sat before
+# the narrow pin, with the prototype widened by 4 % as in cells/filter.spice
+# robiq/mode_fit.py derives the narrow pole from it.
 TARGET_SHIFT = 2.835e6
 TARGET_SIGMA = 0.354e6
 TOLERANCE = 0.005
@@ -36,9 +34,6 @@ GRID_UM = 0.01
 FIT_LIMIT = 0.01
 
 KIT_RESISTOR = Path("sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_high_po_1p41.model.spice")
-SEGMENT = re.compile(r"^(XR(B|F)(?:IN|IP|QN|QP)_[01])(\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__res_high_po_1p41\s+l=)([0-9.]+)\s*$",
-                     re.IGNORECASE | re.MULTILINE)
-VALUES = {"B": "r_b", "F": "r_if"}
 EXTRACTED = re.compile(r"^\* section_a2, extracted by ", re.MULTILINE)
 
 
@@ -117,45 +112,23 @@ def read_resistor(pdk_root=None):
     return Resistor(*values)
 
 
-def read_segments(text):
-    """Return the segment length of R_B and of R_IF, each the same on all eight segments."""
-    found = {"r_b": [], "r_if": []}
-    for match in SEGMENT.finditer(text):
-        found[VALUES[match.group(2).upper()]].append(float(match.group(4)))
-    lengths = {}
-    for name, values in found.items():
-        if len(values) != 8:
-            raise MeasurementError("the schematic holds %d segments of %s, not 8" % (len(values), name))
-        if len(set(values)) != 1:
-            raise MeasurementError("the segments of %s differ: %s" % (name, values))
-        lengths[name] = values[0]
-    return lengths
+def targets():
+    """Return section A2's target pole in each mode."""
+    from . import mode_fit
+    return mode_fit.targets()[1]["a2"]
 
 
-def write_segments(text, lengths):
-    """Return the schematic with the segments of R_B and R_IF at new lengths."""
-    def replace(match):
-        return "%s%s%s" % (match.group(1), match.group(3), format_length(lengths[VALUES[match.group(2).upper()]]))
-    return SEGMENT.sub(replace, text)
+def within(poles, tolerance=TOLERANCE):
+    """Return whether the pole of each mode is within tolerance of its target in shift and damping."""
+    goal = targets()
+    return all(abs(poles[mode][name] / goal[mode][name] - 1) <= tolerance
+               for mode in goal for name in ("shift", "sigma"))
 
 
-def format_length(length):
-    return ("%.2f" % length).rstrip("0").rstrip(".")
-
-
-def refit(lengths, pole, resistor):
-    """Return new segment lengths that move the pole towards its target.
-
-    The shift goes as 1 / R_IF and the damping as 1 / R_B, each scaled by
-    the ratio of the measured value to its target.
-    """
-    r_b = resistor.value(lengths["r_b"]) * pole["sigma"] / TARGET_SIGMA
-    r_if = resistor.value(lengths["r_if"]) * pole["shift"] / TARGET_SHIFT
-    return {"r_b": resistor.segment(r_b), "r_if": resistor.segment(r_if)}
-
-
-def within(pole, tolerance=TOLERANCE):
-    return abs(pole["shift"] / TARGET_SHIFT - 1) <= tolerance and abs(pole["sigma"] / TARGET_SIGMA - 1) <= tolerance
+def refit(lengths, poles, resistor):
+    """Return new segment lengths of the fixed and switched R_B and R_IF that move both poles towards their targets."""
+    from . import mode_fit
+    return mode_fit.refit("a2", lengths, poles, targets(), resistor)
 
 
 def build_layout():
@@ -167,72 +140,79 @@ def build_layout():
 
 
 def run_section(folder):
-    """Run the section's noise deck at tt and 27 C on its extraction and return H(+f)."""
-    print("signoff sim %s %s at %s and %d C, in %s" % (CONFIG.relative_to(ROOT), BENCH, CORNER, TEMPERATURE,
-                                                     folder.relative_to(ROOT)), flush=True)
-    run = recorded.simulate(CONFIG, BENCH, CORNER, folder, folder.with_suffix(".log"), at=(("temp", TEMPERATURE),))
-    if run.returncode != 0:
-        raise MeasurementError("signoff sim exited with %d: %s" % (run.returncode, run.last_line()))
-    corners = sorted((folder / "spec" / BENCH).glob("%s_temp_%d*" % (CORNER, TEMPERATURE)))
-    if len(corners) != 1:
-        raise MeasurementError("%s holds %d run folders at %s and %d C" % (folder, len(corners), CORNER, TEMPERATURE))
+    """Run the extracted section alone at tt and 27 C in both modes and return each mode's pole."""
+    from . import mode_fit
+    extracted = mode_fit.EXTRACTED_A2
+    if not extracted.is_file():
+        raise MeasurementError("%s is missing" % extracted.relative_to(ROOT))
+    ports = mode_fit.subckt_ports(extracted.read_text(), "section_a2")
+    if "narrow" not in ports:
+        raise MeasurementError("the extracted section_a2 has no narrow pin, so the drawn section does not hold "
+                               "the switched branches yet")
+    folder.mkdir(parents=True, exist_ok=True)
+    lengths = mode_fit.read_lengths()
+    job = mode_fit.Job("a2", "a2", mode_fit.write_dut(folder, mode_fit.SECTION), "section_a2", ports, None, lengths["a1"])
+    poles = mode_fit.simulate([job], folder, CORNER, schematic=False)["a2"]
 
     # refuse a run of the schematic
-    cells = corners[0] / "cells.spice"
-    if not cells.is_file() or not EXTRACTED.search(cells.read_text()):
-        raise MeasurementError("%s does not hold the extracted section" % cells)
-    minus90 = post.read_run(str(corners[0]), "ac_minus90.raw")
-    minus90.check_input(+1)
-    return minus90.frequency, np.abs(response.positive_response(minus90))
+    cells = sorted((folder / "run" / "spec" / mode_fit.BENCH).glob("*/cells.spice"))
+    if len(cells) != 1 or not EXTRACTED.search(cells[0].read_text()):
+        raise MeasurementError("the run in %s does not hold the extracted section" % folder.relative_to(ROOT))
+    return poles
 
 
-def describe(pole):
-    return "shift %.4f MHz (%+.2f %%), damping %.4f MHz (%+.2f %%)" % (
-        pole["shift"] / 1e6, 100 * (pole["shift"] / TARGET_SHIFT - 1),
-        pole["sigma"] / 1e6, 100 * (pole["sigma"] / TARGET_SIGMA - 1))
+def describe(poles):
+    goal = targets()
+    return "; ".join("%s shift %.4f MHz (%+.2f %%), damping %.4f MHz (%+.2f %%)" % (
+        mode, poles[mode]["shift"] / 1e6, 100 * (poles[mode]["shift"] / goal[mode]["shift"] - 1),
+        poles[mode]["sigma"] / 1e6, 100 * (poles[mode]["sigma"] / goal[mode]["sigma"] - 1)) for mode in goal)
 
 
 def measure(folder):
-    """Build, run and estimate the pole of the section as the schematic now gives it."""
+    """Build, run and estimate the extracted section's pole in both modes."""
     build_layout()
-    pole = estimate_pole(*run_section(folder))
-    print("pole: %s, misfit %.4f" % (describe(pole), pole["misfit"]), flush=True)
-    return pole
+    poles = run_section(folder)
+    print("poles: %s" % describe(poles), flush=True)
+    return poles
 
 
 def fit(build, rounds=ROUNDS):
-    """Refit R_B and R_IF until the pole is within tolerance of its target."""
+    """Refit the fixed and switched R_B and R_IF until both modes' poles are within tolerance of their targets."""
+    from . import mode_fit
     resistor = read_resistor()
     for number in range(1, rounds + 1):
         text = SCHEMATIC.read_text()
-        lengths = read_segments(text)
-        print("round %d: R_B segments %s um (%.0f ohm), R_IF segments %s um (%.0f ohm)" % (
-            number, format_length(lengths["r_b"]), resistor.value(lengths["r_b"]),
-            format_length(lengths["r_if"]), resistor.value(lengths["r_if"])), flush=True)
-        pole = measure(build / ("round_%d" % number))
-        if within(pole):
-            print("pole within %.1f %% of %.2f + j%.2f MHz" % (100 * TOLERANCE, TARGET_SHIFT / 1e6, TARGET_SIGMA / 1e6))
-            return pole
-        new = refit(lengths, pole, resistor)
+        lengths = mode_fit.read_a2(text)
+        values = mode_fit.mode_values("a2", lengths, resistor)
+        print("round %d: segments %s um; %s" % (
+            number, " ".join("%s=%s" % (name, format_length(value)) for name, value in lengths.items()),
+            ", ".join("R_%s %.0f / %.0f ohm" % (value.upper(), modes["wide"], modes["narrow"])
+                      for value, modes in values.items())), flush=True)
+        poles = measure(build / ("round_%d" % number))
+        if within(poles):
+            print("both poles within %.1f %% of their targets" % (100 * TOLERANCE), flush=True)
+            return poles
+        new = refit(lengths, poles, resistor)
         if new == lengths:
-            raise MeasurementError("the pole is off its target but the lengths do not move on their %.2f um grid" % GRID_UM)
-        SCHEMATIC.write_text(write_segments(text, new))
-        for name, label in (("r_b", "R_B"), ("r_if", "R_IF")):
-            if new[name] == lengths[name]:
-                continue
-            print("changed %s segments in %s: %s -> %s um (%.0f -> %.0f ohm)" % (
-                label, SCHEMATIC.relative_to(ROOT), format_length(lengths[name]), format_length(new[name]),
-                resistor.value(lengths[name]), resistor.value(new[name])), flush=True)
-    raise MeasurementError("the pole is not within tolerance after %d rounds" % rounds)
+            raise MeasurementError("the poles are off their targets but the lengths do not move on their %.2f um grid" % GRID_UM)
+        SCHEMATIC.write_text(mode_fit.write_a2(text, new))
+        for name in lengths:
+            if new[name] != lengths[name]:
+                print("changed %s segments in %s: %s -> %s um" % (
+                    name, SCHEMATIC.relative_to(ROOT), format_length(lengths[name]), format_length(new[name])), flush=True)
+    raise MeasurementError("the poles are not within tolerance after %d rounds" % rounds)
 
 
 def main(arguments):
+    goal = targets()
     parser = argparse.ArgumentParser(prog="python3 -m robiq.section_fit",
-                                     description="Fit section A2's R_B and R_IF so that its extracted pole sits at "
-                                                 "%.2f + j%.2f MHz at code 10000, tt and 27 C." % (TARGET_SHIFT / 1e6, TARGET_SIGMA / 1e6))
-    parser.add_argument("--measure", action="store_true", help="only build, run and print the pole")
+                                     description="Fit section A2's fixed and switched R_B and R_IF so that its extracted "
+                                                 "pole sits at %s at code 10000, tt and 27 C." % " and ".join(
+                                                     "%.3f + j%.3f MHz %s" % (goal[mode]["shift"] / 1e6, goal[mode]["sigma"] / 1e6, mode)
+                                                     for mode in goal))
+    parser.add_argument("--measure", action="store_true", help="only build, run and print the poles")
     parser.add_argument("--check", action="store_true",
-                        help="build, run and fail when the pole lies more than %.1f %% off its target" % (100 * TOLERANCE))
+                        help="build, run and fail when either mode's pole lies more than %.1f %% off its target" % (100 * TOLERANCE))
     parser.add_argument("--out", default=str(BUILD), help="folder of the runs, inside the project (default: %(default)s)")
     options = parser.parse_args(arguments)
     build = Path(options.out).resolve()
@@ -243,11 +223,10 @@ def main(arguments):
         return 2
     try:
         if options.check:
-            pole = measure(build / "check")
-            if not within(pole):
-                raise MeasurementError("the pole lies more than %.1f %% off %.3f + j%.3f MHz" % (
-                    100 * TOLERANCE, TARGET_SHIFT / 1e6, TARGET_SIGMA / 1e6))
-            print("pole within %.1f %% of its target" % (100 * TOLERANCE), flush=True)
+            poles = measure(build / "check")
+            if not within(poles):
+                raise MeasurementError("a pole lies more than %.1f %% off its target: %s" % (100 * TOLERANCE, describe(poles)))
+            print("both poles within %.1f %% of their targets" % (100 * TOLERANCE), flush=True)
         elif options.measure:
             measure(build / "measure")
         else:

@@ -1,4 +1,4 @@
-"""Pole estimate and refit of section A2"""
+"""Pole estimate, refit and check of section A2 in both modes"""
 
 import numpy as np
 import pytest
@@ -53,33 +53,64 @@ def test_segments_give_the_value_back():
     assert RESISTOR.segment(RESISTOR.value(88.65)) == pytest.approx(88.65)
 
 
-def test_refit_scales_each_value_by_its_error():
-    lengths = {"r_b": 88.0, "r_if": 13.0}
-    pole = {"shift": section_fit.TARGET_SHIFT * 1.02, "sigma": section_fit.TARGET_SIGMA * 0.99}
-    new = section_fit.refit(lengths, pole, RESISTOR)
-    assert RESISTOR.value(new["r_if"]) == pytest.approx(1.02 * RESISTOR.value(13.0), abs=RESISTOR.sheet * 0.01)
-    assert RESISTOR.value(new["r_b"]) == pytest.approx(0.99 * RESISTOR.value(88.0), abs=RESISTOR.sheet * 0.01)
+def shifted(goal, shift=1.0, sigma=1.0):
+    return {mode: {"shift": goal[mode]["shift"] * shift, "sigma": goal[mode]["sigma"] * sigma, "misfit": 0.0}
+            for mode in goal}
 
 
-def test_schematic_segments_round_trip():
-    text = section_fit.SCHEMATIC.read_text()
-    lengths = section_fit.read_segments(text)
-    changed = section_fit.write_segments(text, {"r_b": 90.12, "r_if": 14.5})
-    assert section_fit.read_segments(changed) == {"r_b": 90.12, "r_if": 14.5}
-    # only the R_B and R_IF lines move
-    before, after = text.splitlines(), changed.splitlines()
-    moved = [line for line, old in zip(after, before) if line != old]
-    assert len(before) == len(after) and len(moved) == 16
-    assert all(line.startswith(("XRB", "XRF")) for line in moved)
-    assert section_fit.write_segments(changed, lengths) == text
+def test_targets_keep_the_wide_pole_and_halve_the_narrow_one():
+    goal = section_fit.targets()
+    assert goal["wide"]["shift"] == section_fit.TARGET_SHIFT
+    assert goal["wide"]["sigma"] == section_fit.TARGET_SIGMA
+    assert goal["narrow"]["sigma"] == pytest.approx(section_fit.TARGET_SIGMA / 2)
+    assert goal["narrow"]["shift"] < goal["wide"]["shift"]
 
 
-def test_unequal_segments_fail():
-    text = section_fit.SCHEMATIC.read_text()
-    broken = text.replace("XRFQP_1 rfqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=",
-                          "XRFQP_1 rfqp_middle spq vss sky130_fd_pr__res_high_po_1p41 l=1", 1)
-    with pytest.raises(MeasurementError, match="differ"):
-        section_fit.read_segments(broken)
+def test_refit_moves_each_mode_towards_its_target():
+    """A pole 2 % high in one mode's damping and shift lowers that mode's conductances only."""
+    from robiq import mode_fit
+    lengths = {"l_b": 156.0, "l_if": 16.0, "l_bs": 185.0, "l_ifs": 87.0}
+    goal = section_fit.targets()
+    poles = shifted(goal)
+    poles["narrow"] = dict(poles["narrow"], shift=goal["narrow"]["shift"] * 1.02, sigma=goal["narrow"]["sigma"] * 1.02)
+    new = section_fit.refit(lengths, poles, RESISTOR)
+    before = mode_fit.mode_values("a2", lengths, RESISTOR)
+    after = mode_fit.mode_values("a2", new, RESISTOR)
+    for value in ("b", "if"):
+        assert after[value]["wide"] == pytest.approx(before[value]["wide"], rel=2e-3)
+        assert after[value]["narrow"] > before[value]["narrow"]
+
+
+def test_check_fails_a_pole_off_its_fit(monkeypatch, capsys):
+    """The check passes poles inside the tolerance and fails one outside it, in either mode and on either value."""
+    goal = section_fit.targets()
+    inside = shifted(goal, 1.004, 0.996)
+    cases = {"inside": inside}
+    for mode in goal:
+        for name, factor in (("shift", 1.006), ("sigma", 0.994)):
+            poles = shifted(goal)
+            poles[mode] = dict(poles[mode], **{name: goal[mode][name] * factor})
+            cases["%s %s" % (mode, name)] = poles
+    for name, poles in cases.items():
+        monkeypatch.setattr(section_fit, "measure", lambda folder, poles=poles: poles)
+        status = section_fit.main(["--check"])
+        print("%s: exit %d" % (name, status))
+        assert status == (0 if name == "inside" else 1)
+    assert "more than 0.5 % off" in capsys.readouterr().err
+
+
+def test_check_fails_without_the_narrow_pin(monkeypatch, tmp_path, capsys):
+    """An extraction without the mode pin can't be checked, so the check fails."""
+    from robiq import mode_fit
+    extracted = tmp_path / "section_a2.merged.spice"
+    extracted.write_text(".subckt section_a2 ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 vcm ibias_i ibias_q vdd vss\n.ends\n")
+    monkeypatch.setattr(mode_fit, "EXTRACTED_A2", extracted)
+    monkeypatch.setattr(section_fit, "build_layout", lambda: None)
+    monkeypatch.setattr(mode_fit, "simulate", lambda *arguments, **settings: pytest.fail("simulated without the pin"))
+    with pytest.raises(MeasurementError, match="no narrow pin"):
+        section_fit.run_section(tmp_path / "run")
+    assert section_fit.main(["--check", "--out", str(section_fit.ROOT / "build" / "section_fit")]) == 1
+    assert "no narrow pin" in capsys.readouterr().err
 
 
 def test_kit_resistor_read_from_the_kit():
@@ -88,16 +119,3 @@ def test_kit_resistor_read_from_the_kit():
     assert resistor.sheet == pytest.approx(230.05)
 
 
-def test_check_fails_a_pole_off_its_fit(monkeypatch, capsys):
-    """The check passes a pole inside the tolerance and fails one outside it, on either value."""
-    poles = {
-        "inside": {"shift": section_fit.TARGET_SHIFT * 1.004, "sigma": section_fit.TARGET_SIGMA * 0.996, "misfit": 0.0},
-        "shift": {"shift": section_fit.TARGET_SHIFT * 1.006, "sigma": section_fit.TARGET_SIGMA, "misfit": 0.0},
-        "sigma": {"shift": section_fit.TARGET_SHIFT, "sigma": section_fit.TARGET_SIGMA * 0.994, "misfit": 0.0},
-    }
-    for name, pole in poles.items():
-        monkeypatch.setattr(section_fit, "measure", lambda folder, pole=pole: pole)
-        status = section_fit.main(["--check"])
-        print("%s: exit %d" % (name, status))
-        assert status == (0 if name == "inside" else 1)
-    assert "more than 0.5 % off" in capsys.readouterr().err

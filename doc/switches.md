@@ -139,4 +139,4 @@ The budget is met.
 
 ## Runs
 
-24 signoff sim runs, 2 at once, in 1.0 minutes of wall time.
+24 signoff sim runs, 2 at once, in 0.8 minutes of wall time.
