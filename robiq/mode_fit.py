@@ -31,6 +31,7 @@ OLD_COMMIT = "0332d45"
 
 CASCADE = ("a2", "a1", "b2", "b1")
 INSTANCES = {"a2": "XA2", "a1": "XA1", "b2": "XB2", "b1": "XB1"}
+SUBCKTS = {"a2": "section_a2", "a1": "section_low", "b2": "section_high", "b1": "section_low"}
 MODES = ("wide", "narrow")
 CODE = 16
 
@@ -113,7 +114,7 @@ def write_a2(text, lengths):
 
 
 def instance_pattern(name):
-    return re.compile(r"^(%s\s[^\n]*\n\+\s*)([^\n]*)$" % name, re.MULTILINE)
+    return re.compile(r"^(%s\s[^\n]*?(\S+)\n\+\s*)([^\n]*)$" % name, re.MULTILINE)
 
 
 def read_filter(text):
@@ -123,7 +124,9 @@ def read_filter(text):
         match = instance_pattern(INSTANCES[section]).search(text)
         if not match:
             raise MeasurementError("filter.spice has no lengths for %s" % INSTANCES[section])
-        given = model.assignments(match.group(2).split(), INSTANCES[section])
+        if match.group(2) != SUBCKTS[section]:
+            raise MeasurementError("%s is a %s, not a %s" % (INSTANCES[section], match.group(2), SUBCKTS[section]))
+        given = model.assignments(match.group(3).split(), INSTANCES[section])
         if tuple(given) != LENGTH_NAMES:
             raise MeasurementError("%s passes %s, not %s" % (INSTANCES[section], ", ".join(given), ", ".join(LENGTH_NAMES)))
         lengths[section] = {name: float(value) for name, value in given.items()}
@@ -341,6 +344,7 @@ def run_jobs(arguments):
     vdd = os.environ.get("SIGNOFF_VDD")
     if not vdd:
         raise MeasurementError("SIGNOFF_VDD is not set")
+    # run each deck in the run folder
     for job in jobs:
         text = trim.deck("robiq section alone, %s" % job["name"], job["body"], job["control"].replace("{VDD}", vdd), job["dut"])
         trim.run_deck(folder, job["name"], text)
@@ -349,6 +353,7 @@ def run_jobs(arguments):
 
 def simulate(jobs, folder, corner="tt", schematic=True, extra=()):
     """Run jobs in one signoff sim and return each job's pole in each mode."""
+    # write the jobs and a configuration that holds the bench
     folder.mkdir(parents=True, exist_ok=True)
     job_file = folder / "jobs.json"
     job_file.write_text(json.dumps([job.deck for job in jobs], indent=1))
@@ -360,6 +365,8 @@ def simulate(jobs, folder, corner="tt", schematic=True, extra=()):
         'cell = ["bias", "section_a2"]',
     ]
     recorded.write_config(config, "robiq/mode_fit.py: the sign-off configuration with the section bench.", [bench] + list(extra))
+
+    # run the bench at one corner
     print("signoff sim %s at %s%s: %s" % (BENCH, corner, ", schematic" if schematic else "", ", ".join(job.name for job in jobs)), flush=True)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), BENCH, "--corner", corner, "--samples", "0",
                "--out", str((folder / "run").relative_to(ROOT))]
@@ -372,6 +379,8 @@ def simulate(jobs, folder, corner="tt", schematic=True, extra=()):
         lines = (result.stdout + result.stderr).strip().splitlines()
         raise MeasurementError("signoff sim exited with %d in %s: %s" % (result.returncode, folder.relative_to(ROOT),
                                                                            (lines[-1:] or ["no output"])[0]))
+
+    # fit each mode's pole to |H(+f)|
     poles = {}
     for job in jobs:
         poles[job.name] = {}
@@ -446,12 +455,11 @@ def current_jobs(folder, lengths, ideal_switches=False):
     section_file.write_text(section_text.replace("$ROOT", str(ROOT)))
     dut = write_dut(folder, section_file)
     a2_file, a2_ports = scratch_a2(folder, a2_text)
-    subckts = {"a1": "section_low", "b2": "section_high", "b1": "section_low"}
     a2_dut = write_dut(folder, a2_file)
     jobs = [Job("a2", "a2", a2_dut, "section_a2_trial", a2_ports, None, lengths["a1"])]
     for section, following in zip(CASCADE[1:], CASCADE[2:] + (None,)):
-        ports = subckt_ports(section_text, subckts[section])
-        jobs.append(Job(section, section, dut, subckts[section], ports, lengths[section],
+        ports = subckt_ports(section_text, SUBCKTS[section])
+        jobs.append(Job(section, section, dut, SUBCKTS[section], ports, lengths[section],
                         lengths[following] if following else None))
     return jobs
 
@@ -469,7 +477,7 @@ def old_jobs(folder):
         tokens = line.split()
         if tokens[0] in ("XA1", "XB2", "XB1"):
             lengths[tokens[0][1:].lower()] = {key: float(value) for key, value in
-                                              model.assignments([t for t in tokens if "=" in t], tokens[0]).items()}
+                                              model.assignments([token for token in tokens if "=" in token], tokens[0]).items()}
     a2_file, a2_ports = scratch_a2(folder, show("cells/section_a2.spice"), "section_a2_old")
     jobs = [Job("a2_schematic", "a2", write_dut(folder, a2_file), "section_a2_old", a2_ports, None,
                 {"l_a": lengths["a1"]["l_a"]}, modes=("wide",))]
@@ -488,7 +496,7 @@ def old_jobs(folder):
 
 # reports
 
-def describe(pole, target=None, centre=None):
+def describe(pole, target=None):
     text = "shift %.4f MHz, damping %.4f MHz" % (pole["shift"] / 1e6, pole["sigma"] / 1e6)
     if "gain" in pole:
         text += ", gain at f0 %.4f" % pole["gain"]
@@ -533,6 +541,7 @@ def fit(build, rounds=ROUNDS):
         print("A2's extraction holds the mode pin, so A2 keeps its lengths here (make section-fit fits it)", flush=True)
     lengths = read_lengths()
     for number in range(1, rounds + 1):
+        # measure both modes at the present lengths
         print("round %d" % number, flush=True)
         show_lengths(lengths, resistor)
         poles = measure_round(build / ("round_%d" % number), lengths, centre, goal)
@@ -542,6 +551,7 @@ def fit(build, rounds=ROUNDS):
             print("every section within %.1f %% of its targets in both modes" % (100 * TOLERANCE), flush=True)
             write_lengths(lengths)
             return poles
+        # refit each section that missed, its gain held where it has no target
         new = dict(lengths)
         for section in missed:
             goal_gain = {mode: dict(goal[section][mode]) for mode in MODES}
@@ -603,6 +613,7 @@ def switch_errors(build):
             job.deck["control"] = control(job.name, RECORD_SWEEP)
         return task, simulate(jobs, folder, corner, extra=crossings.corner_blocks())
 
+    # run the drawn and the shorted switches at each corner, 2 at once
     with ThreadPoolExecutor(max_workers=2) as pool:
         poles = dict(pool.map(run, tasks))
     result = {}
@@ -616,6 +627,7 @@ def switch_errors(build):
 
 def write_record(corners, result, minutes):
     """Write doc/switches.md and return the worst move from tt."""
+    # take each error's move from tt
     moves = {key: {name: error[name] - result[("tt",) + key[1:]][name] for name in error} for key, error in result.items()}
     worst = max(abs(value) for move in moves.values() for value in move.values())
     worst_key = max(moves, key=lambda key: max(abs(value) for value in moves[key].values()))

@@ -184,3 +184,9 @@ def test_a2_is_left_to_its_extraction_once_drawn(monkeypatch, tmp_path):
     assert not mode_fit.a2_drawn()
     extracted.write_text(".subckt section_a2 ip in qp qn oip oin oqp oqn t0 t1 t2 t3 t4 narrow vcm ibias_i ibias_q vdd vss\n.ends\n")
     assert mode_fit.a2_drawn()
+
+
+def test_filter_with_another_section_kind_fails():
+    text = mode_fit.FILTER.read_text().replace("vdd vss section_high\n", "vdd vss section_low\n", 1)
+    with pytest.raises(MeasurementError, match="XB2 is a section_low"):
+        mode_fit.read_filter(text)
