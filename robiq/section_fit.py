@@ -185,7 +185,7 @@ def fit(build, rounds=ROUNDS):
         lengths = mode_fit.read_a2(text)
         values = mode_fit.mode_values("a2", lengths, resistor)
         print("round %d: segments %s um; %s" % (
-            number, " ".join("%s=%s" % (name, format_length(value)) for name, value in lengths.items()),
+            number, " ".join("%s=%s" % (name, mode_fit.format_length(value)) for name, value in lengths.items()),
             ", ".join("R_%s %.0f / %.0f ohm" % (value.upper(), modes["wide"], modes["narrow"])
                       for value, modes in values.items())), flush=True)
         poles = measure(build / ("round_%d" % number))
@@ -199,7 +199,7 @@ def fit(build, rounds=ROUNDS):
         for name in lengths:
             if new[name] != lengths[name]:
                 print("changed %s segments in %s: %s -> %s um" % (
-                    name, SCHEMATIC.relative_to(ROOT), format_length(lengths[name]), format_length(new[name])), flush=True)
+                    name, SCHEMATIC.relative_to(ROOT), mode_fit.format_length(lengths[name]), mode_fit.format_length(new[name])), flush=True)
     raise MeasurementError("the poles are not within tolerance after %d rounds" % rounds)
 
 
