@@ -256,15 +256,45 @@ column that the last sign-off run or a record gives is quoted by
      - ``tests/test_datasheet.py``, and ``make linearity``
        (``doc/linearity.md``).
 
-   * - 24 to 27
-     - The plan for the 1 MHz bandwidth mode: the top level in the
-       sign-off would run the logic on transistors, the narrow noise lies
-       above its first budget, the op-amps' lag takes a larger share of
-       the narrow damping, and the switches' worst on-resistance is at
-       ss, 1.62 V, 85 C.
-     - serious and minor
-     - The plan is fixed. The mode is not built yet.
-     - ``signoff/pending`` (narrow_mode).
+   * - 24
+     - The top level drawn and listed in the sign-off would run the routed
+       logic on transistors in every system and startup run, about 100
+       minutes a corner.
+     - serious
+     - Benches simulate the drawn leaf cells with the logic in d_cosim.
+       The top level is not drawn yet, so it has no configuration of its
+       own.
+     - CI's wall time, measured after each drawn block (README).
+   * - 25
+     - The narrow mode's noise with the op-amps' lag and fitted resistors
+       lay above its first budget of 95 uVrms, and no split of the gain
+       moves B1's share.
+     - serious
+     - The row narrow_noise holds the specification's 150 uVrms from 1.5
+       to 2.5 MHz, and the stretch row narrow_noise_density the
+       specification's density over that band (106 uVrms).
+     - The noise bench in the narrow mode at 85 C at every corner.
+   * - 26
+     - The op-amps' lag takes an absolute amount of damping, a larger share
+       of the narrow one. With only the fixed branches fitted the wide
+       bandwidth would move by about 3 %.
+     - minor
+     - Both branches of every section are fitted in both modes, A1, B2 and
+       B1 on their schematics (``make mode-fit``) and A2 on its extraction
+       (``make section-fit``). ``make section-check`` fails when either of
+       A2's extracted poles leaves its fit.
+     - trim_ac in both modes, and ``make section-check`` in ``make test``.
+   * - 27
+     - The switches' worst on-resistance is at ss, 1.62 V, 85 C, where the
+       slow noise row runs, not at slow.
+     - minor
+     - The budget is the move of each section's damping and shift from the
+       tt fit, 0.2 % or less, at slow, fast and every crossing, ss, 1.62 V,
+       85 C included. W = 20 switches meet it. Ten times wider switches
+       would move A2's wide damping by a few percent through their
+       capacitance on the summing node.
+     - ``make switches`` (``doc/switches.md``), and trim_ac in both modes
+       at the crossings (``doc/crossings.md``).
    * - 28
      - The first op-amp with its resistors written as drawn: loop at code
        31 read 33.7 degrees at slow and 23.5 degrees at ff, 1.62 V, -40 C
@@ -391,7 +421,8 @@ column that the last sign-off run or a record gives is quoted by
      - minor
      - The narrow rows are budgeted on their own and run at the same
        crossings.
-     - ``signoff/pending`` (narrow_mode).
+     - trim_ac's narrow figures at the corners and at the crossings
+       (``doc/crossings.md``).
 
 .. figures begin
 

@@ -58,15 +58,16 @@ def parameter(name):
         raise MeasurementError("SIGNOFF_%s is %r, not a number" % (name.upper(), value)) from None
 
 
-def response_at(folder, code, name):
-    """Run both quadrature AC runs at a code and return their figures."""
-    return response.trim_ac_figures(*trim.quadrature_runs(folder, code, name))
+def response_at(folder, code, name, narrow=False):
+    """Run both quadrature AC runs at a code in a mode and return their figures."""
+    return response.trim_ac_figures(*trim.quadrature_runs(folder, code, name, narrow=narrow))
 
 
 def test_mode(folder):
     code = trim.search(folder)
     before = response_at(folder, PRESET_CODE, "preset")
     after = response_at(folder, code, "trimmed")
+    narrow = response_at(folder, code, "trimmed_narrow", narrow=True)
     return {
         "code": code,
         "fc_before_mhz": before["fc_mhz"],
@@ -74,6 +75,9 @@ def test_mode(folder):
         "fc_mhz": after["fc_mhz"],
         "bw_mhz": after["bw_mhz"],
         "irr_db": after["irr_db"],
+        "fc_narrow_mhz": narrow["fc_mhz"],
+        "bw_narrow_mhz": narrow["bw_mhz"],
+        "irr_narrow_db": narrow["irr_db"],
     }
 
 
@@ -214,15 +218,18 @@ def write_report(searches, held, offsets, minutes):
         "",
         "## Search at each corner and temperature",
         "",
-        "The search runs from reset in test mode (bench test_mode). fc before trim is read at code %d." % PRESET_CODE,
+        "The search runs from reset in test mode (bench test_mode). fc before trim is read at code %d in the wide" % PRESET_CODE,
+        "mode. After trim the filter runs at the code found with narrow low and then with narrow high. The status",
+        "judges the wide mode's fc.",
         "",
-        "| Corner | Temperature (C) | Code found | fc at code %d (MHz) | fc after trim (MHz) | Bandwidth after trim (MHz) | Image rejection after trim (dB) | Netlist | Status |" % PRESET_CODE,
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Temperature (C) | Code found | fc at code %d (MHz) | fc after trim (MHz) | Bandwidth after trim (MHz) | Image rejection after trim (dB) | fc after trim, narrow (MHz) | Bandwidth after trim, narrow (MHz) | Image rejection after trim, narrow (dB) | Netlist | Status |" % PRESET_CODE,
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for job in searches:
-        lines.append("| %s | %d | %s | %s | %s | %s | %s | %s | %s |" % (
+        lines.append("| %s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
             job.corner, job.temperature, number(job, "code", "%d"), number(job, "fc_before_mhz"), number(job, "fc_mhz"),
-            number(job, "bw_mhz"), number(job, "irr_db", "%.1f"), job.netlist, status(job, low, high)))
+            number(job, "bw_mhz"), number(job, "irr_db", "%.1f"), number(job, "fc_narrow_mhz"), number(job, "bw_narrow_mhz"),
+            number(job, "irr_narrow_db", "%.1f"), job.netlist, status(job, low, high)))
     lines += [
         "",
         "## Code found at %d C, held at other temperatures" % TRIM_TEMPERATURE,

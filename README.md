@@ -45,6 +45,8 @@ The datasheet, `doc/datasheet.md`, holds the results at every corner and at the 
 
 The filter is the Butterworth lowpass with a 1 MHz corner, shifted by 2 MHz. Four first-order complex sections (A2, A1, B2, B1 in cascade order) each hold an I and a Q lossy integrator, cross-coupled through R_IF. Every integrator is a fully differential two-stage Miller op-amp with a 5-bit capacitor bank in feedback. A copy of the op-amp and two copies of the bank form the replica, which ramps from a preset of -V_ref2 with a charging current V_ref1/R_ref for 16 clock periods. A StrongARM comparator decides the sign of the ramp, and the search logic keeps or clears each bit of the code on that decision.
 
+The static pin narrow selects a 1 MHz bandwidth at the same centre, for a second channel plan. Each resistor that it changes is a fixed branch and a switched branch in parallel, connected by an nfet_01v8_lvt at the summing node. `make mode-fit` (`robiq/mode_fit.py`) fits both branches of sections A1, B2 and B1 in both modes on their schematics, and `make section-fit` fits those of section A2 on its extraction. `make switches` writes `doc/switches.md`, the move of each pole with the switches' on-resistance over the corners and crossings.
+
 | Block | File | Function |
 |---|---|---|
 | opamp | `cells/opamp.spice`, `layout/opamp.tcl` | Two-stage Miller op-amp, pfet_01v8_lvt input pair with cascodes, nfet_01v8_lvt second stage, a triode zero device biased from a copy of the second stage, resistive-sense CMFB with a fast and a slow path on sense pins of its own, drawn in Magic |
@@ -70,7 +72,7 @@ Section A2 is drawn by `layout/section_a2.tcl`, a Magic script that uses the kit
 
 The area of section A2 is in the table of main results. `make layout` builds build/layout/opamp.mag, build/layout/section_a2.mag, their GDS and their merged extractions. `signoff/section_a2.toml` signs the section off on its own: Magic's and KLayout's DRC, LVS against `cells/section_a2.spice`, and the section's noise row on the extraction. Every bench of `signoff/robiq.toml` that simulates the filter runs the extracted section in place of its schematic.
 
-Every resistor of the section is drawn as two equal segments, and `cells/section_a2.spice` writes each as those two segments, so that the schematic holds the second pair of contacts (about 255 ohm each). `layout/section_a2.tcl` reads the segment lengths from the schematic. R_B and R_IF are fitted to the drawn op-amps' phase lag by `make section-fit` (`robiq/section_fit.py`), so that the extracted section's pole sits at the schematic section's 2.80 MHz shift and 0.34 MHz damping at code 10000 and tt.
+Every resistor of the section is drawn as two equal segments, and `cells/section_a2.spice` writes each as those two segments, so that the schematic holds the second pair of contacts (about 255 ohm each). `layout/section_a2.tcl` reads the segment lengths from the schematic. The fixed and switched R_B and R_IF are fitted to the drawn op-amps' phase lag by `make section-fit` (`robiq/section_fit.py`), so that the extracted section's pole sits at its target in each mode at code 10000 and tt (2.835 + j0.354 MHz wide, the pole of the section before the mode was added, and the narrow pole with its damping and its shift from the centre halved). `make section-check`, which `make test` runs, fails when either extracted pole lies more than 0.5 % off its target. The switched branches stand in their own interleaved arrays beside the fixed ones, with the switches above the summing-node buses, and the mode's inverter at the left edge.
 
 ### MIM capacitors
 
@@ -105,6 +107,7 @@ The same netlist as kit cells on transistors is too slow for CI. `make system-ga
 | inip, inin, inqp, inqn | input | I and Q differential inputs at vcm, 50 mV peak differential nominal |
 | outip, outin, outqp, outqn | output | I and Q differential outputs |
 | trim0 to trim4 | input | Static trim code for the filter |
+| narrow | input | Static bandwidth mode, high for 1 MHz and low for 2 MHz |
 | test | input | High runs the search |
 | clk | input | 16 MHz bench clock |
 | rst_n | input | Asynchronous reset of the logic, active low |

@@ -6,6 +6,8 @@ robiq is a complex bandpass filter for the low-IF receiver of a 2.4 GHz sensor r
 
 The filter is the Butterworth lowpass with a 1 MHz corner, shifted by 2 MHz. Four first-order complex sections (A2, A1, B2 and B1, in cascade order) each hold an I and a Q lossy integrator, cross-coupled through a resistor. Every integrator is a fully differential two-stage Miller op-amp with a 5-bit capacitor bank in its feedback, so the five trim pins scale every capacitor of the filter together.
 
+The narrow pin selects a 1 MHz bandwidth at the same 2 MHz centre, for a second channel plan. It halves each pole's damping and its distance from the centre. Only resistors change, so the capacitors, the trim and the code stay the same in both modes. Each resistor that the mode changes is a fixed branch and a branch in parallel that an nfet_01v8_lvt switch at the op-amp's summing node connects, and an inverter in each section drives the switches. In the narrow mode section A2 has a gain of 2 and B1 a gain of 0.5, so the filter's gain stays the same and the earlier sections' noise counts for less.
+
 The trim loop holds a replica of one integrator (an op-amp copy and two bank copies), a StrongARM comparator and the search logic. In each step the replica is preset, then ramps for 16 clock periods with a current set by a reference voltage and a resistor. The comparator decides the sign of the ramp, and the logic keeps or clears the bit under test. Because the ramp depends on the same RC product as the filter, the code that ends the search centres the filter at 2 MHz.
 
 ```
@@ -35,6 +37,7 @@ A picture of the drawn section A2, from `make layout-picture`:
 | outip, outin | output | Channel I differential output |
 | outqp, outqn | output | Channel Q differential output |
 | trim0 to trim4 | input | Static trim code of the filter, trim4 the MSB |
+| narrow | input | Static bandwidth mode, high for 1 MHz and low for 2 MHz |
 | test | input | Runs the search while high |
 | clk | input | Bench clock of the search |
 | rst_n | input | Asynchronous reset of the search logic, active low |
