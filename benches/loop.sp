@@ -13,6 +13,12 @@ xbias iref ibias1 vdd vdd vdd vdd vdd vdd vdd vdd
 * The loop runs at codes 0 and 31, the extremes of the feedback factor.
 vbits bits 0 0
 
+* mode, both phases
+* The loop runs in both modes. Each switch takes its gate from the phase
+* that its cell gives it.
+vwide wide 0 {vdd}
+vnarrow narrow 0 0
+
 * mixer outputs, 500 ohm per side at vcm
 vinp srcp 0 {0.4*vdd}
 vinn srcn 0 {0.4*vdd}
@@ -29,6 +35,10 @@ xran in sp 0 section_a2_raip
 * The Q outputs are low-impedance nodes at vcm for this loop.
 xrifp vcmsrc sn 0 section_a2_rfin
 xrifn vcmsrc sp 0 section_a2_rfip
+xrifsp vcmsrc rifsp 0 section_a2_rfsin
+xrifsn vcmsrc rifsn 0 section_a2_rfsip
+xsifp sn rifsp 0 wide narrow section_a2_sfin
+xsifn sp rifsn 0 wide narrow section_a2_sfip
 
 * op-amp under test, split at its outputs
 * Each output is opened between the stages (side a) and everything they drive
@@ -46,13 +56,25 @@ xbankp sn outp bits bits bits bits bits 0 cap_bank
 xbankn sp outn bits bits bits bits bits 0 cap_bank
 xrbp outp sn 0 section_a2_rbin
 xrbn outn sp 0 section_a2_rbip
+xrbsp outp rbsp 0 section_a2_rbsin
+xrbsn outn rbsn 0 section_a2_rbsip
+xsbp sn rbsp 0 wide narrow section_a2_sbin
+xsbn sp rbsn 0 wide narrow section_a2_sbip
 
 * loads, next section's R_A and the Q channel's R_IF
 * Both end on virtual grounds, modelled by the node held at vcm.
 xloadap outp vcmsrc 0 next_section_rain
 xloadan outn vcmsrc 0 next_section_raip
+xloadasp outp loadasp 0 next_section_rasin
+xloadasn outn loadasn 0 next_section_rasip
+xloadsap vcmsrc loadasp 0 wide narrow next_section_sain
+xloadsan vcmsrc loadasn 0 wide narrow next_section_saip
 xloadifp outp vcmsrc 0 section_a2_rfqp
 xloadifn outn vcmsrc 0 section_a2_rfqn
+xloadifsp outp loadifsp 0 section_a2_rfsqp
+xloadifsn outn loadifsn 0 section_a2_rfsqn
+xloadsifp vcmsrc loadifsp 0 wide narrow section_a2_sfqp
+xloadsifn vcmsrc loadifsn 0 wide narrow section_a2_sfqn
 
 * wires and bank plates
 cwsp sp 0 50f
@@ -63,7 +85,7 @@ cwoutn outn 0 230f
 .control
 set noaskquit
 
-* worst margins over both extreme codes
+* worst margins over both modes and both extreme codes
 set pm_diff_worst = 360
 set pm_cm_worst = 360
 set cm_gain_worst = 1000
@@ -73,6 +95,15 @@ set gain_margin_worst = 1000
 * The common-mode loop's phase crosses -180 deg only near 15 GHz, where its
 * gain is near -28 dB.
 set sweep = ( dec 20 1k 100g )
+foreach narrow_on 0 1
+let narrow_dc = $narrow_on * @vsup[dc]
+let wide_dc = @vsup[dc] - narrow_dc
+alter vnarrow dc = narrow_dc
+alter vwide dc = wide_dc
+set mode = wide
+if narrow_dc > 0
+  set mode = narrow
+end
 foreach code 0 31
   let bits_level = {$code} * @vsup[dc] / 31
   alter vbits dc = bits_level
@@ -154,12 +185,12 @@ foreach code 0 31
   let pm_cm = 180 + phase_cm_deg
   let ugf_diff_mhz = ugf_diff_hz / 1e6
   let ugf_cm_mhz = ugf_cm_hz / 1e6
-  echo "pm_diff_code{$code}_deg = $&pm_diff"
-  echo "pm_cm_code{$code}_deg = $&pm_cm"
-  echo "ugf_diff_code{$code}_mhz = $&ugf_diff_mhz"
-  echo "ugf_cm_code{$code}_mhz = $&ugf_cm_mhz"
-  echo "dc_loop_diff_code{$code}_db = $&dc_loop_diff_db"
-  echo "dc_loop_cm_code{$code}_db = $&dc_loop_cm_db"
+  echo "pm_diff_{$mode}_code{$code}_deg = $&pm_diff"
+  echo "pm_cm_{$mode}_code{$code}_deg = $&pm_cm"
+  echo "ugf_diff_{$mode}_code{$code}_mhz = $&ugf_diff_mhz"
+  echo "ugf_cm_{$mode}_code{$code}_mhz = $&ugf_cm_mhz"
+  echo "dc_loop_diff_{$mode}_code{$code}_db = $&dc_loop_diff_db"
+  echo "dc_loop_cm_{$mode}_code{$code}_db = $&dc_loop_cm_db"
 
   * keep the worst
   if pm_diff < $pm_diff_worst
@@ -184,19 +215,20 @@ foreach code 0 31
     let top = length(loop_db) - 1
     if lowest_phase gt -180
       let gain_margin = -loop_db[top]
-      echo "gain_margin_{$loop}_code{$code}_lower_bound_db = $&gain_margin"
+      echo "gain_margin_{$loop}_{$mode}_code{$code}_lower_bound_db = $&gain_margin"
     else
-      meas ac cross_{$loop}_code{$code}_hz when loop_phase=-180 cross=1 from=$&unity_hz
-      meas ac cross_{$loop}_code{$code}_db find loop_db at=cross_{$loop}_code{$code}_hz
-      let gain_margin = -cross_{$loop}_code{$code}_db
-      let crossover_mhz = cross_{$loop}_code{$code}_hz / 1e6
-      echo "gain_margin_{$loop}_code{$code}_db = $&gain_margin"
-      echo "phase_crossover_{$loop}_code{$code}_mhz = $&crossover_mhz"
+      meas ac cross_{$loop}_{$mode}_code{$code}_hz when loop_phase=-180 cross=1 from=$&unity_hz
+      meas ac cross_{$loop}_{$mode}_code{$code}_db find loop_db at=cross_{$loop}_{$mode}_code{$code}_hz
+      let gain_margin = -cross_{$loop}_{$mode}_code{$code}_db
+      let crossover_mhz = cross_{$loop}_{$mode}_code{$code}_hz / 1e6
+      echo "gain_margin_{$loop}_{$mode}_code{$code}_db = $&gain_margin"
+      echo "phase_crossover_{$loop}_{$mode}_code{$code}_mhz = $&crossover_mhz"
     end
     if gain_margin lt $gain_margin_worst
       set gain_margin_worst = "$&gain_margin"
     end
   end
+end
 end
 echo "pm_diff_deg = $pm_diff_worst"
 echo "pm_cm_deg = $pm_cm_worst"

@@ -12,6 +12,12 @@ xbias iref ibias1 ibias2 vdd vdd vdd vdd vdd vdd vdd
 vbit4 b4 0 {vdd}
 vbit0 b0 0 0
 
+* wide mode
+* Its lower R_B, R_IF and next R_A load the op-amp harder than the narrow
+* mode's.
+vwide wide 0 {vdd}
+vnarrow narrow 0 0
+
 * mixer outputs, 500 ohm per side at vcm
 vinp srcp 0 dc {0.4*vdd} ac 0.5
 vinn srcn 0 dc {0.4*vdd} ac 0.5 180
@@ -26,6 +32,10 @@ xrap ip sn 0 section_a2_rain
 xran in sp 0 section_a2_raip
 xrifp vcmsrc sn 0 section_a2_rfin
 xrifn vcmsrc sp 0 section_a2_rfip
+xrifsp vcmsrc rifsp 0 section_a2_rfsin
+xrifsn vcmsrc rifsn 0 section_a2_rfsip
+xsifp sn rifsp 0 wide narrow section_a2_sfin
+xsifn sp rifsn 0 wide narrow section_a2_sfip
 * a zero source in series with one input gives the noise gain
 vseries sp spin dc 0 ac 0
 xdut spin sn outp outn outp outn vcm ibias1 vdd 0 opamp
@@ -33,13 +43,25 @@ xbankp sn outp b0 b0 b0 b0 b4 0 cap_bank
 xbankn sp outn b0 b0 b0 b0 b4 0 cap_bank
 xrbp outp sn 0 section_a2_rbin
 xrbn outn sp 0 section_a2_rbip
+xrbsp outp rbsp 0 section_a2_rbsin
+xrbsn outn rbsn 0 section_a2_rbsip
+xsbp sn rbsp 0 wide narrow section_a2_sbin
+xsbn sp rbsn 0 wide narrow section_a2_sbip
 
 * loads, next section's R_A and the Q channel's R_IF
 * Both end on virtual grounds, modelled by the node held at vcm.
 xloadap outp vcmsrc 0 next_section_rain
 xloadan outn vcmsrc 0 next_section_raip
+xloadasp outp loadasp 0 next_section_rasin
+xloadasn outn loadasn 0 next_section_rasip
+xloadsap vcmsrc loadasp 0 wide narrow next_section_sain
+xloadsan vcmsrc loadasn 0 wide narrow next_section_saip
 xloadifp outp vcmsrc 0 section_a2_rfqp
 xloadifn outn vcmsrc 0 section_a2_rfqn
+xloadifsp outp loadifsp 0 section_a2_rfsqp
+xloadifsn outn loadifsn 0 section_a2_rfsqn
+xloadsifp vcmsrc loadifsp 0 wide narrow section_a2_sfqp
+xloadsifn vcmsrc loadifsn 0 wide narrow section_a2_sfqn
 
 * wires and bank plates
 cwsp sp 0 50f

@@ -24,6 +24,9 @@ VT2 st2 0 0
 VT3 st3 0 0
 VT4 st4 0 pwl(0 0 1u {vdd})
 
+* wide mode
+VNARROW snarrow 0 0
+
 .control
 * copy the logic image beside the run
 shell cp "$ROOT/build/flow/trim_sar_gates.vvp" .

@@ -2,6 +2,7 @@
 
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 from . import recorded
@@ -35,6 +36,13 @@ BENCHES = ("loop", "replica_loop", "opamp_ac", "replica", "comparator", "startup
 # Runs at once, each one ngspice thread
 WORKERS = 2
 
+# Figures of rows that judge only a mismatch run, shown against their rows' limits
+# A crossing runs without mismatch, so signoff's table leaves these rows out.
+MISMATCH_ROWS = {
+    "trim_ac": ("narrow_centre_frequency", "narrow_image_rejection"),
+}
+SIGNOFF_CONFIG = ROOT / "signoff" / "robiq.toml"
+
 
 def corner_blocks():
     """Return the [[corner]] block of each crossing."""
@@ -55,6 +63,48 @@ def write_config():
                           corner_blocks())
 
 
+def mismatch_rows(config=None):
+    """Return each bench's mismatch rows from the sign-off configuration: name, about, figure, limits and unit."""
+    config = config or SIGNOFF_CONFIG
+    with open(config, "rb") as stream:
+        specs = {spec["name"]: spec for spec in tomllib.load(stream).get("spec", [])}
+    rows = {}
+    for bench, names in MISMATCH_ROWS.items():
+        for name in names:
+            if name not in specs:
+                raise KeyError("%s has no row %s" % (config, name))
+            spec = specs[name]
+            figure = spec["figure"].split(".", 1)
+            if figure[0] != bench:
+                raise KeyError("row %s judges %s, not bench %s" % (name, spec["figure"], bench))
+            rows.setdefault(bench, []).append((spec["about"], figure[1], spec.get("min"), spec.get("max"), spec.get("unit", "")))
+    return rows
+
+
+def limit_text(low, high):
+    parts = []
+    if low is not None:
+        parts.append("at least %g" % low)
+    if high is not None:
+        parts.append("at most %g" % high)
+    return ", ".join(parts)
+
+
+def printed_rows(bench, figures, rows):
+    """Return a table row for each mismatch row's figure as printed without mismatch."""
+    table = []
+    for about, name, low, high, unit in rows.get(bench, ()):
+        about = "%s (no mismatch)" % about
+        if name not in figures:
+            table.append((about, limit_text(low, high), "", "not printed"))
+            continue
+        value = figures[name]
+        inside = (low is None or value >= low) and (high is None or value <= high)
+        table.append((about, limit_text(low, high), "%.5g %s" % (value, unit),
+                      "within the row's limits" if inside else "outside the row's limits"))
+    return table
+
+
 def run(bench, crossing):
     """Run one bench at one crossing and return its rows or its failure."""
     folder = BUILD / "runs" / ("%s_%s" % (bench, crossing))
@@ -70,6 +120,8 @@ def run(bench, crossing):
     # Keep the rows' own status, since a missed row also ends the run with exit 1
     if not rows:
         rows = [("run failed", "", "", "exit %d: %s" % (result.returncode, result.last_line()))]
+    else:
+        rows += printed_rows(bench, result.figures(), mismatch_rows())
     print("finished %s at %s" % (bench, crossing), flush=True)
     return bench, crossing, result.netlist(), rows
 
@@ -82,7 +134,8 @@ def write_report(results, minutes):
         "Do not edit it by hand.",
         "",
         "Each block's shortest bench runs once at each crossing below. The status is the one that signoff printed,",
-        "and it names the netlist. A bench that no row judges shows the figures that it printed.",
+        "and it names the netlist. A bench that no row judges shows the figures that it printed. A row that judges",
+        "only a mismatch run shows the figure printed without mismatch against its limits, marked (no mismatch).",
         "",
         "| Crossing | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |",
         "|---|---|---|---|---|---|",
@@ -114,7 +167,8 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
     write_report(results, (time.monotonic() - started) / 60)
-    failed = [row for _, _, _, rows in results for row in rows if row[3] != "printed" and not row[3].startswith("met")]
+    failed = [row for _, _, _, rows in results for row in rows
+              if row[3] not in ("printed", "within the row's limits") and not row[3].startswith("met")]
     print("%d rows or runs not met at the crossings" % len(failed), flush=True)
     return 0
 

@@ -6,6 +6,7 @@ from .errors import MeasurementError
 
 SECTIONS = ("xa2", "xa1", "xb2", "xb1")
 BAND = (1e6, 3e6)
+NARROW_BAND = (1.5e6, 2.5e6)
 GRID_POINTS = 2001
 
 # The device totals must add up to the output noise within this fraction.

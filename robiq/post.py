@@ -36,23 +36,36 @@ def read_runs(folder, prefix):
     return read_run(folder, "%s_minus90.raw" % prefix), read_run(folder, "%s_plus90.raw" % prefix)
 
 
+def narrow_names(figures):
+    """Return the figures of the narrow mode, each name with narrow ahead of its unit."""
+    renamed = {}
+    for name, value in figures.items():
+        stem, _, unit = name.rpartition("_")
+        if not stem:
+            raise MeasurementError("figure %s has no unit to put narrow ahead of" % name)
+        renamed["%s_narrow_%s" % (stem, unit)] = value
+    return renamed
+
+
 def trim_ac(folder):
-    return response.trim_ac_figures(*read_runs(folder, "ac"))
+    figures = response.trim_ac_figures(*read_runs(folder, "ac"))
+    figures.update(narrow_names(response.trim_ac_figures(*read_runs(folder, "ac_narrow"))))
+    return figures
 
 
-def noise_and_gain(folder):
+def noise_and_gain(folder, noise_name="noise.raw", ac_name="ac_minus90.raw"):
     """Return the noise spectrum, and the frequencies and gain of the run with Q at -90 degrees."""
-    spectrum = read_plot(folder, "noise.raw", "onoise_spectrum")
-    minus90 = read_run(folder, "ac_minus90.raw")
+    spectrum = read_plot(folder, noise_name, "onoise_spectrum")
+    minus90 = read_run(folder, ac_name)
     minus90.check_input(+1)
     return spectrum, minus90.frequency, abs(response.positive_response(minus90))
 
 
-def input_noise(folder):
+def input_noise(folder, noise_name="noise.raw", ac_name="ac_minus90.raw", band=noise.BAND):
     """Return the noise spectrum and the input-referred noise over the band."""
-    spectrum, frequency, gain = noise_and_gain(folder)
+    spectrum, frequency, gain = noise_and_gain(folder, noise_name, ac_name)
     vn_uvrms = noise.input_referred_uvrms(spectrum.real(spectrum.names[0]), spectrum.real("onoise_spectrum"),
-                                          frequency, gain)
+                                          frequency, gain, band)
     return spectrum, vn_uvrms
 
 
@@ -65,6 +78,12 @@ def noise_bench(folder):
     figures = {"vn_uvrms": vn_uvrms}
     for section, share in noise.section_shares(spectrum).items():
         figures["share_%s_pct" % section.lstrip("x")] = share
+
+    # add the narrow mode over its own band
+    spectrum, vn_uvrms = input_noise(folder, "noise_narrow.raw", "ac_narrow_minus90.raw", noise.NARROW_BAND)
+    figures["vn_narrow_uvrms"] = vn_uvrms
+    for section, share in noise.section_shares(spectrum, noise.NARROW_BAND).items():
+        figures["share_%s_narrow_pct" % section.lstrip("x")] = share
     return figures
 
 

@@ -7,8 +7,14 @@ from scipy.interpolate import CubicSpline
 
 from .errors import MeasurementError
 
-WINDOW_NAMES = ("plus_from", "plus_to", "minus_from", "minus_to", "tone_hz")
+WINDOW_NAMES = ("plus_from", "plus_to", "minus_from", "minus_to", "tone_hz",
+                "narrow_at", "narrow_plus_from", "narrow_plus_to", "narrow_minus_from", "narrow_minus_to")
 POINTS_PER_PERIOD = 256
+
+# The filter has settled once the +tone's gain stays within this fraction of its final value.
+SETTLE_FRACTION = 0.01
+# Steps of the one-period window that follows the gain, in periods
+SETTLE_STEP = 1 / 16
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -92,16 +98,55 @@ def window_gain(time, x, z, tone_hz, start, stop, direction):
     return np.sqrt(abs(z_plus) ** 2 + abs(z_minus) ** 2) / np.sqrt(abs(x_plus) ** 2 + abs(x_minus) ** 2)
 
 
+def tone_response(time, x, z, tone_hz, start, stop):
+    """Return the complex gain of z over x at +tone_hz over whole periods in a window."""
+    x_plus, _ = demodulate(time, x, tone_hz, start, stop)
+    z_plus, _ = demodulate(time, z, tone_hz, start, stop)
+    if x_plus == 0:
+        raise MeasurementError("window %g to %g s: the input holds no +%g Hz tone" % (start, stop, tone_hz))
+    return z_plus / x_plus
+
+
+def settling_time(time, x, z, tone_hz, change, final_from, final_to):
+    """Return the time from a change until the +tone's gain stays within SETTLE_FRACTION of its final value.
+
+    A window of one period slides from the change to the end of the final
+    window, and the time is that of the end of the first window after which
+    every window holds. The final value is the gain over the final window,
+    and the filter must have settled before that window starts.
+    """
+    final = tone_response(time, x, z, tone_hz, final_from, final_to)
+    period = 1 / tone_hz
+    starts = change + period * SETTLE_STEP * np.arange(int(np.floor((final_to - period - change) / (period * SETTLE_STEP))) + 1)
+    if starts.size < 2:
+        raise MeasurementError("no whole period lies between the change at %g s and %g s" % (change, final_to))
+    errors = np.array([abs(tone_response(time, x, z, tone_hz, start, start + period) - final) for start in starts])
+    # time each window by its end, when its measurement is complete
+    outside = np.nonzero(errors > SETTLE_FRACTION * abs(final))[0]
+    if outside.size == 0:
+        return 0.0
+    settled = starts[outside[-1]] + period * SETTLE_STEP + period - change
+    if change + settled > final_from:
+        raise MeasurementError("the filter settles %.3g us after the change at %g s, inside the window from %g s"
+                               % (settled * 1e6, change, final_from))
+    return float(settled)
+
+
 def system_figures(time, xi, xq, yi, yq, windows):
-    """Return image rejection and passband gain from the two tone windows."""
+    """Return image rejection and passband gain of both modes and the settling after the change."""
     x = np.asarray(xi) + 1j * np.asarray(xq)
     z = np.asarray(yi) + 1j * np.asarray(yq)
     tone = windows["tone_hz"]
-    gain_plus = window_gain(time, x, z, tone, windows["plus_from"], windows["plus_to"], +1)
-    gain_minus = window_gain(time, x, z, tone, windows["minus_from"], windows["minus_to"], -1)
-    if gain_plus <= 0 or gain_minus <= 0:
-        raise MeasurementError("a window's gain is zero")
-    return {
-        "irr_db": float(20 * np.log10(gain_plus / gain_minus)),
-        "gain_db": float(20 * np.log10(gain_plus)),
-    }
+    figures = {}
+    for mode, prefix in (("", ""), ("_narrow", "narrow_")):
+        gain_plus = window_gain(time, x, z, tone, windows[prefix + "plus_from"], windows[prefix + "plus_to"], +1)
+        gain_minus = window_gain(time, x, z, tone, windows[prefix + "minus_from"], windows[prefix + "minus_to"], -1)
+        if gain_plus <= 0 or gain_minus <= 0:
+            raise MeasurementError("a window's gain is zero")
+        figures["irr%s_db" % mode] = float(20 * np.log10(gain_plus / gain_minus))
+        figures["gain%s_db" % mode] = float(20 * np.log10(gain_plus))
+
+    # time the change of mode on the +tone
+    settled = settling_time(time, x, z, tone, windows["narrow_at"], windows["narrow_plus_from"], windows["narrow_plus_to"])
+    figures["settle_narrow_us"] = settled * 1e6
+    return figures

@@ -158,8 +158,8 @@ def search_sources(clock_hz=CLOCK_HZ):
     ))
 
 
-def tester(code):
-    """Return the tester's sources, idle with a code on the trim pins."""
+def tester(code, narrow=False):
+    """Return the tester's sources, idle with a code on the trim pins and the mode on narrow."""
     lines = [
         "* tester idle, code forced",
         "VCLK sclk 0 0",
@@ -169,6 +169,7 @@ def tester(code):
     for bit in range(5):
         level = "{vdd}" if code >> bit & 1 else "0"
         lines.append("VT%d st%d 0 %s" % (bit, bit, level))
+    lines.append("VNARROW snarrow 0 %s" % ("{vdd}" if narrow else "0"))
     return "\n".join(lines)
 
 
@@ -214,41 +215,51 @@ write {raw} xi xq yi yq
 """.format(sweep=sweep, raw=raw_name)
 
 
-def quadrature_ac(folder, code, q_phase, raw_name, sweep=SWEEP):
-    """Run one AC analysis at a code with Q at q_phase and write its phasors."""
-    body = "\n\n".join((supply_and_inputs(q_phase), tester(code)))
+def quadrature_ac(folder, code, q_phase, raw_name, sweep=SWEEP, narrow=False):
+    """Run one AC analysis at a code and mode with Q at q_phase and write its phasors."""
+    body = "\n\n".join((supply_and_inputs(q_phase), tester(code, narrow)))
     run_deck(folder, raw_name.split(".")[0], deck("robiq quadrature AC", body, quadrature_control(sweep, raw_name)))
 
 
-def output_noise(folder, code):
-    """Run .noise of channel I at a code with each device's share."""
+def output_noise(folder, code, narrow=False, name="noise"):
+    """Run .noise of channel I at a code and mode with each device's share, into NAME.raw."""
     control = """
 noise v(outip,outin) vip {sweep} 1
 setplot previous
-write noise.raw
-""".format(sweep=NOISE_SWEEP)
-    body = "\n\n".join((supply_and_inputs(-90), tester(code)))
-    run_deck(folder, "noise", deck("robiq output noise", body, control))
+write {name}.raw
+""".format(sweep=NOISE_SWEEP, name=name)
+    body = "\n\n".join((supply_and_inputs(-90), tester(code, narrow)))
+    run_deck(folder, name, deck("robiq output noise", body, control))
 
 
-def quadrature_runs(folder, code, prefix="ac"):
-    """Run AC at a code with Q at -90 and at +90 degrees and return both runs."""
-    quadrature_ac(folder, code, -90, "%s_minus90.raw" % prefix)
-    quadrature_ac(folder, code, 90, "%s_plus90.raw" % prefix)
+def quadrature_runs(folder, code, prefix="ac", narrow=False):
+    """Run AC at a code and mode with Q at -90 and at +90 degrees and return both runs."""
+    quadrature_ac(folder, code, -90, "%s_minus90.raw" % prefix, narrow=narrow)
+    quadrature_ac(folder, code, 90, "%s_plus90.raw" % prefix, narrow=narrow)
     return post.read_runs(folder, prefix)
 
 
 def trim_ac(folder):
     code = search(folder)
+
+    # measure both modes at the code found
     figures = response.trim_ac_figures(*quadrature_runs(folder, code))
+    narrow = response.trim_ac_figures(*quadrature_runs(folder, code, "ac_narrow", narrow=True))
+    figures.update(post.narrow_names(narrow))
     figures["code"] = code
     return figures
 
 
 def noise_bench(folder):
     code = search(folder)
+
+    # run the wide mode over 1 to 3 MHz
     output_noise(folder, code)
     quadrature_ac(folder, code, -90, "ac_minus90.raw", NOISE_SWEEP)
+
+    # run the narrow mode over 1.5 to 2.5 MHz
+    output_noise(folder, code, narrow=True, name="noise_narrow")
+    quadrature_ac(folder, code, -90, "ac_narrow_minus90.raw", NOISE_SWEEP, narrow=True)
     figures = post.noise_bench(folder)
     figures["code"] = code
     return figures

@@ -78,3 +78,32 @@ def test_run_without_a_table_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(recorded, "simulate", fake_simulate(None, 2, "SIGNOFF ERROR: .include in benches/loop.sp\n"))
     _, _, _, rows = crossings.run("loop", "ss_hot_high_rc")
     assert rows == [("run failed", "", "", "exit 2: SIGNOFF ERROR: .include in benches/loop.sp")]
+
+
+TRIM_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 1.02 | MHz | ss_hot_high_rc | 1.02 | 1.02 | met on the schematic |
+"""
+TRIM_PRINTED = ("trim_ac ss_hot_high_rc: fc_mhz=1.98, bw_mhz=1.9, irr_db=47, gain_db=0.1, fc_narrow_mhz=2.13, "
+                "bw_narrow_mhz=1.02, irr_narrow_db=70.5, gain_narrow_db=0.2, code=16\nNot a sign-off.\n")
+
+
+def test_narrow_mismatch_rows_show_their_figures_at_each_crossing(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "BUILD", tmp_path)
+    monkeypatch.setattr(recorded, "simulate", fake_simulate(TRIM_TABLE, 1, TRIM_PRINTED))
+    _, _, _, rows = crossings.run("trim_ac", "ss_hot_high_rc")
+    for row in rows:
+        print(row)
+    assert rows[0][3] == "met on the schematic"
+    about = {row[0]: row for row in rows[1:]}
+    centre = about["centre frequency after trim with narrow high, in every sample of the mismatch run (no mismatch)"]
+    assert centre[1:] == ("at least 1.9, at most 2.1", "2.13 MHz", "outside the row's limits")
+    rejection = about["gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch)"]
+    assert rejection[1:] == ("at least 45", "70.5 dB", "within the row's limits")
+
+
+def test_narrow_figure_missing_from_the_printed_line_is_shown():
+    rows = {"trim_ac": [("narrow centre", "fc_narrow_mhz", 1.9, 2.1, "MHz")]}
+    assert crossings.printed_rows("trim_ac", {"fc_mhz": 2.0}, rows) == [("narrow centre (no mismatch)", "at least 1.9, at most 2.1",
+                                                                         "", "not printed")]
+    assert crossings.printed_rows("loop", {}, rows) == []

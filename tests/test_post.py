@@ -39,20 +39,44 @@ def write_run(path, run, names=("xi", "xq", "yi", "yq")):
     write_raw(path, "AC Analysis", dict(zip(("frequency",) + tuple(names), (run.frequency, run.xi, run.xq, run.yi, run.yq))))
 
 
-def write_trim_runs(folder, pole=None, names=("xi", "xq", "yi", "yq")):
+def write_trim_runs(folder, pole=None, names=("xi", "xq", "yi", "yq"), narrow_pole=None):
+    """Write the wide runs and the narrow ones, the narrow pole half as wide by default."""
     pole = pole or complex_pole(2e6, 1e6)
+    narrow_pole = narrow_pole or complex_pole(2e6, 0.5e6)
     write_run(folder / "ac_minus90.raw", quadrature_run(pole, SWEEP, -90), names)
     write_run(folder / "ac_plus90.raw", quadrature_run(pole, SWEEP, 90), names)
+    write_run(folder / "ac_narrow_minus90.raw", quadrature_run(narrow_pole, SWEEP, -90), names)
+    write_run(folder / "ac_narrow_plus90.raw", quadrature_run(narrow_pole, SWEEP, 90), names)
 
 
 def test_trim_ac_figures(tmp_path):
     write_trim_runs(tmp_path, names=("v(xi)", "v(xq)", "v(yi)", "v(yq)"))
     code, figures = post("trim_ac", tmp_path)
     assert code == 0
-    assert set(figures) == {"fc_mhz", "bw_mhz", "irr_db", "gain_db"}
+    assert set(figures) == {"fc_mhz", "bw_mhz", "irr_db", "gain_db",
+                            "fc_narrow_mhz", "bw_narrow_mhz", "irr_narrow_db", "gain_narrow_db"}
     assert figures["irr_db"] == pytest.approx(12.3, abs=0.05)
     assert figures["fc_mhz"] == pytest.approx(2.0, abs=0.002)
     assert figures["gain_db"] == pytest.approx(0, abs=1e-3)
+    assert figures["fc_narrow_mhz"] == pytest.approx(2.0, abs=0.002)
+    assert figures["bw_narrow_mhz"] == pytest.approx(figures["bw_mhz"] / 2, rel=0.01)
+    assert figures["irr_narrow_db"] > figures["irr_db"] + 5
+
+
+def test_trim_ac_without_its_narrow_runs_fails(tmp_path):
+    write_trim_runs(tmp_path)
+    os.remove(tmp_path / "ac_narrow_plus90.raw")
+    code, _ = post("trim_ac", tmp_path)
+    assert code != 0
+
+
+def test_narrow_names_put_narrow_ahead_of_the_unit():
+    from robiq.errors import MeasurementError
+    from robiq.post import narrow_names
+
+    assert narrow_names({"fc_mhz": 2.0, "irr_db": 50.0}) == {"fc_narrow_mhz": 2.0, "irr_narrow_db": 50.0}
+    with pytest.raises(MeasurementError, match="no unit"):
+        narrow_names({"code": 16})
 
 
 def test_trim_ac_missing_file_fails(tmp_path):
@@ -128,11 +152,21 @@ def test_ideal_filter_through_ngspice(ideal_filter_runs):
     assert trim["bw_mhz"] == pytest.approx(2.0, abs=0.01)
     assert trim["gain_db"] == pytest.approx(0, abs=0.01)
 
-    # the transient's tones agree with the AC runs
+    assert trim["irr_narrow_db"] == pytest.approx(72.25, abs=0.05)
+    assert trim["fc_narrow_mhz"] == pytest.approx(2.0, abs=0.005)
+    assert trim["bw_narrow_mhz"] == pytest.approx(1.0, abs=0.01)
+    assert trim["gain_narrow_db"] == pytest.approx(0, abs=0.01)
+
+    # the transient's tones agree with the AC runs in both modes
     code, system = post("system", ideal_filter_runs)
     assert code == 0
     assert system["irr_db"] == pytest.approx(trim["irr_db"], abs=0.1)
     assert system["gain_db"] == pytest.approx(trim["gain_db"], abs=0.01)
+    assert system["irr_narrow_db"] == pytest.approx(trim["irr_narrow_db"], abs=0.1)
+    assert system["gain_narrow_db"] == pytest.approx(trim["gain_narrow_db"], abs=0.01)
+
+    # the ideal sections have the same gain and phase at 2 MHz in both modes, so nothing settles
+    assert system["settle_narrow_us"] == 0
 
 
 def test_ideal_filter_noise_through_ngspice(ideal_filter_runs):
@@ -140,9 +174,15 @@ def test_ideal_filter_noise_through_ngspice(ideal_filter_runs):
 
     code, figures = post("noise", ideal_filter_runs)
     assert code == 0
-    assert sum(figures[name] for name in figures if name.startswith("share_")) == pytest.approx(100, abs=1e-3)
-    for section in ("a2", "a1", "b2", "b1"):
-        assert figures["share_%s_pct" % section] > 5
+    for mode in ("", "_narrow"):
+        shares = [figures[name] for name in figures if name.startswith("share_") and name.endswith("%s_pct" % mode)
+                  and (mode or "_narrow_" not in name)]
+        assert sum(shares) == pytest.approx(100, abs=1e-3)
+        for section in ("a2", "a1", "b2", "b1"):
+            assert figures["share_%s%s_pct" % (section, mode)] > 5
+
+    # the narrow mode's band is half as wide, and its resistors' noise stays at the wide damping
+    assert figures["vn_narrow_uvrms"] > figures["vn_uvrms"]
 
     # ngspice's inoise from the I source alone sees half the complex gain
     plot = find_plot(read_raw(ideal_filter_runs / "noise.raw"), "inoise_spectrum")
