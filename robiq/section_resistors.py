@@ -118,7 +118,7 @@ class Switch:
     def __init__(self, name, line, phase):
         tokens = line.split()
         self.name = name
-        self.drain, self.gate, self.source, self.body = tokens[1:5]
+        self.drain, self.source, self.body = tokens[1], tokens[3], tokens[4]
         self.phase = phase
         self.line = " ".join([tokens[0], self.drain, phase, self.source, self.body] + tokens[5:])
 
@@ -239,8 +239,8 @@ def next_section(filter_text, section_text):
 
     # find its core, the one instance of a subcircuit of section.spice
     defined = {line.split()[1] for line in logical_lines(section_text) if line.split()[0].lower() == ".subckt"}
-    cores = [Instance(line, following.subckt) for line in body
-             if line.split()[0].upper().startswith("X") and Instance(line, following.subckt).subckt in defined]
+    instances = [Instance(line, following.subckt) for line in body if line.split()[0].upper().startswith("X")]
+    cores = [instance for instance in instances if instance.subckt in defined]
     if len(cores) != 1:
         raise MeasurementError("%s holds %d section cores, not one" % (following.subckt, len(cores)))
     core = cores[0]

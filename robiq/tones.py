@@ -15,6 +15,7 @@ POINTS_PER_PERIOD = 256
 SETTLE_FRACTION = 0.01
 # Steps of the one-period window that follows the gain, in periods
 SETTLE_STEP = 1 / 16
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -121,10 +122,11 @@ def settling_time(time, x, z, tone_hz, change, final_from, final_to):
     if starts.size < 2:
         raise MeasurementError("no whole period lies between the change at %g s and %g s" % (change, final_to))
     errors = np.array([abs(tone_response(time, x, z, tone_hz, start, start + period) - final) for start in starts])
-    # time each window by its end, when its measurement is complete
     outside = np.nonzero(errors > SETTLE_FRACTION * abs(final))[0]
     if outside.size == 0:
         return 0.0
+
+    # time the last window outside by its end, when its measurement is complete
     settled = starts[outside[-1]] + period * SETTLE_STEP + period - change
     if change + settled > final_from:
         raise MeasurementError("the filter settles %.3g us after the change at %g s, inside the window from %g s"
