@@ -8,21 +8,23 @@ IREF 0 iref pwl(0 0 1u 10u)
 VCMB cmb 0 pwl(0 0 1u {0.4*vdd})
 
 * quadrature tones, 25 mV peak a side
-* I is a cosine. Q is a negative sine up to 16.5 us, which is -2 MHz. Its
-* second source, delayed by a whole number of periods, turns it to +2 MHz
-* after that, and its third turns it back to -2 MHz at 32.5 us.
+* I is a cosine. Q is a sine up to 16.5 us, which is +2 MHz. Each later
+* source, delayed by a whole number of periods, turns it: to -2 MHz at
+* 16.5 us, back to +2 MHz at 23.5 us and to -2 MHz again at 36.5 us.
 VIP srcip cmb sin(0 0.025 2meg 0 0 90)
 VIN cmb srcin sin(0 0.025 2meg 0 0 90)
-VQP1 srcqp1 cmb sin(0 -0.025 2meg 0 0 0)
-VQP2 srcqp2 srcqp1 sin(0 0.05 2meg 16.5u 0 0)
-VQP3 srcqp srcqp2 sin(0 -0.05 2meg 32.5u 0 0)
-VQN1 cmb srcqn1 sin(0 -0.025 2meg 0 0 0)
-VQN2 srcqn1 srcqn2 sin(0 0.05 2meg 16.5u 0 0)
-VQN3 srcqn2 srcqn sin(0 -0.05 2meg 32.5u 0 0)
+VQP1 srcqp1 cmb sin(0 0.025 2meg 0 0 0)
+VQP2 srcqp2 srcqp1 sin(0 -0.05 2meg 16.5u 0 0)
+VQP3 srcqp3 srcqp2 sin(0 0.05 2meg 23.5u 0 0)
+VQP4 srcqp srcqp3 sin(0 -0.05 2meg 36.5u 0 0)
+VQN1 cmb srcqn1 sin(0 0.025 2meg 0 0 0)
+VQN2 srcqn1 srcqn2 sin(0 -0.05 2meg 16.5u 0 0)
+VQN3 srcqn2 srcqn3 sin(0 0.05 2meg 23.5u 0 0)
+VQN4 srcqn3 srcqn sin(0 -0.05 2meg 36.5u 0 0)
 
 * mode
-* narrow rises at 23.6 us, after the wide +2 MHz window, while the tone runs.
-VNARROW snarrow 0 pwl(0 0 23.6u 0 23.61u {vdd})
+* narrow rises at 27.5 us, once the +2 MHz tone has settled in the wide mode.
+VNARROW snarrow 0 pwl(0 0 27.5u 0 27.51u {vdd})
 
 * bench clock, reset and test mode
 * The tester stops the clock after 150 periods, once the code is read and
@@ -62,7 +64,7 @@ save v(vdd) i(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 save v(inip) v(inin) v(inqp) v(inqn) v(outip) v(outin) v(outqp) v(outqn) v(narrow)
 * A 2 ns step limit, because with 5 ns ngspice stepped back past an edge
 * that Icarus had already taken at slow and voided the run (time reversal).
-tran 2n 43.6u 0 2n uic
+tran 2n 47.6u 0 2n uic
 
 * report the search
 meas tran done_at when v(done)=0.9 rise=1
@@ -79,7 +81,7 @@ meas tran c2 find v(trim2) at=23u
 meas tran c3 find v(trim3) at=23u
 meas tran c4 find v(trim4) at=23u
 meas tran narrow_wide find v(narrow) at=23u
-meas tran narrow_high find v(narrow) at=29u
+meas tran narrow_high find v(narrow) at=33u
 if narrow_wide > 0.1 * vsup or narrow_high < 0.9 * vsup
   echo "the narrow pin is not low in the wide windows and high in the narrow ones"
   quit 1
@@ -99,18 +101,19 @@ let idd_ma = -1000 * idd
 echo "idd_ma = $&idd_ma"
 
 * hand the windows to the measurement
-* The narrow windows start 5.9 us after narrow rises and 8 us after the tone
-* turns, because the narrow poles decay at half the wide ones' rate.
+* The wide windows come first, while narrow is low. The narrow ones
+* start 6 us after narrow rises and 8 us after the tone turns, because the
+* narrow poles decay at half the wide ones' rate.
 echo "tone_hz = 2e6"
-echo "minus_from = 13.5e-6"
-echo "minus_to = 16.5e-6"
-echo "plus_from = 20.5e-6"
-echo "plus_to = 23.5e-6"
-echo "narrow_at = 23.6e-6"
-echo "narrow_plus_from = 29.5e-6"
-echo "narrow_plus_to = 32.5e-6"
-echo "narrow_minus_from = 40.5e-6"
-echo "narrow_minus_to = 43.5e-6"
+echo "plus_from = 13.5e-6"
+echo "plus_to = 16.5e-6"
+echo "minus_from = 20.5e-6"
+echo "minus_to = 23.5e-6"
+echo "narrow_at = 27.5e-6"
+echo "narrow_plus_from = 33.5e-6"
+echo "narrow_plus_to = 36.5e-6"
+echo "narrow_minus_from = 44.5e-6"
+echo "narrow_minus_to = 47.5e-6"
 let xi = v(inip) - v(inin)
 let xq = v(inqp) - v(inqn)
 let yi = v(outip) - v(outin)
