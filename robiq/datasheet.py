@@ -622,6 +622,9 @@ def characteristic_lines(macro, section, crossings, linearity, pins, dut_text):
     lines.append(Line("Passband gain at +2 MHz", "no mismatch", "dB", "%.2f", macro_run("trim_ac"),
                       printed_values(macro, "trim_ac", "gain_db")))
 
+    # narrow mode
+    lines += narrow_lines(macro, crossings, macro_run)
+
     # noise, offset and start-up
     entries = nominal_values(macro, "noise")
     lines.append(Line("Input-referred noise, 1 to 3 MHz", "85 C, estimated from .noise", "uVrms", "%.0f",
@@ -732,6 +735,31 @@ def pin_lines(pins):
     """Return the lines of the pins record, over the corners and the crossings."""
     return [Line(label, conditions, unit, form, pins.run(family), pins.values(family))
             for family, label, conditions, unit, form in PIN_LINES]
+
+
+def narrow_lines(macro, crossings, macro_run):
+    """Return the lines of the narrow mode, at the corners and, where trim_ac gives them, at the crossings."""
+    lines = []
+    where = "%s and at the %d crossings of `%s` (%s)"
+    for name, figure, label, form in (("narrow_centre_frequency", "fc_narrow_mhz", "centre frequency after trim", "%.3f"),
+                                      ("narrow_image_rejection", "irr_narrow_db", "image rejection, +2 MHz over -2 MHz", "%.1f")):
+        at_crossings, netlist = crossings.values("trim_ac", macro.rows[name]["about"])
+        lines.append(Line("Narrow mode: %s" % label, "narrow high, code found at each corner, no mismatch", macro.rows[name]["unit"],
+                          form, where % (macro_run("trim_ac"), len(at_crossings), crossings.name(), netlist),
+                          printed_values(macro, "trim_ac", figure) + at_crossings))
+    entries, run = corners_and_crossings(macro, "narrow_bandwidth", crossings)
+    lines.append(Line("Narrow mode: -3 dB bandwidth after trim", "narrow high, code found at each corner", "MHz", "%.3f", run,
+                      entries))
+    samples, count = sample_values(macro, "narrow_image_rejection")
+    worst = min(samples, key=lambda entry: entry[1])
+    lines.append(Line("Narrow mode: image rejection", "worst of %d mismatch samples at each corner" % count, "dB", "%.1f",
+                      "%s, worst at %s" % (macro_run("trim_ac", samples[0][0]), place(worst[0])), low=worst[1]))
+    entries = nominal_values(macro, "narrow_noise")
+    lines.append(Line("Narrow mode: input-referred noise, 1.5 to 2.5 MHz", "85 C, estimated from .noise", "uVrms", "%.0f",
+                      "noise at %s (%s)" % (NOMINAL, macro.netlist("noise", entries[0][0])), entries))
+    lines.append(Line("Settling after narrow rises", "gain at +2 MHz within 1 % of its final value", "us", "%.2f",
+                      macro_run("system"), printed_values(macro, "system", "settle_narrow_us")))
+    return lines
 
 
 def model_load_lines(dut_text):

@@ -300,6 +300,12 @@ def test_characteristics_cover_corners_and_crossings(tmp_path):
     change = [line for key, line in lines.items() if key.startswith("Input level for a 1 dB change of gain")][0]
     assert "| 1365 |  |  | mV peak differential |" in change and "less than 1 dB" in change
     assert "|  | 0.286 |  | mm^2 |" in [line for key, line in lines.items() if key.startswith("Area of section A2")][0]
+    narrow = lines["Narrow mode: -3 dB bandwidth after trim / narrow high, code found at each corner"]
+    assert "| 0.970 | 1.026 | 1.026 | MHz |" in narrow and "least at ss_cold_low_rc, greatest at tt" in narrow
+    assert "| 1.950 | 1.996 | 1.996 | MHz |" in lines["Narrow mode: centre frequency after trim / narrow high, code found at each corner, no mismatch"]
+    assert "| 51.5 |  |  | dB |" in lines["Narrow mode: image rejection / worst of 2 mismatch samples at each corner"]
+    assert "| 86 | 89 | 91 | uVrms |" in lines["Narrow mode: input-referred noise, 1.5 to 2.5 MHz / 85 C, estimated from .noise"]
+    assert "| 3.18 | 3.22 | 3.31 | us |" in lines["Settling after narrow rises / gain at +2 MHz within 1 % of its final value"]
     rout = lines["vcm output resistance / DC, +-2 uA into the pin"]
     assert "| 3.69 | 4.46 | 5.26 | kohm |" in rout and "least at ss_cold_low_rc, greatest at ff_hot_high_rc" in rout
     assert "static_pins at the three corners and 9 crossings" in rout

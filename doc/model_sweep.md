@@ -2,34 +2,49 @@
 
 # Model sweep
 
-The Verilog-A model of the filter (`model/robiq_filter.va`) holds each section as a first-order complex pole. At each corner the model bench runs the search, simulates each section alone on transistors at the code found (section A2 extracted, the other sections on their schematic), and fits each pole's damping, shift and gain to the two quadrature AC runs of that section. It then runs the model in ngspice through OSDI and the transistor filter at the same code, as trim_ac does.
+The Verilog-A model of the filter (`model/robiq_filter.va`) holds each section as a first-order complex pole. At each corner the model bench runs the search, simulates each section alone on transistors at the code found (section A2 extracted, the other sections on their schematic), and fits each pole's damping, shift and gain to the two quadrature AC runs of that section. It then runs the model in ngspice through OSDI and the transistor filter at the same code, as trim_ac does. It fits and runs the narrow mode the same way at the same code, against the poles of the narrow mode (each damping and each shift from 2 MHz halved).
 
-The errors are relative to the Butterworth poles shifted to 2 MHz. The gain is the section's gain at +2 MHz. The plot shows the model from -6 to +6 MHz at each corner, where image rejection at f is the gain at +f over the gain at -f. The group delay is the model's own. It leaves out the op-amps' phase lag, because the fit matches each section's gain alone.
+The errors are relative to the Butterworth poles shifted to 2 MHz in each mode. The gain is the section's gain at +2 MHz. The plot shows the model from -6 to +6 MHz at each corner, the wide mode in full lines and the narrow mode dashed, where image rejection at f is the gain at +f over the gain at -f. The group delay is the model's own. It leaves out the op-amps' phase lag, because the fit matches each section's gain alone. The group delay in the table is the wide mode's.
 
 | Value | tt | slow | fast |
 |---|---|---|---|
 | Code found by the search | 15 | 9 | 24 |
-| A2 damping error (%) | -6.14 | -5.04 | -4.68 |
-| A2 shift error (%) | 0.22 | -1.59 | 0.07 |
-| A2 gain at 2 MHz | 1.01 | 1.04 | 1.01 |
-| A1 damping error (%) | 2.45 | 2.23 | 2.57 |
-| A1 shift error (%) | -4.28 | -4.65 | -4.40 |
-| A1 gain at 2 MHz | 1.00 | 0.99 | 1.00 |
-| B2 damping error (%) | 0.14 | 0.13 | 0.45 |
-| B2 shift error (%) | 0.06 | -0.38 | 0.02 |
-| B2 gain at 2 MHz | 1.02 | 1.02 | 1.02 |
-| B1 damping error (%) | 2.88 | 2.64 | 3.00 |
-| B1 shift error (%) | -1.51 | -1.95 | -1.60 |
-| B1 gain at 2 MHz | 1.00 | 1.00 | 1.00 |
-| Centre frequency of the model (MHz) | 2.008 | 1.987 | 2.002 |
-| Bandwidth of the model (MHz) | 2.038 | 1.973 | 2.036 |
-| Image rejection of the model (dB) | 47.34 | 47.62 | 47.30 |
-| Image rejection of the transistors (dB) | 47.34 | 47.63 | 47.31 |
-| Model error (dB) | 0.008 | 0.011 | 0.011 |
-| Group delay of the model at 2 MHz (us) | 0.403 | 0.410 | 0.403 |
+| A2 damping error (%), wide mode | -6.77 | -5.84 | -5.08 |
+| A2 shift error (%), wide mode | 0.35 | -1.41 | 0.15 |
+| A2 gain at 2 MHz, wide mode | 1.00 | 1.04 | 1.01 |
+| A1 damping error (%), wide mode | 2.43 | 2.20 | 2.56 |
+| A1 shift error (%), wide mode | -4.28 | -4.65 | -4.40 |
+| A1 gain at 2 MHz, wide mode | 1.00 | 0.99 | 1.00 |
+| B2 damping error (%), wide mode | 0.13 | 0.07 | 0.49 |
+| B2 shift error (%), wide mode | 0.07 | -0.35 | 0.01 |
+| B2 gain at 2 MHz, wide mode | 1.02 | 1.02 | 1.02 |
+| B1 damping error (%), wide mode | 2.88 | 2.61 | 3.01 |
+| B1 shift error (%), wide mode | -1.51 | -1.94 | -1.62 |
+| B1 gain at 2 MHz, wide mode | 1.01 | 1.00 | 1.00 |
+| Centre frequency of the model, wide mode (MHz) | 2.010 | 1.990 | 2.004 |
+| Bandwidth of the model, wide mode (MHz) | 2.042 | 1.979 | 2.039 |
+| Image rejection of the model, wide mode (dB) | 47.32 | 47.60 | 47.28 |
+| A2 damping error (%), narrow mode | -7.58 | -5.36 | -5.27 |
+| A2 shift error (%), narrow mode | -0.04 | -1.83 | -0.22 |
+| A2 gain at 2 MHz, narrow mode | 2.05 | 2.19 | 2.05 |
+| A1 damping error (%), narrow mode | 1.88 | 2.19 | 2.60 |
+| A1 shift error (%), narrow mode | -2.07 | -2.44 | -2.17 |
+| A1 gain at 2 MHz, narrow mode | 0.99 | 0.97 | 0.98 |
+| B2 damping error (%), narrow mode | -0.09 | 0.16 | 0.46 |
+| B2 shift error (%), narrow mode | -0.38 | -0.78 | -0.45 |
+| B2 gain at 2 MHz, narrow mode | 1.03 | 1.04 | 1.03 |
+| B1 damping error (%), narrow mode | 2.65 | 2.67 | 3.02 |
+| B1 shift error (%), narrow mode | -1.18 | -1.58 | -1.30 |
+| B1 gain at 2 MHz, narrow mode | 0.50 | 0.49 | 0.50 |
+| Centre frequency of the model, narrow mode (MHz) | 1.997 | 1.979 | 1.993 |
+| Bandwidth of the model, narrow mode (MHz) | 1.026 | 0.973 | 1.023 |
+| Image rejection of the model, narrow mode (dB) | 71.42 | 71.90 | 71.34 |
+| Image rejection of the transistors (dB) | 47.33 | 47.61 | 47.29 |
+| Model error (dB) | 0.008 | 0.011 | 0.012 |
+| Group delay of the model at 2 MHz (us) | 0.402 | 0.408 | 0.403 |
 
 ![Model sweep](model_sweep.png)
 
 ## Runs
 
-3 model bench runs, one at a time, in 2.2 minutes of wall time.
+3 model bench runs, one at a time, in 2.7 minutes of wall time.
