@@ -250,4 +250,5 @@ Do not edit it by hand.
 - Linearity is run at tt only, on one code, with input levels up to the one that takes the input pins to vss. The sign-off benches load each output pin with 1 pF to ground and no resistor. The pins record runs the resistive loads.
 - The thresholds of the trim pins are bisected in 4 steps, and those of clk, rst_n and test come from the routed logic's input cells alone on transistors. The simulated macro reads those three ports through bridges at half the supply.
 - The input impedance, the clock and the trim pin runs use no mismatch.
+- The narrow pin drives an inverter in each section. Its threshold and its load are not in the pins record. The linearity, clock, input impedance and pins records run the wide mode only.
 - Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
