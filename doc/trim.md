@@ -10,19 +10,21 @@ The centre frequency (fc) and the -3 dB bandwidth come from the two quadrature A
 
 ## Search at each corner and temperature
 
-The search runs from reset in test mode (bench test_mode). fc before trim is read at code 16.
+The search runs from reset in test mode (bench test_mode). fc before trim is read at code 16 in the wide
+mode. After trim the filter runs at the code found with narrow low and then with narrow high. The status
+judges the wide mode's fc.
 
-| Corner | Temperature (C) | Code found | fc at code 16 (MHz) | fc after trim (MHz) | Bandwidth after trim (MHz) | Image rejection after trim (dB) | Netlist | Status |
-|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 16 | 1.992 | 1.992 | 2.041 | 47.1 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 27 | 15 | 1.940 | 2.007 | 2.038 | 47.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 85 | 14 | 1.880 | 2.010 | 2.006 | 47.6 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | 9 | 1.548 | 1.986 | 1.974 | 47.6 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 27 | 8 | 1.506 | 2.018 | 1.954 | 47.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | 8 | 1.459 | 1.957 | 1.883 | 48.6 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | -40 | 27 | 2.664 | 1.971 | 2.043 | 47.0 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 27 | 25 | 2.599 | 2.014 | 2.062 | 47.0 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | 24 | 2.521 | 2.002 | 2.037 | 47.3 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| Corner | Temperature (C) | Code found | fc at code 16 (MHz) | fc after trim (MHz) | Bandwidth after trim (MHz) | Image rejection after trim (dB) | fc after trim, narrow (MHz) | Bandwidth after trim, narrow (MHz) | Image rejection after trim, narrow (dB) | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 16 | 1.995 | 1.995 | 2.049 | 47.1 | 1.988 | 1.022 | 70.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 27 | 15 | 1.942 | 2.010 | 2.043 | 47.3 | 1.996 | 1.026 | 71.2 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 85 | 14 | 1.881 | 2.012 | 2.008 | 47.6 | 1.995 | 1.004 | 71.5 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | 9 | 1.549 | 1.989 | 1.980 | 47.6 | 1.978 | 0.973 | 71.4 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 27 | 8 | 1.507 | 2.022 | 1.956 | 47.8 | 2.003 | 0.960 | 71.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | 8 | 1.460 | 1.960 | 1.881 | 48.6 | 1.940 | 0.925 | 72.5 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | -40 | 27 | 2.668 | 1.973 | 2.051 | 47.0 | 1.971 | 1.023 | 70.6 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 27 | 25 | 2.603 | 2.016 | 2.068 | 47.0 | 2.008 | 1.035 | 70.8 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | 24 | 2.525 | 2.003 | 2.040 | 47.3 | 1.992 | 1.023 | 71.1 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 
 ## Code found at 27 C, held at other temperatures
 
@@ -30,12 +32,12 @@ The code that the search found at 27 C is forced on the trim pins at each other 
 
 | Corner | Temperature (C) | Code held | fc with the code held (MHz) | fc with the code found there (MHz) | Netlist | Status |
 |---|---|---|---|---|---|---|
-| tt | -40 | 15 | 2.062 | 1.992 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 85 | 15 | 1.945 | 2.010 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | 8 | 2.072 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | 8 | 1.957 | 1.957 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | -40 | 25 | 2.069 | 1.971 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | 25 | 1.952 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | -40 | 15 | 2.064 | 1.995 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 85 | 15 | 1.947 | 2.012 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | 8 | 2.076 | 1.989 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | 8 | 1.960 | 1.960 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | -40 | 25 | 2.071 | 1.973 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | 25 | 1.953 | 2.003 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 
 ## Replica with an offset source
 
@@ -45,15 +47,15 @@ found in test mode at the same corner and temperature.
 
 | Corner | Temperature (C) | Offset (mV) | Code found | Code without the source | fc after trim (MHz) | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| tt | 27 | +3 | 16 | 15 | 1.940 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| tt | 27 | -3 | 15 | 15 | 2.007 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | +3 | 9 | 9 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | -40 | -3 | 9 | 9 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | +3 | 24 | 24 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| fast | 85 | -3 | 24 | 24 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | +3 | 8 | 8 | 1.957 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
-| slow | 85 | -3 | 7 | 8 | 2.054 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 27 | +3 | 16 | 15 | 1.942 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| tt | 27 | -3 | 15 | 15 | 2.010 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | +3 | 9 | 9 | 1.989 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | -40 | -3 | 9 | 9 | 1.989 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | +3 | 24 | 24 | 2.003 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| fast | 85 | -3 | 24 | 24 | 2.003 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | +3 | 8 | 8 | 1.960 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
+| slow | 85 | -3 | 7 | 8 | 2.058 | Schematic of bias, replica, comparator, extracted section_a2 | fc inside 1.9 to 2.1 MHz |
 
 ## Runs
 
-23 runs of which 0 failed, 2 at once, in 8.6 minutes of wall time.
+23 runs of which 0 failed, 2 at once, in 9.3 minutes of wall time.
