@@ -98,7 +98,7 @@ The same netlist as kit cells on transistors is too slow for CI. `make system-ga
 
 `model/robiq_filter.va` holds each section as a first-order complex pole, written as the two real state equations of its I and Q integrators. Each section has a damping error, a shift error and a gain. OpenVAF compiles it to `build/model/robiq_filter.osdi`, and ngspice loads that file. The model bench fits the twelve values at its corner from AC runs of each section alone, on transistors at the code that the search finds, with section A2 extracted. It then runs the model and the transistor filter at that code and compares their image rejection. Only each section's gain is fitted, at +f and -f from 0.5 to 4 MHz, because a fit of the complex response takes the op-amps' phase lag for a lower shift. The model's group delay therefore leaves out that lag.
 
-`make model-sweep` runs the model bench at each corner and the model from -6 to +6 MHz. It writes `doc/model_sweep.md` and `doc/model_sweep.png`.
+The model takes the narrow mode's poles when its parameter narrow is 1, and the model bench fits and runs it in that mode too at the same code. `make model-sweep` runs the model bench at each corner and the model in both modes from -6 to +6 MHz. It writes `doc/model_sweep.md` and `doc/model_sweep.png`.
 
 ## Ports
 
@@ -123,7 +123,7 @@ Hold rst_n low while the supply comes up, then release it and raise test. Each b
 
 ## Records
 
-The trim record (`doc/trim.md`, from `make trim`) holds the code and fc before and after trim at each corner and at -40, 27 and 85 C, fc at -40 and 85 C with the code found at 27 C, and the search with a 3 mV offset source on the replica op-amp. The runs at the crossings of the specification's ranges are in `doc/crossings.md`. It holds each block's shortest bench and the op-amp's gain bench at nine crossings that the three corners leave out. In four of them the resistors and capacitors share one corner. The kit's mixed corners, resistors low with capacitors high or the reverse, make four more, where the op-amp's phase lag or its compensation is at its worst. The last is ss at 1.62 V and 85 C with both high, where the switches' on-resistance is highest. The linearity record (`doc/linearity.md`, from `make linearity`) holds two tones in the band, two tones beyond it whose product lands in it, and the input range of one tone at tt, the search with the bench clock 2 % off at each corner, the input impedance and the loads of the trim pins. The pins record (`doc/pins.md`, from `make pins`) holds the vcm pin's drive, the iref pin's voltage, the logic pins' thresholds and the filter with a resistive load on its outputs, at the corners and the crossings. The system bench with the logic on transistors is in `doc/system_gates.md`. It was last run with the first op-amp, before the bank unit was redrawn and the op-amp redesigned, and has not been rerun since, because of its length (in the table below).
+The trim record (`doc/trim.md`, from `make trim`) holds the code, fc before and after trim and the trimmed figures of both modes at each corner and at -40, 27 and 85 C, fc at -40 and 85 C with the code found at 27 C, and the search with a 3 mV offset source on the replica op-amp. The runs at the crossings of the specification's ranges are in `doc/crossings.md`. It holds each block's shortest bench and the op-amp's gain bench at nine crossings that the three corners leave out. In four of them the resistors and capacitors share one corner. The kit's mixed corners, resistors low with capacitors high or the reverse, make four more, where the op-amp's phase lag or its compensation is at its worst. The last is ss at 1.62 V and 85 C with both high, where the switches' on-resistance is highest. The linearity record (`doc/linearity.md`, from `make linearity`) holds two tones in the band, two tones beyond it whose product lands in it, and the input range of one tone at tt, the search with the bench clock 2 % off at each corner, the input impedance and the loads of the trim pins. The pins record (`doc/pins.md`, from `make pins`) holds the vcm pin's drive, the iref pin's voltage, the logic pins' thresholds and the filter with a resistive load on its outputs, at the corners and the crossings. The system bench with the logic on transistors is in `doc/system_gates.md`. It was last run with the first op-amp, before the bank unit was redrawn and the op-amp redesigned, and has not been rerun since, because of its length (in the table below).
 
 Rows that are not met yet are listed in `signoff/pending`, each with its figure and reason.
 
@@ -175,11 +175,11 @@ Do not edit it by hand.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| system | The macro from a supply ramp: search, code read from sdo by the bench's tester, code forced, then quadrature tones at +2 and -2 MHz | irr_db, idd_ma, idd_test_ma (during the search), code |
-| trim_ac | Search, then AC with Q at -90 and +90 degrees on the code found | fc_mhz, bw_mhz, irr_db, code |
-| noise | Search, then .noise of channel I divided by the complex gain of a quadrature AC run | vn_uvrms, each section's share |
-| offset | The filter at code 10000 with its inputs at vcm | offset_i_mv, offset_q_mv |
-| loop | One op-amp in an A2 integrator at codes 0 and 31, with section A2's resistors as drawn and A1's R_A as a load, loops broken by Tian's method | pm_diff_deg, pm_cm_deg, cm_loop_gain_db, gain_margin_db (least of both loops), saturation margins |
+| system | The macro from a supply ramp: search, code read from sdo by the bench's tester, code forced, then quadrature tones at +2 and -2 MHz, then narrow raised while the filter runs and the tones again | irr_db, idd_ma, idd_test_ma (during the search), irr_narrow_db, settle_narrow_us, code |
+| trim_ac | Search, then AC with Q at -90 and +90 degrees on the code found, in the wide mode and in the narrow mode | fc_mhz, bw_mhz, irr_db, fc_narrow_mhz, bw_narrow_mhz, irr_narrow_db, code |
+| noise | Search, then .noise of channel I divided by the complex gain of a quadrature AC run, in the wide mode from 1 to 3 MHz and in the narrow mode from 1.5 to 2.5 MHz | vn_uvrms, vn_narrow_uvrms, each section's share |
+| offset | The filter at code 10000 with its inputs at vcm, in both modes | offset_i_mv, offset_q_mv, offset_narrow_i_mv, offset_narrow_q_mv |
+| loop | One op-amp in an A2 integrator at codes 0 and 31 in both modes, with section A2's resistors as drawn and A1's R_A as a load, loops broken by Tian's method | pm_diff_deg, pm_cm_deg, cm_loop_gain_db, gain_margin_db (least of both loops), saturation margins |
 | replica_loop | The replica op-amp in reset and at the ramp's zero crossing, at codes 0 and 31, loops broken at its outputs | pm_deg, cm_loop_gain_db, gain_margin_db (least of both loops) |
 | opamp_ac | One op-amp in an A2 integrator at code 10000, with section A2's resistors as drawn and A1's R_A as a load, at rest and with its outputs 0.45 V each way on each side, and a second op-amp in an integrator of noiseless parts for .noise | loaded_gain_db (least of the three), gain_mid_db, gain_low_db, gain_high_db, vn_max_nv |
 | startup | Inputs held at vdd during the supply ramp, then released to vcm | startup_error_mv |
