@@ -292,7 +292,7 @@ def control(name, sweep, modes=MODES):
     for mode in modes:
         narrow, loadwide = ("0", "{VDD}") if mode == "wide" else ("{VDD}", "0")
         lines += [
-            "alter @vnarrow[dc] = %s" % narrow,
+            "alter @vmode[dc] = %s" % narrow,
             "alter @vloadwide[dc] = %s" % loadwide,
             "ac lin %d %g %g" % (points, start, stop),
             "let xi = v(ip) - v(in)",
@@ -327,7 +327,7 @@ class Job:
             trim.supply_and_inputs(-90),
             trim.tester(CODE),
             "* mode pin and the next section's switches",
-            "VNARROW narrow 0 0",
+            "VMODE narrow 0 0",
             "VLOADWIDE loadwide 0 0",
             "* section under test\n" + instance("XSECTION", ports, subckt, lengths),
             "* load of the next stage\n" + "\n".join(load_lines(next_lengths)),

@@ -130,8 +130,8 @@ def test_control_runs_both_modes():
     text = mode_fit.control("a1", (0.5e6, 3.5e6, 301))
     assert text.count("ac lin 301 500000 3.5e+06") == 2
     wide, narrow = text.split("write a1_wide.raw")
-    assert "alter @vnarrow[dc] = 0" in wide and "alter @vloadwide[dc] = {VDD}" in wide
-    assert "alter @vnarrow[dc] = {VDD}" in narrow and "write a1_narrow.raw" in narrow
+    assert "alter @vmode[dc] = 0" in wide and "alter @vloadwide[dc] = {VDD}" in wide
+    assert "alter @vmode[dc] = {VDD}" in narrow and "write a1_narrow.raw" in narrow
 
 
 def record_result(move):
@@ -190,3 +190,14 @@ def test_filter_with_another_section_kind_fails():
     text = mode_fit.FILTER.read_text().replace("vdd vss section_high\n", "vdd vss section_low\n", 1)
     with pytest.raises(MeasurementError, match="XB2 is a section_low"):
         mode_fit.read_filter(text)
+
+
+def test_section_deck_names_each_device_once(tmp_path):
+    """The section's own sources must not clash with the tester's, which drive snarrow and the trim pins."""
+    lengths = mode_fit.read_lengths()
+    job = mode_fit.Job("a1", "a1", tmp_path / "dut.sp", "section_low", mode_fit.subckt_ports(
+        mode_fit.SECTION.read_text(), "section_low"), lengths["a1"], lengths["b2"])
+    names = [line.split()[0].upper() for line in job.deck["body"].splitlines()
+             if line.strip() and not line.startswith(("*", "+", "."))]
+    print("%d devices in the deck's body" % len(names))
+    assert len(names) == len(set(names))
