@@ -133,7 +133,7 @@ code 15 (01111), the code that the search finds at tt, with the tester idle and 
 | trim0_off_v_ff_cold_low_res_high_cap | trim0, highest level that reads as off, ff_cold_low_res_high_cap | 1.114 | V | static_pins at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim0_off_v_ss_hot_high_rc | trim0, highest level that reads as off, ss_hot_high_rc | 1.012 | V | static_pins at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim0_on_v_tt | trim0, lowest level that reads as on, tt | 1.589 | V | static_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim0_on_v_slow | trim0, lowest level that reads as on, slow | 1.544 | V | static_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim0_on_v_slow | trim0, lowest level that reads as on, slow | 1.569 | V | static_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim0_on_v_fast | trim0, lowest level that reads as on, fast | 1.671 | V | static_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim0_on_v_ss_cold_low_rc | trim0, lowest level that reads as on, ss_cold_low_rc | 1.569 | V | static_pins at ss_cold_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim0_on_v_ff_hot_high_rc | trim0, lowest level that reads as on, ff_hot_high_rc | 1.399 | V | static_pins at ff_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
@@ -240,18 +240,18 @@ code 15 (01111), the code that the search finds at tt, with the tester idle and 
 | load_least_kohm_ff_cold_high_res_low_cap | Least resistor across each output pair that holds the AC figures and the 1 V tone, ff_cold_high_res_low_cap | 2 | kohm | output_loads at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_least_kohm_ff_cold_low_res_high_cap | Least resistor across each output pair that holds the AC figures and the 1 V tone, ff_cold_low_res_high_cap | 5 | kohm | output_loads at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_least_kohm_ss_hot_high_rc | Least resistor across each output pair that holds the AC figures and the 1 V tone, ss_hot_high_rc | 5 | kohm | output_loads at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_tt | 1 V tone's gain less the AC gain at that load, tt | -0.048 | dB | output_loads at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_slow | 1 V tone's gain less the AC gain at that load, slow | -0.058 | dB | output_loads at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_fast | 1 V tone's gain less the AC gain at that load, fast | -0.022 | dB | output_loads at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ss_cold_low_rc | 1 V tone's gain less the AC gain at that load, ss_cold_low_rc | -0.065 | dB | output_loads at ss_cold_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_hot_high_rc | 1 V tone's gain less the AC gain at that load, ff_hot_high_rc | -0.049 | dB | output_loads at ff_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_cold_high_rc | 1 V tone's gain less the AC gain at that load, ff_cold_high_rc | -0.085 | dB | output_loads at ff_cold_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ss_hot_low_rc | 1 V tone's gain less the AC gain at that load, ss_hot_low_rc | -0.004 | dB | output_loads at ss_hot_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_hot_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ff_hot_low_res_high_cap | +0.015 | dB | output_loads at ff_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ss_hot_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ss_hot_low_res_high_cap | +0.014 | dB | output_loads at ss_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_cold_high_res_low_cap | 1 V tone's gain less the AC gain at that load, ff_cold_high_res_low_cap | -0.036 | dB | output_loads at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_cold_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ff_cold_low_res_high_cap | -0.009 | dB | output_loads at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ss_hot_high_rc | 1 V tone's gain less the AC gain at that load, ss_hot_high_rc | -0.054 | dB | output_loads at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_tt | 1 V tone's gain less the AC gain at that load, tt | -0.046 | dB | output_loads at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_slow | 1 V tone's gain less the AC gain at that load, slow | -0.055 | dB | output_loads at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_fast | 1 V tone's gain less the AC gain at that load, fast | -0.021 | dB | output_loads at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ss_cold_low_rc | 1 V tone's gain less the AC gain at that load, ss_cold_low_rc | -0.056 | dB | output_loads at ss_cold_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_hot_high_rc | 1 V tone's gain less the AC gain at that load, ff_hot_high_rc | -0.046 | dB | output_loads at ff_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_cold_high_rc | 1 V tone's gain less the AC gain at that load, ff_cold_high_rc | -0.083 | dB | output_loads at ff_cold_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ss_hot_low_rc | 1 V tone's gain less the AC gain at that load, ss_hot_low_rc | -0.002 | dB | output_loads at ss_hot_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_hot_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ff_hot_low_res_high_cap | +0.018 | dB | output_loads at ff_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ss_hot_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ss_hot_low_res_high_cap | +0.018 | dB | output_loads at ss_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_cold_high_res_low_cap | 1 V tone's gain less the AC gain at that load, ff_cold_high_res_low_cap | -0.035 | dB | output_loads at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_cold_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ff_cold_low_res_high_cap | -0.008 | dB | output_loads at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ss_hot_high_rc | 1 V tone's gain less the AC gain at that load, ss_hot_high_rc | -0.050 | dB | output_loads at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
 
 ## Corners
 
@@ -327,30 +327,30 @@ reference (bench static_pins).
 
 | Corner | Pin | fc at 0 V (MHz) | fc at vdd (MHz) | Highest off (V) | Next tested (V) | Lowest on (V) | Next tested (V) | Image rejection change at highest off (dB) | Image rejection change at lowest on (dB) | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | trim4 | 2.0073 | 1.3162 | 1.012 | 1.125 | 1.751 | 1.702 | -0.006 | -0.022 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| tt | trim0 | 2.0737 | 2.0073 | 1.125 | 1.238 | 1.589 | 1.547 | -0.009 | -0.011 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| slow | trim4 | 1.6004 | 1.0494 | 1.114 | 1.215 | 1.620 | 1.588 | -0.008 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| slow | trim0 | 1.6533 | 1.6004 | 1.215 | 1.316 | 1.544 | 1.519 | -0.010 | -0.025 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| fast | trim4 | 2.6134 | 1.7042 | 0.866 | 0.990 | 1.841 | 1.771 | +0.000 | -0.018 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| fast | trim0 | 2.7053 | 2.6134 | 0.990 | 1.114 | 1.671 | 1.609 | -0.003 | -0.005 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_cold_low_rc | trim4 | 2.7929 | 1.8274 | 1.114 | 1.215 | 1.620 | 1.588 | -0.005 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_cold_low_rc | trim0 | 2.8880 | 2.7929 | 1.215 | 1.316 | 1.569 | 1.544 | -0.008 | -0.005 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_hot_high_rc | trim4 | 1.4885 | 0.9767 | 0.709 | 0.810 | 1.563 | 1.506 | -0.004 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_hot_high_rc | trim0 | 1.5374 | 1.4885 | 0.911 | 1.012 | 1.399 | 1.354 | -0.024 | -0.034 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_cold_high_rc | trim4 | 1.5791 | 1.0360 | 1.012 | 1.114 | 1.582 | 1.544 | -0.008 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_cold_high_rc | trim0 | 1.6307 | 1.5791 | 1.114 | 1.215 | 1.430 | 1.399 | -0.030 | -0.030 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_low_rc | trim4 | 2.6529 | 1.7296 | 0.990 | 1.114 | 1.918 | 1.856 | +0.001 | -0.012 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_low_rc | trim0 | 2.7466 | 2.6529 | 1.238 | 1.361 | 1.794 | 1.748 | -0.031 | -0.005 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_hot_low_res_high_cap | trim4 | 1.9946 | 1.3073 | 0.810 | 0.911 | 1.569 | 1.519 | -0.029 | -0.036 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_hot_low_res_high_cap | trim0 | 2.0622 | 1.9946 | 0.911 | 1.012 | 1.443 | 1.399 | -0.016 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_low_res_high_cap | trim4 | 2.0208 | 1.3245 | 0.911 | 1.012 | 1.620 | 1.576 | -0.016 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_low_res_high_cap | trim0 | 2.0892 | 2.0208 | 1.012 | 1.114 | 1.544 | 1.506 | -0.006 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_cold_high_res_low_cap | trim4 | 2.0556 | 1.3477 | 1.114 | 1.238 | 1.818 | 1.763 | +0.002 | -0.033 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_cold_high_res_low_cap | trim0 | 2.1227 | 2.0556 | 1.238 | 1.361 | 1.609 | 1.562 | -0.011 | -0.012 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_cold_low_res_high_cap | trim4 | 2.1137 | 1.3873 | 1.012 | 1.114 | 1.582 | 1.544 | -0.004 | -0.026 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_cold_low_res_high_cap | trim0 | 2.1840 | 2.1137 | 1.114 | 1.215 | 1.462 | 1.430 | -0.022 | -0.011 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_high_rc | trim4 | 1.5089 | 0.9896 | 0.911 | 1.012 | 1.620 | 1.576 | -0.031 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_high_rc | trim0 | 1.5585 | 1.5089 | 1.012 | 1.114 | 1.506 | 1.468 | -0.009 | -0.036 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| tt | trim4 | 2.0097 | 1.3166 | 1.012 | 1.125 | 1.751 | 1.702 | -0.006 | -0.022 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| tt | trim0 | 2.0766 | 2.0097 | 1.125 | 1.238 | 1.589 | 1.547 | -0.009 | -0.011 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| slow | trim4 | 1.6022 | 1.0496 | 1.114 | 1.215 | 1.620 | 1.588 | -0.008 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| slow | trim0 | 1.6553 | 1.6022 | 1.215 | 1.316 | 1.569 | 1.544 | -0.009 | -0.013 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| fast | trim4 | 2.6178 | 1.7049 | 0.866 | 0.990 | 1.841 | 1.771 | +0.000 | -0.018 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| fast | trim0 | 2.7109 | 2.6178 | 0.990 | 1.114 | 1.671 | 1.609 | -0.003 | -0.005 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_cold_low_rc | trim4 | 2.7982 | 1.8290 | 1.114 | 1.215 | 1.620 | 1.588 | -0.005 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_cold_low_rc | trim0 | 2.8942 | 2.7982 | 1.215 | 1.316 | 1.569 | 1.544 | -0.008 | -0.005 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_hot_high_rc | trim4 | 1.4895 | 0.9766 | 0.709 | 0.810 | 1.563 | 1.506 | -0.004 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_hot_high_rc | trim0 | 1.5385 | 1.4895 | 0.911 | 1.012 | 1.399 | 1.354 | -0.024 | -0.034 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_cold_high_rc | trim4 | 1.5808 | 1.0362 | 1.012 | 1.114 | 1.582 | 1.544 | -0.008 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_cold_high_rc | trim0 | 1.6327 | 1.5808 | 1.114 | 1.215 | 1.430 | 1.399 | -0.030 | -0.029 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_low_rc | trim4 | 2.6579 | 1.7303 | 0.990 | 1.114 | 1.918 | 1.856 | +0.001 | -0.012 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_low_rc | trim0 | 2.7525 | 2.6579 | 1.238 | 1.361 | 1.794 | 1.748 | -0.031 | -0.005 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_hot_low_res_high_cap | trim4 | 1.9974 | 1.3077 | 0.810 | 0.911 | 1.569 | 1.519 | -0.029 | -0.036 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_hot_low_res_high_cap | trim0 | 2.0653 | 1.9974 | 0.911 | 1.012 | 1.443 | 1.399 | -0.016 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_low_res_high_cap | trim4 | 2.0235 | 1.3249 | 0.911 | 1.012 | 1.620 | 1.576 | -0.016 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_low_res_high_cap | trim0 | 2.0925 | 2.0235 | 1.012 | 1.114 | 1.544 | 1.506 | -0.006 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_cold_high_res_low_cap | trim4 | 2.0581 | 1.3481 | 1.114 | 1.238 | 1.818 | 1.763 | +0.002 | -0.033 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_cold_high_res_low_cap | trim0 | 2.1252 | 2.0581 | 1.238 | 1.361 | 1.609 | 1.562 | -0.011 | -0.012 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_cold_low_res_high_cap | trim4 | 2.1172 | 1.3883 | 1.012 | 1.114 | 1.582 | 1.544 | -0.004 | -0.026 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_cold_low_res_high_cap | trim0 | 2.1879 | 2.1172 | 1.114 | 1.215 | 1.462 | 1.430 | -0.022 | -0.011 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_high_rc | trim4 | 1.5099 | 0.9894 | 0.911 | 1.012 | 1.620 | 1.576 | -0.031 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_high_rc | trim0 | 1.5597 | 1.5099 | 1.012 | 1.114 | 1.506 | 1.468 | -0.009 | -0.036 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 
 ## Logic port thresholds
 
@@ -394,65 +394,65 @@ every larger one holding too.
 
 | Corner | Code | Load | Gain at +2 MHz (dB) | fc (MHz) | Bandwidth (MHz) | Image rejection (dB) | fc change (%) | Verdict | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 15 | none | 0.292 | 2.0073 | 2.0384 | 47.34 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| tt | 15 | 10k | 0.291 | 2.0058 | 2.0406 | 47.36 | -0.075 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| tt | 15 | 5k | 0.289 | 2.0044 | 2.0429 | 47.37 | -0.144 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| tt | 15 | 2k | 0.278 | 2.0000 | 2.0497 | 47.41 | -0.364 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| tt | 15 | 1k | 0.248 | 1.9927 | 2.0612 | 47.46 | -0.727 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | none | 0.477 | 1.9858 | 1.9736 | 47.63 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | 10k | 0.476 | 1.9843 | 1.9760 | 47.65 | -0.076 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | 5k | 0.475 | 1.9827 | 1.9783 | 47.66 | -0.156 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | 2k | 0.467 | 1.9780 | 1.9856 | 47.70 | -0.393 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | 1k | 0.439 | 1.9702 | 1.9974 | 47.76 | -0.786 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 24 | none | 0.239 | 2.0017 | 2.0370 | 47.31 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 24 | 10k | 0.235 | 2.0004 | 2.0391 | 47.32 | -0.065 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 24 | 5k | 0.231 | 1.9990 | 2.0413 | 47.33 | -0.135 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 24 | 2k | 0.213 | 1.9948 | 2.0477 | 47.36 | -0.345 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 24 | 1k | 0.173 | 1.9878 | 2.0582 | 47.40 | -0.694 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | none | -0.190 | 1.9513 | 2.0345 | 47.06 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | 10k | -0.193 | 1.9501 | 2.0323 | 47.07 | -0.061 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | 5k | -0.198 | 1.9489 | 2.0301 | 47.08 | -0.123 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | 2k | -0.214 | 1.9454 | 2.0231 | 47.10 | -0.302 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | 1k | -0.250 | 1.9389 | 2.0101 | 47.14 | -0.635 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_high_rc | 8 | none | 0.954 | 1.9301 | 1.8449 | 48.92 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_high_rc | 8 | 10k | 0.942 | 1.9279 | 1.8488 | 48.93 | -0.114 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_high_rc | 8 | 5k | 0.928 | 1.9258 | 1.8526 | 48.94 | -0.223 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_high_rc | 8 | 2k | 0.882 | 1.9195 | 1.8638 | 48.95 | -0.549 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 15 | none | 0.292 | 2.0097 | 2.0426 | 47.33 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 15 | 10k | 0.291 | 2.0082 | 2.0448 | 47.34 | -0.075 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 15 | 5k | 0.289 | 2.0068 | 2.0471 | 47.36 | -0.144 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 15 | 2k | 0.280 | 2.0024 | 2.0541 | 47.40 | -0.363 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 15 | 1k | 0.252 | 1.9951 | 2.0656 | 47.45 | -0.726 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | none | 0.464 | 1.9894 | 1.9798 | 47.61 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | 10k | 0.464 | 1.9878 | 1.9821 | 47.63 | -0.080 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | 5k | 0.463 | 1.9862 | 1.9844 | 47.65 | -0.161 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | 2k | 0.457 | 1.9815 | 1.9916 | 47.69 | -0.397 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | 1k | 0.432 | 1.9737 | 2.0037 | 47.75 | -0.789 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 24 | none | 0.242 | 2.0031 | 2.0400 | 47.29 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 24 | 10k | 0.238 | 2.0017 | 2.0421 | 47.31 | -0.070 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 24 | 5k | 0.234 | 2.0003 | 2.0443 | 47.32 | -0.140 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 24 | 2k | 0.217 | 1.9962 | 2.0508 | 47.35 | -0.344 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 24 | 1k | 0.178 | 1.9893 | 2.0616 | 47.39 | -0.689 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | none | -0.229 | 1.9532 | 2.0394 | 47.03 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | 10k | -0.232 | 1.9520 | 2.0372 | 47.04 | -0.061 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | 5k | -0.236 | 1.9508 | 2.0348 | 47.05 | -0.123 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | 2k | -0.252 | 1.9472 | 2.0276 | 47.08 | -0.307 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | 1k | -0.287 | 1.9408 | 2.0148 | 47.12 | -0.635 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_high_rc | 8 | none | 0.977 | 1.9333 | 1.8442 | 48.93 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_high_rc | 8 | 10k | 0.965 | 1.9312 | 1.8480 | 48.94 | -0.109 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_high_rc | 8 | 5k | 0.952 | 1.9290 | 1.8519 | 48.94 | -0.222 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_high_rc | 8 | 2k | 0.908 | 1.9226 | 1.8632 | 48.96 | -0.553 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_hot_high_rc | 8 | 1k |  |  |  |  |  | not run, as a larger load does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_rc | 8 | none | 0.572 | 2.0419 | 2.0062 | 47.31 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_rc | 8 | 10k | 0.573 | 2.0403 | 2.0086 | 47.33 | -0.078 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_rc | 8 | 5k | 0.574 | 2.0388 | 2.0111 | 47.34 | -0.152 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_rc | 8 | 2k | 0.572 | 2.0343 | 2.0184 | 47.39 | -0.372 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_rc | 8 | 1k | 0.558 | 2.0267 | 2.0305 | 47.45 | -0.744 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_rc | 25 | none | 0.178 | 1.9815 | 2.0260 | 47.39 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_rc | 25 | 10k | 0.175 | 1.9801 | 2.0281 | 47.40 | -0.071 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_rc | 25 | 5k | 0.171 | 1.9786 | 2.0302 | 47.41 | -0.146 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_rc | 25 | 2k | 0.155 | 1.9743 | 2.0366 | 47.45 | -0.363 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_rc | 25 | 1k | 0.114 | 1.9672 | 2.0433 | 47.49 | -0.722 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | none | 0.699 | 1.9269 | 1.9014 | 48.61 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | 10k | 0.684 | 1.9250 | 1.9046 | 48.62 | -0.099 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | 5k | 0.669 | 1.9232 | 1.9079 | 48.62 | -0.192 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | 2k | 0.619 | 1.9176 | 1.9176 | 48.63 | -0.483 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | 1k | 0.518 | 1.9085 | 1.9332 | 48.63 | -0.955 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_res_high_cap | 16 | none | 0.616 | 1.9531 | 1.9392 | 48.25 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_res_high_cap | 16 | 10k | 0.608 | 1.9510 | 1.9426 | 48.26 | -0.108 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_res_high_cap | 16 | 5k | 0.599 | 1.9490 | 1.9460 | 48.27 | -0.210 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_res_high_cap | 16 | 2k | 0.566 | 1.9430 | 1.9561 | 48.30 | -0.517 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_rc | 8 | none | 0.568 | 2.0457 | 2.0129 | 47.29 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_rc | 8 | 10k | 0.570 | 2.0442 | 2.0153 | 47.30 | -0.073 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_rc | 8 | 5k | 0.571 | 2.0427 | 2.0177 | 47.32 | -0.147 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_rc | 8 | 2k | 0.571 | 2.0381 | 2.0250 | 47.36 | -0.372 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_rc | 8 | 1k | 0.559 | 2.0305 | 2.0371 | 47.42 | -0.743 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_rc | 25 | none | 0.175 | 1.9828 | 2.0287 | 47.38 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_rc | 25 | 10k | 0.172 | 1.9814 | 2.0309 | 47.40 | -0.071 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_rc | 25 | 5k | 0.169 | 1.9800 | 2.0330 | 47.41 | -0.141 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_rc | 25 | 2k | 0.153 | 1.9756 | 2.0394 | 47.44 | -0.363 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_rc | 25 | 1k | 0.114 | 1.9685 | 2.0461 | 47.49 | -0.721 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | none | 0.697 | 1.9293 | 1.9036 | 48.61 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | 10k | 0.683 | 1.9275 | 1.9068 | 48.62 | -0.093 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | 5k | 0.669 | 1.9256 | 1.9101 | 48.62 | -0.192 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | 2k | 0.620 | 1.9199 | 1.9198 | 48.63 | -0.487 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | 1k | 0.520 | 1.9108 | 1.9356 | 48.63 | -0.959 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_res_high_cap | 16 | none | 0.604 | 1.9554 | 1.9403 | 48.26 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_res_high_cap | 16 | 10k | 0.597 | 1.9534 | 1.9437 | 48.27 | -0.102 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_res_high_cap | 16 | 5k | 0.588 | 1.9514 | 1.9471 | 48.29 | -0.205 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_res_high_cap | 16 | 2k | 0.557 | 1.9453 | 1.9573 | 48.32 | -0.517 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ss_hot_low_res_high_cap | 16 | 1k |  |  |  |  |  | not run, as a larger load does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | none | -0.035 | 1.9862 | 2.0500 | 46.97 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | 10k | -0.035 | 1.9853 | 2.0511 | 46.98 | -0.045 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | 5k | -0.036 | 1.9844 | 2.0521 | 46.99 | -0.091 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | 2k | -0.040 | 1.9815 | 2.0553 | 47.02 | -0.237 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | 1k | -0.054 | 1.9768 | 2.0505 | 47.06 | -0.473 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_low_res_high_cap | 17 | none | 0.347 | 1.9801 | 2.0041 | 47.55 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_low_res_high_cap | 17 | 10k | 0.343 | 1.9788 | 2.0061 | 47.56 | -0.066 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_low_res_high_cap | 17 | 5k | 0.339 | 1.9775 | 2.0081 | 47.57 | -0.131 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_low_res_high_cap | 17 | 2k | 0.323 | 1.9735 | 2.0140 | 47.60 | -0.333 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_low_res_high_cap | 17 | 1k | 0.287 | 1.9668 | 2.0240 | 47.63 | -0.672 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 8 | none | 0.872 | 1.9569 | 1.8825 | 48.55 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 8 | 10k | 0.866 | 1.9546 | 1.8865 | 48.57 | -0.118 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 8 | 5k | 0.860 | 1.9524 | 1.8903 | 48.58 | -0.230 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 8 | 2k | 0.834 | 1.9457 | 1.9019 | 48.62 | -0.572 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | none | -0.038 | 1.9884 | 2.0572 | 46.93 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | 10k | -0.038 | 1.9875 | 2.0582 | 46.94 | -0.045 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | 5k | -0.039 | 1.9866 | 2.0593 | 46.95 | -0.091 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | 2k | -0.042 | 1.9838 | 2.0624 | 46.98 | -0.231 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | 1k | -0.054 | 1.9789 | 2.0560 | 47.03 | -0.478 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_low_res_high_cap | 17 | none | 0.320 | 1.9830 | 2.0124 | 47.51 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_low_res_high_cap | 17 | 10k | 0.317 | 1.9817 | 2.0144 | 47.52 | -0.066 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_low_res_high_cap | 17 | 5k | 0.313 | 1.9804 | 2.0164 | 47.53 | -0.131 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_low_res_high_cap | 17 | 2k | 0.299 | 1.9765 | 2.0225 | 47.56 | -0.328 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_low_res_high_cap | 17 | 1k | 0.263 | 1.9699 | 2.0326 | 47.60 | -0.661 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 8 | none | 0.887 | 1.9604 | 1.8813 | 48.57 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 8 | 10k | 0.882 | 1.9580 | 1.8853 | 48.59 | -0.122 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 8 | 5k | 0.877 | 1.9557 | 1.8893 | 48.60 | -0.240 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 8 | 2k | 0.852 | 1.9489 | 1.9010 | 48.64 | -0.587 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ss_hot_high_rc | 8 | 1k |  |  |  |  |  | not run, as a larger load does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 
 One quadrature tone of 1000 mV peak differential at +2 MHz then runs at the same code with the AC least load,
@@ -463,24 +463,24 @@ is the first that holds both.
 
 | Corner | Load | Input level (mV) | Tone gain (dB) | AC gain at that load (dB) | Difference (dB) | Verdict | Netlist |
 |---|---|---|---|---|---|---|---|
-| tt | 2k | 973.9 | 0.231 | 0.278 | -0.048 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 2k | 976.2 | -0.041 | 0.467 | -0.507 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 5k | 976.2 | 0.417 | 0.475 | -0.058 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 2k | 970.8 | 0.192 | 0.213 | -0.022 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 2k | 968.6 | -0.279 | -0.214 | -0.065 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_high_rc | 5k | 977.7 | 0.879 | 0.928 | -0.049 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_rc | 2k | 976.6 | 0.136 | 0.572 | -0.436 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_rc | 5k | 976.6 | 0.489 | 0.574 | -0.085 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_rc | 2k | 970.3 | 0.151 | 0.155 | -0.004 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 2k | 970.4 | -0.423 | 0.619 | -1.042 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 5k | 970.4 | 0.685 | 0.669 | +0.015 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_res_high_cap | 5k | 970.0 | 0.613 | 0.599 | +0.014 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 1k | 976.7 | -0.723 | -0.054 | -0.669 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 2k | 976.7 | -0.076 | -0.040 | -0.036 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_low_res_high_cap | 2k | 968.9 | 0.118 | 0.323 | -0.205 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_low_res_high_cap | 5k | 968.9 | 0.330 | 0.339 | -0.009 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 5k | 977.4 | 0.806 | 0.860 | -0.054 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 2k | 973.9 | 0.234 | 0.280 | -0.046 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 2k | 976.2 | -0.037 | 0.457 | -0.494 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 5k | 976.2 | 0.408 | 0.463 | -0.055 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 2k | 970.8 | 0.197 | 0.217 | -0.021 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 2k | 968.6 | -0.307 | -0.252 | -0.056 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_high_rc | 5k | 977.7 | 0.905 | 0.952 | -0.046 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_rc | 2k | 976.6 | 0.138 | 0.571 | -0.433 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_rc | 5k | 976.6 | 0.488 | 0.571 | -0.083 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_rc | 2k | 970.3 | 0.152 | 0.153 | -0.002 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 2k | 970.4 | -0.422 | 0.620 | -1.041 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 5k | 970.4 | 0.686 | 0.669 | +0.018 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_res_high_cap | 5k | 970.0 | 0.606 | 0.588 | +0.018 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 1k | 976.7 | -0.722 | -0.054 | -0.668 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 2k | 976.7 | -0.077 | -0.042 | -0.035 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_low_res_high_cap | 2k | 968.9 | 0.107 | 0.299 | -0.191 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_low_res_high_cap | 5k | 968.9 | 0.305 | 0.313 | -0.008 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 5k | 977.4 | 0.826 | 0.877 | -0.050 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 
 ## Runs
 
-36 runs of which 0 failed, 2 at once, in 24.1 minutes of wall time.
+36 runs of which 0 failed, 2 at once, in 28.8 minutes of wall time.
