@@ -62,9 +62,10 @@ ATOUT [trim0_d trim1_d trim2_d trim3_d trim4_d] [st0 st1 st2 st3 st4] tester_out
 shell cp "$ROOT/build/flow/trim_sar_gates.vvp" .
 save v(vdd) i(vdd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 save v(inip) v(inin) v(inqp) v(inqn) v(outip) v(outin) v(outqp) v(outqn) v(narrow)
-* A 2 ns step limit, because with 5 ns ngspice stepped back past an edge
-* that Icarus had already taken at slow and voided the run (time reversal).
-tran 2n 47.6u 0 2n uic
+* A 1 ns step limit, because with 5, 2 and 1.5 ns ngspice stepped back past
+* an edge that Icarus had already taken at slow and voided the run (time
+* reversal).
+tran 1n 47.6u 0 1n uic
 
 * report the search
 meas tran done_at when v(done)=0.9 rise=1
