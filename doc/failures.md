@@ -88,9 +88,9 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | With the switched branches at the ideal ratios of the plan, trim_ac read a narrow bandwidth of 1.12 MHz at tt, slow and fast, above the 1.1 MHz of the row (schematic A2), and A1's narrow damping sat 11.9 % low (section alone, tt, code 10000). | The op-amps' lag takes an absolute amount of damping, a larger share of the narrow one, and the switches add their on-resistance to the switched branches. | `make mode-fit` fits the fixed and the switched branch of every value of A1, B2 and B1 in both modes, each within 0.5 % of its target pole and gain. |
 | Section A2's extraction put the narrow pole 1.5 % low in shift and 4.8 % low in damping against its schematic (section alone, tt, code 10000). | The drawn section's wiring and the switches' drains on the summing nodes. | `make section-fit` fits A2's four values in both modes on its extraction, and `make section-check` in `make test` holds both poles within 0.5 %. |
 | Ten times wider switches, tried to read the on-resistance alone, moved A2's wide damping by 2.6 % at tt and up to 4.1 % over the corners. | Their drain capacitance on the summing node. | The switches stay at W = 20, and `make switches` compares them with a short across each switch, which keeps the devices' capacitance. |
+| The first clean-clone CI run with the mode stopped in `make section-check`, as ngspice refused the section's deck. | The section's deck drove its narrow pin with a source named VNARROW, and the tester's sources, which the deck includes, now drive snarrow with a source of the same name. | The section's mode source is VMODE, and `tests/test_mode_fit.py` checks that the deck names each device once. |
 | The second clean-clone CI run with the mode lost the system bench at slow, on a time reversal in the logic's co-simulation at 3.41 us, during the search, with section A2's mode branches extracted. A run with a 1.5 ns step limit failed at the same point. | ngspice again stepped back past an edge that Icarus had taken. | A 1 ns step limit. The system bench at slow then read 71.6 dB after narrow rose (one run). |
 | The planted R_IF slip no longer applied in the same run, and the faults check failed. | The slip's patch held B2's old line of `cells/filter.spice`, which the mode's fit changed. | The patch drops the decimal point of the fitted fixed R_IF (385.2 um for 38.52 um). The model bench then reads a bandwidth of 0.797 MHz at tt against the 1.8 MHz of the row (one run on a patched copy). |
-| The first clean-clone CI run with the mode stopped in `make section-check`, as ngspice refused the section's deck. | The section's deck drove its narrow pin with a source named VNARROW, and the tester's sources, which the deck includes, now drive snarrow with a source of the same name. | The section's mode source is VMODE, and `tests/test_mode_fit.py` checks that the deck names each device once. |
 | The system bench with the narrow tones at -2 MHz first stopped at slow with a time reversal in the logic's co-simulation. | The same stepping back past an edge that the 2 ns step limit cured in the wide run. | The wide part of the bench runs as before, and narrow rises after it, with the +2 MHz tone first. |
 
 ## Trim logic flow
