@@ -90,11 +90,16 @@ def limit_text(low, high):
     return ", ".join(parts)
 
 
+def without_mismatch(about):
+    """Return the words of a mismatch row's figure shown without mismatch."""
+    return "%s (no mismatch)" % about
+
+
 def printed_rows(bench, figures, rows):
     """Return a table row for each mismatch row's figure as printed without mismatch."""
     table = []
     for about, name, low, high, unit in rows.get(bench, ()):
-        about = "%s (no mismatch)" % about
+        about = without_mismatch(about)
         if name not in figures:
             table.append((about, limit_text(low, high), "", "not printed"))
             continue

@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from . import trim_target
+from .crossings import without_mismatch
 from .errors import MeasurementError
 from .recorded import EXTRACTED
 
@@ -743,7 +744,7 @@ def narrow_lines(macro, crossings, macro_run):
     where = "%s and at the %d crossings of `%s` (%s)"
     for name, figure, label, form in (("narrow_centre_frequency", "fc_narrow_mhz", "centre frequency after trim", "%.3f"),
                                       ("narrow_image_rejection", "irr_narrow_db", "image rejection, +2 MHz over -2 MHz", "%.1f")):
-        at_crossings, netlist = crossings.values("trim_ac", macro.rows[name]["about"])
+        at_crossings, netlist = crossings.values("trim_ac", without_mismatch(macro.rows[name]["about"]))
         lines.append(Line("Narrow mode: %s" % label, "narrow high, code found at each corner, no mismatch", macro.rows[name]["unit"],
                           form, where % (macro_run("trim_ac"), len(at_crossings), crossings.name(), netlist),
                           printed_values(macro, "trim_ac", figure) + at_crossings))

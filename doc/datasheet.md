@@ -72,17 +72,23 @@ Do not edit it by hand.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
-| Centre frequency after trim | code found at each corner | 1.927 | 2.007 | 2.042 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_low_res_high_cap, greatest at ff_cold_high_rc |
-| -3 dB bandwidth after trim | code found at each corner | 1.845 | 2.038 | 2.050 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_high_rc, greatest at ff_cold_high_res_low_cap |
-| Image rejection, +2 MHz over -2 MHz | no mismatch | 47.0 | 47.3 | 48.9 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_cold_high_res_low_cap, greatest at ff_hot_high_rc |
-| Image rejection, +2 MHz over -2 MHz | worst of 20 mismatch samples at each corner | 45.1 |  |  | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), worst at fast sample 9 |
-| Centre frequency after trim | 20 mismatch samples at each corner | 1.934 |  | 2.015 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at tt sample 2, greatest at tt sample 3 |
-| Passband gain at +2 MHz | no mismatch | 0.24 | 0.29 | 0.48 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at fast, greatest at slow |
+| Centre frequency after trim | code found at each corner | 1.929 | 2.010 | 2.046 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_low_res_high_cap, greatest at ff_cold_high_rc |
+| -3 dB bandwidth after trim | code found at each corner | 1.844 | 2.043 | 2.057 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_high_rc, greatest at ff_cold_high_res_low_cap |
+| Image rejection, +2 MHz over -2 MHz | no mismatch | 46.9 | 47.3 | 48.9 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_cold_high_res_low_cap, greatest at ff_hot_high_rc |
+| Image rejection, +2 MHz over -2 MHz | worst of 20 mismatch samples at each corner | 45.1 |  |  | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), worst at slow sample 5 |
+| Centre frequency after trim | 20 mismatch samples at each corner | 1.937 |  | 2.015 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at tt sample 14, greatest at tt sample 3 |
+| Passband gain at +2 MHz | no mismatch | 0.24 | 0.29 | 0.46 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at fast, greatest at slow |
+| Narrow mode: centre frequency after trim | narrow high, code found at each corner, no mismatch | 1.911 | 1.997 | 2.030 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_high_rc, greatest at ff_cold_high_rc |
+| Narrow mode: image rejection, +2 MHz over -2 MHz | narrow high, code found at each corner, no mismatch | 70.5 | 71.2 | 73.0 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ss_cold_low_rc, greatest at ff_hot_high_rc |
+| Narrow mode: -3 dB bandwidth after trim | narrow high, code found at each corner | 0.903 | 1.026 | 1.026 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_high_rc, greatest at tt |
+| Narrow mode: image rejection | worst of 20 mismatch samples at each corner | 49.2 |  |  | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), worst at slow sample 8 |
+| Narrow mode: input-referred noise, 1.5 to 2.5 MHz | 85 C, estimated from .noise | 84 | 86 | 87 | uVrms | noise at the three corners (section_a2 extracted, the rest schematic), least at fast at 85 C, greatest at slow at 85 C |
+| Settling after narrow rises | gain at +2 MHz within 1 % of its final value | 3.38 | 3.38 | 3.47 | us | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at tt, greatest at slow |
 | Input-referred noise, 1 to 3 MHz | 85 C, estimated from .noise | 107 | 112 | 115 | uVrms | noise at the three corners (section_a2 extracted, the rest schematic), least at fast at 85 C, greatest at slow at 85 C |
-| Differential output offset, I and Q | untrimmed, worst of 20 mismatch samples at each corner |  |  | 3.29 | mV | offset at the three corners (opamp, section_a2 extracted, the rest schematic), worst at slow sample 4 |
-| Output error 9 us after release from vdd | inputs held at vdd through the supply ramp | 1.38 | 2.47 | 27.35 | mV | startup at the three corners (opamp, section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2), least at ss_cold_low_rc, greatest at slow |
+| Differential output offset, I and Q | untrimmed, worst of 20 mismatch samples at each corner |  |  | 3.78 | mV | offset at the three corners (opamp, section_a2 extracted, the rest schematic), worst at slow sample 3 |
+| Output error 9 us after release from vdd | inputs held at vdd through the supply ramp | 1.38 | 2.47 | 27.29 | mV | startup at the three corners (opamp, section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2), least at ss_cold_low_rc, greatest at slow |
 | Supply current | normal operation, tones at +2 and -2 MHz | 6.53 | 7.84 | 8.87 | mA | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at slow, greatest at fast |
-| Supply current | test mode, while the search runs | 6.49 | 7.85 | 8.90 | mA | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at slow, greatest at fast |
+| Supply current | test mode, while the search runs | 6.50 | 7.85 | 8.90 | mA | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at slow, greatest at fast |
 | Input impedance, differential, each channel | at 2 MHz | 33.2 | 37.4 | 41.0 | kohm | clock_tolerance at the three corners, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at fast, greatest at slow |
 | Input impedance, differential, each channel | least from 1 to 3 MHz | 32.5 | 36.6 | 40.2 | kohm | clock_tolerance at the three corners, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md` |
 | Output load, each output pin to ground | every filter bench runs with it |  |  | 1 | pF | `benches/dut.sp`, the bench of every filter run |
@@ -104,18 +110,18 @@ Do not edit it by hand.
 | test, VIH | the routed logic's input cell, kit cells on transistors | 0.712 | 0.823 | 0.937 | V | logic_pins at the three corners and 9 crossings, Configured netlists in `doc/pins.md`, least at slow, greatest at ss_hot_low_rc |
 | Least resistor across each output pair | gain within 0.1 dB, image rejection within 0.5 dB, fc within 0.5 % and bandwidth within 1 % of the unloaded AC run, and a 1 V tone's gain within 0.1 dB of the loaded AC gain | 2 | 2 | 5 | kohm | output_loads at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at tt, greatest at slow |
 | Load of trim0 | rising from 0 to vdd through 1 kohm, the other pins held | 0.184 | 0.186 | 0.187 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Load of trim1 | rising from 0 to vdd through 1 kohm, the other pins held | 0.208 | 0.210 | 0.213 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Load of trim2 | rising from 0 to vdd through 1 kohm, the other pins held | 0.232 | 0.237 | 0.243 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Load of trim3 | rising from 0 to vdd through 1 kohm, the other pins held | 0.283 | 0.294 | 0.305 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Load of trim4 | rising from 0 to vdd through 1 kohm, the other pins held | 0.373 | 0.396 | 0.415 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Load of trim1 | rising from 0 to vdd through 1 kohm, the other pins held | 0.210 | 0.210 | 0.213 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at fast |
+| Load of trim2 | rising from 0 to vdd through 1 kohm, the other pins held | 0.237 | 0.237 | 0.243 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at fast |
+| Load of trim3 | rising from 0 to vdd through 1 kohm, the other pins held | 0.294 | 0.294 | 0.304 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at fast |
+| Load of trim4 | rising from 0 to vdd through 1 kohm, the other pins held | 0.395 | 0.395 | 0.415 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at fast |
 | Move of the centre frequency after trim | bench clock -2 % off 16 MHz | -3.4 | -3.4 | +0.0 | % | clock_tolerance at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at slow |
 | Move of the centre frequency after trim | bench clock +2 % off 16 MHz | +0.0 | +3.3 | +4.3 | % | clock_tolerance at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at fast, greatest at slow |
 | In-band IIP3, input-referred, per tone | tones at +1.9 and +2.1 MHz, tt |  | 16.7 |  | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level in `doc/linearity.md` |
 | Out-of-band IIP3, input-referred, per tone | tones at +4 and +6 MHz, product at +2 MHz, tt |  | 15.5 |  | V peak differential | out_of_band at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 100 mV level in `doc/linearity.md` |
 | Largest input within 0.1 dB of the small-signal gain | tone at +2 MHz, tt | 1275 |  |  | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, where the gain expands in `doc/linearity.md` |
-| Largest change of gain | tone at +2 MHz up to the largest level run, tt, the gain expands |  | +0.650 |  | dB | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, at 1367 mV, where the gain expands in `doc/linearity.md` |
+| Largest change of gain | tone at +2 MHz up to the largest level run, tt, the gain expands |  | +0.665 |  | dB | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, at 1367 mV, where the gain expands in `doc/linearity.md` |
 | Input level for a 1 dB change of gain | tone at +2 MHz, tt, the gain moves by less than 1 dB up to the largest level run | 1367 |  |  | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md` |
-| Area of section A2 | drawn, the only drawn part of the filter |  | 0.294 |  | mm^2 | lvs of `signoff/section_a2.toml`, `build/signoff/section_a2/report.json` |
+| Area of section A2 | drawn, the only drawn part of the filter |  | 0.381 |  | mm^2 | lvs of `signoff/section_a2.toml`, `build/signoff/section_a2/report.json` |
 <!-- characteristics end -->
 
 The clock rows show that fc follows the bench clock through the replica. Each code step adds one unit to 16 fixed units plus the code, 2 to 4 % of the RC product over the codes found, so a clock error moves fc by a whole step or not at all, depending on where the error puts the search's threshold against its rounding. The IIP3 is extrapolated from the levels where the third-order products rise 3 dB for each dB of input, so it can lie above the supply. The input range rows take the change of gain either way from that of the smallest level. Near the top of the range each op-amp output swings by more than 0.6 V a side and meets the supply rails, and the clipped waveform holds a larger fundamental than the sine, so the gain rises instead of falling. At the 1400 mV level of the linearity record every section's outputs span about 5 mV to 1.6 V at 1.8 V (one rerun of that run's deck with the section outputs saved). Where the gain never moves by 1 dB, the last row gives the largest level run, which takes the input pins close to vss.
@@ -155,12 +161,12 @@ Do not edit it by hand.
 
 | Corner | Temperature (C) | Code found at 27 C | fc with that code (MHz) | fc with the code found there (MHz) | Netlist |
 |---|---|---|---|---|---|
-| tt | -40 | 15 | 2.062 | 1.992 | Schematic of bias, replica, comparator, extracted section_a2 |
-| tt | 85 | 15 | 1.945 | 2.010 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | -40 | 8 | 2.072 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 85 | 8 | 1.957 | 1.957 | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | -40 | 25 | 2.069 | 1.971 | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 85 | 25 | 1.952 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | -40 | 15 | 2.064 | 1.995 | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 85 | 15 | 1.947 | 2.012 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | -40 | 8 | 2.076 | 1.989 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 85 | 8 | 1.960 | 1.960 | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | -40 | 25 | 2.071 | 1.973 | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 85 | 25 | 1.953 | 2.003 | Schematic of bias, replica, comparator, extracted section_a2 |
 <!-- drift end -->
 
 ## Results
@@ -175,28 +181,35 @@ Generated by `make datasheet` (robiq/datasheet.py) from `build/signoff/robiq/rep
 | Code found by the search |  | 15 | 9 | 24 | trim_ac | section_a2 extracted, the rest schematic |  |
 | Image rejection from power-up (dB) | at least 38 | 47.4 | 47.7 | 47.3 | system | opamp, section_a2 extracted, the rest schematic | met |
 | Supply current, normal operation (mA) | at most 8.5 at tt | 7.84 | 6.53 | 8.87 | system | opamp, section_a2 extracted, the rest schematic | met |
-| Supply current, test mode (mA) |  | 7.85 | 6.49 | 8.90 | system | opamp, section_a2 extracted, the rest schematic |  |
-| Centre frequency after trim (MHz) | 1.9 to 2.1 | 2.007 | 1.986 | 2.002 | trim_ac | section_a2 extracted, the rest schematic | met |
-| -3 dB bandwidth after trim (MHz) | 1.8 to 2.2 | 2.038 | 1.974 | 2.037 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Supply current, test mode (mA) |  | 7.85 | 6.50 | 8.90 | system | opamp, section_a2 extracted, the rest schematic |  |
+| Centre frequency after trim (MHz) | 1.9 to 2.1 | 2.010 | 1.989 | 2.003 | trim_ac | section_a2 extracted, the rest schematic | met |
+| -3 dB bandwidth after trim (MHz) | 1.8 to 2.2 | 2.043 | 1.980 | 2.040 | trim_ac | section_a2 extracted, the rest schematic | met |
 | Image rejection without mismatch (dB) | at least 45 at tt (stretch) | 47.3 |  |  | trim_ac | section_a2 extracted, the rest schematic | met (stretch) |
-| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 45.2 | 45.4 | 45.1 | trim_ac | section_a2 extracted, the rest schematic | met |
-| Centre frequency, range of 20 mismatch samples (MHz) | 1.9 to 2.1 | 1.934 to 2.015 | 1.979 to 1.997 | 1.996 to 2.008 | trim_ac | section_a2 extracted, the rest schematic | met |
-| Output offset of I, worst of 20 samples (mV) | at most 12 (6 stretch) | 3.27 | 3.29 | 3.25 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
-| Output offset of Q, worst of 20 samples (mV) | at most 12 (6 stretch) | 2.40 | 2.48 | 2.36 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
+| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 45.2 | 45.1 | 45.3 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Centre frequency, range of 20 mismatch samples (MHz) | 1.9 to 2.1 | 1.937 to 2.015 | 1.983 to 1.997 | 1.999 to 2.009 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Output offset of I, worst of 20 samples (mV) | at most 12 (6 stretch) | 3.78 | 3.78 | 3.76 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
+| Output offset of Q, worst of 20 samples (mV) | at most 12 (6 stretch) | 2.28 | 2.35 | 2.23 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
 | Input-referred noise, 1 to 3 MHz at 85 C (uVrms) | at most 150 | 112 | 115 | 107 | noise | section_a2 extracted, the rest schematic | met |
-| Differential phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 68.0 | 64.3 | 67.8 | loop | opamp extracted, the rest schematic | met |
-| Common-mode phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 104.9 | 105.0 | 106.0 | loop | opamp extracted, the rest schematic | met |
+| Narrow mode: centre frequency after trim (MHz) | 1.9 to 2.1 | 1.927 to 1.999 | 1.974 to 1.984 | 1.988 to 1.996 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Narrow mode: -3 dB bandwidth after trim (MHz) | 0.9 to 1.1 | 1.026 | 0.973 | 1.023 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Narrow mode: image rejection, worst of 20 mismatch samples (dB) | at least 45 | 49.2 | 49.2 | 49.4 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Narrow mode: output offset of I, worst of 20 samples (mV) | at most 12 | 2.40 | 2.41 | 2.39 | offset | opamp, section_a2 extracted, the rest schematic | met |
+| Narrow mode: output offset of Q, worst of 20 samples (mV) | at most 12 | 1.63 | 1.63 | 1.62 | offset | opamp, section_a2 extracted, the rest schematic | met |
+| Narrow mode: input-referred noise, 1.5 to 2.5 MHz at 85 C (uVrms) | at most 150 (106 stretch) | 86 | 87 | 84 | noise | section_a2 extracted, the rest schematic | met, met (stretch) |
+| Image rejection after narrow rises, from power-up (dB) | at least 38 | 71.3 | 71.6 | 71.2 | system | opamp, section_a2 extracted, the rest schematic | met |
+| Differential phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 66.0 | 62.3 | 65.5 | loop | opamp extracted, the rest schematic | met |
+| Common-mode phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 102.1 | 102.4 | 102.8 | loop | opamp extracted, the rest schematic | met |
 | Common-mode loop DC gain, worse of codes 0 and 31 (dB) | at least 30 | 45.5 | 45.3 | 42.8 | loop | opamp extracted, the rest schematic | met |
 | Replica op-amp phase margin, worst of reset and ramp (degrees) | at least 45 | 57.5 | 52.2 | 57.7 | replica_loop | opamp extracted, the rest schematic | met |
-| Loop gain margin, least of both loops at codes 0 and 31 (dB) | at least 10 | 12.3 | 13.3 | 11.2 | loop | opamp extracted, the rest schematic | met |
+| Loop gain margin, least of both loops at codes 0 and 31 (dB) | at least 10 | 12.3 | 13.3 | 11.1 | loop | opamp extracted, the rest schematic | met |
 | Replica op-amp gain margin, least of reset and ramp (dB) | at least 10 | 12.0 | 12.2 | 11.2 | replica_loop | opamp extracted, the rest schematic | met |
 | Op-amp loaded gain, least of rest and 0.45 V swing (dB) | at least 60 | 66.1 | 67.5 | 63.5 | opamp_ac | opamp extracted, the rest schematic | met |
-| Output error 9 us after release from vdd (mV) | at most 50 | 2.47 | 27.35 | 3.31 | startup | opamp, section_a2 extracted, the rest schematic | met |
+| Output error 9 us after release from vdd (mV) | at most 50 | 2.47 | 27.29 | 3.31 | startup | opamp, section_a2 extracted, the rest schematic | met |
 | Wrong comparator decisions on 1 mV and 10 mV steps | at most 0 | 0 | 0 | 0 | comparator | schematic | met |
 | Model against transistors, image rejection (dB) | at most 2 at tt | 0.008 |  |  | model | model fitted to the sections, against the transistors (section_a2 extracted, the rest schematic) | met |
 | Image rejection of the model (dB) | at least 38 at tt | 47.3 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
-| Centre frequency of the model (MHz) | 1.9 to 2.1 at tt | 2.008 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
-| -3 dB bandwidth of the model (MHz) | 1.8 to 2.2 at tt | 2.038 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
+| Centre frequency of the model (MHz) | 1.9 to 2.1 at tt | 2.010 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
+| -3 dB bandwidth of the model (MHz) | 1.8 to 2.2 at tt | 2.042 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |
 | Failures of the logic bench | at most 0 at tt | 0 |  |  | logic | RTL and routed netlist in Icarus | met |
 | Setup slack, worse of slow and fast (ns) | at least 0 at tt | 3.92 |  |  | flow | routed netlist | met |
 | Hold slack, worse of slow and fast (ns) | at least 0 at tt | 0.185 |  |  | flow | routed netlist | met |
@@ -228,14 +241,14 @@ Do not edit it by hand.
 
 | Corner | Temperature (C) | Offset (mV) | Code found | Code without the source | fc after trim (MHz) | Netlist |
 |---|---|---|---|---|---|---|
-| tt | 27 | +3 | 16 | 15 | 1.940 | Schematic of bias, replica, comparator, extracted section_a2 |
-| tt | 27 | -3 | 15 | 15 | 2.007 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | -40 | +3 | 9 | 9 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | -40 | -3 | 9 | 9 | 1.986 | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 85 | +3 | 24 | 24 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 85 | -3 | 24 | 24 | 2.002 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 85 | +3 | 8 | 8 | 1.957 | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 85 | -3 | 7 | 8 | 2.054 | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 27 | +3 | 16 | 15 | 1.942 | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 27 | -3 | 15 | 15 | 2.010 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | -40 | +3 | 9 | 9 | 1.989 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | -40 | -3 | 9 | 9 | 1.989 | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 85 | +3 | 24 | 24 | 2.003 | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 85 | -3 | 24 | 24 | 2.003 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 85 | +3 | 8 | 8 | 1.960 | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 85 | -3 | 7 | 8 | 2.058 | Schematic of bias, replica, comparator, extracted section_a2 |
 <!-- offset end -->
 
 ## What is not verified

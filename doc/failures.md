@@ -49,7 +49,7 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | R_ref was first set about 2 % low. | The replica bench ended its ramp with the next reset after 1000 ns, so a ramp that had not crossed zero read the reset edge as its crossing. | The bench ramps for 3 us, so the crossing shows at every corner. |
 | The system bench's measurement refused its last window. | The transient ended exactly at the window's end, and rounding put the last point just before it. | The transient runs 0.1 us past the last window. |
 | The noise measurement refused its sweep. | A sweep of 100 points a decade from 1 MHz ends at 2.95 MHz, short of the 3 MHz band edge. | A linear sweep of 201 points from 1 to 3 MHz. |
-| The search landed on code 16 at tt after the op-amp rework, and fc read 1.946 MHz. | The ramp at the search's own decision crossed zero 0.2 ns before the comparator clock, so the threshold sat at 32.0 units, half a unit too high. The replica bench's crossing time had put it at 31.7. | R_ref measured at the search's decision in its own deck and lengthened by 1.2 %. The search now finds <!-- figure trim_tt -->code 15 and fc 2.007 MHz (trim_ac at tt, section_a2 extracted, the rest schematic, sign-off run `build/signoff/robiq`)<!-- end -->. |
+| The search landed on code 16 at tt after the op-amp rework, and fc read 1.946 MHz. | The ramp at the search's own decision crossed zero 0.2 ns before the comparator clock, so the threshold sat at 32.0 units, half a unit too high. The replica bench's crossing time had put it at 31.7. | R_ref measured at the search's decision in its own deck and lengthened by 1.2 %. The search now finds <!-- figure trim_tt -->code 15 and fc 2.010 MHz (trim_ac at tt, section_a2 extracted, the rest schematic, sign-off run `build/signoff/robiq`)<!-- end -->. |
 | With section A2 extracted, the bandwidth read 1.51 MHz at tt and the passband rose by 2.3 dB. | The drawn banks add about 12 fF of plate coupling per unit (4.7 % of C_P), and the drawn op-amp adds phase lag, so A2's pole sat at 2.54 + j0.32 MHz against the schematic's 2.80 + j0.34. | A2's R_B and R_IF fitted in two steps to the extracted section's AC run at tt (section_noise deck at 27 C), which puts its pole at 2.80 + j0.34 MHz. |
 | The whole sign-off took 28 minutes with section A2 extracted. | The extraction holds 1,138 transistors, one per finger, against 78 in the schematic section, so every run of the macro became several times slower. The offset bench ran 4 us of transient in each of 60 samples, and the system bench kept the clock running through its tones. | The offset is read from the operating point, since no latch drives the filter, and the system bench's tester stops the clock once the code is read. |
 | Every search in a clone under a path with capital letters found no logic, and ngspice went on with a warning. | ngspice lowercases d_cosim's sim_args, so the absolute path of the logic's image named a folder that does not exist. | The image is named relative to the run folder. Every deck copies it there before its first analysis, and the trim procedure copies it beside each of its decks. A missing image voids the run through the mismatched port counts. |
@@ -79,7 +79,7 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The first fitted model read a centre frequency of 1.962 MHz at tt against the transistors' 2.011 MHz, while its image rejection agreed within 0.06 dB (one-off model run at tt, section A2 extracted). | The fit matched each section's complex response, so it took up the op-amps' phase lag as a shift about 2 % low. The product of the four section runs alone gave 2.011 MHz. | The fit matches each section's gain alone, at +f and -f from 0.5 to 4 MHz. The model's centre frequency is now held to the specification's range at tt by the row model_centre_frequency, and reads <!-- figure model_fc_tt -->2.008 MHz (model at tt, sign-off run `build/signoff/robiq`)<!-- end -->. |
+| The first fitted model read a centre frequency of 1.962 MHz at tt against the transistors' 2.011 MHz, while its image rejection agreed within 0.06 dB (one-off model run at tt, section A2 extracted). | The fit matched each section's complex response, so it took up the op-amps' phase lag as a shift about 2 % low. The product of the four section runs alone gave 2.011 MHz. | The fit matches each section's gain alone, at +f and -f from 0.5 to 4 MHz. The model's centre frequency is now held to the specification's range at tt by the row model_centre_frequency, and reads <!-- figure model_fc_tt -->2.010 MHz (model at tt, sign-off run `build/signoff/robiq`)<!-- end -->. |
 
 ## Bandwidth mode
 

@@ -21,9 +21,9 @@ A small record in the form that `make crossings` writes, for the datasheet tests
 | trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 2.0442 MHz | met on the schematic |
 | trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8646 MHz | met on the schematic |
 | trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 49.294 dB | met on the schematic (stretch) |
-| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample | at least 1.9, at most 2.1 | 1.9500 MHz | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample (no mismatch) | at least 1.9, at most 2.1 | 1.9500 MHz | met on the schematic |
 | trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.9700 MHz | met on the schematic |
-| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection with narrow high, worst of the mismatch run | at least 45 | 70.500 dB | met on the schematic |
-| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample | at least 1.9, at most 2.1 | 1.9600 MHz | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 70.500 dB | met on the schematic |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample (no mismatch) | at least 1.9, at most 2.1 | 1.9600 MHz | met on the schematic |
 | trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.9800 MHz | met on the schematic |
-| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection with narrow high, worst of the mismatch run | at least 45 | 70.700 dB | met on the schematic |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 70.700 dB | met on the schematic |
