@@ -57,6 +57,17 @@ def corner_blocks():
     ] for name, process, vdd, temp, res, cap in CROSSINGS]
 
 
+def corners_table(corners, first="Crossing"):
+    """Return the Markdown table of corners given as name, process, supply, temperature, resistors and capacitors."""
+    lines = [
+        "| %s | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |" % first,
+        "|---|---|---|---|---|---|",
+    ]
+    for name, process, vdd, temp, res, cap in corners:
+        lines.append("| %s | %s | %g | %d | %s | %s |" % (name, process, vdd, temp, res, cap))
+    return lines
+
+
 def write_config():
     """Write the configuration that adds the crossings to the sign-off corners."""
     recorded.write_config(CONFIG, "robiq/crossings.py: the sign-off configuration with the crossing corners added.",
@@ -142,11 +153,8 @@ def write_report(results, minutes):
         "and it names the netlist. A bench that no row judges shows the figures that it printed. A row that judges",
         "only a mismatch run shows the figure printed without mismatch against its limits, marked (no mismatch).",
         "",
-        "| Crossing | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |",
-        "|---|---|---|---|---|---|",
     ]
-    for name, process, vdd, temp, res, cap in CROSSINGS:
-        lines.append("| %s | %s | %g | %d | %s | %s |" % (name, process, vdd, temp, res, cap))
+    lines += corners_table(CROSSINGS)
     lines += [
         "",
         "| Bench | Crossing | Netlist | Row | Limit | Figure | Status |",

@@ -347,24 +347,23 @@ def small_signal_gain(folder, code):
 
 # benches
 
-def two_tones(folder):
+def two_tone_bench(folder, tones_hz, window, measure):
+    """Run two tones at the forced code and level, and measure their products against the small-signal gain."""
     code = code_parameter()
     level_mv = parameter("tone_mv")
     gain_at = small_signal_gain(folder, code)
-    time_points, x, y = run_tones(folder, code, TWO_TONES, level_mv, SETTLE + TWO_TONE_WINDOW + 0.1e-6)
-    figures = two_tone_figures(time_points, x, y, gain_at, SETTLE, SETTLE + TWO_TONE_WINDOW)
+    time_points, x, y = run_tones(folder, code, tones_hz, level_mv, SETTLE + window + 0.1e-6)
+    figures = measure(time_points, x, y, gain_at, SETTLE, SETTLE + window)
     figures["code"] = code
     return figures
+
+
+def two_tones(folder):
+    return two_tone_bench(folder, TWO_TONES, TWO_TONE_WINDOW, two_tone_figures)
 
 
 def out_of_band(folder):
-    code = code_parameter()
-    level_mv = parameter("tone_mv")
-    gain_at = small_signal_gain(folder, code)
-    time_points, x, y = run_tones(folder, code, OUT_OF_BAND_TONES, level_mv, SETTLE + OUT_OF_BAND_WINDOW + 0.1e-6)
-    figures = out_of_band_figures(time_points, x, y, gain_at, SETTLE, SETTLE + OUT_OF_BAND_WINDOW)
-    figures["code"] = code
-    return figures
+    return two_tone_bench(folder, OUT_OF_BAND_TONES, OUT_OF_BAND_WINDOW, out_of_band_figures)
 
 
 def compression(folder):

@@ -747,11 +747,8 @@ def write_report(jobs, minutes, path=REPORT):
         "",
         "## Corners",
         "",
-        "| Corner | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |",
-        "|---|---|---|---|---|---|",
     ]
-    for name, process, vdd, temp, res, cap in corners:
-        lines.append("| %s | %s | %g | %d | %s | %s |" % (name, process, vdd, temp, res, cap))
+    lines += crossings.corners_table(corners, "Corner")
     supply = {row[0]: row[2] for row in corners}
     lines += [
         "",
