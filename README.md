@@ -151,7 +151,7 @@ Run the logic bench, the measurement tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro, `signoff/section_a2.toml` for the drawn section and `signoff/opamp.toml` for the drawn op-amp. `.ci/run` installs what CI needs and runs `make check`. In a clean clone with an empty HOME and a fresh Python environment first on PATH, on 8 cores, `time .ci/run` measured 22 min 29 s of wall time on commit baf9340, with the stock flow in the build and all three configurations ending SIGNOFF PASS.
+`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro, `signoff/section_a2.toml` for the drawn section and `signoff/opamp.toml` for the drawn op-amp. `.ci/run` installs what CI needs and runs `make check`. In a clean clone with an empty HOME and a fresh Python environment first on PATH, on 8 cores, `time .ci/run` measured 20 min 19 s of wall time on commit 5675107, with the stock flow in the build and all three configurations ending SIGNOFF PASS.
 
 These make targets run what is too long for CI, and each writes a generated document:
 
