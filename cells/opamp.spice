@@ -218,10 +218,19 @@ XMS4 slow slowd vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=
 XCSL slow vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * slow path control current
-* It carries a few uA at tt, the headroom to trim vcmfb both ways. W = 2.5
-* lets it carry what the hot corners at 1.62 V ask, where W = 2 ran out and
-* left the loop 29 dB of DC gain.
-XMCS vcmfb slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* It carries 6 to 25 uA over the corners and crossings. W = 5 keeps its gm
+* above the limit's degeneration, which left the loop 23 dB of DC gain at
+* ff, 1.62 V, 85 C with W = 2.5.
+XMCS vcmfb slow slowsrc vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+
+* slow path limit
+* A copy of the second stage at 0.16 of its width, on the first stage's
+* common-mode gate, caps the slow path at about a sixth of the second stage's
+* current. Wound up from power-up, an unlimited slow path held the outputs
+* against a second stage that had lost its input range, and the replica
+* kept that cycle at slow. At 0.35 of the width the cycle stayed, at 0.25
+* it settled.
+XMCL slowsrc loadgate vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=48 nf=6 ad=6.96 as=8.35 pd=53.74 ps=63.02
 
 * control diode
 * W = 8.5 keeps the slow path inside its range from the cold slow corners,

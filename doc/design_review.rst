@@ -423,6 +423,13 @@ column that the last sign-off run or a record gives is quoted by
        crossings.
      - trim_ac's narrow figures at the corners and at the crossings
        (``doc/crossings.md``).
+   * - 41
+     - From a supply ramp the replica's common mode cycled at slow, and
+       at tt, 1.62 V, -40 C the search read code 24.
+     - serious
+     - The slow common-mode path's current limited to a fraction of the
+       second stage's.
+     - power_up and power_up_search at every corner and crossing.
 
 .. figures begin
 

@@ -923,23 +923,32 @@ proc opamp_layout::build {schematic} {
     tap n [expr {$well_left + 0.7}] $ctap_y [expr {$well_right - 0.7}] $ctap_y
     rect nwell $well_left [expr {$ctap_y + 0.45}] $well_right [expr {$n3_top - $wc - 1.0}]
 
-    # Slow path: XMCS, XMS4 and XMS3 on the substrate, XMS2 and XMS1 in a well on stail
+    # Slow path: XMCL, XMCS, XMS4 and XMS3 on the substrate, XMS2 and XMS1 in a well on stail
     set xs1 [expr {$lane - 2.0}]
     set xs2 [expr {$xs1 - 3.48}]
     set xs3 [expr {$xs2 - 5.0}]
     set xs4 [expr {$xs3 - 5.08}]
-    set xcs [expr {$xs4 - 3.33}]
-    foreach {name x} [list XMS1 $xs1 XMS2 $xs2 XMS3 $xs3 XMS4 $xs4 XMCS $xcs] {
+    set xcs [expr {$xs4 - 3.33 - 0.4}]
+    set span_cl [expr {[size XMCL nf] * ([size XMCL L] + 0.29) + 0.29}]
+    set xcl [expr {$xcs - 3.0 - $span_cl / 2.0}]
+    foreach {name x} [list XMS1 $xs1 XMS2 $xs2 XMS3 $xs3 XMS4 $xs4 XMCS $xcs XMCL $xcl] {
         set w [finger $name]
         mos $name [type $name] $w [size $name L] [size $name nf] $x [expr {$n3_top - $w / 2.0}] 0 1
-        gate_strap $name bottom 0 0
+        gate_strap $name bottom 0 [expr {[size $name nf] - 1}]
     }
     # Tie sources up: XMS1 left, XMS2 right, the NMOS on their inner sides
     source_up XMS1 {0} [expr {$ctap_y - 0.1}]
     source_up XMS2 {1} [expr {$ctap_y - 0.1}]
     source_up XMS3 {0} [expr {$tap2_y - 0.1}]
     source_up XMS4 {1} [expr {$tap2_y - 0.1}]
-    source_up XMCS {0} [expr {$tap2_y - 0.1}]
+    set sources {}
+    for {set j 0} {$j <= [size XMCL nf]} {incr j 2} {lappend sources $j}
+    source_up XMCL $sources [expr {$tap2_y - 0.1}]
+    # Join slowsrc: XMCS sources to the limit's drains on an m2 bus high in the row
+    set src_y [expr {$n3_top - 0.65}]
+    foreach j {0 2} {contact_via XMCS $j $src_y slowsrc}
+    for {set j 1} {$j <= [size XMCL nf]} {incr j 2} {contact_via XMCL $j $src_y slowsrc}
+    bus slowsrc $src_y [expr {[cx XMCL 1] - 0.2}] [expr {[cx XMCS 2] + 0.2}]
     set slow_left [expr {[cx XMS2 0] - 0.9}]
     set slow_right [expr {$lane + 0.9}]
     tap n [expr {$slow_left + 0.7}] $ctap_y $lane $ctap_y
@@ -1009,11 +1018,12 @@ proc opamp_layout::build {schematic} {
     set yg [gate_via XMCS bottom 0 slow]
     wire metal2 slow [expr {[fx XMCS 0] - 0.2}] $slow_y [expr {[fx XMCS 0] + 0.2}] $yg
     bus slow $slow_y [expr {[fx XMCS 0] - 0.2}] [expr {$lane + 0.2}]
-    # Take the slow control current up to vcmfb
+    # Take the slow control current up to vcmfb, from low in the row
     set x [cx XMCS 1]
-    contact_via XMCS 1 [dict get $dev(XMCS) y] vcmfb
-    via2 $x [dict get $dev(XMCS) y] vcmfb
-    column vcmfb $x [dict get $dev(XMCS) y] $vcmfb_y 0
+    set yd [expr {[bottom XMCS] + 0.55}]
+    contact_via XMCS 1 $yd vcmfb
+    via2 $x $yd vcmfb
+    column vcmfb $x $yd $vcmfb_y 0
     via2 $x $vcmfb_y vcmfb
     bus vcmfb $vcmfb_y [expr {[fx XM7B 5] - 0.2}] [expr {$x + 0.2}]
     # Bring stail down the right lane from its source to the slow well tap
@@ -1252,6 +1262,7 @@ proc opamp_layout::build {schematic} {
     foreach name {XM3_0 XM4_0} finger [list [expr {[dict get $dev(XM3_0) nf] - 3}] 2] {
         lappend taken [list [fx $name $finger] loadgate]
     }
+    lappend taken [list [fx XMCL 1] loadgate]
     dict for {net point} $zero_columns {lappend taken [list [lindex $point 0] $net]}
 
     # Place the capacitors over the band, plates under the heads' reach
@@ -1358,6 +1369,13 @@ proc opamp_layout::build {schematic} {
         via3 $xg [dict get $tracks loadgate] loadgate
         dict lappend reach loadgate $xg
     }
+    # Land loadgate on the slow path's limit, on its second finger
+    set xg [fx XMCL 1]
+    set yg [gate_via XMCL bottom 1 loadgate]
+    via2 $xg $yg loadgate
+    column loadgate $xg [dict get $tracks loadgate] $yg 0
+    via3 $xg [dict get $tracks loadgate] loadgate
+    dict lappend reach loadgate $xg
     # Carry vcm from its bus to the slow path's reference gate
     foreach {xg yg} [list $vcm_x $vcm_y [fx XMS2 0] [gate_via XMS2 bottom 0 vcm]] {
         via2 $xg $yg vcm

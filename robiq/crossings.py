@@ -30,11 +30,22 @@ CROSSINGS = (
     ("ss_hot_high_rc", "ss", 1.62, 85, "high", "high"),
 )
 
+# Crossings of the supply and temperature ranges with each process corner
+# The passives stay typical. The power-up benches run here as well as at the
+# crossings above, since the start-up of the op-amps' common-mode loops moves
+# with supply and temperature.
+SUPPLY_TEMPERATURE = tuple(
+    ("%s_%s_%s" % (process, "low" if vdd < 1.8 else "high", "cold" if temp < 0 else "hot"), process, vdd, temp, "typ", "typ")
+    for process in ("tt", "ss", "ff") for vdd in (1.62, 1.98) for temp in (-40, 85))
+
 # The shortest bench of each block, and the op-amp's gain bench
 BENCHES = ("loop", "replica_loop", "opamp_ac", "replica", "comparator", "startup", "trim_ac")
 
+# The power-up benches, run at both sets of crossings
+POWER_UP_BENCHES = ("power_up", "power_up_search")
+
 # Runs at once, each one ngspice thread
-WORKERS = 2
+WORKERS = 6
 
 # Figures of rows that judge only a mismatch run, shown against their rows' limits
 # A crossing runs without mismatch, so signoff's table leaves these rows out.
@@ -43,8 +54,13 @@ MISMATCH_ROWS = {
 }
 SIGNOFF_CONFIG = ROOT / "signoff" / "robiq.toml"
 
+# Printed figures that no row judges, kept beside a bench's rows: name, words and unit
+PRINTED_FIGURES = {
+    "power_up": (("start_us", "start-up time after the supply ramp", "us"),),
+}
 
-def corner_blocks():
+
+def corner_blocks(corners=CROSSINGS):
     """Return the [[corner]] block of each crossing."""
     return [[
         "[[corner]]",
@@ -54,7 +70,7 @@ def corner_blocks():
         "temp = %d" % temp,
         'res = "%s"' % res,
         'cap = "%s"' % cap,
-    ] for name, process, vdd, temp, res, cap in CROSSINGS]
+    ] for name, process, vdd, temp, res, cap in corners]
 
 
 def corners_table(corners, first="Crossing"):
@@ -71,7 +87,7 @@ def corners_table(corners, first="Crossing"):
 def write_config():
     """Write the configuration that adds the crossings to the sign-off corners."""
     recorded.write_config(CONFIG, "robiq/crossings.py: the sign-off configuration with the crossing corners added.",
-                          corner_blocks())
+                          corner_blocks(CROSSINGS + SUPPLY_TEMPERATURE))
 
 
 def mismatch_rows(config=None):
@@ -121,6 +137,17 @@ def printed_rows(bench, figures, rows):
     return table
 
 
+def printed_figures(bench, figures):
+    """Return a table row for each printed figure of PRINTED_FIGURES that the run printed."""
+    table = []
+    for name, about, unit in PRINTED_FIGURES.get(bench, ()):
+        if name in figures:
+            table.append((about, "", "%.5g %s" % (figures[name], unit), "printed"))
+        else:
+            table.append((about, "", "", "not printed"))
+    return table
+
+
 def run(bench, crossing):
     """Run one bench at one crossing and return its rows or its failure."""
     folder = BUILD / "runs" / ("%s_%s" % (bench, crossing))
@@ -138,6 +165,7 @@ def run(bench, crossing):
         rows = [("run failed", "", "", "exit %d: %s" % (result.returncode, result.last_line()))]
     else:
         rows += printed_rows(bench, result.figures(), mismatch_rows())
+        rows += printed_figures(bench, result.figures())
     print("finished %s at %s" % (bench, crossing), flush=True)
     return bench, crossing, result.netlist(), rows
 
@@ -155,6 +183,12 @@ def write_report(results, minutes):
         "",
     ]
     lines += corners_table(CROSSINGS)
+    lines += [
+        "",
+        "The power-up benches also run at the crossings of the supply and temperature ranges with each process corner.",
+        "",
+    ]
+    lines += corners_table(SUPPLY_TEMPERATURE)
     lines += [
         "",
         "| Bench | Crossing | Netlist | Row | Limit | Figure | Status |",
@@ -176,7 +210,9 @@ def write_report(results, minutes):
 def main():
     started = time.monotonic()
     write_config()
-    jobs = [(bench, crossing[0]) for bench in BENCHES for crossing in CROSSINGS]
+    # Start the long power-up runs first
+    jobs = [(bench, crossing[0]) for bench in POWER_UP_BENCHES for crossing in CROSSINGS + SUPPLY_TEMPERATURE]
+    jobs += [(bench, crossing[0]) for bench in BENCHES for crossing in CROSSINGS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
     write_report(results, (time.monotonic() - started) / 60)

@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from . import trim_target
+from . import crossings as crossings_module
 from .crossings import without_mismatch
 from .errors import MeasurementError
 from .recorded import EXTRACTED
@@ -78,6 +79,15 @@ ROWS = (
     Row("Replica op-amp gain margin, least of reset and ramp (dB)", spec="replica_gain_margin", form="%.1f"),
     Row("Op-amp loaded gain, least of rest and 0.45 V swing (dB)", spec="opamp_loaded_gain", form="%.1f"),
     Row("Output error 9 us after release from vdd (mV)", spec="startup_recovery", form="%.2f"),
+    Row("Code read on sdo after the test-mode sequence from power-up", printed=("power_up_search", "code"), form="%d"),
+    Row("Centre frequency at the code read on sdo (MHz)", spec="power_up_centre_frequency", form="%.3f"),
+    Row("-3 dB bandwidth at the code read on sdo (MHz)", spec="power_up_bandwidth", form="%.3f"),
+    Row("Start-up time after the supply ramp (us)", printed=("power_up", "start_us"), form="%.1f"),
+    Row("Ripple of vcm, 20 to 40 us after power-up (mV)", spec="power_up_vcm", form="%.4f"),
+    Row("Largest ripple of a filter common mode, 20 to 40 us after power-up (mV)", spec="power_up_common_mode", form="%.3f"),
+    Row("Ripple of the replica's common mode, 20 to 40 us after power-up (mV)", spec="power_up_replica_common_mode",
+        form="%.4f"),
+    Row("Image rejection, 20 to 40 us after power-up (dB)", spec="power_up_image_rejection", form="%.1f"),
     Row("Wrong comparator decisions on 1 mV and 10 mV steps", spec="comparator_decisions", form="%d"),
     Row("Model against transistors, image rejection (dB)", spec="model_agreement", form="%.3f",
         netlist="model fitted to the sections, against the transistors"),
@@ -442,12 +452,18 @@ class Crossings(Record):
     def __init__(self, path=CROSSINGS_RECORD):
         super().__init__(path, "crossings")
         self.names = [row["Crossing"] for row in self.table("Crossing")]
+        # The power-up benches run at the crossings of every table
+        self.every_name = [row["Crossing"] for header, rows in self.tables if header[0] == "Crossing" for row in rows]
         self.runs = self.table("Bench")
         if not self.names:
             raise MeasurementError("%s lists no crossing" % self.name())
 
-    def values(self, bench, about):
-        """Return each crossing's value of a row, and the netlist, refusing a failed or missing run."""
+    def values(self, bench, about, every=False):
+        """Return each crossing's value of a row, and the netlist, refusing a failed or missing run.
+
+        With every, the row is read at the crossings of every table.
+        """
+        names = self.every_name if every else self.names
         found, netlists = {}, []
         for run in self.runs:
             if run["Bench"] != bench:
@@ -461,10 +477,10 @@ class Crossings(Record):
             except (ValueError, IndexError):
                 raise MeasurementError("%s: %s at %s holds %r, not a figure" % (self.name(), bench, run["Crossing"], run["Figure"])) from None
             netlists.append(run["Netlist"])
-        missing = [name for name in self.names if name not in found]
+        missing = [name for name in names if name not in found]
         if missing:
             raise MeasurementError("%s holds no %s row '%s' at %s" % (self.name(), bench, about, ", ".join(missing)))
-        return [(name, found[name]) for name in self.names], ", ".join(dict.fromkeys(netlists))
+        return [(name, found[name]) for name in names], ", ".join(dict.fromkeys(netlists))
 
 
 class Linearity(Record):
@@ -585,12 +601,12 @@ class Line:
         return "| %s |" % " | ".join(self.cells)
 
 
-def corners_and_crossings(run, name, crossings, bench=None):
+def corners_and_crossings(run, name, crossings, bench=None, every=False):
     """Return a row's values at the corners and at the crossings, with the run's words."""
     row = run.rows[name]
     bench = bench or row["figure"].split(".")[0]
     entries = nominal_values(run, name)
-    at_crossings, netlist = crossings.values(bench, row["about"])
+    at_crossings, netlist = crossings.values(bench, row["about"], every)
     where = "%s at %s (%s) and at the %d crossings of `%s` (%s)" % (
         bench, NOMINAL, run.netlist(bench, entries[0][0]), len(at_crossings), crossings.name(), netlist)
     return entries + at_crossings, where
@@ -638,6 +654,7 @@ def characteristic_lines(macro, section, crossings, linearity, pins, dut_text):
     entries, run = corners_and_crossings(macro, "startup_recovery", crossings)
     lines.append(Line("Output error 9 us after release from vdd", "inputs held at vdd through the supply ramp", "mV", "%.2f", run,
                       entries))
+    lines += power_up_lines(macro, crossings)
 
     # supply
     lines.append(Line("Supply current", "normal operation, tones at +2 and -2 MHz", "mA", "%.2f", macro_run("system"),
@@ -683,6 +700,35 @@ def characteristic_lines(macro, section, crossings, linearity, pins, dut_text):
         lines.append(Line("Area of section A2", "drawn, the only drawn part of the filter", "mm^2", "%.3f",
                           "lvs of `%s`, `%s/report.json`" % (SECTION_CONFIG.relative_to(ROOT), section.name()),
                           typical=area / 1e6))
+    return lines
+
+
+# Words of the start-up time in the crossings record
+START_ABOUT = crossings_module.PRINTED_FIGURES["power_up"][0][1]
+
+
+def power_up_lines(macro, crossings):
+    """Return the lines of the start from a supply ramp, at the corners and every crossing."""
+    lines = []
+    sequence = "datasheet's test-mode sequence from a 1 us supply ramp, code read on sdo"
+    entries, run = corners_and_crossings(macro, "power_up_centre_frequency", crossings, every=True)
+    lines.append(Line("Centre frequency after trim", sequence, "MHz", "%.3f", run, entries))
+    entries, run = corners_and_crossings(macro, "power_up_bandwidth", crossings, every=True)
+    lines.append(Line("-3 dB bandwidth after trim", sequence, "MHz", "%.3f", run, entries))
+    entries = printed_values(macro, "power_up", "start_us")
+    at_crossings, netlist = crossings.values("power_up", START_ABOUT, every=True)
+    lines.append(Line("Start-up time", "from the end of a 1 us supply ramp until vcm and every common mode stay within "
+                      "5 mV", "us", "%.1f", "power_up at %s (%s) and at the %d crossings of `%s` (%s)" % (
+                          NOMINAL, macro.netlist("power_up", entries[0][0]), len(at_crossings), crossings.name(), netlist),
+                      entries + at_crossings))
+    ripple = []
+    for name in ("power_up_vcm", "power_up_common_mode", "power_up_replica_common_mode"):
+        entries, run = corners_and_crossings(macro, name, crossings, every=True)
+        ripple += entries
+    worst = max(ripple, key=lambda entry: entry[1])
+    lines.append(Line("Ripple of vcm and of every common mode", "peak to peak from 20 to 40 us after a 1 us supply ramp",
+                      "mV", "%.3f", "%s, worst at %s" % (run.replace("power_up_replica_common_mode", "power_up"), place(worst[0])),
+                      high=worst[1]))
     return lines
 
 
@@ -834,7 +880,7 @@ def summary_table(macro, section, crossings):
 # make targets of the README, each with the wall time of its last run
 
 TARGETS = (
-    ("crossings", "Each block's shortest bench at the crossings of the specification's ranges that the three corners leave out",
+    ("crossings", "Each block's shortest bench and the power-up benches at the crossings of the specification's ranges that the three corners leave out",
      ("doc/crossings.md",), "CROSSINGS_RECORD"),
     ("trim", "Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs", ("doc/trim.md",),
      "TRIM_RECORD"),

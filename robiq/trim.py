@@ -103,8 +103,12 @@ def deck(title, body, control, dut="dut.sp"):
     ))
 
 
-def run_deck(folder, name, text):
-    """Run one deck in ngspice and return its log."""
+def run_deck(folder, name, text, tolerated=None):
+    """Run one deck in ngspice and return its log.
+
+    A line that matches FATAL voids the run, unless tolerated, a function of
+    the line, accepts it.
+    """
     path = Path(folder) / ("%s.sp" % name)
     log = Path(folder) / ("%s.log" % name)
     path.write_text(text)
@@ -121,7 +125,7 @@ def run_deck(folder, name, text):
     if result.returncode != 0:
         raise MeasurementError("ngspice exited with %d on %s, see %s" % (result.returncode, path.name, log))
     for line in output.splitlines():
-        if FATAL.search(line):
+        if FATAL.search(line) and not (tolerated and tolerated(line)):
             raise MeasurementError("%s: %s (see %s)" % (path.name, line.strip(), log))
     return output
 

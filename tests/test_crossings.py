@@ -15,7 +15,8 @@ def test_config_sets_resistors_and_capacitors_apart(tmp_path, monkeypatch):
     print(config.read_text())
     assert written["include"] == "signoff/robiq.toml"
     corners = {corner["name"]: corner for corner in written["corner"]}
-    assert list(corners) == [crossing[0] for crossing in crossings.CROSSINGS]
+    assert list(corners) == [crossing[0] for crossing in crossings.CROSSINGS + crossings.SUPPLY_TEMPERATURE]
+    assert corners["tt_low_cold"] == {"name": "tt_low_cold", "process": "tt", "vdd": 1.62, "temp": -40, "res": "typ", "cap": "typ"}
     assert corners["ff_hot_low_res_high_cap"] == {"name": "ff_hot_low_res_high_cap", "process": "ff", "vdd": 1.62,
                                                   "temp": 85, "res": "low", "cap": "high"}
     assert (corners["ff_cold_high_res_low_cap"]["res"], corners["ff_cold_high_res_low_cap"]["cap"]) == ("high", "low")
@@ -41,11 +42,12 @@ def test_report_lists_each_crossing_and_run(tmp_path, monkeypatch):
     text = (tmp_path / "crossings.md").read_text()
     print(text)
     assert "| ss_hot_low_res_high_cap | ss | 1.62 | 85 | low | high |" in text
-    assert "%d runs, 2 at once, in 12.3 minutes of wall time." % len(crossings.CROSSINGS) in text
+    assert "%d runs, %d at once, in 12.3 minutes of wall time." % (len(crossings.CROSSINGS), crossings.WORKERS) in text
 
     # the datasheet reads the same names back
     record = datasheet.Crossings(tmp_path / "crossings.md")
     assert record.names == [crossing[0] for crossing in crossings.CROSSINGS]
+    assert record.every_name == [crossing[0] for crossing in crossings.CROSSINGS + crossings.SUPPLY_TEMPERATURE]
     values, netlist = record.values("opamp_ac", "least differential gain")
     assert [value for _, value in values] == [65.2] * len(crossings.CROSSINGS)
 
@@ -107,3 +109,20 @@ def test_narrow_figure_missing_from_the_printed_line_is_shown():
     assert crossings.printed_rows("trim_ac", {"fc_mhz": 2.0}, rows) == [("narrow centre (no mismatch)", "at least 1.9, at most 2.1",
                                                                          "", "not printed")]
     assert crossings.printed_rows("loop", {}, rows) == []
+
+
+def test_supply_temperature_crossings_cover_both_ranges():
+    names = [crossing[0] for crossing in crossings.SUPPLY_TEMPERATURE]
+    assert len(set(names)) == len(names) == 12
+    print("crossings of supply and temperature: %s" % ", ".join(names))
+    for process in ("tt", "ss", "ff"):
+        points = {(vdd, temp) for name, corner, vdd, temp, _, _ in crossings.SUPPLY_TEMPERATURE if corner == process}
+        assert points == {(1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85)}
+
+
+def test_start_up_time_is_kept_beside_its_rows():
+    print("keeping the printed start-up time of a power-up run")
+    assert crossings.printed_figures("power_up", {"start_us": 3.25, "code": 9}) == [
+        ("start-up time after the supply ramp", "", "3.25 us", "printed")]
+    assert crossings.printed_figures("power_up", {}) == [("start-up time after the supply ramp", "", "", "not printed")]
+    assert crossings.printed_figures("loop", {"start_us": 1}) == []

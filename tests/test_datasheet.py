@@ -311,6 +311,14 @@ def test_characteristics_cover_corners_and_crossings(tmp_path):
     assert "static_pins at the three corners and 9 crossings" in rout
     load = [line for key, line in lines.items() if key.startswith("Least resistor across each output pair")][0]
     assert "| 2 | 2 | 5 | kohm |" in load
+    sequence = "datasheet's test-mode sequence from a 1 us supply ramp, code read on sdo"
+    centre = lines["Centre frequency after trim / " + sequence]
+    assert "| 1.990 | 2.010 | 2.044 | MHz |" in centre and "at the 3 crossings" in centre
+    assert "| 1.880 | 2.041 | 2.092 | MHz |" in lines["-3 dB bandwidth after trim / " + sequence]
+    start = [line for key, line in lines.items() if key.startswith("Start-up time")][0]
+    assert "| 2.2 | 3.0 | 3.9 | us |" in start and "greatest at ss_cold_low_rc" in start
+    ripple = [line for key, line in lines.items() if key.startswith("Ripple of vcm")][0]
+    assert "|  |  | 0.131 | mV |" in ripple and "worst at ff_hot_high_rc" in ripple
 
 
 def test_crossings_in_either_order_give_the_same_line(tmp_path):

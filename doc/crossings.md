@@ -19,80 +19,244 @@ only a mismatch run shows the figure printed without mismatch against its limits
 | ff_cold_low_res_high_cap | ff | 1.62 | -40 | low | high |
 | ss_hot_high_rc | ss | 1.62 | 85 | high | high |
 
+The power-up benches also run at the crossings of the supply and temperature ranges with each process corner.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt_low_cold | tt | 1.62 | -40 | typ | typ |
+| tt_low_hot | tt | 1.62 | 85 | typ | typ |
+| tt_high_cold | tt | 1.98 | -40 | typ | typ |
+| tt_high_hot | tt | 1.98 | 85 | typ | typ |
+| ss_low_cold | ss | 1.62 | -40 | typ | typ |
+| ss_low_hot | ss | 1.62 | 85 | typ | typ |
+| ss_high_cold | ss | 1.98 | -40 | typ | typ |
+| ss_high_hot | ss | 1.98 | 85 | typ | typ |
+| ff_low_cold | ff | 1.62 | -40 | typ | typ |
+| ff_low_hot | ff | 1.62 | 85 | typ | typ |
+| ff_high_cold | ff | 1.98 | -40 | typ | typ |
+| ff_high_hot | ff | 1.98 | 85 | typ | typ |
+
 | Bench | Crossing | Netlist | Row | Limit | Figure | Status |
 |---|---|---|---|---|---|---|
-| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 57.505 deg | met on the schematic |
-| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 105.14 deg | met on the schematic |
-| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 43.071 dB | met on the schematic |
+| power_up | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0045888 mV | met on the schematic |
+| power_up | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.17269 mV | met on the schematic |
+| power_up | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0045964 mV | met on the schematic |
+| power_up | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.068 dB | met on the schematic |
+| power_up | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.1235 us | printed |
+| power_up | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0088253 mV | met on the schematic |
+| power_up | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.10699 mV | met on the schematic |
+| power_up | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0065316 mV | met on the schematic |
+| power_up | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 48.981 dB | met on the schematic |
+| power_up | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 3.5275 us | printed |
+| power_up | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0076067 mV | met on the schematic |
+| power_up | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.10669 mV | met on the schematic |
+| power_up | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0066647 mV | met on the schematic |
+| power_up | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.326 dB | met on the schematic |
+| power_up | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 4.1355 us | printed |
+| power_up | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0049168 mV | met on the schematic |
+| power_up | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.11524 mV | met on the schematic |
+| power_up | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.004307 mV | met on the schematic |
+| power_up | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.423 dB | met on the schematic |
+| power_up | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.0515 us | printed |
+| power_up | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0056339 mV | met on the schematic |
+| power_up | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.12745 mV | met on the schematic |
+| power_up | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0041409 mV | met on the schematic |
+| power_up | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 48.658 dB | met on the schematic |
+| power_up | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.6635 us | printed |
+| power_up | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.005208 mV | met on the schematic |
+| power_up | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.12488 mV | met on the schematic |
+| power_up | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0039879 mV | met on the schematic |
+| power_up | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 48.309 dB | met on the schematic |
+| power_up | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.6935 us | printed |
+| power_up | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0074462 mV | met on the schematic |
+| power_up | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.11246 mV | met on the schematic |
+| power_up | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.007446 mV | met on the schematic |
+| power_up | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 46.963 dB | met on the schematic |
+| power_up | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 3.2555 us | printed |
+| power_up | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0050837 mV | met on the schematic |
+| power_up | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.14305 mV | met on the schematic |
+| power_up | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0044307 mV | met on the schematic |
+| power_up | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.542 dB | met on the schematic |
+| power_up | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 3.0215 us | printed |
+| power_up | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0082359 mV | met on the schematic |
+| power_up | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.094775 mV | met on the schematic |
+| power_up | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.00635 mV | met on the schematic |
+| power_up | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 48.623 dB | met on the schematic |
+| power_up | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 3.7775 us | printed |
+| power_up | tt_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0060792 mV | met on the schematic |
+| power_up | tt_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.1306 mV | met on the schematic |
+| power_up | tt_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0056887 mV | met on the schematic |
+| power_up | tt_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.189 dB | met on the schematic |
+| power_up | tt_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.9915 us | printed |
+| power_up | tt_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0064174 mV | met on the schematic |
+| power_up | tt_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.10205 mV | met on the schematic |
+| power_up | tt_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0051955 mV | met on the schematic |
+| power_up | tt_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.701 dB | met on the schematic |
+| power_up | tt_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.9775 us | printed |
+| power_up | tt_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0060145 mV | met on the schematic |
+| power_up | tt_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.11205 mV | met on the schematic |
+| power_up | tt_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0055667 mV | met on the schematic |
+| power_up | tt_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.093 dB | met on the schematic |
+| power_up | tt_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.8555 us | printed |
+| power_up | tt_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0064455 mV | met on the schematic |
+| power_up | tt_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.091152 mV | met on the schematic |
+| power_up | tt_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0053279 mV | met on the schematic |
+| power_up | tt_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.598 dB | met on the schematic |
+| power_up | tt_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 3.0155 us | printed |
+| power_up | ss_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0057617 mV | met on the schematic |
+| power_up | ss_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.131 mV | met on the schematic |
+| power_up | ss_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0053919 mV | met on the schematic |
+| power_up | ss_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.048 dB | met on the schematic |
+| power_up | ss_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.8415 us | printed |
+| power_up | ss_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0061493 mV | met on the schematic |
+| power_up | ss_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.098523 mV | met on the schematic |
+| power_up | ss_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0050262 mV | met on the schematic |
+| power_up | ss_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.535 dB | met on the schematic |
+| power_up | ss_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.9515 us | printed |
+| power_up | ss_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0057032 mV | met on the schematic |
+| power_up | ss_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.10925 mV | met on the schematic |
+| power_up | ss_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0051939 mV | met on the schematic |
+| power_up | ss_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 46.961 dB | met on the schematic |
+| power_up | ss_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.7535 us | printed |
+| power_up | ss_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.006182 mV | met on the schematic |
+| power_up | ss_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.087972 mV | met on the schematic |
+| power_up | ss_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0051073 mV | met on the schematic |
+| power_up | ss_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.45 dB | met on the schematic |
+| power_up | ss_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.9335 us | printed |
+| power_up | ff_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0063909 mV | met on the schematic |
+| power_up | ff_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.1324 mV | met on the schematic |
+| power_up | ff_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0059827 mV | met on the schematic |
+| power_up | ff_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.339 dB | met on the schematic |
+| power_up | ff_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 3.2795 us | printed |
+| power_up | ff_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0066555 mV | met on the schematic |
+| power_up | ff_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.10951 mV | met on the schematic |
+| power_up | ff_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0052709 mV | met on the schematic |
+| power_up | ff_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.875 dB | met on the schematic |
+| power_up | ff_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 2.7955 us | printed |
+| power_up | ff_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0063319 mV | met on the schematic |
+| power_up | ff_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.1155 mV | met on the schematic |
+| power_up | ff_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0059326 mV | met on the schematic |
+| power_up | ff_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.235 dB | met on the schematic |
+| power_up | ff_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 3.1115 us | printed |
+| power_up | ff_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of vcm from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0067135 mV | met on the schematic |
+| power_up | ff_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | largest peak-to-peak of an output pair's common mode in the filter from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.095556 mV | met on the schematic |
+| power_up | ff_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | peak-to-peak of the idle replica's output common mode from 20 to 40 us in normal operation after a 1 us supply ramp | at most 1 | 0.0055361 mV | met on the schematic |
+| power_up | ff_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | gain at +2 MHz over -2 MHz from 20 to 40 us in normal operation after a 1 us supply ramp, both tones at once | at least 38 | 47.753 dB | met on the schematic |
+| power_up | ff_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | start-up time after the supply ramp |  | 3.0995 us | printed |
+| power_up_search | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9536 MHz | met on the schematic |
+| power_up_search | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0394 MHz | met on the schematic |
+| power_up_search | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.0309 MHz | met on the schematic |
+| power_up_search | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 1.9563 MHz | met on the schematic |
+| power_up_search | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.0464 MHz | met on the schematic |
+| power_up_search | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0109 MHz | met on the schematic |
+| power_up_search | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9834 MHz | met on the schematic |
+| power_up_search | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0271 MHz | met on the schematic |
+| power_up_search | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9981 MHz | met on the schematic |
+| power_up_search | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 1.9629 MHz | met on the schematic |
+| power_up_search | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.0243 MHz | met on the schematic |
+| power_up_search | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0026 MHz | met on the schematic |
+| power_up_search | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9888 MHz | met on the schematic |
+| power_up_search | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0558 MHz | met on the schematic |
+| power_up_search | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9835 MHz | met on the schematic |
+| power_up_search | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0109 MHz | met on the schematic |
+| power_up_search | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.059 MHz | met on the schematic |
+| power_up_search | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 1.9978 MHz | met on the schematic |
+| power_up_search | tt_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9926 MHz | met on the schematic |
+| power_up_search | tt_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0418 MHz | met on the schematic |
+| power_up_search | tt_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.0097 MHz | met on the schematic |
+| power_up_search | tt_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 1.9995 MHz | met on the schematic |
+| power_up_search | tt_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9966 MHz | met on the schematic |
+| power_up_search | tt_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.052 MHz | met on the schematic |
+| power_up_search | tt_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.0148 MHz | met on the schematic |
+| power_up_search | tt_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0116 MHz | met on the schematic |
+| power_up_search | ss_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.006 MHz | met on the schematic |
+| power_up_search | ss_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0568 MHz | met on the schematic |
+| power_up_search | ss_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.0227 MHz | met on the schematic |
+| power_up_search | ss_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0179 MHz | met on the schematic |
+| power_up_search | ss_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.012 MHz | met on the schematic |
+| power_up_search | ss_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0672 MHz | met on the schematic |
+| power_up_search | ss_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.0298 MHz | met on the schematic |
+| power_up_search | ss_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0276 MHz | met on the schematic |
+| power_up_search | ff_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 2.0473 MHz | met on the schematic |
+| power_up_search | ff_low_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0999 MHz | met on the schematic |
+| power_up_search | ff_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9958 MHz | met on the schematic |
+| power_up_search | ff_low_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 1.9799 MHz | met on the schematic |
+| power_up_search | ff_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9809 MHz | met on the schematic |
+| power_up_search | ff_high_cold | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 2.0355 MHz | met on the schematic |
+| power_up_search | ff_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | centre frequency at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.9, at most 2.1 | 1.9992 MHz | met on the schematic |
+| power_up_search | ff_high_hot | Schematic of bias, replica, comparator, extracted opamp, section_a2 | -3 dB bandwidth at the code that the datasheet's test-mode sequence reads on sdo, from a supply ramp | at least 1.8, at most 2.2 | 1.994 MHz | met on the schematic |
+| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 57.504 deg | met on the schematic |
+| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 104.77 deg | met on the schematic |
+| loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 42.302 dB | met on the schematic |
 | loop | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.427 dB | met on the schematic |
-| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 72.921 deg | met on the schematic |
-| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 96.09 deg | met on the schematic |
-| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 33.745 dB | met on the schematic |
+| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 72.922 deg | met on the schematic |
+| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 100.82 deg | met on the schematic |
+| loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 31.674 dB | met on the schematic |
 | loop | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 11.352 dB | met on the schematic |
 | loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 69.201 deg | met on the schematic |
-| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 95.193 deg | met on the schematic |
-| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 47.145 dB | met on the schematic |
+| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 98.862 deg | met on the schematic |
+| loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 44.588 dB | met on the schematic |
 | loop | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.851 dB | met on the schematic |
-| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 61.993 deg | met on the schematic |
-| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 107.88 deg | met on the schematic |
-| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 43.727 dB | met on the schematic |
+| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 61.992 deg | met on the schematic |
+| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 108.31 deg | met on the schematic |
+| loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 42.649 dB | met on the schematic |
 | loop | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 11.553 dB | met on the schematic |
 | loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 74.439 deg | met on the schematic |
-| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 98.604 deg | met on the schematic |
-| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 32.52 dB | met on the schematic |
+| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 102.63 deg | met on the schematic |
+| loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 30.706 dB | met on the schematic |
 | loop | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 11.717 dB | met on the schematic |
 | loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 70.258 deg | met on the schematic |
-| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 105.69 deg | met on the schematic |
-| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 41.5 dB | met on the schematic |
-| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.469 dB | met on the schematic |
-| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 60.646 deg | met on the schematic |
-| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 97.662 deg | met on the schematic |
-| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 48.339 dB | met on the schematic |
+| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 106.9 deg | met on the schematic |
+| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 40.406 dB | met on the schematic |
+| loop | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.47 dB | met on the schematic |
+| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 60.645 deg | met on the schematic |
+| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 99.259 deg | met on the schematic |
+| loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 46.506 dB | met on the schematic |
 | loop | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.053 dB | met on the schematic |
-| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 70.267 deg | met on the schematic |
-| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 98.902 deg | met on the schematic |
-| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 45.228 dB | met on the schematic |
+| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 70.266 deg | met on the schematic |
+| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 102.04 deg | met on the schematic |
+| loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 42.831 dB | met on the schematic |
 | loop | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 13.254 dB | met on the schematic |
-| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 68.551 deg | met on the schematic |
-| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 102.81 deg | met on the schematic |
-| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 43.42 dB | met on the schematic |
+| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | differential loop of the op-amp with its worst feedback and real load | at least 45 | 68.55 deg | met on the schematic |
+| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | common-mode feedback loop with real load | at least 45 | 104.45 deg | met on the schematic |
+| loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | DC gain of the op-amp's common-mode loop in the A2 integrator, worse of codes 0 and 31 | at least 30 | 42.233 dB | met on the schematic |
 | loop | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least gain margin of the op-amp's differential and common-mode loops in the A2 integrator, at codes 0 and 31 | at least 10 | 12.062 dB | met on the schematic |
-| replica_loop | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 46.458 deg | met on the schematic |
-| replica_loop | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.184 dB | met on the schematic |
-| replica_loop | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 49.292 deg | met on the schematic |
+| replica_loop | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 46.447 deg | met on the schematic |
+| replica_loop | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.183 dB | met on the schematic |
+| replica_loop | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 55.32 deg | met on the schematic |
 | replica_loop | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.408 dB | met on the schematic |
-| replica_loop | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 45.848 deg | met on the schematic |
+| replica_loop | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 50.431 deg | met on the schematic |
 | replica_loop | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 12.489 dB | met on the schematic |
-| replica_loop | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 53.63 deg | met on the schematic |
+| replica_loop | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 53.628 deg | met on the schematic |
 | replica_loop | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.275 dB | met on the schematic |
-| replica_loop | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 54.958 deg | met on the schematic |
-| replica_loop | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.83 dB | met on the schematic |
-| replica_loop | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 58.73 deg | met on the schematic |
+| replica_loop | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 60.14 deg | met on the schematic |
+| replica_loop | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.831 dB | met on the schematic |
+| replica_loop | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 58.722 deg | met on the schematic |
 | replica_loop | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 12.307 dB | met on the schematic |
-| replica_loop | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 49.255 deg | met on the schematic |
+| replica_loop | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 51.125 deg | met on the schematic |
 | replica_loop | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.657 dB | met on the schematic |
-| replica_loop | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 53.356 deg | met on the schematic |
+| replica_loop | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 57.346 deg | met on the schematic |
 | replica_loop | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 12.915 dB | met on the schematic |
-| replica_loop | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 57.87 deg | met on the schematic |
+| replica_loop | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | worst differential and common-mode margin of the replica op-amp in reset and in the ramp, at codes 0 and 31 | at least 45 | 57.862 deg | met on the schematic |
 | replica_loop | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted opamp | least gain margin of the replica op-amp's differential and common-mode loops in reset and in the ramp, at codes 0 and 31 | at least 10 | 11.86 dB | met on the schematic |
-| opamp_ac | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 65.12 dB | met on the schematic |
-| opamp_ac | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 60.243 dB | met on the schematic |
-| opamp_ac | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 67.325 dB | met on the schematic |
+| opamp_ac | ss_cold_low_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 65.118 dB | met on the schematic |
+| opamp_ac | ff_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 60.239 dB | met on the schematic |
+| opamp_ac | ff_cold_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 67.323 dB | met on the schematic |
 | opamp_ac | ss_hot_low_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 64.616 dB | met on the schematic |
-| opamp_ac | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 58.539 dB | missed on the schematic |
-| opamp_ac | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 61.808 dB | met on the schematic |
+| opamp_ac | ff_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 58.503 dB | missed on the schematic |
+| opamp_ac | ss_hot_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 61.809 dB | met on the schematic |
 | opamp_ac | ff_cold_high_res_low_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 69.173 dB | met on the schematic |
-| opamp_ac | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 65.039 dB | met on the schematic |
-| opamp_ac | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 63.905 dB | met on the schematic |
-| replica | ss_cold_low_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.76684, ramp_late=-0.65183, tap_p=1.0646, tap_n=0.22905, preset_error_mv=11.162, cross_at=9.7879e-07, cross_ns=727.79 | printed |
-| replica | ff_hot_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79909, ramp_late=-0.73599, tap_p=1.0632, tap_n=0.22863, preset_error_mv=3.932, cross_at=1.6222e-06, cross_ns=1371.2 | printed |
-| replica | ff_cold_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79661, ramp_late=-0.73022, tap_p=1.0641, tap_n=0.22893, preset_error_mv=5.4001, cross_at=1.5513e-06, cross_ns=1300.3 | printed |
-| replica | ss_hot_low_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.94367, ramp_late=-0.8119, tap_p=1.3003, tap_n=0.27981, preset_error_mv=10.95, cross_at=1.0365e-06, cross_ns=785.49 | printed |
-| replica | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78679, ramp_late=-0.70327, tap_p=1.0636, tap_n=0.22872, preset_error_mv=6.3527, cross_at=1.2749e-06, cross_ns=1023.9 | printed |
-| replica | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78504, ramp_late=-0.69988, tap_p=1.0638, tap_n=0.2289, preset_error_mv=7.3205, cross_at=1.2574e-06, cross_ns=1006.4 | printed |
-| replica | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.96282, ramp_late=-0.85934, tap_p=1.3007, tap_n=0.27983, preset_error_mv=6.2561, cross_at=1.2882e-06, cross_ns=1037.2 | printed |
-| replica | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78329, ramp_late=-0.69522, tap_p=1.0645, tap_n=0.229, preset_error_mv=8.2128, cross_at=1.22e-06, cross_ns=969 | printed |
-| replica | ss_hot_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79797, ramp_late=-0.73358, tap_p=1.0635, tap_n=0.22883, preset_error_mv=4.4638, cross_at=1.5994e-06, cross_ns=1348.4 | printed |
+| opamp_ac | ff_cold_low_res_high_cap | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 65.03 dB | met on the schematic |
+| opamp_ac | ss_hot_high_rc | Schematic of bias, cap_bank, extracted opamp | least differential gain of the op-amp in the A2 integrator at 1 kHz, with its outputs at rest and 0.45 V each way on each side | at least 60 | 63.912 dB | met on the schematic |
+| replica | ss_cold_low_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.76685, ramp_late=-0.65184, tap_p=1.0646, tap_n=0.22907, preset_error_mv=11.157, cross_at=9.7879e-07, cross_ns=727.79 | printed |
+| replica | ff_hot_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79911, ramp_late=-0.73601, tap_p=1.0633, tap_n=0.22867, preset_error_mv=3.9245, cross_at=1.6221e-06, cross_ns=1371.1 | printed |
+| replica | ff_cold_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79661, ramp_late=-0.73022, tap_p=1.0641, tap_n=0.22894, preset_error_mv=5.4024, cross_at=1.5512e-06, cross_ns=1300.2 | printed |
+| replica | ss_hot_low_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.94368, ramp_late=-0.8119, tap_p=1.3003, tap_n=0.27982, preset_error_mv=10.956, cross_at=1.0364e-06, cross_ns=785.44 | printed |
+| replica | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78681, ramp_late=-0.70329, tap_p=1.0637, tap_n=0.22875, preset_error_mv=6.3433, cross_at=1.2748e-06, cross_ns=1023.8 | printed |
+| replica | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78506, ramp_late=-0.69989, tap_p=1.0639, tap_n=0.22892, preset_error_mv=7.3083, cross_at=1.2574e-06, cross_ns=1006.4 | printed |
+| replica | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.96281, ramp_late=-0.85933, tap_p=1.3007, tap_n=0.27984, preset_error_mv=6.2827, cross_at=1.2881e-06, cross_ns=1037.1 | printed |
+| replica | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.78329, ramp_late=-0.69522, tap_p=1.0646, tap_n=0.22901, preset_error_mv=8.2178, cross_at=1.2199e-06, cross_ns=968.89 | printed |
+| replica | ss_hot_high_rc | Schematic of bias, replica, comparator | no row |  | ramp_early=-0.79798, ramp_late=-0.73359, tap_p=1.0635, tap_n=0.22885, preset_error_mv=4.4598, cross_at=1.5993e-06, cross_ns=1348.3 | printed |
 | comparator | ss_cold_low_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ff_hot_high_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ff_cold_high_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
@@ -102,16 +266,16 @@ only a mismatch run shows the figure printed without mismatch against its limits
 | comparator | ff_cold_high_res_low_cap | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ff_cold_low_res_high_cap | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
 | comparator | ss_hot_high_rc | Schematic of sky130_fd_sc_hd__buf_2, comparator, sky130_fd_sc_hd__inv_1 | wrong decisions of the comparator on 1 mV and 10 mV steps | at most 0 | 0  | met on the schematic |
-| startup | ss_cold_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 1.3766 mV | met on the schematic |
-| startup | ff_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 6.7782 mV | met on the schematic |
-| startup | ff_cold_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.388 mV | met on the schematic |
-| startup | ss_hot_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.3949 mV | met on the schematic |
-| startup | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 6.0619 mV | met on the schematic |
-| startup | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.6333 mV | met on the schematic |
-| startup | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.3115 mV | met on the schematic |
-| startup | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.1178 mV | met on the schematic |
-| startup | ss_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.9664 mV | met on the schematic |
-| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9532 MHz | met on the schematic |
+| startup | ss_cold_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 1.1031 mV | met on the schematic |
+| startup | ff_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 6.1137 mV | met on the schematic |
+| startup | ff_cold_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.2347 mV | met on the schematic |
+| startup | ss_hot_low_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.0475 mV | met on the schematic |
+| startup | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 5.3726 mV | met on the schematic |
+| startup | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.2213 mV | met on the schematic |
+| startup | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.1132 mV | met on the schematic |
+| startup | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 1.9328 mV | met on the schematic |
+| startup | ss_hot_high_rc | Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2 | worst output distance from vcm 9 us after the inputs are released from vdd | at most 50 | 2.5536 mV | met on the schematic |
+| trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9531 MHz | met on the schematic |
 | trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.0394 MHz | met on the schematic |
 | trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 47.031 dB | met on the schematic (stretch) |
 | trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 1.019 MHz | met on the schematic |
@@ -119,8 +283,8 @@ only a mismatch run shows the figure printed without mismatch against its limits
 | trim_ac | ss_cold_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 70.465 dB | within the row's limits |
 | trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9333 MHz | met on the schematic |
 | trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8442 MHz | met on the schematic |
-| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.928 dB | met on the schematic (stretch) |
-| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.90343 MHz | met on the schematic |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.927 dB | met on the schematic (stretch) |
+| trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.90345 MHz | met on the schematic |
 | trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample of the mismatch run (no mismatch) | at least 1.9, at most 2.1 | 1.9112 MHz | within the row's limits |
 | trim_ac | ff_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 72.974 dB | within the row's limits |
 | trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 2.0457 MHz | met on the schematic |
@@ -131,41 +295,41 @@ only a mismatch run shows the figure printed without mismatch against its limits
 | trim_ac | ff_cold_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 71.234 dB | within the row's limits |
 | trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9828 MHz | met on the schematic |
 | trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.0287 MHz | met on the schematic |
-| trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 47.381 dB | met on the schematic (stretch) |
+| trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 47.38 dB | met on the schematic (stretch) |
 | trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 1.0187 MHz | met on the schematic |
 | trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample of the mismatch run (no mismatch) | at least 1.9, at most 2.1 | 1.9738 MHz | within the row's limits |
 | trim_ac | ss_hot_low_rc | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 71.105 dB | within the row's limits |
 | trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9293 MHz | met on the schematic |
-| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9036 MHz | met on the schematic |
-| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.609 dB | met on the schematic (stretch) |
-| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.95202 MHz | met on the schematic |
+| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9037 MHz | met on the schematic |
+| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.608 dB | met on the schematic (stretch) |
+| trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.95205 MHz | met on the schematic |
 | trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample of the mismatch run (no mismatch) | at least 1.9, at most 2.1 | 1.912 MHz | within the row's limits |
 | trim_ac | ff_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 72.718 dB | within the row's limits |
 | trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9554 MHz | met on the schematic |
 | trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.9403 MHz | met on the schematic |
 | trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.259 dB | met on the schematic (stretch) |
-| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.97256 MHz | met on the schematic |
+| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.97258 MHz | met on the schematic |
 | trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample of the mismatch run (no mismatch) | at least 1.9, at most 2.1 | 1.9405 MHz | within the row's limits |
-| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 72.245 dB | within the row's limits |
+| trim_ac | ss_hot_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 72.244 dB | within the row's limits |
 | trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9884 MHz | met on the schematic |
-| trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.0572 MHz | met on the schematic |
+| trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.0571 MHz | met on the schematic |
 | trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 46.93 dB | met on the schematic (stretch) |
 | trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 1.0231 MHz | met on the schematic |
 | trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample of the mismatch run (no mismatch) | at least 1.9, at most 2.1 | 1.984 MHz | within the row's limits |
-| trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 70.535 dB | within the row's limits |
+| trim_ac | ff_cold_high_res_low_cap | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 70.536 dB | within the row's limits |
 | trim_ac | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.983 MHz | met on the schematic |
 | trim_ac | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 2.0124 MHz | met on the schematic |
 | trim_ac | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 47.505 dB | met on the schematic (stretch) |
 | trim_ac | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 1.0041 MHz | met on the schematic |
 | trim_ac | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample of the mismatch run (no mismatch) | at least 1.9, at most 2.1 | 1.9733 MHz | within the row's limits |
 | trim_ac | ff_cold_low_res_high_cap | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 71.412 dB | within the row's limits |
-| trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9604 MHz | met on the schematic |
-| trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8813 MHz | met on the schematic |
+| trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim, transistors | at least 1.9, at most 2.1 | 1.9603 MHz | met on the schematic |
+| trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim, transistors | at least 1.8, at most 2.2 | 1.8814 MHz | met on the schematic |
 | trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | image rejection at typical without mismatch | at least 45 | 48.57 dB | met on the schematic (stretch) |
-| trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.92455 MHz | met on the schematic |
+| trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | -3 dB bandwidth after trim with narrow high | at least 0.9, at most 1.1 | 0.92457 MHz | met on the schematic |
 | trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | centre frequency after trim with narrow high, in every sample of the mismatch run (no mismatch) | at least 1.9, at most 2.1 | 1.9397 MHz | within the row's limits |
 | trim_ac | ss_hot_high_rc | Schematic of bias, replica, comparator, extracted section_a2 | gain at +2 MHz over -2 MHz after trim with narrow high, worst of the mismatch run (no mismatch) | at least 45 | 72.548 dB | within the row's limits |
 
 ## Runs
 
-63 runs, 2 at once, in 10.8 minutes of wall time.
+105 runs, 6 at once, in 41.8 minutes of wall time.

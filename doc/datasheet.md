@@ -4,7 +4,7 @@ robiq is a complex bandpass filter for the low-IF receiver of a 2.4 GHz sensor r
 
 ## Design
 
-The filter is the Butterworth lowpass with a 1 MHz corner, shifted by 2 MHz. Four first-order complex sections (A2, A1, B2 and B1, in cascade order) each hold an I and a Q lossy integrator, cross-coupled through a resistor. Every integrator is a fully differential two-stage Miller op-amp with a 5-bit capacitor bank in its feedback, so the five trim pins scale every capacitor of the filter together.
+The filter is the Butterworth lowpass with a 1 MHz corner, shifted by 2 MHz. Four first-order complex sections (A2, A1, B2 and B1, in cascade order) each hold an I and a Q lossy integrator, cross-coupled through a resistor. Every integrator is a fully differential two-stage Miller op-amp with a 5-bit capacitor bank in its feedback, so the five trim pins scale every capacitor of the filter together. Each op-amp's common-mode feedback senses its outputs through resistors and has a fast path and a slow high-gain path. The slow path's current is limited to about a sixth of the second stage's, so that a slow path wound up at power-up cannot hold the outputs at a rail, and every op-amp and the replica start from a supply ramp without a limit cycle.
 
 The narrow pin selects a 1 MHz bandwidth at the same 2 MHz centre, for a second channel plan. It halves each pole's damping and its distance from the centre. Only resistors change, so the capacitors, the trim and the code stay the same in both modes. Each resistor that the mode changes is a fixed branch and a branch in parallel that an nfet_01v8_lvt switch at the op-amp's summing node connects, and an inverter in each section drives the switches. In the narrow mode section A2 has a gain of 2 and B1 a gain of 0.5, so the filter's gain stays the same and the earlier sections' noise counts for less.
 
@@ -153,6 +153,8 @@ The timing below counts clock periods from the edge that starts the search. The 
 
 The system bench stops the clock after 150 periods. If done rises outside the period before the first strobe, the strobes read the wrong bits and the code is void.
 
+You may raise test 1 us after the supply reaches its level, as in the timing table. The power_up_search bench runs this sequence on the whole macro from a 1 us supply ramp and reads the code on sdo. At the code read, fc and the bandwidth stay inside their rows at the three corners and at the 21 crossings of `doc/crossings.md`, as the electrical characteristics give. At five of those crossings the code read is one below that of the trim loop's own search, which starts from an operating point (`signoff/pending`, trim_aim).
+
 The code corrects the RC product at the temperature where the search ran. Resistors drift with temperature and the capacitors do not, so fc moves when the temperature changes after trim. The table below holds each corner's code found at 27 C and the fc that it gives at -40 C and 85 C.
 
 <!-- drift begin -->
@@ -256,7 +258,7 @@ Do not edit it by hand.
 - The model curve is the Verilog-A model's. The model is held to the transistors on image rejection at tt only.
 - In the benches above the search logic is the flow's routed netlist on the kit's functional cell models, run in Icarus through d_cosim. Its timing comes from the flow's static timing at the slow and fast Liberty corners. The logic runs on transistors only in the system bench of `make system-gates` (`doc/system_gates.md`).
 - Noise is an estimate from .noise, because ngspice has no periodic noise analysis.
-- The op-amp and section A2 are drawn, and their extractions hold capacitance only. Every bench that simulates the filter runs section A2 extracted, with its two op-amps as drawn. The loop, replica_loop and opamp_ac benches run the op-amp's own extraction, and so do the system, offset and startup benches for every op-amp of the macro. In the trim_ac, noise and model benches and in the records, the op-amps of sections A1, B2 and B1 and of the replica run on their schematic, which writes every resistor as its drawn segments but holds no wiring.
+- The op-amp and section A2 are drawn, and their extractions hold capacitance only. Every bench that simulates the filter runs section A2 extracted, with its two op-amps as drawn. The loop, replica_loop and opamp_ac benches run the op-amp's own extraction, and so do the system, offset, startup and power-up benches for every op-amp of the macro. In the trim_ac, noise and model benches and in the records, the op-amps of sections A1, B2 and B1 and of the replica run on their schematic, which writes every resistor as its drawn segments but holds no wiring.
 - The banks outside section A2, the replica, the comparator and the bias are not drawn. They run on their schematics with estimated wire loads.
 - The mismatch rows draw 20 samples at each corner. The temperature and offset runs of the trim record use no mismatch.
 - The runs at the crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
@@ -264,4 +266,6 @@ Do not edit it by hand.
 - The thresholds of the trim pins are bisected in 4 steps, and those of clk, rst_n and test come from the routed logic's input cells alone on transistors. The simulated macro reads those three ports through bridges at half the supply.
 - The input impedance, the clock and the trim pin runs use no mismatch.
 - The narrow pin drives an inverter in each section. Its threshold and its load are not in the pins record. The linearity, clock, input impedance and pins records run the wide mode only.
+- The power-up benches start from a 1 us supply ramp. Slower ramps and a supply that dips are not run.
+- d_cosim cannot take the logic back when ngspice rejects a step just after a logic edge, and it then reports a time reversal. The power-up search accepts a reversal of up to 1 ns, a sixtieth of a clock period, prints the longest as reversal_ps and voids a run with a longer one.
 - Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.

@@ -26,6 +26,10 @@ Each entry gives what failed, its cause and the fix. The runs named are the benc
 | The replica's differential margin in reset fell to 27 degrees at ss, 1.62 V, -40 C with res and cap low with the longer pair (replica_loop, schematic). | Each reset switch of W = 2 (a few kohm) and the pair's gate capacitance made a pole in the unity feedback. | Reset switches of W = 12, and 7 pF behind 2.5 kohm of damping on each replica output where 2 pF behind 5 kohm stood, because the drawn op-amp's extraction costs the replica about 5 degrees more. |
 | The replica's common-mode margin in reset at code 31 was 44 degrees at ff, 1.98 V, -40 C with res high and cap low (replica_loop, schematic). | The first-stage loads stop acting as diodes on the common mode above the corner of their sense resistors and the 0.6 pF across each. | 1.25 pF across each first-stage sense resistor. |
 | The first start-up bench never formed the dead state. | R_IF ended at vcm, which clamped the summing nodes. | The start-up case uses both channels with their real cross-coupling. |
+| From a 1 us supply ramp the idle replica's common mode cycled at about 0.4 MHz for the whole run at slow. From 20 to 40 us it swung 1.1 V peak to peak, and through the reference ladder it dragged vcm by 175 mV and the filter's common modes by 207 mV (power_up at slow, the op-amp as drawn). At tt, 1.62 V, -40 C the test-mode sequence read code 24 on sdo against the 16 of a settled search, and the filter at that code read fc 1.588 MHz and a bandwidth of 1.656 MHz (power_up_search). | After the ramp every op-amp held its outputs near vss while the first stage's common mode settled through its 500 kohm sense, and the slow path wound up. Its current, unlimited, then drove the outputs high. In reset the replica ties its outputs to its inputs, so its input pair left its common-mode range, the first stage starved and the second stage turned off, and the wound-up slow path held the outputs high until it unwound. The schematic op-amp settled, the extraction did not. | A limit device under the slow path's control transistor, a copy of the second stage at 0.16 of its width on the first stage's common-mode gate, caps the slow path at about a sixth of the second stage's current. The control transistor went from W = 2.5 to 5 against the limit's degeneration. |
+| The first limit, a copy of the zero device's 10 uA bias at 24 to 28 uA, stopped the cycle at slow but sat under the 25 uA that the slow path carries at ff, 1.62 V, 85 C with res and cap high (one-off loop runs, op-amp extraction edited). | A fixed current does not follow the second stage, whose current sets what the slow path must carry. | The limit on the first stage's common-mode gate, which follows the second stage. |
+| With the limit at W = 45 and the control transistor at W = 2.5, the common-mode loop kept 23 dB of DC gain at ff, 1.62 V, 85 C with res and cap high (loop, one-off). With the limit at W = 105 and the control transistor at W = 5, the replica cycled again at slow (power_up, one-off), and with W = 5 alone the replica's common-mode margin in reset at code 31 fell to 40.7 degrees at ff, 1.62 V, -40 C with res and cap high (replica_loop, one-off). | Near its limit the device degenerates the control transistor. Too high a limit lets the wound-up slow path hold the outputs again, and a stronger slow path adds phase lag at the loop's crossover. | W = 48 for the limit and W = 5 for the control transistor. At W = 45 and 60 the cycle stayed away at slow, with 31.4 and 35.4 dB of DC gain at that crossing and 51.6 and 46.6 degrees of replica margin (one-off runs). |
+| The first power-up search run at tt, 1.62 V, -40 C ended on "time reversal in Icarus Shim VPI" at 3.28 us, with 1 ns and 0.5 ns step limits and with Gear integration alike. | d_cosim cannot take Icarus back when ngspice rejects a step after a logic edge, so the edge lands early by the rejected step, here 79 ps. | The power-up search accepts a reported reversal of up to 1 ns, a sixtieth of a clock period, prints the longest as reversal_ps, and still voids a run on any longer one. |
 
 ## Comparator and logic
 
