@@ -727,7 +727,7 @@ def power_up_lines(macro, crossings):
         ripple += entries
     worst = max(ripple, key=lambda entry: entry[1])
     lines.append(Line("Ripple of vcm and of every common mode", "peak to peak from 20 to 40 us after a 1 us supply ramp",
-                      "mV", "%.3f", "%s, worst at %s" % (run.replace("power_up_replica_common_mode", "power_up"), place(worst[0])),
+                      "mV", "%.3f", "%s, worst at %s" % (run, place(worst[0])),
                       high=worst[1]))
     return lines
 

@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CLOSING = "Not a sign-off. "
 EXTRACTED = re.compile(r"^\* (\w+), extracted by (?:Magic|the project)", re.MULTILINE)
 PRINTED_FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+SHORTENED = re.compile(r"^\S+=\S+ and \d+ more$")
+LOGGED_FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 def write_config(path, about, blocks):
@@ -56,12 +58,20 @@ class Run:
         return printed
 
     def figures(self):
-        """Return the figures of the printed line, or an empty dict."""
+        """Return the figures of the printed line, or an empty dict.
+
+        signoff shortens a long line to its first figures and "and N more".
+        The figures then come from the lines that a command bench printed
+        last in its own log.
+        """
         printed = self.printed()
         if len(printed) != 1:
             return {}
+        fields = printed[0].split(", ")
+        if SHORTENED.match(fields[-1].strip()):
+            return self.logged_figures()
         figures = {}
-        for field in printed[0].split(", "):
+        for field in fields:
             match = PRINTED_FIGURE.match(field.strip())
             if not match:
                 return {}
@@ -69,6 +79,21 @@ class Run:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 return {}
+        return figures
+
+    def logged_figures(self):
+        """Return the figures that a command bench printed in its log, or an empty dict."""
+        logs = sorted((self.folder / "spec" / self.bench).glob("%s*/command.log" % self.corner))
+        if len(logs) != 1:
+            return {}
+        figures = {}
+        for line in logs[0].read_text(errors="replace").splitlines():
+            match = LOGGED_FIGURE.match(line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    return {}
         return figures
 
     def last_line(self):

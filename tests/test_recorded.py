@@ -40,3 +40,16 @@ def test_rows_and_last_line(tmp_path):
     assert run.rows() == [["fc", "1.9 to 2.1"]]
     assert run.last_line() == "error: a / b"
     assert Run("trim_ac", "tt", tmp_path, 1, "", "").last_line() == "no output"
+
+
+def test_shortened_line_takes_the_figures_from_the_log(tmp_path):
+    print("reading a shortened printed line")
+    stdout = "output_loads ff_cold: code=16, least_kohm=5 and 3 more\n" + CLOSING + "\n"
+    run = Run("output_loads", "ff_cold", tmp_path, 0, stdout, "")
+    assert run.figures() == {}
+    log = tmp_path / "spec" / "output_loads" / "ff_cold" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("running load_1k.sp\ncode = 16\nleast_kohm = 5\ntone_error_db = -0.0361\nac_least_kohm = 1\n")
+    assert run.figures() == {"code": 16.0, "least_kohm": 5.0, "tone_error_db": -0.0361, "ac_least_kohm": 1.0}
+    log.write_text("code = 16\nleast_kohm = five\n")
+    assert run.figures() == {}

@@ -32,9 +32,9 @@ Do not edit it by hand. The datasheet, `doc/datasheet.md`, gives every figure wi
 |---|---|---|---|
 | Centre frequency after trim | 1.929 to 2.046 MHz | 1.9 to 2.1 MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2) |
 | -3 dB bandwidth after trim | 1.844 to 2.057 MHz | 1.8 to 2.2 MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2) |
-| Image rejection, +2 MHz over -2 MHz | 45.1 dB or more over 20 mismatch samples at each corner | at least 38 dB | trim_ac at the three corners (section_a2 extracted, the rest schematic) |
+| Image rejection, +2 MHz over -2 MHz | 43.6 dB or more over 20 mismatch samples at each corner | at least 38 dB | trim_ac at the three corners (section_a2 extracted, the rest schematic) |
 | Input-referred noise, 1 to 3 MHz at 85 C | 115 uVrms or less | at most 150 uVrms | noise at the three corners (section_a2 extracted, the rest schematic), estimated from .noise |
-| Differential output offset, untrimmed | 3.78 mV or less over 20 mismatch samples at each corner | at most 12 mV | offset at the three corners (opamp, section_a2 extracted, the rest schematic) |
+| Differential output offset, untrimmed | 3.68 mV or less over 20 mismatch samples at each corner | at most 12 mV | offset at the three corners (opamp, section_a2 extracted, the rest schematic) |
 | Supply current at tt | 7.84 mA | at most 8.5 mA at tt | system at tt (opamp, section_a2 extracted, the rest schematic) |
 | Area of section A2, the only drawn section | 0.381 mm^2 |  | lvs of `signoff/section_a2.toml` |
 <!-- summary end -->
@@ -151,7 +151,7 @@ Run the logic bench, the measurement tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro, `signoff/section_a2.toml` for the drawn section and `signoff/opamp.toml` for the drawn op-amp. `.ci/run` installs what CI needs and runs `make check`. In a clean clone with an empty HOME and a fresh Python environment first on PATH, on 8 cores, `time .ci/run` measured 20 min 19 s of wall time on commit 5675107, with the stock flow in the build and all three configurations ending SIGNOFF PASS.
+`make check` runs `signoff run` on every configuration in `signoff/`: `signoff/robiq.toml` for the macro, `signoff/section_a2.toml` for the drawn section and `signoff/opamp.toml` for the drawn op-amp. `.ci/run` installs what CI needs and runs `make check`. In a clean clone with an empty HOME and a fresh Python environment first on PATH, on 8 cores, `time .ci/run` measured 25 min 13 s of wall time on commit c03f7fc, with the stock flow in the build and all three configurations ending SIGNOFF PASS.
 
 These make targets run what is too long for CI, and each writes a generated document:
 
@@ -161,11 +161,11 @@ Do not edit it by hand.
 
 | Target | What it runs | Writes | Last run |
 |---|---|---|---|
-| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges that the three corners leave out | `doc/crossings.md` | 63 runs, 2 at once, in 10.8 minutes of wall time (`doc/crossings.md`) |
-| `make trim` | Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs | `doc/trim.md` | 23 runs of which 0 failed, 2 at once, in 9.3 minutes of wall time (`doc/trim.md`) |
-| `make model-sweep` | The model bench at each corner, then the model from -6 to +6 MHz | `doc/model_sweep.md`, `doc/model_sweep.png` | 3 model bench runs, one at a time, in 2.7 minutes of wall time (`doc/model_sweep.md`) |
-| `make linearity` | Tones in and beyond the band and the input range at tt, the search with the bench clock 2 % off at each corner, the input impedance and a step on each trim pin | `doc/linearity.md` | 30 runs of which 0 failed, 2 at once, in 20.3 minutes of wall time (`doc/linearity.md`) |
-| `make pins` | The vcm and iref pins, the logic pins' thresholds and a resistive output load at the corners and crossings | `doc/pins.md` | 36 runs of which 0 failed, 2 at once, in 28.8 minutes of wall time (`doc/pins.md`) |
+| `make crossings` | Each block's shortest bench and the power-up benches at the crossings of the specification's ranges that the three corners leave out | `doc/crossings.md` | 105 runs, 6 at once, in 41.8 minutes of wall time (`doc/crossings.md`) |
+| `make trim` | Test mode at each corner and at -40, 27 and 85 C, the held code and the replica offset runs | `doc/trim.md` | 23 runs of which 0 failed, 2 at once, in 10.6 minutes of wall time (`doc/trim.md`) |
+| `make model-sweep` | The model bench at each corner, then the model from -6 to +6 MHz | `doc/model_sweep.md`, `doc/model_sweep.png` | 3 model bench runs, one at a time, in 2.8 minutes of wall time (`doc/model_sweep.md`) |
+| `make linearity` | Tones in and beyond the band and the input range at tt, the search with the bench clock 2 % off at each corner, the input impedance and a step on each trim pin | `doc/linearity.md` | 30 runs of which 0 failed, 2 at once, in 24.3 minutes of wall time (`doc/linearity.md`) |
+| `make pins` | The vcm and iref pins, the logic pins' thresholds and a resistive output load at the corners and crossings | `doc/pins.md` | 36 runs of which 0 failed, 2 at once, in 31.6 minutes of wall time (`doc/pins.md`) |
 | `make system-gates` | The system bench at each corner with the logic as kit cells on transistors | `doc/system_gates.md` | 3 runs at once, the longest 106 minutes of ngspice (`doc/system_gates.md`) |
 | `make plots` | trim_ac at tt, and the noise bench at tt and 85 C | `doc/response_tt.png`, `doc/noise_tt.png` | not timed |
 | `make datasheet` | The tables of the last sign-off run, with the records | `doc/datasheet.md`, the tables of this README | not timed |

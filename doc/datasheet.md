@@ -75,27 +75,31 @@ Do not edit it by hand.
 | Centre frequency after trim | code found at each corner | 1.929 | 2.010 | 2.046 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_low_res_high_cap, greatest at ff_cold_high_rc |
 | -3 dB bandwidth after trim | code found at each corner | 1.844 | 2.043 | 2.057 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_high_rc, greatest at ff_cold_high_res_low_cap |
 | Image rejection, +2 MHz over -2 MHz | no mismatch | 46.9 | 47.3 | 48.9 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_cold_high_res_low_cap, greatest at ff_hot_high_rc |
-| Image rejection, +2 MHz over -2 MHz | worst of 20 mismatch samples at each corner | 45.1 |  |  | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), worst at slow sample 5 |
-| Centre frequency after trim | 20 mismatch samples at each corner | 1.937 |  | 2.015 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at tt sample 14, greatest at tt sample 3 |
+| Image rejection, +2 MHz over -2 MHz | worst of 20 mismatch samples at each corner | 43.6 |  |  | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), worst at slow sample 12 |
+| Centre frequency after trim | 20 mismatch samples at each corner | 1.938 |  | 2.014 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at tt sample 5, greatest at tt sample 16 |
 | Passband gain at +2 MHz | no mismatch | 0.24 | 0.29 | 0.46 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), least at fast, greatest at slow |
 | Narrow mode: centre frequency after trim | narrow high, code found at each corner, no mismatch | 1.911 | 1.997 | 2.030 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_high_rc, greatest at ff_cold_high_rc |
 | Narrow mode: image rejection, +2 MHz over -2 MHz | narrow high, code found at each corner, no mismatch | 70.5 | 71.2 | 73.0 | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ss_cold_low_rc, greatest at ff_hot_high_rc |
 | Narrow mode: -3 dB bandwidth after trim | narrow high, code found at each corner | 0.903 | 1.026 | 1.026 | MHz | trim_ac at the three corners (section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted section_a2), least at ff_hot_high_rc, greatest at tt |
-| Narrow mode: image rejection | worst of 20 mismatch samples at each corner | 49.2 |  |  | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), worst at slow sample 8 |
+| Narrow mode: image rejection | worst of 20 mismatch samples at each corner | 46.0 |  |  | dB | trim_ac at the three corners (section_a2 extracted, the rest schematic), worst at slow sample 12 |
 | Narrow mode: input-referred noise, 1.5 to 2.5 MHz | 85 C, estimated from .noise | 84 | 86 | 87 | uVrms | noise at the three corners (section_a2 extracted, the rest schematic), least at fast at 85 C, greatest at slow at 85 C |
 | Settling after narrow rises | gain at +2 MHz within 1 % of its final value | 3.38 | 3.38 | 3.47 | us | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at tt, greatest at slow |
 | Input-referred noise, 1 to 3 MHz | 85 C, estimated from .noise | 107 | 112 | 115 | uVrms | noise at the three corners (section_a2 extracted, the rest schematic), least at fast at 85 C, greatest at slow at 85 C |
-| Differential output offset, I and Q | untrimmed, worst of 20 mismatch samples at each corner |  |  | 3.78 | mV | offset at the three corners (opamp, section_a2 extracted, the rest schematic), worst at slow sample 3 |
-| Output error 9 us after release from vdd | inputs held at vdd through the supply ramp | 1.38 | 2.47 | 27.29 | mV | startup at the three corners (opamp, section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2), least at ss_cold_low_rc, greatest at slow |
+| Differential output offset, I and Q | untrimmed, worst of 20 mismatch samples at each corner |  |  | 3.68 | mV | offset at the three corners (opamp, section_a2 extracted, the rest schematic), worst at tt sample 10 |
+| Output error 9 us after release from vdd | inputs held at vdd through the supply ramp | 1.10 | 2.19 | 6.11 | mV | startup at the three corners (opamp, section_a2 extracted, the rest schematic) and at the 9 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__buf_2 and 1 more, extracted opamp, section_a2), least at ss_cold_low_rc, greatest at ff_hot_high_rc |
+| Centre frequency after trim | datasheet's test-mode sequence from a 1 us supply ramp, code read on sdo | 1.954 | 2.010 | 2.059 | MHz | power_up_search at the three corners (opamp, section_a2 extracted, the rest schematic) and at the 21 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted opamp, section_a2), least at ss_cold_low_rc, greatest at ss_hot_high_rc |
+| -3 dB bandwidth after trim | datasheet's test-mode sequence from a 1 us supply ramp, code read on sdo | 1.956 | 2.041 | 2.100 | MHz | power_up_search at the three corners (opamp, section_a2 extracted, the rest schematic) and at the 21 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted opamp, section_a2), least at ff_hot_high_rc, greatest at ff_low_cold |
+| Start-up time | from the end of a 1 us supply ramp until vcm and every common mode stay within 5 mV | 2.1 | 3.0 | 4.1 | us | power_up at the three corners (opamp, section_a2 extracted, the rest schematic) and at the 21 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted opamp, section_a2), least at ss_hot_low_rc, greatest at ff_cold_high_rc |
+| Ripple of vcm and of every common mode | peak to peak from 20 to 40 us after a 1 us supply ramp |  |  | 0.173 | mV | power_up at the three corners (opamp, section_a2 extracted, the rest schematic) and at the 21 crossings of `doc/crossings.md` (Schematic of bias, replica, comparator, extracted opamp, section_a2), worst at ss_cold_low_rc |
 | Supply current | normal operation, tones at +2 and -2 MHz | 6.53 | 7.84 | 8.87 | mA | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at slow, greatest at fast |
-| Supply current | test mode, while the search runs | 6.50 | 7.85 | 8.90 | mA | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at slow, greatest at fast |
+| Supply current | test mode, while the search runs | 6.88 | 7.90 | 8.90 | mA | system at the three corners (opamp, section_a2 extracted, the rest schematic), least at slow, greatest at fast |
 | Input impedance, differential, each channel | at 2 MHz | 33.2 | 37.4 | 41.0 | kohm | clock_tolerance at the three corners, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at fast, greatest at slow |
 | Input impedance, differential, each channel | least from 1 to 3 MHz | 32.5 | 36.6 | 40.2 | kohm | clock_tolerance at the three corners, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md` |
 | Output load, each output pin to ground | every filter bench runs with it |  |  | 1 | pF | `benches/dut.sp`, the bench of every filter run |
 | vcm output, less 0.4 vdd | no load | -0.28 | +0.01 | +0.35 | mV | static_pins at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at ff_hot_high_rc, greatest at ss_cold_low_rc |
 | vcm output resistance | DC, +-2 uA into the pin | 3.69 | 4.46 | 5.26 | kohm | static_pins at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at ss_cold_low_rc, greatest at ff_hot_high_rc |
 | Current into or out of vcm that moves it by 1 % | DC | 1.23 | 1.61 | 2.02 | uA | static_pins at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at ff_hot_high_rc, greatest at ss_hot_low_rc |
-| Output common-mode move at that current | DC | 6.5 | 7.2 | 8.0 | mV | static_pins at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at slow, greatest at fast |
+| Output common-mode move at that current | DC | 6.5 | 7.2 | 7.9 | mV | static_pins at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at slow, greatest at fast |
 | iref pin voltage | 10 uA into the pin | 0.719 | 0.756 | 0.798 | V | static_pins at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at fast, greatest at slow |
 | Op-amp bias current less iref | worst of the filter's eight outputs | -2.53 | -0.00 | +1.67 | % | static_pins at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at slow, greatest at fast |
 | Highest trim4 level that reads as 0 | fc, bandwidth and gain as with the pin at 0 V | 0.709 | 1.012 | 1.114 | V | static_pins at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at ff_hot_high_rc, greatest at slow |
@@ -108,18 +112,18 @@ Do not edit it by hand.
 | rst_n, VIH | the routed logic's input cell, kit cells on transistors | 0.706 | 0.810 | 0.910 | V | logic_pins at the three corners and 9 crossings, Configured netlists in `doc/pins.md`, least at slow, greatest at ss_hot_low_rc |
 | test, VIL | the routed logic's input cell, kit cells on transistors | 0.711 | 0.822 | 0.936 | V | logic_pins at the three corners and 9 crossings, Configured netlists in `doc/pins.md`, least at slow, greatest at ss_hot_low_rc |
 | test, VIH | the routed logic's input cell, kit cells on transistors | 0.712 | 0.823 | 0.937 | V | logic_pins at the three corners and 9 crossings, Configured netlists in `doc/pins.md`, least at slow, greatest at ss_hot_low_rc |
-| Least resistor across each output pair | gain within 0.1 dB, image rejection within 0.5 dB, fc within 0.5 % and bandwidth within 1 % of the unloaded AC run, and a 1 V tone's gain within 0.1 dB of the loaded AC gain | 2 | 2 | 5 | kohm | output_loads at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at tt, greatest at slow |
+| Least resistor across each output pair | gain within 0.1 dB, image rejection within 0.5 dB, fc within 0.5 % and bandwidth within 1 % of the unloaded AC run, and a 1 V tone's gain within 0.1 dB of the loaded AC gain | 5 | 5 | 5 | kohm | output_loads at the three corners and 9 crossings, Schematic of bias, replica, comparator, extracted section_a2 in `doc/pins.md`, least at tt, greatest at tt |
 | Load of trim0 | rising from 0 to vdd through 1 kohm, the other pins held | 0.184 | 0.186 | 0.187 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
-| Load of trim1 | rising from 0 to vdd through 1 kohm, the other pins held | 0.210 | 0.210 | 0.213 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at fast |
-| Load of trim2 | rising from 0 to vdd through 1 kohm, the other pins held | 0.237 | 0.237 | 0.243 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at fast |
-| Load of trim3 | rising from 0 to vdd through 1 kohm, the other pins held | 0.294 | 0.294 | 0.304 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at fast |
-| Load of trim4 | rising from 0 to vdd through 1 kohm, the other pins held | 0.395 | 0.395 | 0.415 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at fast |
-| Move of the centre frequency after trim | bench clock -2 % off 16 MHz | -3.4 | -3.4 | +0.0 | % | clock_tolerance at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at tt, greatest at slow |
+| Load of trim1 | rising from 0 to vdd through 1 kohm, the other pins held | 0.208 | 0.210 | 0.213 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Load of trim2 | rising from 0 to vdd through 1 kohm, the other pins held | 0.232 | 0.237 | 0.243 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Load of trim3 | rising from 0 to vdd through 1 kohm, the other pins held | 0.283 | 0.294 | 0.304 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Load of trim4 | rising from 0 to vdd through 1 kohm, the other pins held | 0.373 | 0.395 | 0.415 | pF | trim_pins at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
+| Move of the centre frequency after trim | bench clock -2 % off 16 MHz | -4.0 | -3.4 | -2.5 | % | clock_tolerance at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at slow, greatest at fast |
 | Move of the centre frequency after trim | bench clock +2 % off 16 MHz | +0.0 | +3.3 | +4.3 | % | clock_tolerance at the three corners, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md`, least at fast, greatest at slow |
-| In-band IIP3, input-referred, per tone | tones at +1.9 and +2.1 MHz, tt |  | 16.7 |  | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level in `doc/linearity.md` |
+| In-band IIP3, input-referred, per tone | tones at +1.9 and +2.1 MHz, tt |  | 16.3 |  | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level in `doc/linearity.md` |
 | Out-of-band IIP3, input-referred, per tone | tones at +4 and +6 MHz, product at +2 MHz, tt |  | 15.5 |  | V peak differential | out_of_band at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 100 mV level in `doc/linearity.md` |
-| Largest input within 0.1 dB of the small-signal gain | tone at +2 MHz, tt | 1275 |  |  | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, where the gain expands in `doc/linearity.md` |
-| Largest change of gain | tone at +2 MHz up to the largest level run, tt, the gain expands |  | +0.665 |  | dB | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, at 1367 mV, where the gain expands in `doc/linearity.md` |
+| Largest input within 0.1 dB of the small-signal gain | tone at +2 MHz, tt | 1274 |  |  | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, where the gain expands in `doc/linearity.md` |
+| Largest change of gain | tone at +2 MHz up to the largest level run, tt, the gain expands |  | +0.673 |  | dB | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, at 1367 mV, where the gain expands in `doc/linearity.md` |
 | Input level for a 1 dB change of gain | tone at +2 MHz, tt, the gain moves by less than 1 dB up to the largest level run | 1367 |  |  | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 in `doc/linearity.md` |
 | Area of section A2 | drawn, the only drawn part of the filter |  | 0.381 |  | mm^2 | lvs of `signoff/section_a2.toml`, `build/signoff/section_a2/report.json` |
 <!-- characteristics end -->
@@ -183,30 +187,38 @@ Generated by `make datasheet` (robiq/datasheet.py) from `build/signoff/robiq/rep
 | Code found by the search |  | 15 | 9 | 24 | trim_ac | section_a2 extracted, the rest schematic |  |
 | Image rejection from power-up (dB) | at least 38 | 47.4 | 47.7 | 47.3 | system | opamp, section_a2 extracted, the rest schematic | met |
 | Supply current, normal operation (mA) | at most 8.5 at tt | 7.84 | 6.53 | 8.87 | system | opamp, section_a2 extracted, the rest schematic | met |
-| Supply current, test mode (mA) |  | 7.85 | 6.50 | 8.90 | system | opamp, section_a2 extracted, the rest schematic |  |
+| Supply current, test mode (mA) |  | 7.90 | 6.88 | 8.90 | system | opamp, section_a2 extracted, the rest schematic |  |
 | Centre frequency after trim (MHz) | 1.9 to 2.1 | 2.010 | 1.989 | 2.003 | trim_ac | section_a2 extracted, the rest schematic | met |
 | -3 dB bandwidth after trim (MHz) | 1.8 to 2.2 | 2.043 | 1.980 | 2.040 | trim_ac | section_a2 extracted, the rest schematic | met |
 | Image rejection without mismatch (dB) | at least 45 at tt (stretch) | 47.3 |  |  | trim_ac | section_a2 extracted, the rest schematic | met (stretch) |
-| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 45.2 | 45.1 | 45.3 | trim_ac | section_a2 extracted, the rest schematic | met |
-| Centre frequency, range of 20 mismatch samples (MHz) | 1.9 to 2.1 | 1.937 to 2.015 | 1.983 to 1.997 | 1.999 to 2.009 | trim_ac | section_a2 extracted, the rest schematic | met |
-| Output offset of I, worst of 20 samples (mV) | at most 12 (6 stretch) | 3.78 | 3.78 | 3.76 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
-| Output offset of Q, worst of 20 samples (mV) | at most 12 (6 stretch) | 2.28 | 2.35 | 2.23 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
+| Image rejection, worst of 20 mismatch samples (dB) | at least 38 | 43.8 | 43.6 | 44.0 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Centre frequency, range of 20 mismatch samples (MHz) | 1.9 to 2.1 | 1.938 to 2.014 | 1.983 to 1.996 | 1.998 to 2.006 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Output offset of I, worst of 20 samples (mV) | at most 12 (6 stretch) | 3.68 | 3.67 | 3.67 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
+| Output offset of Q, worst of 20 samples (mV) | at most 12 (6 stretch) | 2.67 | 2.67 | 2.68 | offset | opamp, section_a2 extracted, the rest schematic | met, met (stretch) |
 | Input-referred noise, 1 to 3 MHz at 85 C (uVrms) | at most 150 | 112 | 115 | 107 | noise | section_a2 extracted, the rest schematic | met |
-| Narrow mode: centre frequency after trim (MHz) | 1.9 to 2.1 | 1.927 to 1.999 | 1.974 to 1.984 | 1.988 to 1.996 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Narrow mode: centre frequency after trim (MHz) | 1.9 to 2.1 | 1.928 to 1.999 | 1.973 to 1.982 | 1.987 to 1.994 | trim_ac | section_a2 extracted, the rest schematic | met |
 | Narrow mode: -3 dB bandwidth after trim (MHz) | 0.9 to 1.1 | 1.026 | 0.973 | 1.023 | trim_ac | section_a2 extracted, the rest schematic | met |
-| Narrow mode: image rejection, worst of 20 mismatch samples (dB) | at least 45 | 49.2 | 49.2 | 49.4 | trim_ac | section_a2 extracted, the rest schematic | met |
-| Narrow mode: output offset of I, worst of 20 samples (mV) | at most 12 | 2.40 | 2.41 | 2.39 | offset | opamp, section_a2 extracted, the rest schematic | met |
-| Narrow mode: output offset of Q, worst of 20 samples (mV) | at most 12 | 1.63 | 1.63 | 1.62 | offset | opamp, section_a2 extracted, the rest schematic | met |
+| Narrow mode: image rejection, worst of 20 mismatch samples (dB) | at least 45 | 46.4 | 46.0 | 46.7 | trim_ac | section_a2 extracted, the rest schematic | met |
+| Narrow mode: output offset of I, worst of 20 samples (mV) | at most 12 | 2.18 | 2.19 | 2.18 | offset | opamp, section_a2 extracted, the rest schematic | met |
+| Narrow mode: output offset of Q, worst of 20 samples (mV) | at most 12 | 1.64 | 1.62 | 1.66 | offset | opamp, section_a2 extracted, the rest schematic | met |
 | Narrow mode: input-referred noise, 1.5 to 2.5 MHz at 85 C (uVrms) | at most 150 (106 stretch) | 86 | 87 | 84 | noise | section_a2 extracted, the rest schematic | met, met (stretch) |
 | Image rejection after narrow rises, from power-up (dB) | at least 38 | 71.3 | 71.6 | 71.2 | system | opamp, section_a2 extracted, the rest schematic | met |
 | Differential phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 66.0 | 62.3 | 65.5 | loop | opamp extracted, the rest schematic | met |
-| Common-mode phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 102.1 | 102.4 | 102.8 | loop | opamp extracted, the rest schematic | met |
-| Common-mode loop DC gain, worse of codes 0 and 31 (dB) | at least 30 | 45.5 | 45.3 | 42.8 | loop | opamp extracted, the rest schematic | met |
-| Replica op-amp phase margin, worst of reset and ramp (degrees) | at least 45 | 57.5 | 52.2 | 57.7 | replica_loop | opamp extracted, the rest schematic | met |
+| Common-mode phase margin, worse of codes 0 and 31 (degrees) | at least 45 | 103.4 | 102.4 | 104.9 | loop | opamp extracted, the rest schematic | met |
+| Common-mode loop DC gain, worse of codes 0 and 31 (dB) | at least 30 | 43.9 | 44.4 | 40.9 | loop | opamp extracted, the rest schematic | met |
+| Replica op-amp phase margin, worst of reset and ramp (degrees) | at least 45 | 58.3 | 52.2 | 57.7 | replica_loop | opamp extracted, the rest schematic | met |
 | Loop gain margin, least of both loops at codes 0 and 31 (dB) | at least 10 | 12.3 | 13.3 | 11.1 | loop | opamp extracted, the rest schematic | met |
 | Replica op-amp gain margin, least of reset and ramp (dB) | at least 10 | 12.0 | 12.2 | 11.2 | replica_loop | opamp extracted, the rest schematic | met |
 | Op-amp loaded gain, least of rest and 0.45 V swing (dB) | at least 60 | 66.1 | 67.5 | 63.5 | opamp_ac | opamp extracted, the rest schematic | met |
-| Output error 9 us after release from vdd (mV) | at most 50 | 2.47 | 27.29 | 3.31 | startup | opamp, section_a2 extracted, the rest schematic | met |
+| Output error 9 us after release from vdd (mV) | at most 50 | 2.19 | 1.39 | 3.00 | startup | opamp, section_a2 extracted, the rest schematic | met |
+| Code read on sdo after the test-mode sequence from power-up |  | 15 | 9 | 24 | power_up_search | opamp, section_a2 extracted, the rest schematic |  |
+| Centre frequency at the code read on sdo (MHz) | 1.9 to 2.1 | 2.010 | 1.990 | 2.004 | power_up_search | opamp, section_a2 extracted, the rest schematic | met |
+| -3 dB bandwidth at the code read on sdo (MHz) | 1.8 to 2.2 | 2.041 | 1.978 | 2.038 | power_up_search | opamp, section_a2 extracted, the rest schematic | met |
+| Start-up time after the supply ramp (us) |  | 3.0 | 3.5 | 2.2 | power_up | opamp, section_a2 extracted, the rest schematic |  |
+| Ripple of vcm, 20 to 40 us after power-up (mV) | at most 1 | 0.0062 | 0.0074 | 0.0051 | power_up | opamp, section_a2 extracted, the rest schematic | met |
+| Largest ripple of a filter common mode, 20 to 40 us after power-up (mV) | at most 1 | 0.103 | 0.115 | 0.116 | power_up | opamp, section_a2 extracted, the rest schematic | met |
+| Ripple of the replica's common mode, 20 to 40 us after power-up (mV) | at most 1 | 0.0053 | 0.0066 | 0.0045 | power_up | opamp, section_a2 extracted, the rest schematic | met |
+| Image rejection, 20 to 40 us after power-up (dB) | at least 38 | 47.4 | 47.7 | 47.3 | power_up | opamp, section_a2 extracted, the rest schematic | met |
 | Wrong comparator decisions on 1 mV and 10 mV steps | at most 0 | 0 | 0 | 0 | comparator | schematic | met |
 | Model against transistors, image rejection (dB) | at most 2 at tt | 0.008 |  |  | model | model fitted to the sections, against the transistors (section_a2 extracted, the rest schematic) | met |
 | Image rejection of the model (dB) | at least 38 at tt | 47.3 |  |  | model | model fitted to the sections (section_a2 extracted, the rest schematic) | met |

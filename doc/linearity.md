@@ -14,17 +14,17 @@ level set is the source's, and the input level is the one measured at the pins b
 
 | Key | Figure | Value | Unit | Run |
 |---|---|---|---|---|
-| iip3_v | In-band IIP3, input-referred, per tone | 16.7 | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level |
+| iip3_v | In-band IIP3, input-referred, per tone | 16.3 | V peak differential | two_tones at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 50 mV level |
 | iip3_out_of_band_v | Out-of-band IIP3, input-referred, per tone | 15.5 | V peak differential | out_of_band at tt, Schematic of bias, replica, comparator, extracted section_a2, from the 100 mV level |
-| range_mv | Largest input within 0.1 dB of the small-signal gain at +2 MHz | 1275 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, where the gain expands |
-| change_largest_db | Largest change of gain at +2 MHz over the levels run | +0.665 | dB | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, at 1367 mV, where the gain expands |
+| range_mv | Largest input within 0.1 dB of the small-signal gain at +2 MHz | 1274 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, where the gain expands |
+| change_largest_db | Largest change of gain at +2 MHz over the levels run | +0.673 | dB | compression at tt, Schematic of bias, replica, comparator, extracted section_a2, at 1367 mV, where the gain expands |
 | change_1db_mv | Input level for a 1 dB change of gain at +2 MHz | above 1367 | mV peak differential | compression at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | fc_clock_tt_-2 | fc move with the clock -2 %, tt | -3.38 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | fc_clock_tt_+2 | fc move with the clock +2 %, tt | +3.33 | % | clock_tolerance at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | zin_kohm_tt | Input impedance at 2 MHz, tt | 37.4 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
 | zin_band_kohm_tt | Least input impedance, 1 to 3 MHz, tt | 36.6 | kohm differential | clock_tolerance at tt, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_slow_-2 | fc move with the clock -2 %, slow | +0.00 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| fc_clock_slow_+2 | fc move with the clock +2 %, slow | +4.33 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_slow_-2 | fc move with the clock -2 %, slow | -4.05 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| fc_clock_slow_+2 | fc move with the clock +2 %, slow | +4.34 | % | clock_tolerance at slow, Schematic of bias, replica, comparator, extracted section_a2 |
 | zin_kohm_slow | Input impedance at 2 MHz, slow | 41.0 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
 | zin_band_kohm_slow | Least input impedance, 1 to 3 MHz, slow | 40.2 | kohm differential | clock_tolerance at slow, clock 0 %, Schematic of bias, replica, comparator, extracted section_a2 |
 | fc_clock_fast_-2 | fc move with the clock -2 %, fast | -2.48 | % | clock_tolerance at fast, Schematic of bias, replica, comparator, extracted section_a2 |
@@ -37,10 +37,10 @@ level set is the source's, and the input level is the one measured at the pins b
 | trim3_pf_tt | Load of trim3, tt | 0.294 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim4_pf_tt | Load of trim4, tt | 0.395 | pF | trim_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim0_pf_slow | Load of trim0, slow | 0.184 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim1_pf_slow | Load of trim1, slow | 0.210 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim2_pf_slow | Load of trim2, slow | 0.238 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim3_pf_slow | Load of trim3, slow | 0.295 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| trim4_pf_slow | Load of trim4, slow | 0.396 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim1_pf_slow | Load of trim1, slow | 0.208 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim2_pf_slow | Load of trim2, slow | 0.232 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim3_pf_slow | Load of trim3, slow | 0.283 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| trim4_pf_slow | Load of trim4, slow | 0.373 | pF | trim_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim0_pf_fast | Load of trim0, fast | 0.187 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim1_pf_fast | Load of trim1, fast | 0.213 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
 | trim2_pf_fast | Load of trim2, fast | 0.243 | pF | trim_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
@@ -56,10 +56,10 @@ product rises 3 +/- 0.5 dB for each dB of input to the next level (bench two_ton
 
 | Level set (mV) | Input level (mV) | Gain (dB) | IM3 at +1.7 MHz (dBc) | IM3 at +2.3 MHz (dBc) | IM3 at the input (mV) | IIP3 (V) | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| 50 | 48.70 | 0.295 | -102.7 | -101.2 | 0.000415 | 16.7 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 100 | 97.39 | 0.295 | -90.7 | -89.5 | 0.00321 | 17.0 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 200 | 194.79 | 0.297 | -78.8 | -77.6 | 0.0253 | 17.1 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 400 | 389.57 | 0.296 | -64.4 | -65.1 | 0.237 | 15.8 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 50 | 48.70 | 0.295 | -102.5 | -100.8 | 0.000436 | 16.3 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 100 | 97.39 | 0.295 | -90.3 | -89.1 | 0.00334 | 16.6 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 200 | 194.79 | 0.297 | -78.4 | -77.3 | 0.0262 | 16.8 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 400 | 389.57 | 0.297 | -64.4 | -65.3 | 0.238 | 15.8 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Two tones beyond the band
 
@@ -70,10 +70,10 @@ tones is the filter's rejection of them.
 
 | Level set (mV) | Input level (mV) | Gain at the tones (dB) | Product at the output (uV) | Product at the input (mV) | IIP3 (V) | Corner | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| 100 | 97.55 | -28.6 | 4 | 0.00387 | 15.5 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 200 | 195.10 | -28.6 | 31.1 | 0.0301 | 15.7 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 100 | 97.55 | -28.6 | 4.01 | 0.00388 | 15.5 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 200 | 195.10 | -28.6 | 31.2 | 0.0302 | 15.7 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | 400 | 390.20 | -28.6 | 240 | 0.232 | 16.0 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 600 | 585.31 | -28.6 | 820 | 0.793 | 15.9 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 600 | 585.31 | -28.6 | 821 | 0.794 | 15.9 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Input range at +2 MHz
 
@@ -90,10 +90,10 @@ largest level takes each input pin to within about 40 mV of vss at 1.8 V, so no 
 | 600 | 584.4 | 0.297 | +0.005 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | 800 | 779.1 | 0.293 | +0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | 1000 | 973.9 | 0.291 | -0.001 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1200 | 1168.7 | 0.307 | +0.015 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1250 | 1217.4 | 0.319 | +0.026 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1200 | 1168.7 | 0.308 | +0.015 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1250 | 1217.4 | 0.319 | +0.027 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | 1300 | 1266.1 | 0.339 | +0.047 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| 1400 | 1367.4 | 0.957 | +0.665 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| 1400 | 1367.4 | 0.965 | +0.673 | tt | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Clock tolerance and input impedance
 
@@ -106,7 +106,7 @@ its differential current, the lower of I and Q (bench clock_tolerance).
 | tt | -2 | 15.68 | 16 | 1.942 | 1.972 | 47.9 | 37.3 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | tt | +0 | 16.00 | 15 | 2.010 | 2.043 | 47.3 | 37.4 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | tt | +2 | 16.32 | 14 | 2.077 | 2.084 | 46.9 | 37.4 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | -2 | 15.68 | 9 | 1.989 | 1.980 | 47.6 | 41.0 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | -2 | 15.68 | 10 | 1.909 | 1.900 | 48.3 | 40.9 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | slow | +0 | 16.00 | 9 | 1.989 | 1.980 | 47.6 | 41.0 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | slow | +2 | 16.32 | 8 | 2.076 | 2.045 | 47.0 | 41.1 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | fast | -2 | 15.68 | 25 | 1.953 | 1.997 | 47.7 | 33.2 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
@@ -122,9 +122,9 @@ its step over the pin's swing (bench trim_pins).
 | Corner | trim0 (pF) | trim1 (pF) | trim2 (pF) | trim3 (pF) | trim4 (pF) | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | tt | 0.186 | 0.210 | 0.237 | 0.294 | 0.395 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | 0.184 | 0.210 | 0.238 | 0.295 | 0.396 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | 0.184 | 0.208 | 0.232 | 0.283 | 0.373 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 | fast | 0.187 | 0.213 | 0.243 | 0.304 | 0.415 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## Runs
 
-30 runs of which 0 failed, 2 at once, in 20.3 minutes of wall time.
+30 runs of which 0 failed, 2 at once, in 24.3 minutes of wall time.

@@ -15,7 +15,7 @@ The errors are relative to the Butterworth poles shifted to 2 MHz in each mode. 
 | A1 damping error (%), wide mode | 2.43 | 2.20 | 2.56 |
 | A1 shift error (%), wide mode | -4.28 | -4.65 | -4.40 |
 | A1 gain at 2 MHz, wide mode | 1.00 | 0.99 | 1.00 |
-| B2 damping error (%), wide mode | 0.13 | 0.07 | 0.49 |
+| B2 damping error (%), wide mode | 0.14 | 0.07 | 0.49 |
 | B2 shift error (%), wide mode | 0.07 | -0.35 | 0.01 |
 | B2 gain at 2 MHz, wide mode | 1.02 | 1.02 | 1.02 |
 | B1 damping error (%), wide mode | 2.88 | 2.61 | 3.01 |
@@ -47,4 +47,4 @@ The errors are relative to the Butterworth poles shifted to 2 MHz in each mode. 
 
 ## Runs
 
-3 model bench runs, one at a time, in 2.7 minutes of wall time.
+3 model bench runs, one at a time, in 2.8 minutes of wall time.

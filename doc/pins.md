@@ -60,18 +60,18 @@ code 15 (01111), the code that the search finds at tt, with the tester idle and 
 | vcm_move_ua_ff_cold_high_res_low_cap | Current into or out of vcm that moves it by 1 %, ff_cold_high_res_low_cap | 1.599 | uA | static_pins at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | vcm_move_ua_ff_cold_low_res_high_cap | Current into or out of vcm that moves it by 1 %, ff_cold_low_res_high_cap | 1.745 | uA | static_pins at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | vcm_move_ua_ss_hot_high_rc | Current into or out of vcm that moves it by 1 %, ss_hot_high_rc | 1.242 | uA | static_pins at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_tt | Output common-mode move at that current, tt | 7.213 | mV | static_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_tt | Output common-mode move at that current, tt | 7.209 | mV | static_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | out_cm_move_mv_slow | Output common-mode move at that current, slow | 6.493 | mV | static_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_fast | Output common-mode move at that current, fast | 7.955 | mV | static_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_fast | Output common-mode move at that current, fast | 7.946 | mV | static_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
 | out_cm_move_mv_ss_cold_low_rc | Output common-mode move at that current, ss_cold_low_rc | 6.496 | mV | static_pins at ss_cold_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_ff_hot_high_rc | Output common-mode move at that current, ff_hot_high_rc | 6.771 | mV | static_pins at ff_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_ff_cold_high_rc | Output common-mode move at that current, ff_cold_high_rc | 6.496 | mV | static_pins at ff_cold_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_ss_hot_low_rc | Output common-mode move at that current, ss_hot_low_rc | 7.929 | mV | static_pins at ss_hot_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_ff_hot_low_res_high_cap | Output common-mode move at that current, ff_hot_low_res_high_cap | 6.738 | mV | static_pins at ff_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_ss_hot_low_res_high_cap | Output common-mode move at that current, ss_hot_low_res_high_cap | 6.506 | mV | static_pins at ss_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_ff_cold_high_res_low_cap | Output common-mode move at that current, ff_cold_high_res_low_cap | 7.928 | mV | static_pins at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_ff_cold_low_res_high_cap | Output common-mode move at that current, ff_cold_low_res_high_cap | 6.498 | mV | static_pins at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| out_cm_move_mv_ss_hot_high_rc | Output common-mode move at that current, ss_hot_high_rc | 6.506 | mV | static_pins at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_ff_hot_high_rc | Output common-mode move at that current, ff_hot_high_rc | 6.713 | mV | static_pins at ff_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_ff_cold_high_rc | Output common-mode move at that current, ff_cold_high_rc | 6.493 | mV | static_pins at ff_cold_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_ss_hot_low_rc | Output common-mode move at that current, ss_hot_low_rc | 7.927 | mV | static_pins at ss_hot_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_ff_hot_low_res_high_cap | Output common-mode move at that current, ff_hot_low_res_high_cap | 6.683 | mV | static_pins at ff_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_ss_hot_low_res_high_cap | Output common-mode move at that current, ss_hot_low_res_high_cap | 6.498 | mV | static_pins at ss_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_ff_cold_high_res_low_cap | Output common-mode move at that current, ff_cold_high_res_low_cap | 7.927 | mV | static_pins at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_ff_cold_low_res_high_cap | Output common-mode move at that current, ff_cold_low_res_high_cap | 6.495 | mV | static_pins at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| out_cm_move_mv_ss_hot_high_rc | Output common-mode move at that current, ss_hot_high_rc | 6.497 | mV | static_pins at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
 | iref_v_tt | iref pin voltage at 10 uA, tt | 0.7556 | V | static_pins at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | iref_v_slow | iref pin voltage at 10 uA, slow | 0.7976 | V | static_pins at slow, Schematic of bias, replica, comparator, extracted section_a2 |
 | iref_v_fast | iref pin voltage at 10 uA, fast | 0.7190 | V | static_pins at fast, Schematic of bias, replica, comparator, extracted section_a2 |
@@ -228,30 +228,30 @@ code 15 (01111), the code that the search finds at tt, with the tester idle and 
 | load_ac_least_kohm_ff_cold_high_res_low_cap | Least resistor across each output pair that holds the AC figures, ff_cold_high_res_low_cap | 1 | kohm | output_loads at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_ac_least_kohm_ff_cold_low_res_high_cap | Least resistor across each output pair that holds the AC figures, ff_cold_low_res_high_cap | 2 | kohm | output_loads at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_ac_least_kohm_ss_hot_high_rc | Least resistor across each output pair that holds the AC figures, ss_hot_high_rc | 5 | kohm | output_loads at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_least_kohm_tt | Least resistor across each output pair that holds the AC figures and the 1 V tone, tt | 2 | kohm | output_loads at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_least_kohm_tt | Least resistor across each output pair that holds the AC figures and the 1 V tone, tt | 5 | kohm | output_loads at tt, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_least_kohm_slow | Least resistor across each output pair that holds the AC figures and the 1 V tone, slow | 5 | kohm | output_loads at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_least_kohm_fast | Least resistor across each output pair that holds the AC figures and the 1 V tone, fast | 2 | kohm | output_loads at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_least_kohm_ss_cold_low_rc | Least resistor across each output pair that holds the AC figures and the 1 V tone, ss_cold_low_rc | 2 | kohm | output_loads at ss_cold_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_least_kohm_fast | Least resistor across each output pair that holds the AC figures and the 1 V tone, fast | 5 | kohm | output_loads at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_least_kohm_ss_cold_low_rc | Least resistor across each output pair that holds the AC figures and the 1 V tone, ss_cold_low_rc | 5 | kohm | output_loads at ss_cold_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_least_kohm_ff_hot_high_rc | Least resistor across each output pair that holds the AC figures and the 1 V tone, ff_hot_high_rc | 5 | kohm | output_loads at ff_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_least_kohm_ff_cold_high_rc | Least resistor across each output pair that holds the AC figures and the 1 V tone, ff_cold_high_rc | 5 | kohm | output_loads at ff_cold_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_least_kohm_ss_hot_low_rc | Least resistor across each output pair that holds the AC figures and the 1 V tone, ss_hot_low_rc | 2 | kohm | output_loads at ss_hot_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_least_kohm_ss_hot_low_rc | Least resistor across each output pair that holds the AC figures and the 1 V tone, ss_hot_low_rc | 5 | kohm | output_loads at ss_hot_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_least_kohm_ff_hot_low_res_high_cap | Least resistor across each output pair that holds the AC figures and the 1 V tone, ff_hot_low_res_high_cap | 5 | kohm | output_loads at ff_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_least_kohm_ss_hot_low_res_high_cap | Least resistor across each output pair that holds the AC figures and the 1 V tone, ss_hot_low_res_high_cap | 5 | kohm | output_loads at ss_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_least_kohm_ff_cold_high_res_low_cap | Least resistor across each output pair that holds the AC figures and the 1 V tone, ff_cold_high_res_low_cap | 2 | kohm | output_loads at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_least_kohm_ff_cold_high_res_low_cap | Least resistor across each output pair that holds the AC figures and the 1 V tone, ff_cold_high_res_low_cap | 5 | kohm | output_loads at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_least_kohm_ff_cold_low_res_high_cap | Least resistor across each output pair that holds the AC figures and the 1 V tone, ff_cold_low_res_high_cap | 5 | kohm | output_loads at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
 | load_least_kohm_ss_hot_high_rc | Least resistor across each output pair that holds the AC figures and the 1 V tone, ss_hot_high_rc | 5 | kohm | output_loads at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_tt | 1 V tone's gain less the AC gain at that load, tt | -0.046 | dB | output_loads at tt, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_slow | 1 V tone's gain less the AC gain at that load, slow | -0.055 | dB | output_loads at slow, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_fast | 1 V tone's gain less the AC gain at that load, fast | -0.021 | dB | output_loads at fast, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ss_cold_low_rc | 1 V tone's gain less the AC gain at that load, ss_cold_low_rc | -0.056 | dB | output_loads at ss_cold_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_hot_high_rc | 1 V tone's gain less the AC gain at that load, ff_hot_high_rc | -0.046 | dB | output_loads at ff_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_cold_high_rc | 1 V tone's gain less the AC gain at that load, ff_cold_high_rc | -0.083 | dB | output_loads at ff_cold_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ss_hot_low_rc | 1 V tone's gain less the AC gain at that load, ss_hot_low_rc | -0.002 | dB | output_loads at ss_hot_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_hot_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ff_hot_low_res_high_cap | +0.018 | dB | output_loads at ff_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ss_hot_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ss_hot_low_res_high_cap | +0.018 | dB | output_loads at ss_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_cold_high_res_low_cap | 1 V tone's gain less the AC gain at that load, ff_cold_high_res_low_cap | -0.035 | dB | output_loads at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ff_cold_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ff_cold_low_res_high_cap | -0.008 | dB | output_loads at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
-| load_tone_error_db_ss_hot_high_rc | 1 V tone's gain less the AC gain at that load, ss_hot_high_rc | -0.050 | dB | output_loads at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_tt | 1 V tone's gain less the AC gain at that load, tt | -0.017 | dB | output_loads at tt, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_slow | 1 V tone's gain less the AC gain at that load, slow | -0.051 | dB | output_loads at slow, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_fast | 1 V tone's gain less the AC gain at that load, fast | -0.001 | dB | output_loads at fast, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ss_cold_low_rc | 1 V tone's gain less the AC gain at that load, ss_cold_low_rc | +0.019 | dB | output_loads at ss_cold_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_hot_high_rc | 1 V tone's gain less the AC gain at that load, ff_hot_high_rc | -0.050 | dB | output_loads at ff_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_cold_high_rc | 1 V tone's gain less the AC gain at that load, ff_cold_high_rc | -0.084 | dB | output_loads at ff_cold_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ss_hot_low_rc | 1 V tone's gain less the AC gain at that load, ss_hot_low_rc | +0.003 | dB | output_loads at ss_hot_low_rc, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_hot_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ff_hot_low_res_high_cap | +0.013 | dB | output_loads at ff_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ss_hot_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ss_hot_low_res_high_cap | +0.021 | dB | output_loads at ss_hot_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_cold_high_res_low_cap | 1 V tone's gain less the AC gain at that load, ff_cold_high_res_low_cap | -0.036 | dB | output_loads at ff_cold_high_res_low_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ff_cold_low_res_high_cap | 1 V tone's gain less the AC gain at that load, ff_cold_low_res_high_cap | -0.004 | dB | output_loads at ff_cold_low_res_high_cap, Schematic of bias, replica, comparator, extracted section_a2 |
+| load_tone_error_db_ss_hot_high_rc | 1 V tone's gain less the AC gain at that load, ss_hot_high_rc | -0.048 | dB | output_loads at ss_hot_high_rc, Schematic of bias, replica, comparator, extracted section_a2 |
 
 ## Corners
 
@@ -279,18 +279,18 @@ mode is the mean of the four output pins, and its move is the slope of its own l
 
 | Corner | Supply (V) | vcm (V) | vcm less 0.4 vdd (mV) | Output resistance (kohm) | Current for 1 % (uA) | Output common mode (V) | Its move at that current (mV) | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 0.7200 | +0.005 | 4.459 | 1.615 | 0.7193 | 7.213 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| slow | 1.62 | 0.6481 | +0.109 | 4.916 | 1.318 | 0.6479 | 6.493 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| fast | 1.98 | 0.7919 | -0.068 | 3.942 | 2.009 | 0.7906 | 7.955 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| ss_cold_low_rc | 1.62 | 0.6483 | +0.347 | 3.686 | 1.759 | 0.6482 | 6.496 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| ff_hot_high_rc | 1.62 | 0.6477 | -0.281 | 5.257 | 1.232 | 0.6432 | 6.771 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| ff_cold_high_rc | 1.62 | 0.6481 | +0.107 | 4.954 | 1.308 | 0.6472 | 6.496 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| ss_hot_low_rc | 1.98 | 0.7920 | -0.043 | 3.912 | 2.025 | 0.7915 | 7.929 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| ff_hot_low_res_high_cap | 1.62 | 0.6480 | -0.051 | 3.942 | 1.644 | 0.6439 | 6.738 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| ss_hot_low_res_high_cap | 1.62 | 0.6480 | -0.035 | 3.912 | 1.657 | 0.6470 | 6.506 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| ff_cold_high_res_low_cap | 1.98 | 0.7921 | +0.131 | 4.954 | 1.599 | 0.7916 | 7.928 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| ff_cold_low_res_high_cap | 1.62 | 0.6483 | +0.345 | 3.715 | 1.745 | 0.6475 | 6.498 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
-| ss_hot_high_rc | 1.62 | 0.6477 | -0.260 | 5.217 | 1.242 | 0.6467 | 6.506 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| tt | 1.8 | 0.7200 | +0.005 | 4.459 | 1.615 | 0.7195 | 7.209 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| slow | 1.62 | 0.6481 | +0.109 | 4.916 | 1.318 | 0.6481 | 6.493 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| fast | 1.98 | 0.7919 | -0.068 | 3.942 | 2.009 | 0.7909 | 7.946 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| ss_cold_low_rc | 1.62 | 0.6483 | +0.347 | 3.686 | 1.759 | 0.6484 | 6.496 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| ff_hot_high_rc | 1.62 | 0.6477 | -0.281 | 5.257 | 1.232 | 0.6438 | 6.713 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| ff_cold_high_rc | 1.62 | 0.6481 | +0.107 | 4.954 | 1.308 | 0.6473 | 6.493 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| ss_hot_low_rc | 1.98 | 0.7920 | -0.043 | 3.912 | 2.025 | 0.7918 | 7.927 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| ff_hot_low_res_high_cap | 1.62 | 0.6480 | -0.051 | 3.942 | 1.644 | 0.6445 | 6.683 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| ss_hot_low_res_high_cap | 1.62 | 0.6480 | -0.035 | 3.912 | 1.657 | 0.6473 | 6.498 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| ff_cold_high_res_low_cap | 1.98 | 0.7921 | +0.131 | 4.954 | 1.599 | 0.7918 | 7.927 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| ff_cold_low_res_high_cap | 1.62 | 0.6483 | +0.345 | 3.715 | 1.745 | 0.6476 | 6.495 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
+| ss_hot_high_rc | 1.62 | 0.6477 | -0.260 | 5.217 | 1.242 | 0.6470 | 6.497 | Schematic of bias, replica, comparator, extracted section_a2 | measured |
 
 ## iref pin
 
@@ -338,19 +338,19 @@ reference (bench static_pins).
 | ff_hot_high_rc | trim4 | 1.4895 | 0.9766 | 0.709 | 0.810 | 1.563 | 1.506 | -0.004 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 | ff_hot_high_rc | trim0 | 1.5385 | 1.4895 | 0.911 | 1.012 | 1.399 | 1.354 | -0.024 | -0.034 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 | ff_cold_high_rc | trim4 | 1.5808 | 1.0362 | 1.012 | 1.114 | 1.582 | 1.544 | -0.008 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_cold_high_rc | trim0 | 1.6327 | 1.5808 | 1.114 | 1.215 | 1.430 | 1.399 | -0.030 | -0.029 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_cold_high_rc | trim0 | 1.6327 | 1.5808 | 1.114 | 1.215 | 1.430 | 1.399 | -0.030 | -0.030 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 | ss_hot_low_rc | trim4 | 2.6579 | 1.7303 | 0.990 | 1.114 | 1.918 | 1.856 | +0.001 | -0.012 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 | ss_hot_low_rc | trim0 | 2.7525 | 2.6579 | 1.238 | 1.361 | 1.794 | 1.748 | -0.031 | -0.005 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 | ff_hot_low_res_high_cap | trim4 | 1.9974 | 1.3077 | 0.810 | 0.911 | 1.569 | 1.519 | -0.029 | -0.036 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 | ff_hot_low_res_high_cap | trim0 | 2.0653 | 1.9974 | 0.911 | 1.012 | 1.443 | 1.399 | -0.016 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_low_res_high_cap | trim4 | 2.0235 | 1.3249 | 0.911 | 1.012 | 1.620 | 1.576 | -0.016 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_low_res_high_cap | trim0 | 2.0925 | 2.0235 | 1.012 | 1.114 | 1.544 | 1.506 | -0.006 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_low_res_high_cap | trim4 | 2.0234 | 1.3249 | 0.911 | 1.012 | 1.620 | 1.576 | -0.016 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_low_res_high_cap | trim0 | 2.0924 | 2.0234 | 1.012 | 1.114 | 1.544 | 1.506 | -0.006 | -0.010 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 | ff_cold_high_res_low_cap | trim4 | 2.0581 | 1.3481 | 1.114 | 1.238 | 1.818 | 1.763 | +0.002 | -0.033 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ff_cold_high_res_low_cap | trim0 | 2.1252 | 2.0581 | 1.238 | 1.361 | 1.609 | 1.562 | -0.011 | -0.012 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ff_cold_high_res_low_cap | trim0 | 2.1252 | 2.0581 | 1.238 | 1.361 | 1.609 | 1.562 | -0.010 | -0.012 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 | ff_cold_low_res_high_cap | trim4 | 2.1172 | 1.3883 | 1.012 | 1.114 | 1.582 | 1.544 | -0.004 | -0.026 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 | ff_cold_low_res_high_cap | trim0 | 2.1879 | 2.1172 | 1.114 | 1.215 | 1.462 | 1.430 | -0.022 | -0.011 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_high_rc | trim4 | 1.5099 | 0.9894 | 0.911 | 1.012 | 1.620 | 1.576 | -0.031 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
-| ss_hot_high_rc | trim0 | 1.5597 | 1.5099 | 1.012 | 1.114 | 1.506 | 1.468 | -0.009 | -0.036 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_high_rc | trim4 | 1.5098 | 0.9894 | 0.911 | 1.012 | 1.620 | 1.576 | -0.031 | +0.000 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
+| ss_hot_high_rc | trim0 | 1.5597 | 1.5098 | 1.012 | 1.114 | 1.506 | 1.468 | -0.008 | -0.036 | Schematic of bias, replica, comparator, extracted section_a2 | measured, image rejection within 0.1 dB at both levels |
 
 ## Logic port thresholds
 
@@ -399,25 +399,25 @@ every larger one holding too.
 | tt | 15 | 5k | 0.289 | 2.0068 | 2.0471 | 47.36 | -0.144 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | tt | 15 | 2k | 0.280 | 2.0024 | 2.0541 | 47.40 | -0.363 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | tt | 15 | 1k | 0.252 | 1.9951 | 2.0656 | 47.45 | -0.726 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | none | 0.464 | 1.9894 | 1.9798 | 47.61 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | 10k | 0.464 | 1.9878 | 1.9821 | 47.63 | -0.080 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | 5k | 0.463 | 1.9862 | 1.9844 | 47.65 | -0.161 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | 2k | 0.457 | 1.9815 | 1.9916 | 47.69 | -0.397 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 9 | 1k | 0.432 | 1.9737 | 2.0037 | 47.75 | -0.789 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | none | 0.464 | 1.9893 | 1.9798 | 47.61 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | 10k | 0.464 | 1.9878 | 1.9821 | 47.63 | -0.075 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | 5k | 0.463 | 1.9862 | 1.9845 | 47.65 | -0.156 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | 2k | 0.457 | 1.9815 | 1.9916 | 47.69 | -0.392 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 9 | 1k | 0.432 | 1.9737 | 2.0037 | 47.75 | -0.784 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | fast | 24 | none | 0.242 | 2.0031 | 2.0400 | 47.29 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
 | fast | 24 | 10k | 0.238 | 2.0017 | 2.0421 | 47.31 | -0.070 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | fast | 24 | 5k | 0.234 | 2.0003 | 2.0443 | 47.32 | -0.140 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | fast | 24 | 2k | 0.217 | 1.9962 | 2.0508 | 47.35 | -0.344 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | fast | 24 | 1k | 0.178 | 1.9893 | 2.0616 | 47.39 | -0.689 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | none | -0.229 | 1.9532 | 2.0394 | 47.03 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | 10k | -0.232 | 1.9520 | 2.0372 | 47.04 | -0.061 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | 5k | -0.236 | 1.9508 | 2.0348 | 47.05 | -0.123 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | 2k | -0.252 | 1.9472 | 2.0276 | 47.08 | -0.307 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 28 | 1k | -0.287 | 1.9408 | 2.0148 | 47.12 | -0.635 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | none | -0.229 | 1.9531 | 2.0394 | 47.03 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | 10k | -0.233 | 1.9520 | 2.0372 | 47.04 | -0.056 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | 5k | -0.237 | 1.9508 | 2.0348 | 47.05 | -0.118 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | 2k | -0.252 | 1.9472 | 2.0275 | 47.08 | -0.302 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 28 | 1k | -0.287 | 1.9408 | 2.0148 | 47.12 | -0.630 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_hot_high_rc | 8 | none | 0.977 | 1.9333 | 1.8442 | 48.93 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_high_rc | 8 | 10k | 0.965 | 1.9312 | 1.8480 | 48.94 | -0.109 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_high_rc | 8 | 10k | 0.965 | 1.9311 | 1.8481 | 48.94 | -0.114 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_hot_high_rc | 8 | 5k | 0.952 | 1.9290 | 1.8519 | 48.94 | -0.222 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_high_rc | 8 | 2k | 0.908 | 1.9226 | 1.8632 | 48.96 | -0.553 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_high_rc | 8 | 2k | 0.907 | 1.9226 | 1.8633 | 48.96 | -0.553 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_hot_high_rc | 8 | 1k |  |  |  |  |  | not run, as a larger load does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_cold_high_rc | 8 | none | 0.568 | 2.0457 | 2.0129 | 47.29 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_cold_high_rc | 8 | 10k | 0.570 | 2.0442 | 2.0153 | 47.30 | -0.073 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
@@ -426,33 +426,33 @@ every larger one holding too.
 | ff_cold_high_rc | 8 | 1k | 0.559 | 2.0305 | 2.0371 | 47.42 | -0.743 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ss_hot_low_rc | 25 | none | 0.175 | 1.9828 | 2.0287 | 47.38 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
 | ss_hot_low_rc | 25 | 10k | 0.172 | 1.9814 | 2.0309 | 47.40 | -0.071 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_rc | 25 | 5k | 0.169 | 1.9800 | 2.0330 | 47.41 | -0.141 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_rc | 25 | 5k | 0.168 | 1.9800 | 2.0330 | 47.41 | -0.141 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | ss_hot_low_rc | 25 | 2k | 0.153 | 1.9756 | 2.0394 | 47.44 | -0.363 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | ss_hot_low_rc | 25 | 1k | 0.114 | 1.9685 | 2.0461 | 47.49 | -0.721 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | none | 0.697 | 1.9293 | 1.9036 | 48.61 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | 10k | 0.683 | 1.9275 | 1.9068 | 48.62 | -0.093 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | 5k | 0.669 | 1.9256 | 1.9101 | 48.62 | -0.192 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | 2k | 0.620 | 1.9199 | 1.9198 | 48.63 | -0.487 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 16 | 1k | 0.520 | 1.9108 | 1.9356 | 48.63 | -0.959 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | none | 0.697 | 1.9293 | 1.9037 | 48.61 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | 10k | 0.683 | 1.9274 | 1.9069 | 48.62 | -0.098 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | 5k | 0.668 | 1.9255 | 1.9101 | 48.62 | -0.197 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | 2k | 0.619 | 1.9199 | 1.9198 | 48.63 | -0.487 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 16 | 1k | 0.520 | 1.9108 | 1.9357 | 48.63 | -0.959 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ss_hot_low_res_high_cap | 16 | none | 0.604 | 1.9554 | 1.9403 | 48.26 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_res_high_cap | 16 | 10k | 0.597 | 1.9534 | 1.9437 | 48.27 | -0.102 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_res_high_cap | 16 | 5k | 0.588 | 1.9514 | 1.9471 | 48.29 | -0.205 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_res_high_cap | 16 | 2k | 0.557 | 1.9453 | 1.9573 | 48.32 | -0.517 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_res_high_cap | 16 | 10k | 0.596 | 1.9534 | 1.9437 | 48.27 | -0.102 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_res_high_cap | 16 | 5k | 0.588 | 1.9513 | 1.9472 | 48.29 | -0.210 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_res_high_cap | 16 | 2k | 0.556 | 1.9453 | 1.9573 | 48.32 | -0.517 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ss_hot_low_res_high_cap | 16 | 1k |  |  |  |  |  | not run, as a larger load does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | none | -0.038 | 1.9884 | 2.0572 | 46.93 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | 10k | -0.038 | 1.9875 | 2.0582 | 46.94 | -0.045 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | 5k | -0.039 | 1.9866 | 2.0593 | 46.95 | -0.091 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | 2k | -0.042 | 1.9838 | 2.0624 | 46.98 | -0.231 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 16 | 1k | -0.054 | 1.9789 | 2.0560 | 47.03 | -0.478 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | none | -0.038 | 1.9884 | 2.0571 | 46.93 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | 10k | -0.038 | 1.9875 | 2.0582 | 46.94 | -0.046 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | 5k | -0.039 | 1.9866 | 2.0593 | 46.95 | -0.094 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | 2k | -0.042 | 1.9838 | 2.0624 | 46.98 | -0.234 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 16 | 1k | -0.054 | 1.9789 | 2.0560 | 47.03 | -0.477 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_cold_low_res_high_cap | 17 | none | 0.320 | 1.9830 | 2.0124 | 47.51 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_cold_low_res_high_cap | 17 | 10k | 0.317 | 1.9817 | 2.0144 | 47.52 | -0.066 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_cold_low_res_high_cap | 17 | 5k | 0.313 | 1.9804 | 2.0164 | 47.53 | -0.131 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_cold_low_res_high_cap | 17 | 2k | 0.299 | 1.9765 | 2.0225 | 47.56 | -0.328 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 | ff_cold_low_res_high_cap | 17 | 1k | 0.263 | 1.9699 | 2.0326 | 47.60 | -0.661 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 8 | none | 0.887 | 1.9604 | 1.8813 | 48.57 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 8 | 10k | 0.882 | 1.9580 | 1.8853 | 48.59 | -0.122 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 8 | 5k | 0.877 | 1.9557 | 1.8893 | 48.60 | -0.240 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 8 | 2k | 0.852 | 1.9489 | 1.9010 | 48.64 | -0.587 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 8 | none | 0.887 | 1.9603 | 1.8814 | 48.57 | +0.000 | reference | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 8 | 10k | 0.882 | 1.9580 | 1.8854 | 48.59 | -0.117 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 8 | 5k | 0.876 | 1.9557 | 1.8893 | 48.60 | -0.235 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 8 | 2k | 0.852 | 1.9489 | 1.9010 | 48.64 | -0.582 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 | ss_hot_high_rc | 8 | 1k |  |  |  |  |  | not run, as a larger load does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
 
 One quadrature tone of 1000 mV peak differential at +2 MHz then runs at the same code with the AC least load,
@@ -463,24 +463,29 @@ is the first that holds both.
 
 | Corner | Load | Input level (mV) | Tone gain (dB) | AC gain at that load (dB) | Difference (dB) | Verdict | Netlist |
 |---|---|---|---|---|---|---|---|
-| tt | 2k | 973.9 | 0.234 | 0.280 | -0.046 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 2k | 976.2 | -0.037 | 0.457 | -0.494 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| slow | 5k | 976.2 | 0.408 | 0.463 | -0.055 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| fast | 2k | 970.8 | 0.197 | 0.217 | -0.021 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_cold_low_rc | 2k | 968.6 | -0.307 | -0.252 | -0.056 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_high_rc | 5k | 977.7 | 0.905 | 0.952 | -0.046 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_rc | 2k | 976.6 | 0.138 | 0.571 | -0.433 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_rc | 5k | 976.6 | 0.488 | 0.571 | -0.083 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_rc | 2k | 970.3 | 0.152 | 0.153 | -0.002 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 2k | 970.4 | -0.422 | 0.620 | -1.041 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_hot_low_res_high_cap | 5k | 970.4 | 0.686 | 0.669 | +0.018 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_low_res_high_cap | 5k | 970.0 | 0.606 | 0.588 | +0.018 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 1k | 976.7 | -0.722 | -0.054 | -0.668 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_high_res_low_cap | 2k | 976.7 | -0.077 | -0.042 | -0.035 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_low_res_high_cap | 2k | 968.9 | 0.107 | 0.299 | -0.191 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
-| ff_cold_low_res_high_cap | 5k | 968.9 | 0.305 | 0.313 | -0.008 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
-| ss_hot_high_rc | 5k | 977.4 | 0.826 | 0.877 | -0.050 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 2k | 973.9 | -0.110 | 0.280 | -0.390 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| tt | 5k | 973.9 | 0.272 | 0.289 | -0.017 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 2k | 976.2 | -0.399 | 0.457 | -0.856 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| slow | 5k | 976.2 | 0.412 | 0.463 | -0.051 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 2k | 970.8 | -0.021 | 0.217 | -0.238 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| fast | 5k | 970.8 | 0.233 | 0.234 | -0.001 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 2k | 968.6 | -0.974 | -0.252 | -0.722 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_cold_low_rc | 5k | 968.6 | -0.217 | -0.237 | +0.019 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_high_rc | 5k | 977.7 | 0.902 | 0.952 | -0.050 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_rc | 2k | 976.6 | -0.462 | 0.571 | -1.033 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_rc | 5k | 976.6 | 0.487 | 0.571 | -0.084 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_rc | 2k | 970.3 | 0.001 | 0.153 | -0.153 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_rc | 5k | 970.3 | 0.172 | 0.168 | +0.003 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 2k | 970.4 | -1.050 | 0.619 | -1.669 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_hot_low_res_high_cap | 5k | 970.4 | 0.681 | 0.668 | +0.013 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_low_res_high_cap | 5k | 970.0 | 0.609 | 0.588 | +0.021 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 1k | 976.7 | -3.437 | -0.054 | -3.383 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 2k | 976.7 | -0.227 | -0.042 | -0.185 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_high_res_low_cap | 5k | 976.7 | -0.075 | -0.039 | -0.036 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_low_res_high_cap | 2k | 968.9 | -0.864 | 0.299 | -1.163 | does not hold | Schematic of bias, replica, comparator, extracted section_a2 |
+| ff_cold_low_res_high_cap | 5k | 968.9 | 0.309 | 0.313 | -0.004 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
+| ss_hot_high_rc | 5k | 977.4 | 0.828 | 0.876 | -0.048 | holds | Schematic of bias, replica, comparator, extracted section_a2 |
 
 ## Runs
 
-36 runs of which 0 failed, 2 at once, in 28.8 minutes of wall time.
+36 runs of which 0 failed, 2 at once, in 31.6 minutes of wall time.

@@ -34,30 +34,30 @@ section's shift and damping.
 
 | Section | Mode | Corner | Shift error (%) | Damping error (%) | Shift move from tt (%) | Damping move from tt (%) |
 |---|---|---|---|---|---|---|
-| A2 | wide | tt | -0.030 | -0.036 | +0.000 | +0.000 |
-| A2 | wide | slow | -0.041 | -0.052 | -0.011 | -0.016 |
-| A2 | wide | fast | -0.028 | -0.031 | +0.003 | +0.006 |
-| A2 | wide | ss_cold_low_rc | -0.054 | -0.066 | -0.024 | -0.030 |
-| A2 | wide | ff_hot_high_rc | -0.032 | -0.039 | -0.001 | -0.002 |
-| A2 | wide | ff_cold_high_rc | -0.025 | -0.031 | +0.005 | +0.005 |
-| A2 | wide | ss_hot_low_rc | -0.038 | -0.043 | -0.008 | -0.006 |
-| A2 | wide | ff_hot_low_res_high_cap | -0.042 | -0.047 | -0.011 | -0.010 |
-| A2 | wide | ss_hot_low_res_high_cap | -0.065 | -0.073 | -0.035 | -0.037 |
-| A2 | wide | ff_cold_high_res_low_cap | -0.015 | -0.019 | +0.015 | +0.017 |
-| A2 | wide | ff_cold_low_res_high_cap | -0.033 | -0.039 | -0.003 | -0.002 |
-| A2 | wide | ss_hot_high_rc | -0.049 | -0.061 | -0.019 | -0.025 |
+| A2 | wide | tt | -0.031 | -0.038 | +0.000 | +0.000 |
+| A2 | wide | slow | -0.042 | -0.056 | -0.011 | -0.018 |
+| A2 | wide | fast | -0.028 | -0.033 | +0.003 | +0.006 |
+| A2 | wide | ss_cold_low_rc | -0.055 | -0.070 | -0.024 | -0.032 |
+| A2 | wide | ff_hot_high_rc | -0.032 | -0.041 | -0.001 | -0.002 |
+| A2 | wide | ff_cold_high_rc | -0.025 | -0.033 | +0.006 | +0.005 |
+| A2 | wide | ss_hot_low_rc | -0.039 | -0.045 | -0.008 | -0.007 |
+| A2 | wide | ff_hot_low_res_high_cap | -0.042 | -0.050 | -0.011 | -0.011 |
+| A2 | wide | ss_hot_low_res_high_cap | -0.065 | -0.078 | -0.035 | -0.039 |
+| A2 | wide | ff_cold_high_res_low_cap | -0.015 | -0.020 | +0.015 | +0.018 |
+| A2 | wide | ff_cold_low_res_high_cap | -0.033 | -0.041 | -0.003 | -0.002 |
+| A2 | wide | ss_hot_high_rc | -0.050 | -0.064 | -0.019 | -0.026 |
 | A2 | narrow | tt | +0.000 | -0.000 | +0.000 | +0.000 |
-| A2 | narrow | slow | -0.000 | -0.000 | -0.000 | -0.000 |
-| A2 | narrow | fast | +0.000 | +0.000 | +0.000 | +0.000 |
-| A2 | narrow | ss_cold_low_rc | +0.000 | +0.000 | +0.000 | +0.000 |
-| A2 | narrow | ff_hot_high_rc | +0.000 | -0.000 | +0.000 | +0.000 |
-| A2 | narrow | ff_cold_high_rc | -0.000 | +0.000 | -0.000 | +0.000 |
-| A2 | narrow | ss_hot_low_rc | -0.000 | -0.000 | -0.000 | +0.000 |
-| A2 | narrow | ff_hot_low_res_high_cap | +0.000 | +0.000 | +0.000 | +0.000 |
-| A2 | narrow | ss_hot_low_res_high_cap | -0.000 | +0.000 | -0.000 | +0.000 |
-| A2 | narrow | ff_cold_high_res_low_cap | +0.000 | +0.000 | +0.000 | +0.000 |
-| A2 | narrow | ff_cold_low_res_high_cap | -0.000 | +0.000 | -0.000 | +0.000 |
-| A2 | narrow | ss_hot_high_rc | +0.000 | -0.000 | +0.000 | -0.000 |
+| A2 | narrow | slow | +0.000 | +0.000 | +0.000 | +0.000 |
+| A2 | narrow | fast | -0.000 | -0.000 | -0.000 | +0.000 |
+| A2 | narrow | ss_cold_low_rc | +0.000 | +0.000 | -0.000 | +0.000 |
+| A2 | narrow | ff_hot_high_rc | +0.000 | +0.000 | +0.000 | +0.000 |
+| A2 | narrow | ff_cold_high_rc | -0.000 | -0.000 | -0.000 | -0.000 |
+| A2 | narrow | ss_hot_low_rc | +0.000 | -0.000 | +0.000 | -0.000 |
+| A2 | narrow | ff_hot_low_res_high_cap | -0.000 | -0.000 | -0.000 | -0.000 |
+| A2 | narrow | ss_hot_low_res_high_cap | -0.000 | -0.000 | -0.000 | -0.000 |
+| A2 | narrow | ff_cold_high_res_low_cap | -0.000 | +0.000 | -0.000 | +0.000 |
+| A2 | narrow | ff_cold_low_res_high_cap | -0.000 | -0.000 | -0.000 | +0.000 |
+| A2 | narrow | ss_hot_high_rc | -0.000 | +0.000 | -0.000 | +0.000 |
 | A1 | wide | tt | +0.002 | -0.031 | +0.000 | +0.000 |
 | A1 | wide | slow | +0.002 | -0.041 | +0.000 | -0.011 |
 | A1 | wide | fast | +0.002 | -0.028 | +0.000 | +0.002 |
@@ -71,10 +71,10 @@ section's shift and damping.
 | A1 | wide | ff_cold_low_res_high_cap | +0.002 | -0.033 | +0.000 | -0.003 |
 | A1 | wide | ss_hot_high_rc | +0.003 | -0.049 | +0.001 | -0.019 |
 | A1 | narrow | tt | -0.059 | +0.016 | +0.000 | +0.000 |
-| A1 | narrow | slow | -0.080 | +0.014 | -0.021 | -0.003 |
+| A1 | narrow | slow | -0.080 | +0.012 | -0.021 | -0.004 |
 | A1 | narrow | fast | -0.054 | +0.022 | +0.005 | +0.006 |
-| A1 | narrow | ss_cold_low_rc | -0.107 | +0.030 | -0.047 | +0.013 |
-| A1 | narrow | ff_hot_high_rc | -0.061 | +0.015 | -0.002 | -0.002 |
+| A1 | narrow | ss_cold_low_rc | -0.107 | +0.030 | -0.048 | +0.013 |
+| A1 | narrow | ff_hot_high_rc | -0.062 | +0.015 | -0.002 | -0.002 |
 | A1 | narrow | ff_cold_high_rc | -0.048 | +0.009 | +0.011 | -0.007 |
 | A1 | narrow | ss_hot_low_rc | -0.075 | +0.029 | -0.016 | +0.013 |
 | A1 | narrow | ff_hot_low_res_high_cap | -0.082 | +0.030 | -0.023 | +0.014 |
@@ -85,36 +85,36 @@ section's shift and damping.
 | B2 | wide | tt | -0.006 | -0.100 | +0.000 | +0.000 |
 | B2 | wide | slow | -0.008 | -0.133 | -0.002 | -0.033 |
 | B2 | wide | fast | -0.006 | -0.094 | +0.000 | +0.006 |
-| B2 | wide | ss_cold_low_rc | -0.011 | -0.182 | -0.004 | -0.081 |
+| B2 | wide | ss_cold_low_rc | -0.011 | -0.182 | -0.004 | -0.082 |
 | B2 | wide | ff_hot_high_rc | -0.006 | -0.103 | -0.000 | -0.003 |
 | B2 | wide | ff_cold_high_rc | -0.005 | -0.080 | +0.001 | +0.020 |
 | B2 | wide | ss_hot_low_rc | -0.008 | -0.130 | -0.002 | -0.030 |
 | B2 | wide | ff_hot_low_res_high_cap | -0.009 | -0.141 | -0.002 | -0.041 |
-| B2 | wide | ss_hot_low_res_high_cap | -0.013 | -0.217 | -0.007 | -0.117 |
+| B2 | wide | ss_hot_low_res_high_cap | -0.013 | -0.218 | -0.007 | -0.118 |
 | B2 | wide | ff_cold_high_res_low_cap | -0.003 | -0.050 | +0.003 | +0.050 |
 | B2 | wide | ff_cold_low_res_high_cap | -0.007 | -0.109 | -0.000 | -0.009 |
 | B2 | wide | ss_hot_high_rc | -0.010 | -0.160 | -0.004 | -0.060 |
-| B2 | narrow | tt | -0.000 | +0.000 | +0.000 | +0.000 |
-| B2 | narrow | slow | +0.000 | -0.000 | +0.000 | -0.000 |
+| B2 | narrow | tt | +0.000 | +0.000 | +0.000 | +0.000 |
+| B2 | narrow | slow | -0.000 | +0.000 | -0.000 | -0.000 |
 | B2 | narrow | fast | -0.000 | -0.000 | -0.000 | -0.000 |
-| B2 | narrow | ss_cold_low_rc | -0.000 | +0.000 | +0.000 | -0.000 |
-| B2 | narrow | ff_hot_high_rc | -0.000 | +0.000 | -0.000 | +0.000 |
-| B2 | narrow | ff_cold_high_rc | +0.000 | -0.000 | +0.000 | -0.000 |
-| B2 | narrow | ss_hot_low_rc | +0.000 | -0.000 | +0.000 | -0.000 |
-| B2 | narrow | ff_hot_low_res_high_cap | +0.000 | -0.000 | +0.000 | -0.000 |
-| B2 | narrow | ss_hot_low_res_high_cap | +0.000 | -0.000 | +0.000 | -0.000 |
-| B2 | narrow | ff_cold_high_res_low_cap | -0.000 | -0.000 | -0.000 | -0.000 |
-| B2 | narrow | ff_cold_low_res_high_cap | -0.000 | +0.000 | -0.000 | +0.000 |
-| B2 | narrow | ss_hot_high_rc | -0.000 | +0.000 | -0.000 | +0.000 |
+| B2 | narrow | ss_cold_low_rc | -0.000 | -0.000 | -0.000 | -0.000 |
+| B2 | narrow | ff_hot_high_rc | -0.000 | -0.000 | -0.000 | -0.000 |
+| B2 | narrow | ff_cold_high_rc | -0.000 | +0.000 | -0.000 | -0.000 |
+| B2 | narrow | ss_hot_low_rc | +0.000 | +0.000 | +0.000 | -0.000 |
+| B2 | narrow | ff_hot_low_res_high_cap | -0.000 | -0.000 | -0.000 | -0.000 |
+| B2 | narrow | ss_hot_low_res_high_cap | -0.000 | -0.000 | -0.000 | -0.000 |
+| B2 | narrow | ff_cold_high_res_low_cap | -0.000 | +0.000 | -0.000 | -0.000 |
+| B2 | narrow | ff_cold_low_res_high_cap | -0.000 | -0.000 | -0.000 | -0.000 |
+| B2 | narrow | ss_hot_high_rc | -0.000 | -0.000 | -0.000 | -0.000 |
 | B1 | wide | tt | +0.002 | -0.089 | +0.000 | +0.000 |
 | B1 | wide | slow | +0.003 | -0.120 | +0.001 | -0.031 |
 | B1 | wide | fast | +0.002 | -0.083 | -0.000 | +0.006 |
 | B1 | wide | ss_cold_low_rc | +0.005 | -0.160 | +0.003 | -0.071 |
-| B1 | wide | ff_hot_high_rc | +0.002 | -0.092 | +0.000 | -0.003 |
+| B1 | wide | ff_hot_high_rc | +0.002 | -0.092 | +0.000 | -0.004 |
 | B1 | wide | ff_cold_high_rc | +0.002 | -0.072 | -0.001 | +0.017 |
 | B1 | wide | ss_hot_low_rc | +0.003 | -0.114 | +0.001 | -0.025 |
 | B1 | wide | ff_hot_low_res_high_cap | +0.004 | -0.124 | +0.002 | -0.035 |
-| B1 | wide | ss_hot_low_res_high_cap | +0.006 | -0.191 | +0.004 | -0.103 |
+| B1 | wide | ss_hot_low_res_high_cap | +0.006 | -0.192 | +0.004 | -0.103 |
 | B1 | wide | ff_cold_high_res_low_cap | +0.001 | -0.045 | -0.001 | +0.044 |
 | B1 | wide | ff_cold_low_res_high_cap | +0.003 | -0.096 | +0.000 | -0.007 |
 | B1 | wide | ss_hot_high_rc | +0.004 | -0.143 | +0.002 | -0.054 |
@@ -133,10 +133,10 @@ section's shift and damping.
 
 ## Summary
 
-The largest move from tt is 0.117 %, in section B2 in the wide mode at ss_hot_low_res_high_cap, against the budget of 0.2 %.
-The largest error at any corner is 0.217 %.
+The largest move from tt is 0.118 %, in section B2 in the wide mode at ss_hot_low_res_high_cap, against the budget of 0.2 %.
+The largest error at any corner is 0.218 %.
 The budget is met.
 
 ## Runs
 
-24 signoff sim runs, 2 at once, in 0.8 minutes of wall time.
+24 signoff sim runs, 2 at once, in 1.1 minutes of wall time.

@@ -58,4 +58,4 @@ found in test mode at the same corner and temperature.
 
 ## Runs
 
-23 runs of which 0 failed, 2 at once, in 9.3 minutes of wall time.
+23 runs of which 0 failed, 2 at once, in 10.6 minutes of wall time.
