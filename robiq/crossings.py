@@ -164,8 +164,8 @@ def run(bench, crossing):
     if not rows:
         rows = [("run failed", "", "", "exit %d: %s" % (result.returncode, result.last_line()))]
     else:
-        rows += printed_rows(bench, result.figures(), mismatch_rows())
-        rows += printed_figures(bench, result.figures())
+        figures = result.figures()
+        rows += printed_rows(bench, figures, mismatch_rows()) + printed_figures(bench, figures)
     print("finished %s at %s" % (bench, crossing), flush=True)
     return bench, crossing, result.netlist(), rows
 

@@ -44,7 +44,6 @@ PAIRS = (
     ("outq", "outqp", "outqn"),
     ("replica", "xdut.xloop.rampp", "xdut.xloop.rampn"),
 )
-CODE_LINE = re.compile(r"^code\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # Time reversals that the sequence may report
 # d_cosim cannot take Icarus back when ngspice rejects a step after a logic
@@ -90,27 +89,9 @@ if done_at < {earliest} or done_at > {latest}
   echo "done rose outside {earliest} to {latest} s, so the code read is void"
   quit 1
 end
-meas tran vsup find v(vdd) at={read}
-meas tran c0 find v(trim0) at={read}
-meas tran c1 find v(trim1) at={read}
-meas tran c2 find v(trim2) at={read}
-meas tran c3 find v(trim3) at={read}
-meas tran c4 find v(trim4) at={read}
-let half = vsup / 2
-let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
-echo "code = $&code"
-""".format(stop="%gu" % (SEARCH_STOP * 1e6), read="%gu" % (SEARCH_READ * 1e6), earliest=DONE_EARLIEST, latest=DONE_LATEST)
-
-
-def read_code(output):
-    """Return the one code that a run printed."""
-    found = CODE_LINE.findall(output)
-    if len(found) != 1:
-        raise MeasurementError("the power-up sequence printed %d codes" % len(found))
-    code = float(found[0])
-    if code != int(code) or not 0 <= code <= 31:
-        raise MeasurementError("the power-up sequence gave %s, not a code" % found[0])
-    return int(code)
+{code}
+""".format(stop="%gu" % (SEARCH_STOP * 1e6), earliest=DONE_EARLIEST, latest=DONE_LATEST,
+           code=trim.code_lines(["trim%d" % bit for bit in range(5)], "%gu" % (SEARCH_READ * 1e6)))
 
 
 def reversal(line):
@@ -135,7 +116,7 @@ def power_up_search(folder):
     lengths = [length for length in map(reversal, output.splitlines()) if length is not None]
     if lengths:
         print("the sequence reported %d time reversals, the longest %.3g ps" % (len(lengths), max(lengths) * 1e12))
-    code = read_code(output)
+    code = trim.read_code(output, "the power-up sequence")
     print("the sequence read code %d on sdo" % code, flush=True)
 
     # compare with a search on a settled macro

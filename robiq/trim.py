@@ -177,6 +177,29 @@ def tester(code, narrow=False):
     return "\n".join(lines)
 
 
+def code_lines(nodes, read):
+    """Return the control lines that read five bit nodes at a time and print the code they hold."""
+    lines = ["meas tran vsup find v(vdd) at=%s" % read]
+    lines += ["meas tran c%d find v(%s) at=%s" % (bit, node, read) for bit, node in enumerate(nodes)]
+    lines += [
+        "let half = vsup / 2",
+        "let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)",
+        'echo "code = $&code"',
+    ]
+    return "\n".join(lines)
+
+
+def read_code(output, what):
+    """Return the one code that a run printed, what naming the run in an error."""
+    found = CODE_LINE.findall(output)
+    if len(found) != 1:
+        raise MeasurementError("%s printed %d codes" % (what, len(found)))
+    code = float(found[0])
+    if code != int(code) or not 0 <= code <= 31:
+        raise MeasurementError("%s gave %s, not a code" % (what, found[0]))
+    return int(code)
+
+
 def search(folder, clock_hz=CLOCK_HZ):
     """Run the search in a transient and return the code it lands on."""
     # stretch the run with a slower clock, since the search counts periods
@@ -185,25 +208,13 @@ def search(folder, clock_hz=CLOCK_HZ):
 save v(vdd) v(done) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
 tran 1n {stop}
 meas tran done_at when v(done)=0.9 rise=1
-meas tran vsup find v(vdd) at={read}
-meas tran c0 find v(xdut.code0) at={read}
-meas tran c1 find v(xdut.code1) at={read}
-meas tran c2 find v(xdut.code2) at={read}
-meas tran c3 find v(xdut.code3) at={read}
-meas tran c4 find v(xdut.code4) at={read}
-let half = vsup / 2
-let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
-echo "code = $&code"
-""".format(stop="%.6gu" % (SEARCH_STOP * scale * 1e6), read="%.6gu" % (SEARCH_READ * scale * 1e6))
+{code}
+""".format(stop="%.6gu" % (SEARCH_STOP * scale * 1e6),
+           code=code_lines(["xdut.code%d" % bit for bit in range(5)], "%.6gu" % (SEARCH_READ * scale * 1e6)))
     output = run_deck(folder, "search", deck("robiq trim search", search_sources(clock_hz), control, "trim_loop.sp"))
-    found = CODE_LINE.findall(output)
-    if len(found) != 1:
-        raise MeasurementError("the search printed %d codes" % len(found))
-    code = float(found[0])
-    if code != int(code) or not 0 <= code <= 31:
-        raise MeasurementError("the search gave %s, not a code" % found[0])
+    code = read_code(output, "the search")
     print("search landed on code %d" % code, flush=True)
-    return int(code)
+    return code
 
 
 def quadrature_control(sweep, raw_name):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from robiq import power_up
+from robiq import power_up, trim
 from robiq.errors import MeasurementError
 from robiq.rawfile import read_raw, write_raw
 
@@ -94,7 +94,15 @@ def test_reversal_limit():
 
 def test_read_code():
     print("reading the code that a sequence printed")
-    assert power_up.read_code("x\ncode = 16\ny") == 16
+    assert trim.read_code("x\ncode = 16\ny", "the sequence") == 16
     for text in ("no code here", "code = 16\ncode = 15", "code = 32", "code = 3.5"):
         with pytest.raises(MeasurementError):
-            power_up.read_code(text)
+            trim.read_code(text, "the sequence")
+
+
+def test_code_lines_read_each_bit():
+    print("writing the control lines that read a code")
+    lines = trim.code_lines(["trim%d" % bit for bit in range(5)], "9.28u").splitlines()
+    assert lines[0] == "meas tran vsup find v(vdd) at=9.28u"
+    assert lines[1:6] == ["meas tran c%d find v(trim%d) at=9.28u" % (bit, bit) for bit in range(5)]
+    assert lines[-1] == 'echo "code = $&code"'
